@@ -1,0 +1,68 @@
+# ============================================================================
+#  Makefile   build, test and sign off cutmargin-sizer
+# ============================================================================
+
+PYTHON    ?= python3
+PDK       ?= sky130A
+MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+.PHONY: all install views netlist layout signoff test clean check-env
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+#  Environment
+# ----------------------------------------------------------------------------
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no $(PDK) under PDK_ROOT"; exit 1; }
+
+# ----------------------------------------------------------------------------
+#  Package
+# ----------------------------------------------------------------------------
+
+install: build/installed.stamp
+
+build/installed.stamp: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	@mkdir -p build && touch $@
+
+# ----------------------------------------------------------------------------
+#  Views
+# ----------------------------------------------------------------------------
+
+views: netlist layout
+
+netlist: build/netlist/cm10t.spice
+
+layout: build/gds/cm10t.gds build/lef/cm10t.lef
+
+build/netlist/cm10t.spice: xschem/cm10t.sch xschem/cm10t.sym sizing/cm10t.toml tools/sizes_tcl.py | check-env
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	$(PYTHON) tools/sizes_tcl.py sizing/cm10t.toml build/xschem/cm10t.sizes.tcl
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; source build/xschem/cm10t.sizes.tcl' \
+	    -o build/xschem -N cm10t.spice xschem/cm10t.sch
+	@# xschem writes "?" for a size it cannot evaluate and still exits 0, so fail on it here.
+	@if grep -n '?' build/xschem/cm10t.spice; then echo "unresolved size in cm10t netlist"; exit 1; fi
+	@# Drop the sch_path header, which holds the absolute path of the checkout.
+	sed '/^\*\* sch_path:/d' build/xschem/cm10t.spice > $@
+
+build/gds/cm10t.gds build/lef/cm10t.lef &: layout/cm10t.tcl sizing/cm10t.toml | check-env
+	@mkdir -p build/gds build/lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t.tcl
+
+# ----------------------------------------------------------------------------
+#  Sign-off and tests
+# ----------------------------------------------------------------------------
+
+signoff: install views
+	signoff run signoff/cm10t.toml
+
+test: install
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

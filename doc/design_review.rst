@@ -1,0 +1,120 @@
+.. ============================================================================
+..  design_review.rst   findings of the plan's design reviews
+.. ============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The table below holds the ten findings of the plan's design review (R1 to
+R10) and the cases of the second review of the plan (S1 onward). Each row
+gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A cover that does not exist yet is marked as not
+built, and its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the write column select lost, a row half-selected cell whose bit
+       lines stay at VDD only sees a read through the write stack, keeps an
+       SNM of 349 mV or more and never flips, so the fault cannot fail the
+       halfselect row.
+     - high
+     - The halfsel bench also drives the bit lines of row half-selected
+       columns to the complement of the stored data, and a second fault
+       ties the row select to the column select.
+     - Not built. The halfsel bench and the faults lost_column_select and
+       lost_row_select are pending.
+   * - R2
+     - A device model with no weak-inversion current predicts a DRV of 0.45
+       to 1.1 V against 0.22 to 0.30 V in ngspice.
+     - high
+     - The calibrated model is EKV-style, fitted from 0 V.
+     - Not built. Calibration tests at VGS = VDS = VDD and 0.3 V come with
+       the sizing tool.
+   * - R3
+     - The bare Pelgrom coefficient understates the NMOS sigma(Vt) by 2.6
+       to 4.1 times, because the kit scales it by a geometry factor.
+     - high
+     - sigma(Vt) is calibrated from 200 instances of each device at the
+       mismatch corner.
+     - Not built. See also S1.
+   * - R4
+     - ngspice draws new mismatch at every reset, so a sample split over
+       several sweeps mixes cells.
+     - medium
+     - Each mismatch sample runs in its own ngspice process. The hsnm and
+       rsnm benches change their forcing resistors with alter, never reset,
+       and run the first sweep again at the end. A difference over 1 uV
+       fails the run.
+     - The repeated sweep in every hsnm and rsnm run, and
+       test_bench.py::test_same_sweep_limit. The runner test over two
+       worker splits is not built.
+   * - R5
+     - cm6t has no WWL or WCS, so a bench pinned to cm10t cannot drive it.
+     - medium
+     - Benches take their line levels from the cell description.
+     - The hsnm and rsnm benches read cells/cm10t.toml
+       (test_bench.py::test_hold_levels, test_read_levels). cm6t is not
+       built.
+   * - R6
+     - A passive one-port has no N-curve to check the WTI measurement
+       against.
+     - medium
+     - A behavioural cubic current source with WTV and WTI in closed form.
+     - Not built. Comes with the ncurve bench.
+   * - R7
+     - A skipped alterparam repeats the previous sweep and ngspice still
+       exits 0.
+     - medium
+     - A run fails on any log line with "error", "skipped" or "not found",
+       and every output file is removed before the run and must exist
+       after it.
+     - test_spice.py with a misspelt parameter and an aborted sweep. The
+       printed and compared sweep parameters come with calibration.
+   * - R8
+     - The 20% agreement of predictions with ngspice was never gated.
+     - high
+     - CI runs the short form of confirm, and misses stand under
+       cutmargin:agreement:FIGURE/CELL/CORNER.
+     - Not built.
+   * - R9
+     - The extracted 16x16 array cannot run its pattern transient at three
+       corners inside the CI budget.
+     - medium
+     - The pattern row runs on the trimmed 16x4 array in CI, and the full
+       array runs outside CI.
+     - Not built. The arrays are pending.
+   * - R10
+     - The sigma of 40 samples has a 95% band of 0.78 to 1.22, so it
+       cannot be held to 20%.
+     - medium
+     - Sigma is compared on 200 samples, or within the band of the sample
+       count.
+     - Not built.
+   * - S1
+     - One A_VT per device type cannot fit the NMOS threshold spread. In
+       the run of benches/vt_mismatch.spice (tt_mm, seed 1, 200 instances
+       per size) sigma(Vt) of nfet_01v8 is 50.8 mV at 0.42/0.15, 25.0 mV
+       at 0.84/0.15, 14.8 mV at 1.26/0.15 and 27.0 mV at 0.42/0.30, so
+       sigma times sqrt(W L) runs from 6.4 to 12.8 mV.um. The best single
+       A_VT (10.3 mV.um) leaves three of the four sizes outside the 99%
+       band of 0.87 to 1.13. pfet_01v8 fits one A_VT of 5.7 mV.um within
+       the band at all four sizes.
+     - high
+     - The mismatch calibration keeps sigma(Vt) as a table over the
+       allowed W and L of each device type, and the sizer interpolates in
+       it. The Pelgrom comparison of section 9 of the plan runs at several
+       sizes, 0.42/0.15 and 0.84/0.15 among them.
+     - Not built. The calibration comes with the sizing tool, and its
+       comparison stands in signoff/pending as
+       cutmargin:agreement:sigma_vt/*.

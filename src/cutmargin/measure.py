@@ -1,0 +1,133 @@
+# ============================================================================
+#  measure.py   figures from simulated curves
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cutmargin import CutmarginError
+
+
+class MeasureError(CutmarginError):
+    """Input that no figure can be taken from."""
+
+
+# ----------------------------------------------------------------------------
+#  Simulator output
+# ----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} data rows, a sweep needs at least 3")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+# ----------------------------------------------------------------------------
+#  Butterfly
+# ----------------------------------------------------------------------------
+
+# A falling transfer curve may rise by this share of its swing in one step,
+# which allows solver noise near the rails and nothing more.
+RISE_LIMIT = 0.01
+
+
+@dataclass(frozen=True)
+class Butterfly:
+    snm:         float
+    upper_left:  float
+    lower_right: float
+    closed:      bool
+
+
+def _curve(x, y, label):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{label}: x and y differ in shape {x.shape} and {y.shape}")
+    if x.size < 3:
+        raise MeasureError(f"{label}: {x.size} points, a transfer curve needs at least 3")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{label}: a value is not finite")
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    swing = float(np.ptp(y))
+    if swing <= 0.0 or y[0] <= y[-1] or np.max(np.diff(y)) > RISE_LIMIT * swing:
+        raise MeasureError(f"{label}: the output does not fall with the input")
+    return x, y
+
+
+def _rotated(x, y, label):
+    u = (x - y) / math.sqrt(2.0)
+    v = (x + y) / math.sqrt(2.0)
+    if u[0] > u[-1]:
+        u, v = u[::-1], v[::-1]
+    if not np.all(np.diff(u) > 0.0):
+        raise MeasureError(f"{label}: the curve turns back on the 45 degree axis, "
+                           "so it is no falling transfer curve")
+    return u, v
+
+
+def butterfly(forward, reverse, tolerance=1e-9):
+    """Largest squares of a butterfly, by the rotated-axis method.
+
+    forward is (q, qb) with Q forced and QB read; reverse is (qb, q) with QB
+    forced and Q read. Both are plotted with Q on x and QB on y.
+    """
+    q1, qb1 = _curve(*forward, "forward curve")
+    qb2, q2 = _curve(*reverse, "reverse curve")
+    u1, v1 = _rotated(q1, qb1, "forward curve")
+    u2, v2 = _rotated(q2, qb2, "reverse curve")
+
+    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    if not low < high:
+        raise MeasureError("the two transfer curves share no span on the 45 degree axis")
+    grid = np.union1d(u1[(u1 >= low) & (u1 <= high)], u2[(u2 >= low) & (u2 <= high)])
+    grid = np.union1d(grid, [low, high])
+    gap = np.interp(grid, u1, v1) - np.interp(grid, u2, v2)
+    sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
+
+    # Metastable crossings: the forward curve passes from above to below
+    signed = np.flatnonzero(sign)
+    falls = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if sign[a] > 0 and sign[b] < 0]
+    if not falls:
+        return Butterfly(snm=0.0, upper_left=0.0, lower_right=0.0, closed=True)
+    if len(falls) > 1:
+        raise MeasureError(f"{len(falls)} metastable crossings; a butterfly has one")
+    last_above, first_below = falls[0]
+
+    start = last_above
+    while start > 0 and sign[start - 1] > 0:
+        start -= 1
+    end = first_below
+    while end < len(sign) - 1 and sign[end + 1] < 0:
+        end += 1
+    upper_left = float(np.max(gap[start:last_above + 1])) / math.sqrt(2.0)
+    lower_right = float(np.max(-gap[first_below:end + 1])) / math.sqrt(2.0)
+    return Butterfly(snm=min(upper_left, lower_right), upper_left=upper_left,
+                     lower_right=lower_right, closed=False)

@@ -1,0 +1,2 @@
+name = "cm10t"
+ports = ["BL", "BLB"

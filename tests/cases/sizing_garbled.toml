@@ -1,0 +1,3 @@
+cell = "cm10t"
+[devices
+NL = { w = 0.84 }

@@ -1,0 +1,48 @@
+# cutmargin-sizer
+
+cutmargin-sizer sizes SRAM bit cells on the SKY130 1.8 V devices of the sky130A PDK. The `cutmargin` tool turns margin targets into transistor W/L, and batch ngspice runs confirm each sizing. The central cell is cm10t, a 10T cell with a separate cross-point write port, laid out in Magic under the kit's ordinary logic rules and signed off after extraction.
+
+## 1 Set-up
+
+A fresh machine needs two commands, run from the project's root.
+
+    make
+    make test
+
+`make` installs the Python package, builds every netlist, layout and LEF from source, and runs the sign-off of cm10t. `make test` runs the project's own tests with pytest.
+
+## 2 Tools
+
+The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the folder that holds sky130A.
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off (DRC, LVS, extraction, LEF, specification rows, faults) |
+| xschem | schematic netlists in batch |
+| magic | layout generation, LEF, extraction |
+| netgen | LVS, called by signoff |
+| ngspice | every simulation |
+| klayout | DRC, called by signoff |
+| python3 | Python 3.11 with pip, for the `cutmargin` package |
+
+## 3 Sign-off
+
+`signoff run signoff/cm10t.toml` judges the built views against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what is not met yet, which CI prints after each run.
+
+## 4 Folders
+
+The folders of the project are listed below.
+
+| folder | contents |
+|---|---|
+| src/cutmargin | the tool and its bench commands |
+| cells | cell descriptions (ports, devices, bench roles) |
+| sizing | device sizes of each cell |
+| xschem | cell schematics and symbols |
+| layout | Magic Tcl generators |
+| views | committed LEF views |
+| benches | ngspice deck templates of the benches |
+| signoff | sign-off configuration, locked limits copy, pending list |
+| tools | short generators |
+| tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
+| doc | design review |
