@@ -7,7 +7,7 @@ PDK       ?= sky130A
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout signoff test clean check-env
+.PHONY: all install views netlist layout signoff characterise test clean check-env
 
 all: signoff
 
@@ -60,6 +60,12 @@ build/gds/cm10t.gds build/lef/cm10t.lef &: layout/cm10t.tcl sizing/cm10t.toml | 
 
 signoff: install views
 	signoff run signoff/cm10t.toml
+
+# The write-trip sweep has no row of its own, so signoff run skips it; these
+# runs print its figure and the N-curve's at every corner, after extraction.
+characterise: install views
+	signoff sim signoff/cm10t.toml wtrip
+	signoff sim signoff/cm10t.toml ncurve
 
 test: install
 	$(PYTHON) -m pytest -q tests

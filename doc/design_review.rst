@@ -9,10 +9,11 @@ Design review
 ----------
 
 The table below holds the ten findings of the plan's design review (R1 to
-R10) and the cases of the second review of the plan (S1 onward). Each row
-gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. A cover that does not exist yet is marked as not
-built, and its item stands in signoff/pending.
+R10), the cases of the second review of the plan (S1 onward) and the faults
+found while building the benches (B1 onward). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it. A cover that does not exist yet is marked as not built, and its
+item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,10 @@ built, and its item stands in signoff/pending.
        against.
      - medium
      - A behavioural cubic current source with WTV and WTI in closed form.
-     - Not built. Comes with the ncurve bench.
+     - test_ncurve.py runs the ncurve bench deck on a one-node cell whose
+       current is k (V - a)(V - b)(V - c), forced by the bench's own
+       source, and compares WTV, WTI and SINM with the closed form. A
+       reversed cubic and a one-root curve must fail.
    * - R7
      - A skipped alterparam repeats the previous sweep and ngspice still
        exits 0.
@@ -118,3 +122,23 @@ built, and its item stands in signoff/pending.
      - Not built. The calibration comes with the sizing tool, and its
        comparison stands in signoff/pending as
        cutmargin:agreement:sigma_vt/*.
+   * - B1
+     - A symmetric cell keeps both values in the retention transient even
+       below its DRV, because nothing pushes it off its symmetric path, so
+       the retention run alone cannot catch a DRV reported too low.
+     - medium
+     - The comparison runs on a lopsided cm10t (PR three times wider, NR
+       half as wide) at ss and 125 C, whose states differ. There the
+       transient keeps both values at the reported DRV and must lose one
+       20 mV below it.
+     - test_drv.py::test_drv_agrees_with_retention. The drv bench itself
+       fails on any value lost at its DRV.
+   * - B2
+     - With a hold of 100 us, ngspice stepped across a 10 ns supply ramp
+       and left the cell on its metastable point (Q 0.78 V, QB 0.92 V) at
+       full supply, which reads as lost data.
+     - medium
+     - The retention deck caps the time step at 20 ns and ramps the supply
+       over 1 us.
+     - The retention run of every drv bench, which would fail on a cell
+       left on its metastable point.

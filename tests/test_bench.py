@@ -166,3 +166,12 @@ def test_bench_missing_deck_fails(tmp_path, monkeypatch, capsys):
     assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(tmp_path / "none.spice"),
                  "--mode", "hold", "--figure", "hsnm_mv"]) == 1
     assert "cannot read the deck" in capsys.readouterr().err
+
+
+def test_bench_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "none.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+                 "--mode", "hold", "--figure", "hsnm_mv"]) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err

@@ -4,16 +4,26 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from cutmargin import CutmarginError
 from cutmargin.cell import load_cell
-from cutmargin.measure import butterfly, read_columns
+from cutmargin.measure import butterfly, crossing, ncurve, read_columns
 from cutmargin.spice import expose_nodes, run_ngspice
 
-SWEEP_POINTS = 1800
-REPEAT_LIMIT = 1e-6
+SWEEP_POINTS  = 1800
+REPEAT_LIMIT  = 1e-6
+DRV_STEP      = 0.010
+DRV_COARSE    = 0.100
+DRV_LOWEST    = 0.050
+DRV_POINTS    = 400
+HOLD_NS       = 100000.0
+RAMP_NS       = 1000.0
+TRAN_MAX_NS   = 20.0
 
 
 def _environment():
@@ -28,9 +38,43 @@ def fill(template, values):
     text = template
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.splitlines() if not line.startswith("*")):
-        raise CutmarginError("a placeholder of the deck was left unfilled")
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    left = re.findall(r"@[A-Z_]+@", code)
+    if left:
+        raise CutmarginError(f"placeholder {left[0]} of the deck was left unfilled")
     return text
+
+
+def read_template(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{path}: cannot read the deck ({error.strerror})") from None
+
+
+def prepare(cell):
+    """Run folder, supply and the cell netlist with its storage nodes as ports."""
+    env = _environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise CutmarginError(f"SIGNOFF_VDD is no number: {env['SIGNOFF_VDD']}") from None
+    try:
+        text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{env['SIGNOFF_NETLIST']}: cannot read the netlist ({error.strerror})") from None
+    netlist, _ = expose_nodes(text, cell.name, list(cell.roles["storage"]))
+    (folder / "cell_nodes.spice").write_text(netlist)
+    common = {
+        "HEADER":  env["SIGNOFF_HEADER"],
+        "NETLIST": folder / "cell_nodes.spice",
+        "PINS":    pins(cell),
+        "CELL":    cell.name,
+        "VDD":     vdd,
+        "STEP":    f"{vdd / SWEEP_POINTS:.6g}",
+    }
+    return folder, vdd, common
 
 
 # ----------------------------------------------------------------------------
@@ -39,7 +83,7 @@ def fill(template, values):
 
 def line_levels(cell, mode, vdd):
     """Voltage of every non-supply port in a DC mode of the cell."""
-    opened = {"hold": (), "read": cell.roles["read_port"]}[mode]
+    opened = {"hold": (), "read": cell.roles["read_port"], "write": cell.roles["write_port"]}[mode]
     levels = {}
     for port in cell.ports:
         if port in (cell.supply, cell.ground):
@@ -53,9 +97,21 @@ def line_levels(cell, mode, vdd):
     return levels
 
 
-def sources(cell, levels, vdd):
-    rows = [f"V{cell.supply:<5} {cell.supply.lower():<6} 0  {vdd}"]
-    rows += [f"V{port:<5} {port.lower():<6} 0  {level}" for port, level in levels.items()]
+def sources(cell, levels, vdd, swept=(), follow=False):
+    """Sources of the supply and lines; a swept line gets no source here.
+
+    With follow, the bit lines hang on the supply node, so they stay
+    precharged while the supply is altered.
+    """
+    supply = cell.supply.lower()
+    rows = [f"V{cell.supply:<5} {supply:<6} 0  {vdd}"]
+    for port, level in levels.items():
+        if port in swept:
+            continue
+        if follow and port in cell.roles["bit_lines"]:
+            rows.append(f"V{port:<5} {port.lower():<6} {supply}  0")
+        else:
+            rows.append(f"V{port:<5} {port.lower():<6} 0  {level}")
     return "\n".join(rows)
 
 
@@ -81,24 +137,11 @@ def same_sweep(first, second, limit=REPEAT_LIMIT):
 # ----------------------------------------------------------------------------
 
 def snm(cell, deck_path, mode, figure):
-    env = _environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    netlist, _ = expose_nodes(Path(env["SIGNOFF_NETLIST"]).read_text(), cell.name,
-                              list(cell.roles["storage"]))
-    (folder / "cell_nodes.spice").write_text(netlist)
-    try:
-        template = Path(deck_path).read_text()
-    except OSError as error:
-        raise CutmarginError(f"{deck_path}: cannot read the deck ({error.strerror})") from None
+    template = read_template(deck_path)
+    folder, vdd, common = prepare(cell)
     deck = fill(template, {
-        "HEADER":  env["SIGNOFF_HEADER"],
-        "NETLIST": folder / "cell_nodes.spice",
+        **common,
         "SOURCES": sources(cell, line_levels(cell, mode, vdd), vdd),
-        "PINS":    pins(cell),
-        "CELL":    cell.name,
-        "VDD":     vdd,
-        "STEP":    f"{vdd / SWEEP_POINTS:.6g}",
         "FORWARD": "forward.txt",
         "REVERSE": "reverse.txt",
         "REPEAT":  "repeat.txt",
@@ -115,6 +158,197 @@ def snm(cell, deck_path, mode, figure):
 
 
 # ----------------------------------------------------------------------------
+#  N-curve bench
+# ----------------------------------------------------------------------------
+
+def ncurve_bench(cell, deck_path):
+    template = read_template(deck_path)
+    folder, vdd, common = prepare(cell)
+    deck = fill(template, {
+        **common,
+        "SOURCES": sources(cell, line_levels(cell, "write", vdd), vdd),
+        "OUTPUT":  "ncurve.txt",
+    })
+    run_ngspice(deck, folder, ["ncurve.txt"])
+    table = read_columns(folder / "ncurve.txt", ["v(q)", "iq"])
+    result = ncurve(table["v(q)"], table["iq"])
+    print(f"svnm_mv = {1e3 * result.svnm:.2f}")
+    print(f"sinm_ua = {1e6 * result.sinm:.3f}")
+    print(f"wtv_mv = {1e3 * result.wtv:.2f}")
+    print(f"wti_ua = {1e6 * result.wti:.3f}")
+
+
+# ----------------------------------------------------------------------------
+#  Write-trip bench
+# ----------------------------------------------------------------------------
+
+def wtrip_bench(cell, deck_path):
+    template = read_template(deck_path)
+    folder, vdd, common = prepare(cell)
+    swept, held = cell.roles["bit_lines"]
+    deck = fill(template, {
+        **common,
+        "SOURCES": sources(cell, line_levels(cell, "write", vdd), vdd, swept=(swept,)),
+        "SWEPT":   swept.lower(),
+        "OUTPUT":  "wtrip.txt",
+    })
+    run_ngspice(deck, folder, ["wtrip.txt"])
+    name = f"v({swept.lower()})"
+    table = read_columns(folder / "wtrip.txt", [name, "v(q)", "v(qb)"])
+    if not table["v(q)"][0] > table["v(qb)"][0]:
+        raise CutmarginError(f"the cell does not hold Q = 1 with {swept} at VDD")
+    print(f"wtp_mv = {1e3 * crossing(table[name], table['v(q)'], table['v(qb)']):.2f}")
+
+
+# ----------------------------------------------------------------------------
+#  Data retention bench
+# ----------------------------------------------------------------------------
+
+def supplies(top, step, lowest=DRV_LOWEST):
+    count = int((top - lowest) / step + 1e-6) + 1
+    return [round(top - k * step, 6) for k in range(count)]
+
+
+def drv_sweeps(cell, levels, stem):
+    supply = f"V{cell.supply}"
+    rows = []
+    for index, level in enumerate(levels):
+        step = f"{level / DRV_POINTS:.6g}"
+        rows += [f"alter {supply} dc = {level}",
+                 "alter RFQ  1", "alter RFQB 1e12",
+                 f"dc VFQ 0 {level} {step}",
+                 f"wrdata {stem}_forward_{index}.txt v(q) v(qb)",
+                 "alter RFQ  1e12", "alter RFQB 1",
+                 f"dc VFQB 0 {level} {step}",
+                 f"wrdata {stem}_reverse_{index}.txt v(qb) v(q)"]
+    return "\n".join(rows)
+
+
+def scan(cell, template, folder, common, levels, stem):
+    """Hold butterflies at each supply, down to the first with a closed lobe."""
+    deck = fill(template, {
+        **common,
+        "SOURCES": sources(cell, line_levels(cell, "hold", levels[0]), levels[0], follow=True),
+        "SWEEPS":  drv_sweeps(cell, levels, stem),
+    })
+    outputs = [f"{stem}_{kind}_{index}.txt" for index in range(len(levels))
+               for kind in ("forward", "reverse")]
+    run_ngspice(deck, folder / stem, outputs)
+    butterflies = []
+    for index in range(len(levels)):
+        forward = read_columns(folder / stem / f"{stem}_forward_{index}.txt", ["v(q)", "v(qb)"])
+        reverse = read_columns(folder / stem / f"{stem}_reverse_{index}.txt", ["v(qb)", "v(q)"])
+        butterflies.append(butterfly((forward["v(q)"], forward["v(qb)"]),
+                                     (reverse["v(qb)"], reverse["v(q)"])))
+        if butterflies[-1].closed:
+            break
+    return butterflies
+
+
+def lowest_bistable(levels, butterflies):
+    """Lowest supply of the unbroken run, from the top, with two open lobes."""
+    if not butterflies or len(butterflies) > len(levels):
+        raise CutmarginError(f"{len(butterflies)} butterflies for {len(levels)} supplies")
+    if butterflies[0].closed:
+        raise CutmarginError(f"the hold butterfly has no two lobes even at {levels[0]} V")
+    for index, result in enumerate(butterflies):
+        if result.closed:
+            return levels[index - 1], butterflies[index - 1]
+    raise CutmarginError(f"both lobes are still open at {levels[-1]} V, the lowest supply scanned")
+
+
+def _pwl(events):
+    return "PWL(" + " ".join(f"{t:.3f}n {v:.6g}" for t, v in events) + ")"
+
+
+def retention_sources(cell, vdd, low, hold_ns=HOLD_NS, ramp_ns=RAMP_NS):
+    """PWL sources of a write, lower, hold, restore and read of 1, then of 0.
+
+    Returns the source text, the stop time and for each value the times at the
+    end of the hold and after the restore, in ns.
+    """
+    edge = 0.1
+    period = hold_ns + 5 * ramp_ns
+    supply_events, checks = [(0.0, vdd)], []
+    bit_events = {line: [(0.0, 0.0)] for line in cell.roles["bit_lines"]}
+    write_events = [(0.0, 0.0)]
+    true_line, false_line = cell.roles["bit_lines"]
+    for phase, value in enumerate((1, 0)):
+        start = phase * period
+        low_line = false_line if value else true_line
+        for line in cell.roles["bit_lines"]:
+            drop = -vdd if line == low_line else 0.0
+            bit_events[line] += [(start + 10, 0.0), (start + 10 + edge, drop),
+                                 (start + 80, drop), (start + 80 + edge, 0.0)]
+        write_events += [(start + 20, 0.0), (start + 20 + edge, vdd),
+                         (start + 70, vdd), (start + 70 + edge, 0.0)]
+        down = start + ramp_ns
+        up = down + ramp_ns + hold_ns
+        supply_events += [(down, vdd), (down + ramp_ns, low), (up, low), (up + ramp_ns, vdd)]
+        checks.append((value, up, up + 2 * ramp_ns))
+    supply = cell.supply.lower()
+    rows = [f"V{cell.supply:<5} {supply:<6} 0  {_pwl(supply_events)}"]
+    for line in cell.roles["bit_lines"]:
+        rows.append(f"V{line:<5} {line.lower():<6} {supply}  {_pwl(bit_events[line])}")
+    for line in cell.roles["word_lines"]:
+        if line in cell.roles["write_port"]:
+            rows.append(f"V{line:<5} {line.lower():<6} 0  {_pwl(write_events)}")
+        else:
+            rows.append(f"V{line:<5} {line.lower():<6} 0  0")
+    return "\n".join(rows), 2 * period, checks
+
+
+def retention(cell, template, folder, common, vdd, low, name="retention"):
+    """Values lost by a write, hold at low volts and read, of 1 and of 0."""
+    text, stop, checks = retention_sources(cell, vdd, low)
+    deck = fill(template, {
+        **common,
+        "SOURCES": text,
+        "STEP":    f"{TRAN_MAX_NS:.6g}n",
+        "STOP":    f"{stop:.6g}n",
+        "SUPPLY":  cell.supply.lower(),
+        "OUTPUT":  f"{name}.txt",
+    })
+    run_ngspice(deck, folder / name, [f"{name}.txt"])
+    table = read_columns(folder / name / f"{name}.txt", ["time", "v(q)", "v(qb)"])
+    time_ns = 1e9 * table["time"]
+    gap = table["v(q)"] - table["v(qb)"]
+    if time_ns[-1] < checks[-1][2]:
+        raise CutmarginError(f"the retention transient stopped at {time_ns[-1]:.1f} ns")
+    lost = []
+    for value, held, read in checks:
+        sign = 1.0 if value else -1.0
+        during = sign * float(np.interp(held, time_ns, gap))
+        after = sign * float(np.interp(read, time_ns, gap))
+        if during <= 0.0 or after < 0.5 * vdd:
+            lost.append(value)
+    return lost
+
+
+def drv_bench(cell, deck_path, retention_path):
+    template = read_template(deck_path)
+    transient = read_template(retention_path)
+    folder, vdd, common = prepare(cell)
+
+    # A coarse scan brackets the closing supply and a 10 mV scan resolves it,
+    # on the premise that a lobe once closed stays closed at lower supplies.
+    coarse = supplies(vdd, DRV_COARSE)
+    found = scan(cell, template, folder, common, coarse, "coarse")
+    top, _ = lowest_bistable(coarse[:len(found)], found)
+    fine = supplies(top, DRV_STEP, lowest=max(DRV_LOWEST, top - DRV_COARSE))
+    found = scan(cell, template, folder, common, fine, "fine")
+    drv, at_drv = lowest_bistable(fine[:len(found)], found)
+
+    lost = retention(cell, transient, folder, common, vdd, drv)
+    print(f"drv_snm_mv = {1e3 * at_drv.snm:.3f}")
+    print(f"retention_lost = {len(lost)}")
+    print(f"drv_mv = {1e3 * drv:.0f}")
+    if lost:
+        raise CutmarginError(f"the cell lost {' and '.join(map(str, lost))} held at {drv} V, "
+                             "the supply where the butterfly still has two lobes")
+
+
+# ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
 
@@ -126,9 +360,25 @@ def main(argv=None):
     butterfly_parser.add_argument("--deck", required=True, help="deck template")
     butterfly_parser.add_argument("--mode", required=True, choices=["hold", "read"])
     butterfly_parser.add_argument("--figure", required=True, help="name of the printed figure")
+    for name, text in (("ncurve", "N-curve with the write port open"),
+                       ("wtrip", "bit-line write-trip point"),
+                       ("drv", "data retention voltage")):
+        other = sub.add_parser(name, help=text)
+        other.add_argument("--cell", required=True, help="cell description")
+        other.add_argument("--deck", required=True, help="deck template")
+        if name == "drv":
+            other.add_argument("--retention", required=True, help="retention transient template")
     args = parser.parse_args(argv)
     try:
-        snm(load_cell(args.cell), args.deck, args.mode, args.figure)
+        cell = load_cell(args.cell)
+        if args.bench == "snm":
+            snm(cell, args.deck, args.mode, args.figure)
+        elif args.bench == "ncurve":
+            ncurve_bench(cell, args.deck)
+        elif args.bench == "wtrip":
+            wtrip_bench(cell, args.deck)
+        else:
+            drv_bench(cell, args.deck, args.retention)
     except CutmarginError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

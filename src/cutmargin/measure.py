@@ -65,7 +65,7 @@ class Butterfly:
     closed:      bool
 
 
-def _curve(x, y, label):
+def _curve(x, y, label, falling=True):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape:
@@ -76,6 +76,10 @@ def _curve(x, y, label):
         raise MeasureError(f"{label}: a value is not finite")
     order = np.argsort(x, kind="stable")
     x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0.0):
+        raise MeasureError(f"{label}: the swept voltage repeats a value")
+    if not falling:
+        return x, y
     swing = float(np.ptp(y))
     if swing <= 0.0 or y[0] <= y[-1] or np.max(np.diff(y)) > RISE_LIMIT * swing:
         raise MeasureError(f"{label}: the output does not fall with the input")
@@ -131,3 +135,99 @@ def butterfly(forward, reverse, tolerance=1e-9):
     lower_right = float(np.max(-gap[first_below:end + 1])) / math.sqrt(2.0)
     return Butterfly(snm=min(upper_left, lower_right), upper_left=upper_left,
                      lower_right=lower_right, closed=False)
+
+
+# ----------------------------------------------------------------------------
+#  N-curve
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class NCurve:
+    stable_low:  float
+    unstable:    float
+    stable_high: float
+    wti:         float
+    wtv:         float
+    sinm:        float
+    svnm:        float
+
+
+def _zero_crossings(v, i, tolerance):
+    """Zero crossings of i(v) as (voltage, slope sign), in sweep order."""
+    sign = np.where(i > tolerance, 1, np.where(i < -tolerance, -1, 0))
+    crossings = []
+    signed = np.flatnonzero(sign)
+    if signed.size == 0:
+        return crossings
+    # A sweep that ends on zero current ends on a crossing
+    if signed[0] > 0:
+        crossings.append((float(v[0]), int(sign[signed[0]])))
+    for a, b in zip(signed[:-1], signed[1:]):
+        if sign[a] == sign[b]:
+            continue
+        if b == a + 1:
+            at = v[a] - i[a] * (v[b] - v[a]) / (i[b] - i[a])
+        else:
+            at = 0.5 * (v[a + 1] + v[b - 1])
+        crossings.append((float(at), int(sign[b])))
+    if signed[-1] < len(sign) - 1:
+        crossings.append((float(v[-1]), -int(sign[signed[-1]])))
+    return crossings
+
+
+def ncurve(v, i, tolerance=1e-12):
+    """Figures of an N-curve: v the forced node, i the current driven into it.
+
+    The curve must cross zero three times, stable (rising), unstable (falling)
+    and stable again, in the order of rising v.
+    """
+    v, i = _curve(v, i, "N-curve", falling=False)
+    crossings = _zero_crossings(v, i, tolerance)
+    slopes = [slope for _, slope in crossings]
+    if slopes != [1, -1, 1]:
+        described = ", ".join(f"{'rising' if s > 0 else 'falling'} at {at:.4f} V" for at, s in crossings)
+        raise MeasureError(f"N-curve crosses zero {len(crossings)} times ({described or 'never'}); "
+                           "it needs a rising, a falling and a rising crossing")
+    (low, _), (middle, _), (high, _) = crossings
+    read_lobe = (v >= low) & (v <= middle)
+    write_lobe = (v >= middle) & (v <= high)
+    return NCurve(stable_low=low, unstable=middle, stable_high=high,
+                  wti=float(max(0.0, -np.min(i[write_lobe]))) if write_lobe.any() else 0.0,
+                  wtv=high - middle,
+                  sinm=float(max(0.0, np.max(i[read_lobe]))) if read_lobe.any() else 0.0,
+                  svnm=middle - low)
+
+
+# ----------------------------------------------------------------------------
+#  Crossing of two nodes
+# ----------------------------------------------------------------------------
+
+def crossing(x, first, second):
+    """Swept value where first and second cross, in the order of the sweep.
+
+    The two nodes must cross exactly once; a sweep that never trips, or a
+    difference that changes sign more than once, is refused.
+    """
+    x = np.asarray(x, dtype=float)
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if x.ndim != 1 or not x.shape == first.shape == second.shape or x.size < 3:
+        raise MeasureError(f"crossing: {x.size}, {first.size} and {second.size} values, "
+                           "three equal lengths of at least 3 needed")
+    gap = first - second
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(gap))):
+        raise MeasureError("crossing: a value is not finite")
+    step = np.diff(x)
+    if not (np.all(step > 0.0) or np.all(step < 0.0)):
+        raise MeasureError("crossing: the swept value does not move one way")
+    signs = np.sign(gap)
+    signed = np.flatnonzero(signs)
+    changes = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if signs[a] != signs[b]]
+    if signs[0] == 0:
+        raise MeasureError("crossing: the nodes start equal")
+    if not changes:
+        raise MeasureError("crossing: the nodes never cross")
+    if len(changes) > 1:
+        raise MeasureError(f"crossing: the nodes cross {len(changes)} times")
+    a, b = changes[0]
+    return float(x[a] - gap[a] * (x[b] - x[a]) / (gap[b] - gap[a]))

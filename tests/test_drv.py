@@ -1,0 +1,114 @@
+# ============================================================================
+#  test_drv.py   DRV scan against transient retention
+# ============================================================================
+
+import os
+from pathlib import Path
+
+import pytest
+
+from cutmargin import CutmarginError
+from cutmargin.bench import (lowest_bistable, main, prepare, read_template, retention,
+                             retention_sources, supplies)
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.measure import Butterfly
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = load_cell(ROOT / "cells" / "cm10t.toml")
+OPEN = Butterfly(snm=0.01, upper_left=0.01, lower_right=0.02, closed=False)
+SHUT = Butterfly(snm=0.0, upper_left=0.0, lower_right=0.0, closed=True)
+
+
+# ----------------------------------------------------------------------------
+#  Supply scan
+# ----------------------------------------------------------------------------
+
+def test_coarse_supplies():
+    levels = supplies(1.8, 0.1)
+    assert levels[0] == 1.8 and levels[-1] == pytest.approx(0.1) and len(levels) == 18
+
+
+def test_fine_supplies_reach_bracket():
+    levels = supplies(0.3, 0.01, lowest=0.2)
+    assert levels[0] == 0.3 and levels[-1] == pytest.approx(0.2) and len(levels) == 11
+
+
+def test_lowest_bistable_picks_last_open():
+    assert lowest_bistable([0.3, 0.29, 0.28], [OPEN, OPEN, SHUT]) == (0.29, OPEN)
+    assert lowest_bistable([0.3, 0.29], [OPEN, SHUT]) == (0.3, OPEN)
+
+
+def test_lowest_bistable_stops_at_first_closure():
+    assert lowest_bistable([0.3, 0.29, 0.28], [OPEN, SHUT, OPEN])[0] == 0.3
+
+
+def test_lowest_bistable_closed_at_top_fails():
+    with pytest.raises(CutmarginError):
+        lowest_bistable([0.3, 0.29], [SHUT, SHUT])
+
+
+def test_lowest_bistable_never_closed_fails():
+    with pytest.raises(CutmarginError):
+        lowest_bistable([0.3, 0.29], [OPEN, OPEN])
+
+
+def test_lowest_bistable_empty_fails():
+    with pytest.raises(CutmarginError):
+        lowest_bistable([], [])
+
+
+# ----------------------------------------------------------------------------
+#  Retention timeline
+# ----------------------------------------------------------------------------
+
+def test_retention_timeline():
+    text, stop, checks = retention_sources(CELL, 1.8, 0.25, hold_ns=1000.0, ramp_ns=100.0)
+    assert [value for value, _, _ in checks] == [1, 0]
+    for _, held, read in checks:
+        assert held < read < stop
+    assert checks[1][1] > checks[0][2]
+    rows = {line.split()[0]: line for line in text.splitlines()}
+    assert set(rows) == {"VVDD", "VBL", "VBLB", "VWL", "VWWL", "VWCS"}
+    assert rows["VWL"].split()[-1] == "0"
+    assert "0.250" in rows["VVDD"] or "0.25" in rows["VVDD"]
+    assert rows["VBL"].split()[2] == "vdd"
+
+
+# ----------------------------------------------------------------------------
+#  Second simulation on a lopsided cell
+# ----------------------------------------------------------------------------
+
+# PR three times wider and NR half as wide make the two states unequal, so
+# below the DRV one value is lost in the transient, which a symmetric cell
+# cannot show.
+LOPSIDED = {"PR": (1.26, 0.15), "NR": (0.42, 0.15)}
+
+
+def lopsided_netlist():
+    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
+    sizes.update(LOPSIDED)
+    rows = [".subckt cm10t " + " ".join(CELL.ports)]
+    for name, device in CELL.devices.items():
+        w, l = sizes[name]
+        rows.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
+                    f"sky130_fd_pr__{device['type']} w={w} l={l}")
+    return "\n".join(rows + [".ends"]) + "\n"
+
+
+def test_drv_agrees_with_retention(tmp_path, monkeypatch, capsys):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    (tmp_path / "header.spice").write_text(
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp 125\n")
+    (tmp_path / "cells.spice").write_text(lopsided_netlist())
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    template = ROOT / "benches" / "retention.spice"
+    assert main(["drv", "--cell", str(ROOT / "cells" / "cm10t.toml"),
+                 "--deck", str(ROOT / "benches" / "drv.spice"), "--retention", str(template)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    drv = float(figures["drv_mv"]) / 1e3
+    assert figures["retention_lost"] == "0"
+    folder, vdd, common = prepare(CELL)
+    assert retention(CELL, read_template(template), folder, common, vdd, drv - 0.02, name="below")

@@ -9,7 +9,7 @@ A fresh machine needs two commands, run from the project's root.
     make
     make test
 
-`make` installs the Python package, builds every netlist, layout and LEF from source, and runs the sign-off of cm10t. `make test` runs the project's own tests with pytest.
+`make` installs the Python package, builds every netlist, layout and LEF from source, and runs the sign-off of cm10t. `make test` runs the project's own tests with pytest. `make characterise` prints the write-trip and N-curve figures of the extracted cell at every corner, which no specification row gates.
 
 ## 2 Tools
 
