@@ -4,10 +4,11 @@
 
 PYTHON    ?= python3
 PDK       ?= sky130A
+CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout signoff characterise test clean check-env
+.PHONY: all install views netlist layout calibrate sizes confirm signoff characterise test clean check-env
 
 all: signoff
 
@@ -35,24 +36,50 @@ build/installed.stamp: pyproject.toml
 
 views: netlist layout
 
-netlist: build/netlist/cm10t.spice
+netlist: build/netlist/cm10t.spice build/netlist/cm6t.spice
 
 layout: build/gds/cm10t.gds build/lef/cm10t.lef
 
-build/netlist/cm10t.spice: xschem/cm10t.sch xschem/cm10t.sym sizing/cm10t.toml tools/sizes_tcl.py | check-env
+build/netlist/%.spice: xschem/%.sch xschem/%.sym sizing/%.toml tools/sizes_tcl.py | check-env
 	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
-	$(PYTHON) tools/sizes_tcl.py sizing/cm10t.toml build/xschem/cm10t.sizes.tcl
+	$(PYTHON) tools/sizes_tcl.py sizing/$*.toml build/xschem/$*.sizes.tcl
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
-	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; source build/xschem/cm10t.sizes.tcl' \
-	    -o build/xschem -N cm10t.spice xschem/cm10t.sch
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; source build/xschem/$*.sizes.tcl' \
+	    -o build/xschem -N $*.spice xschem/$*.sch
 	@# xschem writes "?" for a size it cannot evaluate and still exits 0, so fail on it here.
-	@if grep -n '?' build/xschem/cm10t.spice; then echo "unresolved size in cm10t netlist"; exit 1; fi
+	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* netlist"; exit 1; fi
 	@# Drop the sch_path header, which holds the absolute path of the checkout.
-	sed '/^\*\* sch_path:/d' build/xschem/cm10t.spice > $@
+	sed '/^\*\* sch_path:/d' build/xschem/$*.spice > $@
 
 build/gds/cm10t.gds build/lef/cm10t.lef &: layout/cm10t.tcl sizing/cm10t.toml | check-env
 	@mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t.tcl
+
+# ----------------------------------------------------------------------------
+#  Sizing tool
+# ----------------------------------------------------------------------------
+
+CALIBRATION_INPUTS = src/cutmargin/calibrate.py src/cutmargin/model.py src/cutmargin/kit.py \
+                     benches/calibrate.spice benches/vt_mismatch.spice signoff/cm10t.limits.toml
+
+calibrate: build/calib/calibrated.stamp
+
+build/calib/calibrated.stamp: $(CALIBRATION_INPUTS) | install check-env
+	$(CUTMARGIN) calibrate
+	$(CUTMARGIN) calibrate-mismatch
+	@touch $@
+
+# The sizer writes into build/, and the committed cm6t sizes must equal its
+# output. cm10t keeps the plan's start sizes (design review, B3).
+sizes: build/calib/calibrated.stamp
+	@mkdir -p build/sizing
+	$(CUTMARGIN) size cm6t --out build/sizing/cm6t.toml
+	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
+	cmp sizing/cm6t.toml build/sizing/cm6t.toml
+
+confirm: build/calib/calibrated.stamp netlist
+	$(CUTMARGIN) confirm cm6t --pending signoff/pending
+	$(CUTMARGIN) confirm cm10t --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 #  Sign-off and tests

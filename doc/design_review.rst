@@ -40,15 +40,20 @@ item stands in signoff/pending.
        to 1.1 V against 0.22 to 0.30 V in ngspice.
      - high
      - The calibrated model is EKV-style, fitted from 0 V.
-     - Not built. Calibration tests at VGS = VDS = VDD and 0.3 V come with
-       the sizing tool.
+     - test_calibrate.py holds every size of both types within 5% at
+       VGS = VDS = VDD and 20% at 0.3 V, at tt, ss_hot and ff_cold. The
+       DRV comparison of ``cutmargin confirm`` agrees within 20% at ss_hot
+       and ff_hot and misses at tt, where its rows stand in
+       signoff/pending.
    * - R3
      - The bare Pelgrom coefficient understates the NMOS sigma(Vt) by 2.6
        to 4.1 times, because the kit scales it by a geometry factor.
      - high
-     - sigma(Vt) is calibrated from 200 instances of each device at the
-       mismatch corner.
-     - Not built. See also S1.
+     - sigma(Vt) is calibrated from 200 instances of each device type and
+       size at the mismatch corner.
+     - ``cutmargin calibrate-mismatch`` and test_calibrate.py, which hold
+       each size's sigma within the 99% band of the kit's own sigma. See
+       also S1.
    * - R4
      - ngspice draws new mismatch at every reset, so a sample split over
        several sweeps mixes cells.
@@ -64,9 +69,10 @@ item stands in signoff/pending.
      - cm6t has no WWL or WCS, so a bench pinned to cm10t cannot drive it.
      - medium
      - Benches take their line levels from the cell description.
-     - The hsnm and rsnm benches read cells/cm10t.toml
-       (test_bench.py::test_hold_levels, test_read_levels). cm6t is not
-       built.
+     - The benches read the cell description
+       (test_bench.py::test_hold_levels, test_read_levels), and
+       ``cutmargin confirm cm6t`` runs the hsnm, rsnm, ncurve and drv
+       benches on cm6t.
    * - R6
      - A passive one-port has no N-curve to check the WTI measurement
        against.
@@ -83,14 +89,19 @@ item stands in signoff/pending.
      - A run fails on any log line with "error", "skipped" or "not found",
        and every output file is removed before the run and must exist
        after it.
-     - test_spice.py with a misspelt parameter and an aborted sweep. The
-       printed and compared sweep parameters come with calibration.
+     - test_spice.py and test_calibrate.py with a misspelt parameter and
+       an aborted sweep. Calibration also compares the printed W, L and
+       bias of every sweep with the request, and test_calibrate.py fails a
+       device that ignores its width.
    * - R8
      - The 20% agreement of predictions with ngspice was never gated.
      - high
      - CI runs the short form of confirm, and misses stand under
        cutmargin:agreement:FIGURE/CELL/CORNER.
-     - Not built.
+     - ``make confirm`` in CI runs HSNM, RSNM, DRV and WTI of both cells at
+       tt, ss_hot and ff_hot and fails when a miss has no row or a row has
+       no miss (test_confirm.py). The other corners and the sigma
+       comparison are not built.
    * - R9
      - The extracted 16x16 array cannot run its pattern transient at three
        corners inside the CI budget.
@@ -107,21 +118,19 @@ item stands in signoff/pending.
      - Not built.
    * - S1
      - One A_VT per device type cannot fit the NMOS threshold spread. In
-       the run of benches/vt_mismatch.spice (tt_mm, seed 1, 200 instances
-       per size) sigma(Vt) of nfet_01v8 is 50.8 mV at 0.42/0.15, 25.0 mV
-       at 0.84/0.15, 14.8 mV at 1.26/0.15 and 27.0 mV at 0.42/0.30, so
-       sigma times sqrt(W L) runs from 6.4 to 12.8 mV.um. The best single
-       A_VT (10.3 mV.um) leaves three of the four sizes outside the 99%
-       band of 0.87 to 1.13. pfet_01v8 fits one A_VT of 5.7 mV.um within
-       the band at all four sizes.
+       the mismatch table of ``cutmargin calibrate-mismatch`` (tt_mm, seed
+       1, 200 instances per size) sigma(Vt) of nfet_01v8 is 58.9 mV at
+       0.42/0.15, 23.3 mV at 0.84/0.15 and 16.3 mV at 1.26/0.15, so sigma
+       times sqrt(W L) runs from 5.4 to 14.8 mV.um over the fourteen sizes.
+       The best single A_VT (9.9 mV.um) leaves NMOS sizes outside the 99%
+       band of 0.87 to 1.13. pfet_01v8 fits one A_VT of 6.0 mV.um.
      - high
      - The mismatch calibration keeps sigma(Vt) as a table over the
-       allowed W and L of each device type, and the sizer interpolates in
-       it. The Pelgrom comparison of section 9 of the plan runs at several
-       sizes, 0.42/0.15 and 0.84/0.15 among them.
-     - Not built. The calibration comes with the sizing tool, and its
-       comparison stands in signoff/pending as
-       cutmargin:agreement:sigma_vt/*.
+       calibrated W and L of each device type, and the sizer interpolates in
+       it. Each size is compared with the kit's own sigma, 0.42/0.15 and
+       0.84/0.15 among them.
+     - test_calibrate.py: every size within the 99% band of the kit's
+       sigma for two seeds, and a single A_VT shown to miss NMOS sizes.
    * - B1
      - A symmetric cell keeps both values in the retention transient even
        below its DRV, because nothing pushes it off its symmetric path, so
@@ -142,3 +151,15 @@ item stands in signoff/pending.
        over 1 us.
      - The retention run of every drv bench, which would fail on a cell
        left on its metastable point.
+   * - B3
+     - The sizer's cm10t (NL and NR 0.52/0.15, AL and AR 0.42/0.25, the
+       rest 0.42/0.15) meets every row after extraction in a copy of the
+       project (RSNM 308.9 mV at ff_hot, WTI 24.0 uA at ss_cold, DRV 260
+       mV, 10.46 um2). The specification's weak pull-down fault, a cell
+       ratio of 1, then means NL and NR at 0.42/0.25, which keeps RSNM at
+       252.2 mV at ff_hot and no longer fails rsnm_worst.
+     - medium
+     - The start sizes stay in sizing/cm10t.toml, where the fault gives
+       234.0 mV and is caught. The sizer's output is written to
+       build/sizing/cm10t.toml in every CI run.
+     - ``make sizes`` in CI, and the weak_pulldown fault of signoff run.

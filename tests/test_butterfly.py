@@ -121,6 +121,36 @@ def test_lobe_just_closed():
 
 
 # ----------------------------------------------------------------------------
+#  Three stable states
+# ----------------------------------------------------------------------------
+
+def stairs(vin, first, second, middle=0.9):
+    """VDD below first, middle up to second, 0 above, with 1 mV edges."""
+    return np.interp(vin, [0.0, first, first + 0.001, second, second + 0.001, VDD],
+                     [VDD, VDD, middle, middle, 0.0, 0.0])
+
+
+def three_state(forward_steps, reverse_steps):
+    q = np.linspace(0.0, VDD, 3601)
+    return (q, stairs(q, *forward_steps)), (q, stairs(q, *reverse_steps))
+
+
+def test_middle_state_smaller_eye_upper_left():
+    # Eyes: upper left min(0.4, VDD - 1.2) = 0.4, lower right min(VDD - 1.3, 0.5) = 0.5
+    result = butterfly(*three_state((0.4, 1.3), (0.5, 1.2)))
+    assert result.upper_left == pytest.approx(0.4, abs=2e-3)
+    assert result.lower_right == pytest.approx(0.5, abs=2e-3)
+    assert result.snm == pytest.approx(0.4, abs=2e-3)
+
+
+def test_middle_state_smaller_eye_lower_right():
+    result = butterfly(*three_state((0.5, 1.2), (0.4, 1.3)))
+    assert result.upper_left == pytest.approx(0.5, abs=2e-3)
+    assert result.lower_right == pytest.approx(0.4, abs=2e-3)
+    assert result.snm == pytest.approx(0.4, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
 #  Bad input
 # ----------------------------------------------------------------------------
 

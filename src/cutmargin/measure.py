@@ -116,14 +116,14 @@ def butterfly(forward, reverse, tolerance=1e-9):
     gap = np.interp(grid, u1, v1) - np.interp(grid, u2, v2)
     sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
 
-    # Metastable crossings: the forward curve passes from above to below
+    # Metastable crossings: the forward curve passes from above to below.
+    # With more than one, a third stable state sits between them, and the
+    # eyes of the two data states are the outer lobes.
     signed = np.flatnonzero(sign)
     falls = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if sign[a] > 0 and sign[b] < 0]
     if not falls:
         return Butterfly(snm=0.0, upper_left=0.0, lower_right=0.0, closed=True)
-    if len(falls) > 1:
-        raise MeasureError(f"{len(falls)} metastable crossings; a butterfly has one")
-    last_above, first_below = falls[0]
+    last_above, first_below = falls[0][0], falls[-1][1]
 
     start = last_above
     while start > 0 and sign[start - 1] > 0:

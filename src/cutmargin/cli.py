@@ -1,0 +1,148 @@
+# ============================================================================
+#  cli.py   command line of cutmargin
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from cutmargin import CutmarginError
+from cutmargin.calibrate import add_calibrate_command, load_mismatch
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.kit import load_corners, select_corners
+from cutmargin.model import load_corner
+from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
+
+LIMITS        = Path("signoff/cm10t.limits.toml")
+CALIBRATION   = Path("build/calib")
+SHORT_CORNERS = ("tt", "ss_hot", "ff_hot")
+
+
+# ----------------------------------------------------------------------------
+#  Models
+# ----------------------------------------------------------------------------
+
+class Models:
+    """Calibrated tables of each corner and the mismatch table, read on first use."""
+
+    def __init__(self, folder=CALIBRATION):
+        self.folder = Path(folder)
+        self._tables = {}
+        self._mismatch = None
+
+    def tables(self, corner):
+        if corner not in self._tables:
+            self._tables[corner] = load_corner(self.folder / f"{corner}.json")[1]
+        return self._tables[corner]
+
+    def sigma_vt(self, device, w, l):
+        """sigma(Vt) in V; the mismatch table keeps mV."""
+        if self._mismatch is None:
+            self._mismatch = load_mismatch(self.folder / "mismatch.json")
+        return 1e-3 * self._mismatch.sigma_vt(device, w, l)
+
+
+def predictor(cell, folder=CALIBRATION):
+    models = Models(folder)
+    return Predictor(cell, models.tables, models.sigma_vt)
+
+
+# ----------------------------------------------------------------------------
+#  Commands
+# ----------------------------------------------------------------------------
+
+def command_size(args):
+    cell = load_cell(Path("cells") / f"{args.cell}.toml")
+    spec = Path(args.spec or f"specs/{args.cell}.toml")
+    out = Path(args.out or f"sizing/{args.cell}.toml")
+    targets = load_spec(spec, cell, load_corners(LIMITS))
+    sizes, worst, evaluated = size(cell, targets, predictor(cell, args.calibration))
+    write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst))
+    print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated")
+    for target in targets:
+        value, corner = worst[target.figure]
+        print(f"  {target.figure:<11} {value:9.1f} at {corner:<8} ({target.bound} {target.limit:g}, "
+              f"guard {target.guard:g})")
+
+
+def command_predict(args):
+    cell = load_cell(Path("cells") / f"{args.cell}.toml")
+    sizing = Path(args.sizing or f"sizing/{args.cell}.toml")
+    sizes = load_sizing(sizing, cell)
+    model = predictor(cell, args.calibration)
+    corners = select_corners(load_corners(LIMITS), args.corners.split(","))
+    print(f"{'corner':<8} {'hsnm_mv':>9} {'rsnm_mv':>9} {'drv_mv':>9} {'sigma_hsnm_mv':>14} {'wti_ua':>9}")
+    for corner in corners:
+        values = [model.value(figure, sizes, corner) for figure in ("hsnm_mv", "rsnm_mv", "drv_mv")]
+        sigma = model.sigma_hsnm(sizes, corner)
+        wti = model.value("wti_ua", sizes, corner)
+        print(f"{corner.name:<8} {values[0]:9.1f} {values[1]:9.1f} {values[2]:9.0f} {sigma:14.2f} {wti:9.2f}")
+
+
+def command_confirm(args):
+    from cutmargin.confirm import BENCHES, check_pending, confirm, pending_keys, write_table
+    cell_path = Path("cells") / f"{args.cell}.toml"
+    cell = load_cell(cell_path)
+    sizes = load_sizing(Path("sizing") / f"{args.cell}.toml", cell)
+    netlist = Path("build/netlist") / f"{args.cell}.spice"
+    if not netlist.is_file():
+        raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
+    corners = select_corners(load_corners(LIMITS), args.corners.split(","))
+    figures = args.figures.split(",")
+    unknown = [figure for figure in figures if figure not in BENCHES]
+    if unknown:
+        raise CutmarginError(f"no bench gives {unknown[0]}; known are {', '.join(BENCHES)}")
+    rows = confirm(cell, cell_path, netlist, sizes, corners, figures, predictor(cell, args.calibration),
+                   Path("build/confirm") / args.cell, args.workers)
+    table = Path("build/confirm") / f"{args.cell}.csv"
+    write_table(table, rows)
+    print(f"{'corner':<8} {'figure':<9} {'predicted':>10} {'simulated':>10} {'error':>8}")
+    for row in rows:
+        mark = "" if row.agrees else "  miss"
+        print(f"{row.corner:<8} {row.figure:<9} {row.predicted:10.2f} {row.simulated:10.2f} "
+              f"{100 * row.error:+7.1f}%{mark}")
+    print(f"written to {table}")
+    if args.pending:
+        problems = check_pending(rows, pending_keys(args.pending))
+        if problems:
+            raise CutmarginError(f"{args.pending}: " + "; ".join(problems))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cutmargin")
+    parser.add_argument("--calibration", default=str(CALIBRATION), help="folder of the calibration")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    sizing = sub.add_parser("size", help="write sizing/CELL.toml from specs/CELL.toml")
+    sizing.add_argument("cell")
+    sizing.add_argument("--spec", help="spec file, default specs/CELL.toml")
+    sizing.add_argument("--out", help="sizing file, default sizing/CELL.toml")
+    sizing.set_defaults(handler=command_size)
+
+    predict = sub.add_parser("predict", help="predicted margins of a sized cell")
+    predict.add_argument("cell")
+    predict.add_argument("--sizing", help="sizing file, default sizing/CELL.toml")
+    predict.add_argument("--corners", default=",".join(SHORT_CORNERS))
+    predict.set_defaults(handler=command_predict)
+
+    confirming = sub.add_parser("confirm", help="predicted margins against ngspice on the schematic")
+    confirming.add_argument("cell")
+    confirming.add_argument("--corners", default=",".join(SHORT_CORNERS))
+    confirming.add_argument("--figures", default="hsnm_mv,rsnm_mv,drv_mv,wti_ua")
+    confirming.add_argument("--pending", help="check the misses against this pending list")
+    confirming.add_argument("--workers", type=int, help="benches run at once, default the core count")
+    confirming.set_defaults(handler=command_confirm)
+
+    add_calibrate_command(sub)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except CutmarginError as error:
+        print(f"cutmargin {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+# ============================================================================
+#  confirm.py   predicted margins against the benches in ngspice
+# ============================================================================
+
+import csv
+import fnmatch
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from cutmargin import CutmarginError
+from cutmargin.kit import model_library
+
+AGREEMENT = 0.20
+ROW_PREFIX = "cutmargin:agreement:"
+
+# figure: bench arguments after the cell description
+BENCHES = {
+    "hsnm_mv": ["snm", "--deck", "benches/snm.spice", "--mode", "hold", "--figure", "hsnm_mv"],
+    "rsnm_mv": ["snm", "--deck", "benches/snm.spice", "--mode", "read", "--figure", "rsnm_mv"],
+    "wti_ua":  ["ncurve", "--deck", "benches/ncurve.spice"],
+    "drv_mv":  ["drv", "--deck", "benches/drv.spice", "--retention", "benches/retention.spice"],
+}
+
+
+@dataclass(frozen=True)
+class Row:
+    cell:      str
+    corner:    str
+    figure:    str
+    predicted: float
+    simulated: float
+
+    @property
+    def error(self):
+        return (self.predicted - self.simulated) / abs(self.simulated)
+
+    @property
+    def agrees(self):
+        return abs(self.error) <= AGREEMENT + 1e-12
+
+    @property
+    def key(self):
+        return f"{ROW_PREFIX}{self.figure}/{self.cell}/{self.corner}"
+
+
+# ----------------------------------------------------------------------------
+#  Bench runs
+# ----------------------------------------------------------------------------
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise CutmarginError(f"{source}: unparsed line '{line}'")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise CutmarginError(f"{source}: '{value}' of {name} is no number") from None
+    return figures
+
+
+def run_bench(cell_path, netlist, corner, figure, folder):
+    """One bench on the schematic netlist at one corner, as signoff would run it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".lib {model_library()} {corner.process}\n.temp {corner.temp:g}\n")
+    environment = dict(os.environ,
+                       SIGNOFF_HEADER=str(header.resolve()),
+                       SIGNOFF_NETLIST=str(Path(netlist).resolve()),
+                       SIGNOFF_DIR=str(folder.resolve()),
+                       SIGNOFF_VDD=f"{corner.vdd:g}",
+                       PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    command = [sys.executable, "-m", "cutmargin.bench", BENCHES[figure][0], "--cell", str(cell_path),
+               *BENCHES[figure][1:]]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    (folder / "bench.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CutmarginError(f"{figure} at {corner.name} failed: {result.stderr.strip()}")
+    figures = parse_figures(result.stdout, folder / "bench.log")
+    if figure not in figures:
+        raise CutmarginError(f"{figure} at {corner.name} printed no {figure}")
+    return figures[figure]
+
+
+def confirm(cell, cell_path, netlist, sizes, corners, figures, predictor, folder, workers=None):
+    """Predicted and simulated value of each figure at each corner."""
+    jobs = [(corner, figure) for corner in corners for figure in figures]
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        simulated = list(pool.map(
+            lambda job: run_bench(cell_path, netlist, job[0], job[1],
+                                  Path(folder) / job[0].name / job[1]), jobs))
+    return [Row(cell.name, corner.name, figure, predictor.value(figure, sizes, corner), value)
+            for (corner, figure), value in zip(jobs, simulated)]
+
+
+def write_table(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "figure", "predicted", "simulated", "error_pct", "agrees"])
+        for row in rows:
+            writer.writerow([row.cell, row.corner, row.figure, f"{row.predicted:.3f}",
+                             f"{row.simulated:.3f}", f"{100 * row.error:.1f}", "yes" if row.agrees else "no"])
+
+
+# ----------------------------------------------------------------------------
+#  Pending rows
+# ----------------------------------------------------------------------------
+
+def pending_keys(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CutmarginError(f"{path}: no such file") from None
+    keys = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise CutmarginError(f"{path}:{number}: a row needs a key and a reason")
+        keys.append(fields[0])
+    return keys
+
+
+def check_pending(rows, keys):
+    """Problems between the misses of a run and the agreement rows of the pending list.
+
+    Every miss needs its own row, a row naming a figure, cell and corner of
+    the run needs a miss, and no wider row may cover an item of the run.
+    """
+    problems = []
+    run = {row.key: row for row in rows}
+    rows_here = [key for key in keys if key.startswith(ROW_PREFIX)]
+    for key in rows_here:
+        if key in run:
+            if run[key].agrees:
+                problems.append(f"{key} is pending, but the prediction agrees "
+                                f"({100 * run[key].error:+.1f}%): remove the row")
+        elif any(ch in key for ch in "*?[") and any(fnmatch.fnmatchcase(item, key) for item in run):
+            problems.append(f"{key} covers figures of this run: narrow it to FIGURE/CELL/CORNER")
+    for key, row in run.items():
+        if not row.agrees and key not in rows_here:
+            problems.append(f"{key} misses by {100 * row.error:+.1f}% and has no pending row")
+    return problems

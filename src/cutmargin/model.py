@@ -1,0 +1,154 @@
+# ============================================================================
+#  model.py   EKV-style device model and its parameter tables
+# ============================================================================
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cutmargin import CutmarginError
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+PARAMETERS = ("vt0", "n", "kp", "theta", "eta", "lam")
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+# ----------------------------------------------------------------------------
+#  Current of one size
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Params:
+    vt0:   float
+    n:     float
+    kp:    float
+    theta: float
+    eta:   float
+    lam:   float
+
+
+def _softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def drain_current(params, w, l, vgs, vds, temp_c):
+    """Drain current in A of an NMOS, or of a PMOS in source-referred magnitudes.
+
+    vgs and vds may be arrays; a negative vds swaps drain and source, so the
+    current changes sign. kp is in A/V2 per square.
+    """
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    ut = thermal_voltage(temp_c)
+    sign = np.where(vds < 0.0, -1.0, 1.0)
+    vgs_eff = np.where(vds < 0.0, vgs - vds, vgs)
+    vds_abs = np.abs(vds)
+    vt = params.vt0 - params.eta * vds_abs
+    pinch = (vgs_eff - vt) / params.n
+    forward = _softplus(pinch / (2.0 * ut)) ** 2
+    reverse = _softplus((pinch - vds_abs) / (2.0 * ut)) ** 2
+    specific = 2.0 * params.n * params.kp * (w / l) * ut * ut
+    overdrive = 2.0 * params.n * ut * _softplus(pinch / (2.0 * ut))
+    current = specific * (forward - reverse) * (1.0 + params.lam * vds_abs) / (1.0 + params.theta * overdrive)
+    return sign * current
+
+
+# ----------------------------------------------------------------------------
+#  Tables over size
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SizeFit:
+    w:      float
+    l:      float
+    params: Params
+
+
+class DeviceTable:
+    """Fitted parameters over a grid of W and L, interpolated in 1/W and 1/L."""
+
+    def __init__(self, device, temp_c, fits):
+        if not fits:
+            raise CutmarginError(f"no fitted sizes for {device}")
+        self.device = device
+        self.temp_c = temp_c
+        self.fits = list(fits)
+        self.widths = sorted({fit.w for fit in self.fits})
+        self.lengths = sorted({fit.l for fit in self.fits})
+        self._grid = {(fit.w, fit.l): fit.params for fit in self.fits}
+        missing = [(w, l) for w in self.widths for l in self.lengths if (w, l) not in self._grid]
+        if missing:
+            raise CutmarginError(f"{device}: the fitted sizes are no full grid, missing {missing[0]}")
+
+    def params(self, w, l):
+        def bracket(values, x):
+            if len(values) == 1 or x <= values[0]:
+                return values[0], values[0], 0.0
+            if x >= values[-1]:
+                return values[-1], values[-1], 0.0
+            upper = next(i for i, value in enumerate(values) if value >= x)
+            low, high = values[upper - 1], values[upper]
+            share = (1.0 / x - 1.0 / low) / (1.0 / high - 1.0 / low)
+            return low, high, share
+
+        w_low, w_high, w_share = bracket(self.widths, w)
+        l_low, l_high, l_share = bracket(self.lengths, l)
+        blend = {}
+        for name in PARAMETERS:
+            corners = [getattr(self._grid[(a, b)], name) for a in (w_low, w_high) for b in (l_low, l_high)]
+            low_w = corners[0] * (1 - l_share) + corners[1] * l_share
+            high_w = corners[2] * (1 - l_share) + corners[3] * l_share
+            blend[name] = low_w * (1 - w_share) + high_w * w_share
+        return Params(**blend)
+
+    def current(self, w, l, vgs, vds):
+        return drain_current(self.params(w, l), w, l, vgs, vds, self.temp_c)
+
+
+# ----------------------------------------------------------------------------
+#  Files
+# ----------------------------------------------------------------------------
+
+def save_corner(path, corner, tables, extra=None):
+    """Write the fitted tables of one corner as JSON, through a temporary name."""
+    data = {
+        "corner": corner,
+        "devices": {
+            name: {"temp_c": table.temp_c,
+                   "sizes": [{"w": fit.w, "l": fit.l, **asdict(fit.params)} for fit in table.fits]}
+            for name, table in tables.items()
+        },
+    }
+    if extra:
+        data.update(extra)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scratch = path.with_suffix(path.suffix + ".part")
+    scratch.write_text(json.dumps(data, indent=1, sort_keys=True))
+    scratch.replace(path)
+
+
+def load_corner(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        tables = {}
+        for name, entry in data["devices"].items():
+            fits = [SizeFit(size["w"], size["l"], Params(**{key: size[key] for key in PARAMETERS}))
+                    for size in entry["sizes"]]
+            tables[name] = DeviceTable(name, entry["temp_c"], fits)
+    except FileNotFoundError:
+        raise CutmarginError(f"{path}: no calibration; run cutmargin calibrate") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CutmarginError(f"{path}: garbled calibration ({error})") from None
+    for table in tables.values():
+        for fit in table.fits:
+            if not all(math.isfinite(getattr(fit.params, name)) for name in PARAMETERS):
+                raise CutmarginError(f"{path}: a parameter of {table.device} is not finite")
+    return data["corner"], tables

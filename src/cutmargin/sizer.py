@@ -1,0 +1,265 @@
+# ============================================================================
+#  sizer.py   smallest cell meeting its margin targets
+# ============================================================================
+
+import itertools
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from cutmargin import CutmarginError
+from cutmargin import equations
+from cutmargin.kit import select_corners
+from cutmargin.model import load_corner
+
+GROUPS         = ("pull_up", "pull_down", "read_access", "write_access")
+COARSE_WIDTHS  = (0.42, 0.63, 0.84, 1.26, 1.68)
+SHORT          = 0.15
+LONG           = 0.25
+GRID           = 0.01
+MIN_WIDTH      = 0.42
+DIFF_SPACING   = 0.27
+GATE_SPACING   = 0.28
+FIGURES        = ("hsnm_mv", "rsnm_mv", "hsnm_mc_mv", "wti_ua", "drv_mv")
+
+
+@dataclass(frozen=True)
+class Target:
+    figure:  str
+    bound:   str
+    limit:   float
+    guard:   float
+    corners: tuple
+
+    def goal(self):
+        return self.limit + self.guard if self.bound == "min" else self.limit - self.guard
+
+    def met(self, value):
+        return value >= self.goal() if self.bound == "min" else value <= self.goal()
+
+
+# ----------------------------------------------------------------------------
+#  Specification
+# ----------------------------------------------------------------------------
+
+def load_spec(path, cell, corners):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CutmarginError(f"{path}: no such spec") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CutmarginError(f"{path}: not valid TOML ({error})") from None
+    if data.get("cell") != cell.name:
+        raise CutmarginError(f"{path}: the spec is for '{data.get('cell')}', not {cell.name}")
+    entries = data.get("targets")
+    if not isinstance(entries, dict) or not entries:
+        raise CutmarginError(f"{path}: no [targets] table")
+    targets = []
+    for figure, entry in entries.items():
+        if figure not in FIGURES:
+            raise CutmarginError(f"{path}: unknown figure '{figure}'; known are {', '.join(FIGURES)}")
+        bounds = [key for key in ("min", "max") if key in entry]
+        if len(bounds) != 1:
+            raise CutmarginError(f"{path}: target {figure} needs one of min or max")
+        limit, guard = entry[bounds[0]], entry.get("guard")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (limit, guard)) \
+                or guard < 0:
+            raise CutmarginError(f"{path}: target {figure} needs a number and a guard of 0 or more")
+        names = entry.get("corners", [corner.name for corner in corners])
+        try:
+            chosen = tuple(select_corners(corners, names))
+        except CutmarginError as error:
+            raise CutmarginError(f"{path}: target {figure}: {error}") from None
+        targets.append(Target(figure, bounds[0], float(limit), float(guard), chosen))
+    return targets
+
+
+# ----------------------------------------------------------------------------
+#  Predictions
+# ----------------------------------------------------------------------------
+
+class Predictor:
+    """Model figures of a cell, remembered by sizes and corner."""
+
+    def __init__(self, cell, tables, sigma_vt):
+        self.cell = cell
+        self.tables = tables
+        self.sigma_vt = sigma_vt
+        self._memory = {}
+
+    def circuit(self, sizes, corner):
+        return equations.Circuit(self.cell, sizes, self.tables(corner.name))
+
+    def value(self, figure, sizes, corner):
+        key = (figure, corner.name, tuple(sorted(sizes.items())))
+        if key not in self._memory:
+            self._memory[key] = self._compute(figure, sizes, corner)
+        return self._memory[key]
+
+    def _compute(self, figure, sizes, corner):
+        circuit = self.circuit(sizes, corner)
+        if figure == "hsnm_mv":
+            return 1e3 * equations.snm(circuit, "hold", corner.vdd).snm
+        if figure == "rsnm_mv":
+            return 1e3 * equations.snm(circuit, "read", corner.vdd).snm
+        if figure == "wti_ua":
+            try:
+                return 1e6 * equations.write_current(circuit, corner.vdd).wti
+            except CutmarginError:
+                return 0.0
+        if figure == "drv_mv":
+            return 1e3 * equations.drv(circuit, corner.vdd)
+        if figure == "hsnm_mc_mv":
+            mean = equations.snm(circuit, "hold", corner.vdd)
+            if mean.closed:
+                return 0.0
+            sigmas = {name: self.sigma_vt(device["type"], *sizes[name])
+                      for name, device in self.cell.devices.items()}
+            upper, lower = equations.sigma_snm(circuit, "hold", corner.vdd, sigmas)
+            return 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+        raise CutmarginError(f"no prediction of {figure}")
+
+    def sigma_hsnm(self, sizes, corner):
+        circuit = self.circuit(sizes, corner)
+        sigmas = {name: self.sigma_vt(device["type"], *sizes[name])
+                  for name, device in self.cell.devices.items()}
+        return 1e3 * max(equations.sigma_snm(circuit, "hold", corner.vdd, sigmas))
+
+
+# ----------------------------------------------------------------------------
+#  Search
+# ----------------------------------------------------------------------------
+
+def groups(cell):
+    """Devices sized together: each role's devices, a device in its first role only."""
+    taken, result = set(), []
+    for role in GROUPS:
+        members = tuple(name for name in cell.roles.get(role, ()) if name not in taken)
+        if members:
+            result.append((role, members))
+            taken.update(members)
+    loose = set(cell.devices) - taken
+    if loose:
+        raise CutmarginError(f"{cell.path}: devices in no sized role: {', '.join(sorted(loose))}")
+    return result
+
+
+def area(sizes):
+    """Area estimate in um2: each device with its share of diffusion and gate spacing."""
+    return sum((w + DIFF_SPACING) * (l + GATE_SPACING) for w, l in sizes.values())
+
+
+def expand(grouping, choice):
+    return {name: size for (_, members), size in zip(grouping, choice) for name in members}
+
+
+class Search:
+    def __init__(self, targets, predictor):
+        self.targets = targets
+        self.predictor = predictor
+        self.order = [(target, corner) for target in targets for corner in target.corners]
+        self.evaluated = 0
+
+    def feasible(self, sizes):
+        """All targets met; the pair that failed last is tried first next time."""
+        self.evaluated += 1
+        for index, (target, corner) in enumerate(self.order):
+            if not target.met(self.predictor.value(target.figure, sizes, corner)):
+                self.order.insert(0, self.order.pop(index))
+                return False
+        return True
+
+    def worst(self, sizes):
+        result = {}
+        for target in self.targets:
+            values = [(self.predictor.value(target.figure, sizes, corner), corner.name)
+                      for corner in target.corners]
+            result[target.figure] = min(values) if target.bound == "min" else max(values)
+        return result
+
+
+def size(cell, targets, predictor):
+    """Smallest-area coarse choice that meets every target, then shrunk on the fine grid.
+
+    The coarse widths are the calibrated ones at the shortest length, and a
+    minimum-width device at the long length stands for a weakened one.
+    """
+    grouping = groups(cell)
+    options = [(w, SHORT) for w in COARSE_WIDTHS] + [(MIN_WIDTH, LONG)]
+    search = Search(targets, predictor)
+    choices = sorted(itertools.product(options, repeat=len(grouping)),
+                     key=lambda choice: (area(expand(grouping, choice)), choice))
+    start = next((choice for choice in choices if search.feasible(expand(grouping, choice))), None)
+    if start is None:
+        largest = expand(grouping, choices[-1])
+        missed = [f"{target.figure} {value:.1f} at {corner} (needs {target.bound} {target.goal():g})"
+                  for target in targets
+                  for value, corner in [search.worst(largest)[target.figure]]
+                  if not target.met(value)]
+        raise CutmarginError("no allowed size meets every target; at the largest: " + "; ".join(missed))
+
+    # Shrink each group's width on the fine grid while every target holds
+    current = list(start)
+    changed = True
+    while changed:
+        changed = False
+        for index, (w, l) in enumerate(current):
+            low, high = 0, int(round((w - MIN_WIDTH) / GRID))
+            while low < high:
+                middle = (low + high) // 2
+                trial = list(current)
+                trial[index] = (round(MIN_WIDTH + middle * GRID, 2), l)
+                if search.feasible(expand(grouping, trial)):
+                    high = middle
+                else:
+                    low = middle + 1
+            narrowest = round(MIN_WIDTH + low * GRID, 2)
+            if narrowest < w - 1e-9:
+                current[index] = (narrowest, l)
+                changed = True
+    sizes = expand(grouping, current)
+    if not search.feasible(sizes):
+        raise CutmarginError("the shrunk sizes lost a target; the search is inconsistent")
+    return sizes, search.worst(sizes), search.evaluated
+
+
+# ----------------------------------------------------------------------------
+#  Sizing file
+# ----------------------------------------------------------------------------
+
+RULE = "# " + "=" * 76
+SECTION = "# " + "-" * 76
+
+
+def sizing_text(cell, sizes, spec_path, targets, worst):
+    width = max(len(name) for name in cell.devices)
+    lines = [RULE, f"#  {cell.name}.toml   device sizes of the {cell.name} bit cell", RULE, "",
+             f"# Written by cutmargin size from {spec_path}. Change the spec and run",
+             "# the sizer again rather than editing this file.", "",
+             f'cell      = "{cell.name}"',
+             'generator = "cutmargin size"',
+             f'spec      = "{spec_path}"',
+             'unit      = "um"', "",
+             SECTION, "#  Devices", SECTION, "", "[devices]"]
+    for name in cell.devices:
+        w, l = sizes[name]
+        lines.append(f"{name:<{width}} = {{ w = {w:.2f}, l = {l:.2f} }}")
+    lines += ["", SECTION, "#  Predicted margins at the worst corner", SECTION, "", "[predicted]"]
+    figure_width = max(len(target.figure) for target in targets)
+    for target in targets:
+        value, corner = worst[target.figure]
+        lines.append(f'{target.figure:<{figure_width}} = {{ value = {value:.1f}, corner = "{corner}", '
+                     f'{target.bound} = {target.limit:g}, guard = {target.guard:g} }}')
+    return "\n".join(lines) + "\n"
+
+
+def write_sizing(path, text):
+    """Write through a temporary name, so an interrupted run keeps the old file."""
+    path = Path(path)
+    tomllib.loads(text)
+    scratch = path.with_name(path.name + ".part")
+    scratch.write_text(text)
+    scratch.replace(path)

@@ -1,0 +1,3 @@
+cell = "cm10t"
+[targets]
+rsnm_mv = { min = 250, guard = 50 }

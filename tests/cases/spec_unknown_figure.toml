@@ -1,0 +1,3 @@
+cell = "cm6t"
+[targets]
+rnsm_mv = { min = 250, guard = 50 }

@@ -1,0 +1,444 @@
+# ============================================================================
+#  test_calibrate.py   device fits, session guards and mismatch table
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cutmargin import CutmarginError
+from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, WIDTHS,
+                                 FitMissError, add_calibrate_command, calibrate_corners,
+                                 calibrate_mismatch, check_echoes, check_temperatures, corner_deck,
+                                 draws_by_size, fitted_a_vt, load_mismatch, read_curve, read_show,
+                                 reusable_corner, run_mismatch, run_session, sampling_band,
+                                 sweep_commands, sweep_plan)
+from cutmargin.kit import (DEVICES, corner_files, load_corners, mismatch_coefficient, model_library,
+                           select_corners)
+from cutmargin.measure import read_columns
+from cutmargin.model import load_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff" / "cm10t.limits.toml"
+SWEEP_DECK = ROOT / "benches" / "calibrate.spice"
+MISMATCH_DECK = ROOT / "benches" / "vt_mismatch.spice"
+CORNERS = {corner.name: corner for corner in load_corners(LIMITS)}
+CHECKED = ("tt", "ss_hot", "ff_cold")
+SIZES = [(w, l) for w in WIDTHS for l in LENGTHS]
+SECOND_SEED = 2
+
+
+def test_tools_present():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert model_library().is_file()
+
+
+# ----------------------------------------------------------------------------
+#  Kit
+# ----------------------------------------------------------------------------
+
+def test_corners_of_limits_file():
+    assert list(CORNERS) == ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert (CORNERS["ss_hot"].process, CORNERS["ss_hot"].vdd, CORNERS["ss_hot"].temp) == ("ss", 1.8, 125.0)
+
+
+def test_repeated_corner_fails():
+    with pytest.raises(CutmarginError, match="defined twice"):
+        load_corners(CASES / "limits_repeated_corner.toml")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CutmarginError, match="no corner sf_hot"):
+        select_corners(list(CORNERS.values()), ["tt", "sf_hot"])
+
+
+def test_kit_coefficient_read_from_file():
+    for device in DEVICES:
+        coefficient = mismatch_coefficient(device)
+        line = coefficient.path.read_text().splitlines()[coefficient.line - 1]
+        assert f"sw_mm_vth0_sky130_fd_pr__{device} " in line
+        assert coefficient.value == float(line.split("=")[1].split(";")[0])
+
+
+def test_missing_kit_coefficient_fails(tmp_path):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "models_global_no_mismatch.spice", folder / "models_global.spice")
+    with pytest.raises(CutmarginError, match="0 definitions of sw_mm_vth0_sky130_fd_pr__nfet_01v8"):
+        mismatch_coefficient("nfet_01v8", tmp_path)
+    assert mismatch_coefficient("pfet_01v8", tmp_path).value == 5.856e-03
+
+
+# ----------------------------------------------------------------------------
+#  Sweep plan and echoes
+# ----------------------------------------------------------------------------
+
+def test_sweep_plan_covers_grid():
+    sweeps = sweep_plan(1.8)
+    assert len(sweeps) == 8 * len(SIZES)
+    assert len({sweep.name for sweep in sweeps}) == len(sweeps)
+    for w, l in SIZES:
+        kinds = sorted((s.kind, s.level) for s in sweeps if (s.w, s.l) == (w, l))
+        assert kinds == [("diode", 0.0), ("drain", 0.0), ("drain", 0.6), ("drain", 0.9), ("drain", 1.2),
+                         ("drain", 1.8), ("gate", 0.05), ("gate", 1.8)]
+
+
+def test_commands_alter_size_before_its_sweeps():
+    sweeps = sweep_plan(1.8, widths=(0.42, 0.63), lengths=(0.15,))
+    lines = sweep_commands(sweeps, 1.8).splitlines()
+    assert lines[:3] == ["alterparam w_gate = 0.42", "alterparam l_gate = 0.15", "reset"]
+    second = lines.index("alterparam w_gate = 0.63")
+    assert lines[second + 2] == "reset"
+    assert [line for line in lines if line.startswith("wrdata")][8].startswith("wrdata s008.txt")
+    assert sum(line.startswith("dc ") for line in lines) == len(sweeps)
+
+
+def echo_line(name, w, l, w_gate=None, l_gate=None):
+    return (f"sweep {name} nfet_01v8_w={w * 1e-6:g} nfet_01v8_l={l * 1e-6:g} pfet_01v8_w={w * 1e-6:g} "
+            f"pfet_01v8_l={l * 1e-6:g} w_gate={w_gate or w:g} l_gate={l_gate or l:g}")
+
+
+def test_echoes_accepted():
+    sweeps = sweep_plan(1.8, widths=(0.42,), lengths=(0.15,))
+    check_echoes("\n".join(echo_line(s.name, 0.42, 0.15) for s in sweeps), sweeps, "deck.spice")
+
+
+@pytest.mark.parametrize("fault", ["width", "parameter", "missing", "twice"])
+def test_echo_faults_fail(fault):
+    sweeps = sweep_plan(1.8, widths=(0.42,), lengths=(0.15,))
+    lines = [echo_line(s.name, 0.42, 0.15) for s in sweeps]
+    if fault == "width":
+        lines[3] = echo_line(sweeps[3].name, 0.63, 0.15, w_gate=0.42)
+    elif fault == "parameter":
+        lines[3] = echo_line(sweeps[3].name, 0.42, 0.15, l_gate=0.25)
+    elif fault == "missing":
+        del lines[3]
+    else:
+        lines.append(lines[3])
+    with pytest.raises(CutmarginError, match=sweeps[3].name):
+        check_echoes("\n".join(lines), sweeps, "deck.spice")
+
+
+def test_temperature_faults_fail():
+    log = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" * 2
+    check_temperatures(log, 2, 125.0, "deck.spice")
+    with pytest.raises(CutmarginError, match="ran at 125 C"):
+        check_temperatures(log, 2, -40.0, "deck.spice")
+    with pytest.raises(CutmarginError, match="2 analyses"):
+        check_temperatures(log, 3, 125.0, "deck.spice")
+
+
+def test_sweep_bias_checked():
+    sweep = sweep_plan(1.8)[0]
+    curve = read_curve(CASES / "sweep_gate_good.txt", sweep, 1.8, points=3)
+    assert curve.current["nfet_01v8"][-1] == pytest.approx(1.849e-4)
+    assert curve.current["pfet_01v8"][-1] == pytest.approx(1.618e-4)
+    with pytest.raises(CutmarginError, match="drain voltage is 50.000 mV off"):
+        read_curve(CASES / "sweep_gate_drain_off.txt", sweep, 1.8, points=3)
+    with pytest.raises(CutmarginError, match="4 points"):
+        read_curve(CASES / "sweep_gate_good.txt", sweep, 1.8, points=4)
+
+
+# ----------------------------------------------------------------------------
+#  Session faults
+# ----------------------------------------------------------------------------
+
+SHORT = sweep_plan(1.8, widths=(0.42, 0.63), lengths=(0.15,))
+
+
+def short_deck(template=None):
+    return corner_deck(template or SWEEP_DECK.read_text(), CORNERS["tt"], model_library(), SHORT)
+
+
+def test_misspelt_alterparam_fails(tmp_path):
+    deck = short_deck()
+    assert deck.count("alterparam w_gate = 0.63") == 1
+    with pytest.raises(CutmarginError):
+        run_session(deck.replace("alterparam w_gate = 0.63", "alterparam w_gte = 0.63"),
+                    CORNERS["tt"], tmp_path, SHORT)
+
+
+def test_aborted_sweep_fails_without_stale_file(tmp_path):
+    head, tail = short_deck().split("wrdata s009.txt", 1)
+    before, sweep = head.rsplit("dc VG", 1)
+    planted = (CASES / "sweep_gate_good.txt").read_text()
+    (tmp_path / "s009.txt").write_text(planted)
+    with pytest.raises(CutmarginError, match="not in the circuit"):
+        run_session(before + "dc VX" + sweep + "wrdata s009.txt" + tail, CORNERS["tt"], tmp_path, SHORT)
+    assert (tmp_path / "s009.txt").read_text() != planted
+
+    # ngspice writes the previous sweep under the aborted sweep's name, which
+    # the bias check refuses as well
+    with pytest.raises(CutmarginError, match="drain voltage"):
+        read_curve(tmp_path / "s009.txt", SHORT[9], 1.8)
+
+
+def test_device_ignoring_width_fails(tmp_path):
+    template, count = re.subn(r"^(XN1\s.*\s)w=\{w_gate\}", r"\1w=0.42", SWEEP_DECK.read_text(), flags=re.M)
+    assert count == 1
+    with pytest.raises(CutmarginError, match="sweep s008 ran with nfet_01v8_w = 4.2e-07, asked for 6.3e-07"):
+        run_session(short_deck(template), CORNERS["tt"], tmp_path, SHORT)
+
+
+# ----------------------------------------------------------------------------
+#  Fits at the check points
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    out = tmp_path_factory.mktemp("calib")
+    limits = out / "limits.toml"
+    shutil.copy(LIMITS, limits)
+    corners = select_corners(load_corners(limits), CHECKED)
+    try:
+        calibrate_corners(corners, SWEEP_DECK, out=out, workers=2, limits_path=limits, report=lambda text: None)
+    except FitMissError:
+        pass
+    return out, limits
+
+
+def diode_values(out, corner, w, l):
+    sweep = next(s for s in sweep_plan(corner.vdd) if (s.w, s.l, s.kind) == (w, l, "diode"))
+    table = read_columns(out / "run" / corner.name / f"{sweep.name}.txt", ["v(g)", "v(d)", "i(vd)", "i(vip)"])
+    values = {}
+    for level in (corner.vdd, CHECK_LOW):
+        at = np.flatnonzero(np.isclose(table["v(g)"], level, atol=1e-9) & np.isclose(table["v(d)"], level, atol=1e-9))
+        assert at.size == 1, f"the tied sweep has no point at {level} V"
+        values[level] = {"nfet_01v8": -table["i(vd)"][at[0]], "pfet_01v8": -table["i(vip)"][at[0]]}
+    return values
+
+
+@pytest.mark.parametrize("w, l", SIZES)
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("name", CHECKED)
+def test_fit_at_check_points(fitted, name, device, w, l):
+    out, _ = fitted
+    corner = CORNERS[name]
+    saved, tables = load_corner(out / f"{name}.json")
+    assert saved == name
+    measured = diode_values(out, corner, w, l)
+    for level, limit in ((corner.vdd, HIGH_LIMIT), (CHECK_LOW, LOW_LIMIT)):
+        predicted = float(tables[device].current(w, l, level, level))
+        error = predicted / measured[level][device] - 1.0
+        assert abs(error) <= limit, f"{device} {w}/{l} at {name}: {100 * error:+.1f}% at {level} V"
+
+
+def test_corner_file_records_check_errors(fitted):
+    out, _ = fitted
+    for name in CHECKED:
+        _, tables = load_corner(out / f"{name}.json")
+        data = (out / f"{name}.json").read_text()
+        for device in DEVICES:
+            assert tables[device].widths == list(WIDTHS) and tables[device].lengths == list(LENGTHS)
+            assert f'"{device}"' in data
+        assert '"high_error"' in data and '"low_error"' in data
+        assert not (out / f"{name}.json.part").exists()
+
+
+def test_reuse_only_when_newer_than_inputs(fitted):
+    out, limits = fitted
+    corner = CORNERS["tt"]
+    inputs = [limits, SWEEP_DECK, *corner_files(corner.process)]
+    assert reusable_corner(out / "tt.json", corner, inputs) is not None
+    assert reusable_corner(out / "tt.json", CORNERS["tt_hot"], inputs) is None
+    stamp = (out / "tt.json").stat().st_mtime
+    os.utime(limits, (stamp + 10.0, stamp + 10.0))
+    assert reusable_corner(out / "tt.json", corner, inputs) is None
+
+
+# ----------------------------------------------------------------------------
+#  Mismatch table
+# ----------------------------------------------------------------------------
+
+def test_sampling_band():
+    low, high = sampling_band(200, 0.99)
+    assert (round(low, 3), round(high, 3)) == (0.872, 1.130)
+
+
+def test_show_listing_read():
+    instances = read_show(CASES / "show_good.txt")
+    assert instances["m.xb0_1.msky130_fd_pr"] == {"vth": 0.873255, "w": 4.2e-07, "l": 1.5e-07}
+    draws = draws_by_size(instances, [(0.42, 0.15), (0.42, 0.25)], 2, "show_good.txt")
+    assert list(draws[(0.42, 0.25)]) == [0.648, 0.652]
+
+
+def test_show_listing_faults_fail():
+    with pytest.raises(CutmarginError, match="2 values for 3 instances"):
+        read_show(CASES / "show_short_row.txt")
+    with pytest.raises(CutmarginError, match="asked for 0.42 by 0.25 um"):
+        draws_by_size(read_show(CASES / "show_wrong_length.txt"), [(0.42, 0.15), (0.42, 0.25)], 2, "listing")
+    with pytest.raises(CutmarginError, match="bank 0 lacks 1 of its 3"):
+        draws_by_size(read_show(CASES / "show_good.txt"), [(0.42, 0.15), (0.42, 0.25)], 3, "listing")
+
+
+@pytest.fixture(scope="module")
+def mismatch(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mismatch")
+    calibrate_mismatch(MISMATCH_DECK, out=out, workers=2, report=lambda text: None)
+    second, _ = run_mismatch(MISMATCH_DECK.read_text(), out / "second", seed=SECOND_SEED, workers=2)
+    return load_mismatch(out / "mismatch.json"), second
+
+
+def table_row(table, device, w, l):
+    return next(row for row in table.data["devices"][device]["sizes"] if (row["w"], row["l"]) == (w, l))
+
+
+@pytest.mark.parametrize("w, l", SIZES)
+@pytest.mark.parametrize("device", DEVICES)
+def test_interpolation_at_calibrated_size(mismatch, device, w, l):
+    table, _ = mismatch
+    assert table.sigma_vt(device, w, l) == pytest.approx(table_row(table, device, w, l)["sigma_vt_mv"], rel=1e-12)
+
+
+def kit_sigma(device, w, l):
+    """sigma(Vt) in mV that the kit's mismatch model gives, worked from its text.
+
+    The nfet_01v8 subcircuit scales its mismatch draw, sw_mm_vth0 AGAUSS(0, 1, 1)
+    / sqrt(l w), by (0.008*8/l + 0.992)(0.035*7/w + 0.965)(0.001*56/(w l) + 0.999)
+    in delvto; the pfet_01v8 adds the draw to delvto unscaled.
+    """
+    coefficient = 1e3 * mismatch_coefficient(device).value
+    sigma = coefficient / math.sqrt(w * l)
+    if device == "nfet_01v8":
+        sigma *= (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return sigma
+
+
+def test_kit_sigma_hand_values():
+    assert kit_sigma("nfet_01v8", 0.42, 0.15) == pytest.approx(55.4, abs=0.1)
+    assert kit_sigma("nfet_01v8", 0.84, 0.15) == pytest.approx(24.4, abs=0.1)
+    assert kit_sigma("pfet_01v8", 0.42, 0.15) == pytest.approx(23.3, abs=0.1)
+
+
+# The seed 2 draw against the seed 1 table, held to the band of one draw
+# against the true sigma. Both are 200-sample sigmas, so their ratio spreads
+# wider than that band, and the kit comparison below is the gate that fits
+# the statistics. The misses stay listed.
+SEED_MISSES = {
+    (device, w, l): f"seed 2 draws {ratio} times the seed 1 sigma; both lie in the band of the kit's sigma"
+    for device in DEVICES
+    for (w, l), ratio in (((0.50, 0.25), 1.207), ((0.63, 0.25), 0.829))
+}
+
+
+def second_draw_cases():
+    cases = []
+    for device in DEVICES:
+        for w, l in SIZES:
+            marks = []
+            if (device, w, l) in SEED_MISSES:
+                marks = [pytest.mark.xfail(strict=True, reason=SEED_MISSES[(device, w, l)])]
+            cases.append(pytest.param(device, w, l, marks=marks, id=f"{device}-{w}-{l}"))
+    return cases
+
+
+@pytest.mark.parametrize("device, w, l", second_draw_cases())
+def test_second_draw_in_sampling_band(mismatch, device, w, l):
+    table, second = mismatch
+    values = second[device][(w, l)]
+    assert values.size == MISMATCH_COUNT
+    ratio = 1e3 * float(np.std(values, ddof=1)) / table.sigma_vt(device, w, l)
+    low, high = sampling_band()
+    assert low <= ratio <= high, f"{device} {w}/{l}: second draw {ratio:.3f} of the table"
+
+
+# Draws whose sigma falls outside the 99% band of a 200-sample sigma around
+# the kit's own value; with 56 comparisons at 99% one or two are expected.
+DRAW_MISSES = {}
+
+
+def draw_cases():
+    cases = []
+    for seed in ("table", "second"):
+        for device in DEVICES:
+            for w, l in SIZES:
+                marks = []
+                if (seed, device, w, l) in DRAW_MISSES:
+                    marks = [pytest.mark.xfail(strict=True, reason=DRAW_MISSES[(seed, device, w, l)])]
+                cases.append(pytest.param(seed, device, w, l, marks=marks, id=f"{seed}-{device}-{w}-{l}"))
+    return cases
+
+
+@pytest.mark.parametrize("seed, device, w, l", draw_cases())
+def test_draw_in_sampling_band_of_kit_sigma(mismatch, seed, device, w, l):
+    table, second = mismatch
+    if seed == "table":
+        sigma = table.sigma_vt(device, w, l)
+    else:
+        values = second[device][(w, l)]
+        assert values.size == MISMATCH_COUNT
+        sigma = 1e3 * float(np.std(values, ddof=1))
+    ratio = sigma / kit_sigma(device, w, l)
+    low, high = sampling_band()
+    assert low <= ratio <= high, f"{device} {w}/{l}: {seed} draw {ratio:.3f} of the kit's sigma"
+
+
+def test_one_a_vt_misses_nmos_sizes(mismatch):
+    table, _ = mismatch
+    rows = table.data["devices"]["nfet_01v8"]["sizes"]
+    a_vt = fitted_a_vt(rows)
+    assert a_vt == pytest.approx(table.data["devices"]["nfet_01v8"]["fitted_a_vt_mv_um"])
+    low, high = sampling_band()
+    ratios = [row["sigma_vt_mv"] * math.sqrt(row["w"] * row["l"]) / a_vt for row in rows]
+    outside = [ratio for ratio in ratios if not low <= ratio <= high]
+    assert outside, "one A_VT puts every NMOS size inside the sampling band"
+    narrow, wide = (table_row(table, "nfet_01v8", w, 0.15)["a_vt_mv_um"] for w in (0.42, 0.84))
+    assert narrow > 1.3 * wide
+
+
+def test_table_carries_kit_coefficient(mismatch):
+    table, _ = mismatch
+    for device in DEVICES:
+        entry = table.data["devices"][device]
+        assert entry["kit_a_vt_mv_um"] == pytest.approx(1e3 * mismatch_coefficient(device).value)
+        assert entry["kit_source"].startswith("$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice:")
+
+
+def test_interpolation_between_sizes(mismatch):
+    table, _ = mismatch
+    low, high = table.sigma_vt("nfet_01v8", 0.84, 0.15), table.sigma_vt("nfet_01v8", 0.63, 0.15)
+    assert low < table.sigma_vt("nfet_01v8", 0.72, 0.15) < high
+
+
+@pytest.mark.parametrize("w, l", [(0.40, 0.15), (1.70, 0.15), (0.84, 0.14), (0.84, 0.30)])
+def test_interpolation_refuses_outside_grid(mismatch, w, l):
+    table, _ = mismatch
+    with pytest.raises(CutmarginError, match="outside the calibrated"):
+        table.sigma_vt("nfet_01v8", w, l)
+
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="cutmargin")
+    add_calibrate_command(top.add_subparsers(dest="command", required=True))
+    return top
+
+
+def test_command_arguments():
+    args = parser().parse_args(["calibrate", "--corners", "tt,ss_hot", "--workers", "2", "--reuse"])
+    assert (args.corners, args.workers, args.reuse) == ("tt,ss_hot", 2, True)
+    assert callable(args.handler)
+    args = parser().parse_args(["calibrate-mismatch"])
+    assert (args.workers, args.reuse) == (None, False) and callable(args.handler)
+
+
+def test_command_refuses_no_workers():
+    with pytest.raises(SystemExit):
+        parser().parse_args(["calibrate", "--workers", "0"])
+
+
+def test_command_unknown_corner_fails(tmp_path):
+    args = parser().parse_args(["calibrate", "--corners", "tt,xx", "--limits", str(LIMITS), "--out", str(tmp_path)])
+    with pytest.raises(CutmarginError, match="no corner xx"):
+        args.handler(args)

@@ -1,0 +1,149 @@
+# ============================================================================
+#  test_equations.py   model equations against hand calculations
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cutmargin import CutmarginError
+from cutmargin import equations
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.model import DeviceTable, Params, SizeFit, thermal_voltage
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+# With n = 1 and no velocity saturation, DIBL or length modulation, the
+# model in strong inversion is the square law, I = kp W/L (Vov Vds - Vds2/2).
+SQUARE_N = Params(vt0=0.5, n=1.0, kp=300e-6, theta=0.0, eta=0.0, lam=0.0)
+SQUARE_P = Params(vt0=0.5, n=1.0, kp=75e-6, theta=0.0, eta=0.0, lam=0.0)
+
+
+def tables(nmos, pmos, temp_c=27.0):
+    return {"nfet_01v8": DeviceTable("nfet_01v8", temp_c, [SizeFit(0.42, 0.15, nmos)]),
+            "pfet_01v8": DeviceTable("pfet_01v8", temp_c, [SizeFit(0.42, 0.15, pmos)])}
+
+
+def cm10t(nmos=SQUARE_N, pmos=SQUARE_P, **changes):
+    cell = load_cell(ROOT / "cells" / "cm10t.toml")
+    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", cell)
+    sizes.update(changes)
+    return equations.Circuit(cell, sizes, tables(nmos, pmos))
+
+
+# ----------------------------------------------------------------------------
+#  Ratios
+# ----------------------------------------------------------------------------
+
+def test_cell_ratio():
+    assert equations.cell_ratio(cm10t(), "Q") == pytest.approx(2.0)
+    assert equations.cell_ratio(cm10t(NR=(1.26, 0.15)), "Q") == pytest.approx(3.0)
+    assert equations.cell_ratio(cm10t(NR=(1.26, 0.15)), "QB") == pytest.approx(2.0)
+
+
+def test_pull_up_ratio_counts_the_stack_in_series():
+    # PR 0.42/0.15 against WIL and WOL, each 0.84/0.15, in series: 2.8 / 2.8
+    assert equations.pull_up_ratio(cm10t(), "Q") == pytest.approx(1.0)
+    assert equations.pull_up_ratio(cm10t(WOL=(1.68, 0.15)), "Q") == pytest.approx(2.8 / (1 / (0.15 / 0.84 + 0.15 / 1.68)))
+
+
+# ----------------------------------------------------------------------------
+#  Read disturb
+# ----------------------------------------------------------------------------
+
+def test_read_disturb_square_law():
+    # Saturated access against a linear pull-down, CR = 2, a = VDD - Vt:
+    # (a - V)^2 = CR (2 a V - V^2), so V = a (1 - sqrt(CR / (1 + CR))).
+    a = VDD - 0.5
+    expected = a * (1.0 - math.sqrt(2.0 / 3.0))
+    assert expected == pytest.approx(0.23855, abs=1e-5)
+    assert equations.read_disturb(cm10t(), "Q", VDD) == pytest.approx(expected, abs=1e-4)
+
+
+def test_read_disturb_falls_with_cell_ratio():
+    assert equations.read_disturb(cm10t(NR=(1.68, 0.15)), "Q", VDD) < equations.read_disturb(cm10t(), "Q", VDD)
+
+
+# ----------------------------------------------------------------------------
+#  Write level
+# ----------------------------------------------------------------------------
+
+def test_write_level_square_law():
+    # Saturated PMOS pull-up against the linear NMOS stack, both W/L 2.8:
+    # r b^2 = 2 a Q - Q^2 with r = kp_p / kp_n, so Q = a - sqrt(a^2 - r b^2).
+    a = b = VDD - 0.5
+    expected = a - math.sqrt(a * a - 0.25 * b * b)
+    assert expected == pytest.approx(0.17417, abs=1e-5)
+    assert equations.write_level(cm10t(), "Q", VDD) == pytest.approx(expected, abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+#  Transfer curve and butterfly
+# ----------------------------------------------------------------------------
+
+def test_vtc_passes_switching_threshold():
+    # Both devices saturated at the trip point of a square-law inverter:
+    # VM = (Vtn + s (VDD - Vtp)) / (1 + s), s = sqrt(beta_p / beta_n).
+    circuit = cm10t()
+    ratio = math.sqrt((75e-6 * 0.42 / 0.15) / (300e-6 * 0.84 / 0.15))
+    trip = (0.5 + ratio * (VDD - 0.5)) / (1.0 + ratio)
+    v_in, v_out = equations.vtc(circuit, "QB", "hold", VDD, points=3601)
+    crossing = np.argmin(np.abs(v_out - v_in))
+    assert v_in[crossing] == pytest.approx(trip, abs=1e-3)
+    assert v_out[0] == pytest.approx(VDD, abs=1e-6)
+    assert v_out[-1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_read_margin_below_hold_margin():
+    circuit = cm10t()
+    hold = equations.snm(circuit, "hold", VDD)
+    read = equations.snm(circuit, "read", VDD)
+    assert 0.0 < read.snm < hold.snm
+    assert hold.upper_left == pytest.approx(hold.lower_right, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+#  Mismatch
+# ----------------------------------------------------------------------------
+
+def test_combine_root_sum_of_squares():
+    # dSNM/dVt of -0.5 and 0.3 with sigma(Vt) of 20 and 40 mV
+    assert equations.combine([-0.5 * 0.02, 0.3 * 0.04]) == pytest.approx(0.015620, abs=1e-6)
+
+
+def test_sigma_of_a_lone_device():
+    circuit = cm10t()
+    base = equations.snm(circuit, "hold", VDD)
+    shifted = equations.snm(circuit.shifted("NR", 0.01), "hold", VDD)
+    upper, lower = equations.sigma_snm(circuit, "hold", VDD, {"NR": 0.01})
+    step = abs(shifted.lower_right - base.lower_right) + abs(shifted.upper_left - base.upper_left)
+    assert 0.0 < max(upper, lower) < 2.0 * step
+
+
+# ----------------------------------------------------------------------------
+#  Retention
+# ----------------------------------------------------------------------------
+
+def test_drv_of_subthreshold_latch():
+    # Weak-inversion inverters of equal strength have a gain of
+    # (exp(VDD / 2 Ut) - 1) / n at the trip point, which is 1 at
+    # VDD = 2 Ut ln(1 + n).
+    deep = Params(vt0=0.8, n=1.5, kp=300e-6, theta=0.0, eta=0.0, lam=0.0)
+    cell = load_cell(CASES / "latch_cell.toml")
+    sizes = {name: (0.42, 0.15) for name in cell.devices}
+    circuit = equations.Circuit(cell, sizes, tables(deep, deep))
+    expected = 2.0 * thermal_voltage(27.0) * math.log(2.5)
+    assert expected == pytest.approx(0.04740, abs=1e-5)
+    found = equations.drv(circuit, VDD)
+    assert expected <= found < expected + equations.DRV_STEP
+
+
+def test_drv_refuses_cell_without_lobes():
+    strong = Params(vt0=-0.5, n=1.0, kp=300e-6, theta=0.0, eta=0.0, lam=0.0)
+    circuit = cm10t(nmos=strong, pmos=SQUARE_P)
+    with pytest.raises(CutmarginError):
+        equations.drv(circuit, VDD)

@@ -1,0 +1,190 @@
+# ============================================================================
+#  test_sizer.py   sizing search, spec files and the size command
+# ============================================================================
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cutmargin import CutmarginError
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.cli import main
+from cutmargin.kit import load_corners
+from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
+from cutmargin.sizer import (GRID, MIN_WIDTH, Predictor, Target, area, expand, groups,
+                             load_spec, size, sizing_text, write_sizing)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+CORNERS = load_corners(ROOT / "signoff" / "cm10t.limits.toml")
+TT = [corner for corner in CORNERS if corner.name == "tt"]
+CM6T = load_cell(ROOT / "cells" / "cm6t.toml")
+
+NMOS = Params(vt0=0.5, n=1.3, kp=300e-6, theta=0.5, eta=0.02, lam=0.1)
+PMOS = Params(vt0=0.5, n=1.3, kp=75e-6, theta=0.3, eta=0.02, lam=0.1)
+
+
+def tables(corner=None):
+    return {"nfet_01v8": DeviceTable("nfet_01v8", 27.0, [SizeFit(0.42, 0.15, NMOS)]),
+            "pfet_01v8": DeviceTable("pfet_01v8", 27.0, [SizeFit(0.42, 0.15, PMOS)])}
+
+
+def predictor(cell=CM6T):
+    return Predictor(cell, tables, lambda device, w, l: 0.01)
+
+
+# ----------------------------------------------------------------------------
+#  Search
+# ----------------------------------------------------------------------------
+
+def test_groups_take_each_device_once():
+    assert groups(CM6T) == [("pull_up", ("PL", "PR")), ("pull_down", ("NL", "NR")),
+                            ("read_access", ("AL", "AR"))]
+
+
+def test_area_grows_with_width_and_length():
+    base = {"A": (0.42, 0.15)}
+    assert area({"A": (0.43, 0.15)}) > area(base) and area({"A": (0.42, 0.25)}) > area(base)
+
+
+def test_sized_cell_meets_goal_and_is_a_local_minimum():
+    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
+    model = predictor()
+    sizes, worst, _ = size(CM6T, [target], model)
+    assert worst["rsnm_mv"][0] >= 300.0
+    for role, members in groups(CM6T):
+        w, l = sizes[members[0]]
+        if w - GRID < MIN_WIDTH - 1e-9:
+            continue
+        narrower = dict(sizes)
+        for name in members:
+            narrower[name] = (round(w - GRID, 2), l)
+        assert model.value("rsnm_mv", narrower, TT[0]) < 300.0 or area(narrower) >= area(sizes), role
+
+
+def test_larger_goal_gives_larger_cell():
+    small, _, _ = size(CM6T, [Target("rsnm_mv", "min", 300.0, 0.0, tuple(TT))], predictor())
+    large, _, _ = size(CM6T, [Target("rsnm_mv", "min", 400.0, 0.0, tuple(TT))], predictor())
+    assert area(large) > area(small)
+
+
+def test_goal_just_met_and_just_missed():
+    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
+    assert target.met(300.0) and not target.met(299.99)
+    ceiling = Target("drv_mv", "max", 700.0, 140.0, tuple(TT))
+    assert ceiling.met(560.0) and not ceiling.met(560.01)
+
+
+def test_unreachable_target_fails():
+    with pytest.raises(CutmarginError, match="no allowed size"):
+        size(CM6T, [Target("rsnm_mv", "min", 1500.0, 0.0, tuple(TT))], predictor())
+
+
+# ----------------------------------------------------------------------------
+#  Spec files
+# ----------------------------------------------------------------------------
+
+def test_spec_read():
+    targets = load_spec(ROOT / "specs" / "cm6t.toml", CM6T, CORNERS)
+    figures = {target.figure: target for target in targets}
+    assert figures["rsnm_mv"].goal() == 300.0 and len(figures["rsnm_mv"].corners) == 7
+    assert figures["drv_mv"].goal() == 560.0 and [c.name for c in figures["drv_mv"].corners] == ["ss_hot"]
+
+
+@pytest.mark.parametrize("name", ["spec_garbled.toml", "spec_unknown_figure.toml", "spec_both_bounds.toml",
+                                  "spec_unknown_corner.toml", "spec_other_cell.toml", "spec_missing.toml"])
+def test_bad_spec_fails(name):
+    with pytest.raises(CutmarginError, match=name):
+        load_spec(CASES / name, CM6T, CORNERS)
+
+
+# ----------------------------------------------------------------------------
+#  Sizing file
+# ----------------------------------------------------------------------------
+
+def test_sizing_file_round_trip(tmp_path):
+    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
+    sizes = {name: (0.84 if name.startswith("N") else 0.42, 0.15) for name in CM6T.devices}
+    out = tmp_path / "cm6t.toml"
+    write_sizing(out, sizing_text(CM6T, sizes, "specs/cm6t.toml", [target], {"rsnm_mv": (412.3, "tt")}))
+    assert load_sizing(out, CM6T) == sizes
+    assert 'generator = "cutmargin size"' in out.read_text()
+    assert not (tmp_path / "cm6t.toml.part").exists()
+
+
+# ----------------------------------------------------------------------------
+#  Size command
+# ----------------------------------------------------------------------------
+
+def calibration(folder):
+    for corner in CORNERS:
+        save_corner(folder / f"{corner.name}.json", corner.name, tables())
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    for part in ("cells", "signoff", "specs"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    (tmp_path / "sizing").mkdir()
+    previous = "# previous sizes\n"
+    (tmp_path / "sizing" / "cm6t.toml").write_text(previous)
+    calibration(tmp_path / "calib")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path, previous
+
+
+def run(*args):
+    return main(["--calibration", "calib", "size", *args])
+
+
+def test_size_unknown_cell(project, capsys):
+    folder, previous = project
+    assert run("nokitcell") == 1
+    assert "cells/nokitcell.toml" in capsys.readouterr().err
+    assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_missing_spec(project, capsys):
+    folder, previous = project
+    assert run("cm6t", "--spec", "specs/none.toml") == 1
+    assert "specs/none.toml" in capsys.readouterr().err
+    assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_garbled_spec(project, capsys):
+    folder, previous = project
+    (folder / "specs" / "garbled.toml").write_text("cell = \"cm6t\"\n[targets\n")
+    assert run("cm6t", "--spec", "specs/garbled.toml") == 1
+    assert "specs/garbled.toml" in capsys.readouterr().err
+    assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_unreachable_target(project, capsys):
+    folder, previous = project
+    (folder / "specs" / "hard.toml").write_text(
+        'cell = "cm6t"\n[targets]\nrsnm_mv = { min = 1500, guard = 0, corners = ["tt"] }\n')
+    assert run("cm6t", "--spec", "specs/hard.toml") == 1
+    error = capsys.readouterr().err
+    assert "no allowed size" in error and "rsnm_mv" in error
+    assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_missing_calibration(project, capsys):
+    folder, previous = project
+    (folder / "calib" / "tt.json").unlink()
+    (folder / "specs" / "easy.toml").write_text(
+        'cell = "cm6t"\n[targets]\nrsnm_mv = { min = 100, guard = 0, corners = ["tt"] }\n')
+    assert run("cm6t", "--spec", "specs/easy.toml") == 1
+    assert "calib/tt.json" in capsys.readouterr().err
+    assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_writes_file(project, capsys):
+    folder, _ = project
+    (folder / "specs" / "easy.toml").write_text(
+        'cell = "cm6t"\n[targets]\nrsnm_mv = { min = 250, guard = 50, corners = ["tt"] }\n')
+    assert run("cm6t", "--spec", "specs/easy.toml") == 0
+    sizes = load_sizing(folder / "sizing" / "cm6t.toml", CM6T)
+    ratio = (sizes["NL"][0] / sizes["NL"][1]) / (sizes["AL"][0] / sizes["AL"][1])
+    assert sizes["NL"] == sizes["NR"] and ratio > 1.0

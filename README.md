@@ -29,13 +29,26 @@ The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the
 
 `signoff run signoff/cm10t.toml` judges the built views against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what is not met yet, which CI prints after each run.
 
-## 4 Folders
+## 4 Sizing tool
+
+The `cutmargin` commands are listed below. Each runs from the project's root, and the Makefile targets in the last column run them for both cells.
+
+| command | action | target |
+|---|---|---|
+| cutmargin calibrate | fit the device model at every corner of the specification | make calibrate |
+| cutmargin calibrate-mismatch | sigma(Vt) of every calibrated size from 200 instances | make calibrate |
+| cutmargin size CELL | write the smallest sizes that meet specs/CELL.toml | make sizes |
+| cutmargin predict CELL | predicted HSNM, RSNM, DRV, sigma(HSNM) and WTI at tt, ss_hot and ff_hot | |
+| cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
+
+## 5 Folders
 
 The folders of the project are listed below.
 
 | folder | contents |
 |---|---|
 | src/cutmargin | the tool and its bench commands |
+| specs | margin targets of each cell |
 | cells | cell descriptions (ports, devices, bench roles) |
 | sizing | device sizes of each cell |
 | xschem | cell schematics and symbols |
@@ -45,4 +58,4 @@ The folders of the project are listed below.
 | signoff | sign-off configuration, locked limits copy, pending list |
 | tools | short generators |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
-| doc | design review |
+| doc | design review and calibration |
