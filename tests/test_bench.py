@@ -13,6 +13,7 @@ from cutmargin import CutmarginError
 from cutmargin.bench import fill, line_levels, main, pins, same_sweep
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.spice import expose_nodes
+from netlists import typed_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -132,13 +133,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def cell_netlist():
-    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
-    rows = [".subckt cm10t " + " ".join(CELL.ports)]
-    for name, device in CELL.devices.items():
-        w, l = sizes[name]
-        rows.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
-                    f"sky130_fd_pr__{device['type']} w={w} l={l}")
-    return "\n".join(rows + [".ends"]) + "\n"
+    return typed_netlist(CELL, load_sizing(ROOT / "sizing" / "cm10t.toml", CELL))
 
 
 @pytest.mark.parametrize("mode, low, high", [("hold", 650, 760), ("read", 380, 460)])

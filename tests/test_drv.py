@@ -12,6 +12,7 @@ from cutmargin.bench import (lowest_bistable, main, prepare, read_template, rete
                              retention_sources, supplies)
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.measure import Butterfly
+from netlists import typed_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = load_cell(ROOT / "cells" / "cm10t.toml")
@@ -87,12 +88,7 @@ LOPSIDED = {"PR": (1.26, 0.15), "NR": (0.42, 0.15)}
 def lopsided_netlist():
     sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
     sizes.update(LOPSIDED)
-    rows = [".subckt cm10t " + " ".join(CELL.ports)]
-    for name, device in CELL.devices.items():
-        w, l = sizes[name]
-        rows.append(f"X{name} {device['d']} {device['g']} {device['s']} {device['b']} "
-                    f"sky130_fd_pr__{device['type']} w={w} l={l}")
-    return "\n".join(rows + [".ends"]) + "\n"
+    return typed_netlist(CELL, sizes)
 
 
 def test_drv_agrees_with_retention(tmp_path, monkeypatch, capsys):

@@ -188,3 +188,33 @@ def test_size_writes_file(project, capsys):
     sizes = load_sizing(folder / "sizing" / "cm6t.toml", CM6T)
     ratio = (sizes["NL"][0] / sizes["NL"][1]) / (sizes["AL"][0] / sizes["AL"][1])
     assert sizes["NL"] == sizes["NR"] and ratio > 1.0
+
+
+# ----------------------------------------------------------------------------
+#  Predict command
+# ----------------------------------------------------------------------------
+
+def mismatch_table(folder, a_vt_mv_um=6.0):
+    sizes = [{"w": w, "l": l, "a_vt_mv_um": a_vt_mv_um} for w in (0.42, 1.68) for l in (0.15, 0.25)]
+    data = {"devices": {device: {"sizes": sizes} for device in ("nfet_01v8", "pfet_01v8")}}
+    (folder / "mismatch.json").write_text(__import__("json").dumps(data))
+
+
+def test_predict_prints_three_corners(project, capsys):
+    folder, _ = project
+    mismatch_table(folder / "calib")
+    shutil.copy(ROOT / "sizing" / "cm6t.toml", folder / "sizing" / "cm6t.toml")
+    assert main(["--calibration", "calib", "predict", "cm6t"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["corner", "hsnm_mv", "rsnm_mv", "drv_mv", "sigma_hsnm_mv", "wti_ua"]
+    rows = {line.split()[0]: [float(value) for value in line.split()[1:]] for line in lines[1:]}
+    assert list(rows) == ["tt", "ss_hot", "ff_hot"]
+    for hsnm, rsnm, drv, sigma, wti in rows.values():
+        assert 0.0 < rsnm < hsnm and 0.0 < drv < 1800.0 and sigma > 0.0 and wti > 0.0
+
+
+def test_predict_without_mismatch_table_fails(project, capsys):
+    folder, _ = project
+    shutil.copy(ROOT / "sizing" / "cm6t.toml", folder / "sizing" / "cm6t.toml")
+    assert main(["--calibration", "calib", "predict", "cm6t"]) == 1
+    assert "mismatch.json" in capsys.readouterr().err

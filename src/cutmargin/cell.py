@@ -23,13 +23,13 @@ class Cell:
     path:    Path
 
 
-def _read(path):
+def read_toml(path, kind="file"):
     path = Path(path)
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise CutmarginError(f"{path}: no such file") from None
+        raise CutmarginError(f"{path}: no such {kind}") from None
     except tomllib.TOMLDecodeError as error:
         raise CutmarginError(f"{path}: not valid TOML ({error})") from None
 
@@ -40,7 +40,7 @@ def _read(path):
 
 def load_cell(path):
     path = Path(path)
-    data = _read(path)
+    data = read_toml(path)
     try:
         name = data["name"]
         ports = tuple(data["ports"])
@@ -74,7 +74,7 @@ def load_cell(path):
 
 def load_sizing(path, cell):
     path = Path(path)
-    data = _read(path)
+    data = read_toml(path)
     if data.get("cell") != cell.name:
         raise CutmarginError(f"{path}: sizes are for '{data.get('cell')}', not {cell.name}")
     sizes = data.get("devices", {})

@@ -5,11 +5,11 @@
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from cutmargin import CutmarginError
+from cutmargin.cell import read_toml
 
 PDK            = "sky130A"
 LIBRARY        = "libs.tech/combined/sky130.lib.spice"
@@ -43,13 +43,7 @@ class Coefficient:
 def load_corners(path):
     """Corners of a limits file, in the order of the file."""
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CutmarginError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CutmarginError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CutmarginError(f"{path}: no [[corner]] table")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from cutmargin import CutmarginError
 from cutmargin import equations
+from cutmargin.cell import read_toml
 from cutmargin.kit import select_corners
 from cutmargin.model import load_corner
 
@@ -45,13 +46,7 @@ class Target:
 
 def load_spec(path, cell, corners):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CutmarginError(f"{path}: no such spec") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CutmarginError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "spec")
     if data.get("cell") != cell.name:
         raise CutmarginError(f"{path}: the spec is for '{data.get('cell')}', not {cell.name}")
     entries = data.get("targets")
