@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ import pytest
 
 from cutmargin.bench import main
 from cutmargin.measure import MeasureError, ncurve
+from netlists import bench_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -130,12 +130,7 @@ def cubic_netlist(k):
 
 
 def run_bench(tmp_path, monkeypatch, capsys, k):
-    (tmp_path / "header.spice").write_text("* no device models\n")
-    (tmp_path / "cells.spice").write_text(cubic_netlist(k))
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
-        monkeypatch.setenv(name, str(value))
+    bench_folder(monkeypatch, tmp_path, cubic_netlist(k), vdd=VDD)
     code = main(["ncurve", "--cell", str(CASES / "cubic_cell.toml"),
                  "--deck", str(ROOT / "benches" / "ncurve.spice")])
     captured = capsys.readouterr()

@@ -10,6 +10,7 @@ import pytest
 from cutmargin.bench import main
 from cutmargin.measure import MeasureError, crossing, read_columns
 from cutmargin.spice import run_ngspice
+from netlists import bench_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -90,12 +91,7 @@ def test_garbled_lengths_fail():
 # ----------------------------------------------------------------------------
 
 def run_bench(tmp_path, monkeypatch, capsys, netlist):
-    (tmp_path / "header.spice").write_text("* no device models\n")
-    (tmp_path / "cells.spice").write_text(netlist)
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD)):
-        monkeypatch.setenv(name, str(value))
+    bench_folder(monkeypatch, tmp_path, netlist, vdd=VDD)
     code = main(["wtrip", "--cell", str(CASES / "divider_cell.toml"),
                  "--deck", str(ROOT / "benches" / "wtrip.spice")])
     captured = capsys.readouterr()
