@@ -143,9 +143,10 @@ item stands in signoff/pending.
      - test_drv.py::test_drv_agrees_with_retention. The drv bench itself
        fails on any value lost at its DRV.
    * - B2
-     - With a hold of 100 us, ngspice stepped across a 10 ns supply ramp
-       and left the cell on its metastable point (Q 0.78 V, QB 0.92 V) at
-       full supply, which reads as lost data.
+     - In a retention run of the lopsided cell of B1 at tt, held at 240 mV
+       for 1 ms with 10 ns supply ramps and no step cap, ngspice stepped
+       across the restoring ramp and left the cell on its metastable point
+       (Q 0.78 V, QB 0.92 V) at full supply, which reads as lost data.
      - medium
      - The retention deck caps the time step at 20 ns and ramps the supply
        over 1 us.
@@ -153,11 +154,13 @@ item stands in signoff/pending.
        left on its metastable point.
    * - B3
      - The sizer's cm10t (NL and NR 0.52/0.15, AL and AR 0.42/0.25, the
-       rest 0.42/0.15) meets every row after extraction in a copy of the
-       project (RSNM 308.9 mV at ff_hot, WTI 24.0 uA at ss_cold, DRV 260
-       mV, 10.46 um2). The specification's weak pull-down fault, a cell
-       ratio of 1, then means NL and NR at 0.42/0.25, which keeps RSNM at
-       252.2 mV at ff_hot and no longer fails rsnm_worst.
+       rest 0.42/0.15) meets every row after extraction in a ``signoff
+       run`` of a copy of the project holding those sizes (RSNM 308.9 mV
+       at ff_hot, WTI 24.0 uA at ss_cold, DRV 260 mV, 10.46 um2). The
+       specification's weak pull-down fault, a cell ratio of 1, then means
+       NL and NR at 0.42/0.25, and ``signoff sim`` of the rsnm bench on
+       that extracted cell gives 252.2 mV at ff_hot, which no longer fails
+       rsnm_worst.
      - medium
      - The start sizes stay in sizing/cm10t.toml, where the fault gives
        234.0 mV and is caught. The sizer's output is written to

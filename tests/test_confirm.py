@@ -21,6 +21,11 @@ def test_agreement_just_inside_and_just_past():
     assert not row(120.1, 100.0).agrees and not row(79.9, 100.0).agrees
 
 
+def test_zero_in_ngspice_is_a_miss():
+    assert not row(5.0, 0.0).agrees and not row(-5.0, 0.0).agrees
+    assert row(0.0, 0.0).agrees
+
+
 def test_error_sign_follows_prediction():
     assert row(130.0, 100.0).error == pytest.approx(0.3)
     assert row(70.0, 100.0).error == pytest.approx(-0.3)

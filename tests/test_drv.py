@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.bench import (lowest_bistable, main, prepare, read_template, retention,
+import numpy as np
+
+from cutmargin.bench import (lost_values, lowest_bistable, main, prepare, read_template, retention,
                              retention_sources, supplies)
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.measure import Butterfly
@@ -26,7 +28,8 @@ SHUT = Butterfly(snm=0.0, upper_left=0.0, lower_right=0.0, closed=True)
 
 def test_coarse_supplies():
     levels = supplies(1.8, 0.1)
-    assert levels[0] == 1.8 and levels[-1] == pytest.approx(0.1) and len(levels) == 18
+    assert levels[0] == 1.8 and levels[-2] == pytest.approx(0.1) and levels[-1] == 0.05
+    assert len(levels) == 19
 
 
 def test_fine_supplies_reach_bracket():
@@ -73,6 +76,36 @@ def test_retention_timeline():
     assert rows["VWL"].split()[-1] == "0"
     assert "0.250" in rows["VVDD"] or "0.25" in rows["VVDD"]
     assert rows["VBL"].split()[2] == "vdd"
+
+
+# ----------------------------------------------------------------------------
+#  Retention judgement
+# ----------------------------------------------------------------------------
+
+# 1 is held until 100 ns and read at 200 ns, 0 held until 300 ns and read at 400 ns
+CHECKS = [(1, 100.0, 200.0), (0, 300.0, 400.0)]
+TIMES = np.array([0.0, 100.0, 200.0, 300.0, 400.0])
+
+
+def test_both_values_kept():
+    assert lost_values(TIMES, np.array([1.8, 0.01, 1.8, -0.01, -1.8]), CHECKS, 1.8) == []
+
+
+def test_read_just_under_half_supply_is_lost():
+    assert lost_values(TIMES, np.array([1.8, 0.01, 0.9, -0.01, -1.8]), CHECKS, 1.8) == []
+    assert lost_values(TIMES, np.array([1.8, 0.01, 0.899, -0.01, -1.8]), CHECKS, 1.8) == [1]
+    assert lost_values(TIMES, np.array([1.8, 0.01, 1.8, -0.01, -0.899]), CHECKS, 1.8) == [0]
+
+
+def test_sign_flip_during_hold_is_lost_in_both_orders():
+    assert lost_values(TIMES, np.array([1.8, -0.001, 1.8, -0.01, -1.8]), CHECKS, 1.8) == [1]
+    assert lost_values(TIMES, np.array([1.8, 0.01, 1.8, 0.001, -1.8]), CHECKS, 1.8) == [0]
+    assert lost_values(TIMES, np.array([1.8, 0.0, 1.8, 0.0, -1.8]), CHECKS, 1.8) == [1, 0]
+
+
+def test_stopped_transient_fails():
+    with pytest.raises(CutmarginError):
+        lost_values(TIMES[:-1], np.array([1.8, 0.01, 1.8, -0.01]), CHECKS, 1.8)
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from cutmargin import CutmarginError
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.cli import main
 from cutmargin.kit import load_corners
+from cutmargin.measure import MeasureError
 from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
 from cutmargin.sizer import (GRID, MIN_WIDTH, Predictor, Target, area, expand, groups,
                              load_spec, size, sizing_text, write_sizing)
@@ -74,6 +75,16 @@ def test_goal_just_met_and_just_missed():
     assert target.met(300.0) and not target.met(299.99)
     ceiling = Target("drv_mv", "max", 700.0, 140.0, tuple(TT))
     assert ceiling.met(560.0) and not ceiling.met(560.01)
+
+
+def test_figure_the_model_cannot_give_is_not_met():
+    class Failing(Predictor):
+        def value(self, figure, sizes, corner):
+            raise MeasureError("no N-curve")
+
+    target = Target("wti_ua", "min", 5.0, 1.0, tuple(TT))
+    with pytest.raises(CutmarginError, match="no allowed size.*wti_ua at tt"):
+        size(CM6T, [target], Failing(CM6T, tables, lambda device, w, l: 0.01))
 
 
 def test_unreachable_target_fails():

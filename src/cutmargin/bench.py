@@ -205,8 +205,10 @@ def wtrip_bench(cell, deck_path):
 # ----------------------------------------------------------------------------
 
 def supplies(top, step, lowest=DRV_LOWEST):
+    """Supplies from top down in steps, ending on lowest itself."""
     count = int((top - lowest) / step + 1e-6) + 1
-    return [round(top - k * step, 6) for k in range(count)]
+    levels = [round(top - k * step, 6) for k in range(count)]
+    return levels if levels[-1] <= lowest + 1e-9 else levels + [lowest]
 
 
 def drv_sweeps(cell, levels, stem):
@@ -311,8 +313,12 @@ def retention(cell, template, folder, common, vdd, low, name="retention"):
     })
     run_ngspice(deck, folder / name, [f"{name}.txt"])
     table = read_columns(folder / name / f"{name}.txt", ["time", "v(q)", "v(qb)"])
-    time_ns = 1e9 * table["time"]
-    gap = table["v(q)"] - table["v(qb)"]
+    return lost_values(1e9 * table["time"], table["v(q)"] - table["v(qb)"], checks, vdd)
+
+
+def lost_values(time_ns, gap, checks, vdd):
+    """Values whose sign of Q - QB flipped during the hold, or that read back
+    with under half the supply between Q and QB after the restore."""
     if time_ns[-1] < checks[-1][2]:
         raise CutmarginError(f"the retention transient stopped at {time_ns[-1]:.1f} ns")
     lost = []

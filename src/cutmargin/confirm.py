@@ -4,6 +4,7 @@
 
 import csv
 import fnmatch
+import math
 import os
 import subprocess
 import sys
@@ -36,6 +37,9 @@ class Row:
 
     @property
     def error(self):
+        """Relative error; a zero in ngspice against any other prediction is infinite."""
+        if self.simulated == 0.0:
+            return 0.0 if self.predicted == 0.0 else math.copysign(math.inf, self.predicted)
         return (self.predicted - self.simulated) / abs(self.simulated)
 
     @property

@@ -20,6 +20,10 @@ DRV_STEP = 0.010
 DRV_LOWEST = 0.020
 
 
+class ModelLimit(CutmarginError):
+    """A figure that the model of a given size cannot give, as a closed lobe."""
+
+
 # ----------------------------------------------------------------------------
 #  Devices of a cell at one corner
 # ----------------------------------------------------------------------------
@@ -204,7 +208,7 @@ def sigma_snm(circuit, mode, vdd, sigmas):
         high = snm(circuit.shifted(name, sigma), mode, vdd)
         low = snm(circuit.shifted(name, -sigma), mode, vdd)
         if high.closed or low.closed:
-            raise CutmarginError(f"a lobe closes with {name} shifted by {1e3 * sigma:.1f} mV")
+            raise ModelLimit(f"a lobe closes with {name} shifted by {1e3 * sigma:.1f} mV")
         terms[0].append((high.upper_left - low.upper_left) / 2.0)
         terms[1].append((high.lower_right - low.lower_right) / 2.0)
     return combine(terms[0]), combine(terms[1])
@@ -318,14 +322,14 @@ def drv(circuit, vdd):
         return levels if levels[-1] <= bottom + 1e-9 else levels + [bottom]
 
     if not is_open(vdd):
-        raise CutmarginError(f"the model's hold butterfly has no two lobes at {vdd} V")
+        raise ModelLimit(f"the model's hold butterfly has no two lobes at {vdd} V")
     top = vdd
     for level in scan(vdd, DRV_COARSE, DRV_LOWEST)[1:]:
         if not is_open(level):
             break
         top = level
     else:
-        raise CutmarginError(f"the model keeps two lobes down to {top} V, the lowest scanned")
+        raise ModelLimit(f"the model keeps two lobes down to {top} V, the lowest scanned")
     for level in scan(top, DRV_STEP, max(DRV_LOWEST, top - DRV_COARSE))[1:]:
         if not is_open(level):
             return top

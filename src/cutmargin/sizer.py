@@ -12,7 +12,7 @@ from cutmargin import CutmarginError
 from cutmargin import equations
 from cutmargin.cell import read_toml
 from cutmargin.kit import select_corners
-from cutmargin.model import load_corner
+from cutmargin.measure import MeasureError
 
 GROUPS         = ("pull_up", "pull_down", "read_access", "write_access")
 COARSE_WIDTHS  = (0.42, 0.63, 0.84, 1.26, 1.68)
@@ -101,10 +101,7 @@ class Predictor:
         if figure == "rsnm_mv":
             return 1e3 * equations.snm(circuit, "read", corner.vdd).snm
         if figure == "wti_ua":
-            try:
-                return 1e6 * equations.write_current(circuit, corner.vdd).wti
-            except CutmarginError:
-                return 0.0
+            return 1e6 * equations.write_current(circuit, corner.vdd).wti
         if figure == "drv_mv":
             return 1e3 * equations.drv(circuit, corner.vdd)
         if figure == "hsnm_mc_mv":
@@ -158,11 +155,19 @@ class Search:
         self.order = [(target, corner) for target in targets for corner in target.corners]
         self.evaluated = 0
 
+    def met(self, target, sizes, corner):
+        """A figure the model cannot give, such as the WTI of a cell that
+        writes itself, counts as a target not met."""
+        try:
+            return target.met(self.predictor.value(target.figure, sizes, corner))
+        except (MeasureError, equations.ModelLimit):
+            return False
+
     def feasible(self, sizes):
         """All targets met; the pair that failed last is tried first next time."""
         self.evaluated += 1
         for index, (target, corner) in enumerate(self.order):
-            if not target.met(self.predictor.value(target.figure, sizes, corner)):
+            if not self.met(target, sizes, corner):
                 self.order.insert(0, self.order.pop(index))
                 return False
         return True
@@ -190,10 +195,9 @@ def size(cell, targets, predictor):
     start = next((choice for choice in choices if search.feasible(expand(grouping, choice))), None)
     if start is None:
         largest = expand(grouping, choices[-1])
-        missed = [f"{target.figure} {value:.1f} at {corner} (needs {target.bound} {target.goal():g})"
-                  for target in targets
-                  for value, corner in [search.worst(largest)[target.figure]]
-                  if not target.met(value)]
+        missed = sorted({f"{target.figure} at {corner.name} (needs {target.bound} {target.goal():g})"
+                         for target in targets for corner in target.corners
+                         if not search.met(target, largest, corner)})
         raise CutmarginError("no allowed size meets every target; at the largest: " + "; ".join(missed))
 
     # Shrink each group's width on the fine grid while every target holds
