@@ -9,8 +9,10 @@ Design review
 ----------
 
 The table below holds the ten findings of the plan's design review (R1 to
-R10), the cases of the second review of the plan (S1 onward) and the faults
-found while building the benches (B1 onward). Each row gives the failing
+R10), the cases of the second review of the plan (S1 onward), the faults
+found while building the benches (B1 onward) and the cases of the review of
+the measurement code and its tests (M1 to M9), in which small changes were
+planted in a copy of the product and ``make test`` was run on each. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. A cover that does not exist yet is marked as not built, and its
 item stands in signoff/pending.
@@ -166,3 +168,98 @@ item stands in signoff/pending.
        234.0 mV and is caught. The sizer's output is written to
        build/sizing/cm10t.toml in every CI run.
      - ``make sizes`` in CI, and the weak_pulldown fault of signoff run.
+   * - M1
+     - The predicted sigma(HSNM) could be doubled, and the sizer's mean
+       minus 3 sigma turned into the larger lobe less 1.5 sigma, and every
+       test still passed, since the only bound on sigma was twice the step.
+     - high
+     - The lobe sigmas of the sensitivity sum are compared with a Monte
+       Carlo of the model itself, 200 cells whose thresholds are drawn from
+       the sigma table, and the sizer's statistic is computed by hand on
+       cells lopsided each way.
+     - test_equations.py::test_sigma_agrees_with_monte_carlo_of_the_model
+       (hold and read, within the 99% band of 200 samples) and
+       test_mismatch_statistic_is_least_lobe_less_three_sigma.
+   * - M2
+     - The predicted WTI had no second calculation, so a multiple of the
+       predicted SINM passed in its place.
+     - high
+     - The same device law is written as behavioural sources in an ngspice
+       netlist of cm10t, and the ncurve and snm benches run on it. The
+       model's WTI, SINM, WTV, SVNM and both lobes must agree with that
+       simulation.
+     - test_equations.py::test_write_current_matches_ngspice_of_model_devices
+       (2% on the currents, on cells lopsided each way, through the
+       sizer's own figure too) and
+       test_butterfly_matches_ngspice_of_model_devices.
+   * - M3
+     - A pending agreement row accepted a miss of any size, such as -65.6%
+       under a row listed at -26.5%.
+     - medium
+     - A row gives the error it was listed at, as (-26.5%) in its reason,
+       and confirm fails when the miss moves by more than one percentage
+       point or changes sign, or when the row gives no error.
+     - test_confirm.py, with misses 0.99 and 1.01 points either side of the
+       row, a miss of the other sign and a row without an error.
+   * - M4
+     - calibrate writes every corner file before it raises its fit error,
+       and the sizer, predict and confirm loaded a corner whose checks were
+       +60% and -90% off.
+     - high
+     - A corner file is refused, naming the file, unless every fitted size
+       has a recorded check within 5% at VDD and 20% at 0.3 V. The test
+       fixture no longer swallows the fit error.
+     - test_model.py, with errors just inside and just past each limit in
+       both signs, a missing check row, a garbled row and a file without
+       checks. test_calibrate.py fits tt, ss_hot and ff_cold and fails on
+       any miss.
+   * - M5
+     - The drv bench's own retention check was never seen to fail, so a
+       retention run at VDD instead of at the DRV passed.
+     - medium
+     - A case in which the scan reports 40 mV below the lowest bistable
+       supply of the lopsided cell of B1, which must end the bench with a
+       retention loss and a non-zero exit.
+     - test_drv.py::test_retention_loss_at_reported_drv_fails_the_bench.
+   * - M6
+     - Printing the larger lobe as hsnm_mv, or WTV as svnm_mv, passed every
+       test, because the butterfly bench ran only the symmetric cell and
+       the cubic bench test did not read svnm_mv.
+     - medium
+     - Bench tests on cells lopsided each way assert every printed figure,
+       and the cubic bench test asserts all four N-curve figures.
+     - test_bench.py::test_lopsided_bench_prints_the_smaller_lobe_in_both_orders,
+       test_ncurve.py::test_bench_on_cubic.
+   * - M7
+     - The sizer's worst-corner pick could swap least and greatest, since
+       every sizer test used one corner.
+     - medium
+     - Two corners with unequal values in both orders, for a floor and for
+       a ceiling.
+     - test_sizer.py::test_worst_of_a_floor_is_the_least and
+       test_worst_of_a_ceiling_is_the_greatest.
+   * - M8
+     - No simulation was bounded, so a run that stopped converging could
+       hang a bench, confirm or CI. Found by reasoning, then shown with
+       decks whose operating point or transient cannot converge, which
+       ngspice left with exit 0.
+     - high
+     - Every session sets its iteration limits, every transient of the
+       benches carries a step ceiling (``stop after``), and a log line of a
+       failed, aborted, interrupted or stalled run, or any warning, fails
+       the run. A wall-clock guard of 30 minutes stands behind these as a
+       safety net and fails the run on expiry.
+     - test_spice.py, with an operating point without solution, a
+       chattering transient, a transient just inside and one past its step
+       ceiling, and the clock guard at 2 s.
+   * - M9
+     - The rise limit of a falling curve could be raised from 1% to 50%
+       of the swing, and the butterfly gap and N-curve current tolerances
+       had no boundary cases.
+     - medium
+     - Cases just inside and just past each limit, and the three-point
+       butterfly asserts its closed-form square (0.16 / 2.2 V).
+     - test_butterfly.py (rise of 0.99% and 1.01%, gaps of 1.1 and 0.9
+       nV), test_ncurve.py (lobes of 1.1 pA and 0.9 pA),
+       test_sizer.py::test_predict_prints_three_corners against the
+       predictor.

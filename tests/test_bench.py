@@ -153,6 +153,42 @@ def test_bench_runs_ngspice(tmp_path, monkeypatch, capsys, mode, low, high):
     assert low < float(figures["snm_mv"]) < high
 
 
+# A wider PR and a narrower NR shrink the upper-left lobe and widen the
+# lower-right one; the mirror sizes do the reverse.
+LOPSIDED = {"right": {"PR": (1.26, 0.15), "NR": (0.42, 0.15)},
+            "left":  {"PL": (1.26, 0.15), "NL": (0.42, 0.15)}}
+
+
+def lopsided_figures(tmp_path, monkeypatch, capsys, side):
+    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
+    sizes.update(LOPSIDED[side])
+    tmp_path.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 27\n")
+    (tmp_path / "cells.spice").write_text(typed_netlist(CELL, sizes))
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+                 "--mode", "hold", "--figure", "hsnm_mv"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_lopsided_bench_prints_the_smaller_lobe_in_both_orders(tmp_path, monkeypatch, capsys):
+    assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
+    right = lopsided_figures(tmp_path / "right", monkeypatch, capsys, "right")
+    left = lopsided_figures(tmp_path / "left", monkeypatch, capsys, "left")
+    for figures in (right, left):
+        assert set(figures) == {"hsnm_upper_left_mv", "hsnm_lower_right_mv", "hsnm_mv"}
+        assert figures["hsnm_mv"] == min(figures["hsnm_upper_left_mv"], figures["hsnm_lower_right_mv"])
+    assert right["hsnm_lower_right_mv"] - right["hsnm_upper_left_mv"] > 50.0
+    assert left["hsnm_upper_left_mv"] - left["hsnm_lower_right_mv"] > 50.0
+    assert left["hsnm_upper_left_mv"] == pytest.approx(right["hsnm_lower_right_mv"], abs=1.0)
+    assert left["hsnm_lower_right_mv"] == pytest.approx(right["hsnm_upper_left_mv"], abs=1.0)
+
+
 def test_bench_missing_deck_fails(tmp_path, monkeypatch, capsys):
     for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):

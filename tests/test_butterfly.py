@@ -161,9 +161,73 @@ def test_too_few_points():
 
 
 def test_three_points_accepted():
+    # On the 45 degree axis the forward curve falls by 0.4 / 2.2 per unit and
+    # the reverse rises by as much over the 0.8 between their kinks, so each
+    # lobe's square is 0.4 / 2.2 * 0.8 / 2.
     q = np.array([0.0, 0.9, VDD])
     result = butterfly((q, np.array([VDD, 0.5, 0.0])), (q, np.array([VDD, 0.5, 0.0])))
-    assert result.snm >= 0.0
+    assert result.upper_left == pytest.approx(0.16 / 2.2, abs=1e-12)
+    assert result.lower_right == pytest.approx(0.16 / 2.2, abs=1e-12)
+    assert result.snm == pytest.approx(0.16 / 2.2, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+#  Limits of the measurement
+# ----------------------------------------------------------------------------
+
+def stepped(rise):
+    """A curve from VDD down to 0 with one step up of rise times its swing.
+
+    The sweep steps by 30 mV, more than the rise, so the curve still moves
+    one way along the 45 degree axis and only the rise limit can refuse it.
+    """
+    q = np.linspace(0.0, VDD, 61)
+    index = np.arange(q.size)
+    fall = (VDD + rise * VDD) / (q.size - 2)
+    return q, VDD - index * fall + np.where(index >= 31, rise * VDD + fall, 0.0)
+
+
+def test_rise_just_under_limit_accepted():
+    forward, reverse = curves((0.7, 1.1), (0.7, 1.1))
+    q, qb = stepped(0.0099)
+    assert np.max(np.diff(qb)) == pytest.approx(0.0099 * np.ptp(qb))
+    butterfly((q, qb), reverse)
+    butterfly(forward, (q, qb))
+
+
+def test_rise_just_past_limit_refused():
+    forward, reverse = curves((0.7, 1.1), (0.7, 1.1))
+    q, qb = stepped(0.0101)
+    assert np.max(np.diff(qb)) == pytest.approx(0.0101 * np.ptp(qb))
+    with pytest.raises(MeasureError, match="does not fall"):
+        butterfly((q, qb), reverse)
+    with pytest.raises(MeasureError, match="does not fall"):
+        butterfly(forward, (q, qb))
+
+
+def split_line(offset):
+    """QB = VDD - Q raised by offset below 0.9 V and lowered by it above, and its mirror.
+
+    On the 45 degree axis the two curves lie offset / sqrt(2) apart, the gap
+    that the tolerance is held to, with opposite signs on the two sides, so
+    each lobe's square is offset / 2.
+    """
+    q = np.union1d(np.linspace(0.0, VDD, 181), [0.9 - 1e-6])
+    qb = VDD - q + np.where(q < 0.9 - 1e-7, offset, -offset)
+    return (q, qb), (q, VDD - q)
+
+
+def test_gap_just_past_tolerance_opens_lobes():
+    offset = 1.1e-9 * np.sqrt(2.0)
+    result = butterfly(*split_line(offset))
+    assert not result.closed
+    assert result.upper_left == pytest.approx(offset / 2.0, rel=1e-3)
+    assert result.lower_right == pytest.approx(offset / 2.0, rel=1e-3)
+
+
+def test_gap_under_tolerance_is_closed():
+    result = butterfly(*split_line(0.9e-9 * np.sqrt(2.0)))
+    assert result.closed and result.snm == 0.0
 
 
 def test_not_finite():

@@ -14,7 +14,7 @@ import pytest
 
 from cutmargin import CutmarginError
 from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, WIDTHS,
-                                 FitMissError, add_calibrate_command, calibrate_corners,
+                                 add_calibrate_command, calibrate_corners,
                                  calibrate_mismatch, check_echoes, check_temperatures, corner_deck,
                                  draws_by_size, fitted_a_vt, load_mismatch, read_curve, read_show,
                                  reusable_corner, run_mismatch, run_session, sampling_band,
@@ -198,10 +198,7 @@ def fitted(tmp_path_factory):
     limits = out / "limits.toml"
     shutil.copy(LIMITS, limits)
     corners = select_corners(load_corners(limits), CHECKED)
-    try:
-        calibrate_corners(corners, SWEEP_DECK, out=out, workers=2, limits_path=limits, report=lambda text: None)
-    except FitMissError:
-        pass
+    calibrate_corners(corners, SWEEP_DECK, out=out, workers=2, limits_path=limits, report=lambda text: None)
     return out, limits
 
 

@@ -5,7 +5,7 @@
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.confirm import Row, check_pending, parse_figures, pending_keys
+from cutmargin.confirm import Row, check_pending, listed_error, parse_figures, pending_keys, pending_rows
 
 
 def row(predicted, simulated, figure="hsnm_mv", corner="tt"):
@@ -35,9 +35,13 @@ def test_error_sign_follows_prediction():
 #  Pending rows
 # ----------------------------------------------------------------------------
 
+def listed(key, error):
+    return (key, f"predicted 1.0 mV against 1.0 mV in ngspice ({error}), build/confirm/cm6t.csv")
+
+
 def test_miss_with_its_row_passes():
     rows = [row(100.0, 100.0), row(150.0, 100.0, corner="ff_hot")]
-    assert check_pending(rows, ["cutmargin:agreement:hsnm_mv/cm6t/ff_hot"]) == []
+    assert check_pending(rows, [listed("cutmargin:agreement:hsnm_mv/cm6t/ff_hot", "+50.0%")]) == []
 
 
 def test_miss_without_row_fails():
@@ -46,19 +50,57 @@ def test_miss_without_row_fails():
 
 
 def test_row_without_miss_fails():
-    problems = check_pending([row(101.0, 100.0)], ["cutmargin:agreement:hsnm_mv/cm6t/tt"])
+    problems = check_pending([row(101.0, 100.0)], [listed("cutmargin:agreement:hsnm_mv/cm6t/tt", "+30.0%")])
     assert len(problems) == 1 and "remove the row" in problems[0]
 
 
 def test_wide_row_over_the_run_fails():
-    problems = check_pending([row(150.0, 100.0)], ["cutmargin:agreement:*"])
+    problems = check_pending([row(150.0, 100.0)], [("cutmargin:agreement:*", "not built yet")])
     assert any("narrow it" in problem for problem in problems)
     assert any("no pending row" in problem for problem in problems)
 
 
 def test_rows_of_other_items_are_left_alone():
-    keys = ["cutmargin:agreement:sigma_vt/*", "cutmargin:agreement:hsnm_mv/cm10t/tt", "cutmargin:cell:cm6t"]
-    assert check_pending([row(100.0, 100.0)], keys) == []
+    pending = [("cutmargin:agreement:sigma_vt/*", "not built yet"),
+               listed("cutmargin:agreement:hsnm_mv/cm10t/tt", "+30.0%"), ("cutmargin:cell:cm6t", "not built yet")]
+    assert check_pending([row(100.0, 100.0)], pending) == []
+
+
+# ----------------------------------------------------------------------------
+#  Error a row was listed at
+# ----------------------------------------------------------------------------
+
+KEY = "cutmargin:agreement:wti_ua/cm6t/tt"
+
+
+@pytest.mark.parametrize("simulated", [100.0 / (1 - 0.265 + 0.0099), 100.0 / (1 - 0.265 - 0.0099)])
+def test_miss_within_a_point_of_its_row_passes(simulated):
+    # predicted 100 against simulated gives -26.5% plus or minus 0.99 points
+    assert check_pending([row(100.0, simulated, figure="wti_ua")], [listed(KEY, "-26.5%")]) == []
+
+
+@pytest.mark.parametrize("simulated", [100.0 / (1 - 0.265 + 0.0101), 100.0 / (1 - 0.265 - 0.0101),
+                                       100.0 / (1 - 0.656)])
+def test_miss_moved_past_a_point_fails(simulated):
+    problems = check_pending([row(100.0, simulated, figure="wti_ua")], [listed(KEY, "-26.5%")])
+    assert len(problems) == 1 and "listed at -26.5%" in problems[0]
+
+
+@pytest.mark.parametrize("listed_at, predicted", [("-26.5%", 126.5), ("+26.5%", 73.5)])
+def test_miss_of_the_other_sign_fails(listed_at, predicted):
+    problems = check_pending([row(predicted, 100.0, figure="wti_ua")], [listed(KEY, listed_at)])
+    assert len(problems) == 1 and f"listed at {listed_at[0]}26.5%" in problems[0]
+
+
+def test_row_without_listed_error_fails():
+    problems = check_pending([row(126.5, 100.0, figure="wti_ua")], [(KEY, "predicted too high")])
+    assert len(problems) == 1 and "gives no error" in problems[0]
+
+
+def test_listed_error_read():
+    assert listed_error("predicted 250 mV against 200 mV in ngspice (+25.0%), build/x.csv") == 25.0
+    assert listed_error("(-26.5%) twice (-26.5%)") is None
+    assert listed_error("no figure") is None
 
 
 # ----------------------------------------------------------------------------
@@ -69,6 +111,7 @@ def test_pending_keys(tmp_path):
     path = tmp_path / "pending"
     path.write_text("cutmargin:cell:cm6t     not built yet\n\ncm10t:spec:pattern*  not built yet\n")
     assert pending_keys(path) == ["cutmargin:cell:cm6t", "cm10t:spec:pattern*"]
+    assert pending_rows(path)[1] == ("cm10t:spec:pattern*", "not built yet")
 
 
 def test_pending_row_without_reason_fails(tmp_path):

@@ -141,3 +141,34 @@ def test_drv_agrees_with_retention(tmp_path, monkeypatch, capsys):
     assert figures["retention_lost"] == "0"
     folder, vdd, common = prepare(CELL)
     assert retention(CELL, read_template(template), folder, common, vdd, drv - 0.02, name="below")
+
+
+def test_retention_loss_at_reported_drv_fails_the_bench(tmp_path, monkeypatch, capsys):
+    # A scan that reports 40 mV below the lowest bistable supply, where B1
+    # shows the lopsided cell losing a value, must fail through the bench's
+    # own retention run.
+    import cutmargin.bench as bench
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    (tmp_path / "header.spice").write_text(
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp 125\n")
+    (tmp_path / "cells.spice").write_text(lopsided_netlist())
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    scan = bench.lowest_bistable
+    calls = []
+
+    def too_low(levels, butterflies):
+        level, result = scan(levels, butterflies)
+        calls.append(level)
+        return (round(level - 0.04, 6) if len(calls) == 2 else level), result
+
+    monkeypatch.setattr(bench, "lowest_bistable", too_low)
+    assert main(["drv", "--cell", str(ROOT / "cells" / "cm10t.toml"),
+                 "--deck", str(ROOT / "benches" / "drv.spice"),
+                 "--retention", str(ROOT / "benches" / "retention.spice")]) == 1
+    captured = capsys.readouterr()
+    assert len(calls) == 2
+    assert "retention_lost = 0" not in captured.out
+    assert "the cell lost" in captured.err

@@ -147,3 +147,115 @@ def test_drv_refuses_cell_without_lobes():
     circuit = cm10t(nmos=strong, pmos=SQUARE_P)
     with pytest.raises(CutmarginError):
         equations.drv(circuit, VDD)
+
+
+# ----------------------------------------------------------------------------
+#  Mismatch against a Monte Carlo of the model
+# ----------------------------------------------------------------------------
+
+SIGMA_VT = {"nfet_01v8": 0.020, "pfet_01v8": 0.015}
+DRAWS = 200
+
+
+def monte_carlo(circuit, mode, seed=7, count=DRAWS):
+    """Lobes of count cells whose thresholds are drawn from SIGMA_VT."""
+    generator = np.random.default_rng(seed)
+    lobes = []
+    for _ in range(count):
+        shifts = {name: generator.normal(0.0, SIGMA_VT[device.kind])
+                  for name, device in circuit.devices.items()}
+        result = equations.snm(circuit.with_shifts(shifts), mode, VDD)
+        lobes.append((result.upper_left, result.lower_right))
+    return np.array(lobes)
+
+
+@pytest.mark.parametrize("mode", ["hold", "read"])
+def test_sigma_agrees_with_monte_carlo_of_the_model(mode):
+    from cutmargin.calibrate import sampling_band
+    circuit = cm10t()
+    sigmas = {name: SIGMA_VT[device.kind] for name, device in circuit.devices.items()}
+    predicted = equations.sigma_snm(circuit, mode, VDD, sigmas)
+    spread = monte_carlo(circuit, mode).std(axis=0, ddof=1)
+    low, high = sampling_band(DRAWS)
+    for lobe in (0, 1):
+        assert low <= spread[lobe] / predicted[lobe] <= high, (mode, lobe, spread, predicted)
+
+
+# ----------------------------------------------------------------------------
+#  Sizer's mismatch statistic
+# ----------------------------------------------------------------------------
+
+# A wider PR and a narrower NR shrink one lobe and widen the other, and the
+# mirror sizes do the reverse, so the two lobes differ in both orders.
+LOPSIDED = {"right": {"PR": (1.26, 0.15), "NR": (0.42, 0.15)},
+            "left":  {"PL": (1.26, 0.15), "NL": (0.42, 0.15)}}
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_mismatch_statistic_is_least_lobe_less_three_sigma(side):
+    from cutmargin.sizer import Predictor
+    from cutmargin.kit import Corner
+    circuit = cm10t(**LOPSIDED[side])
+    sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}
+    predictor = Predictor(circuit.cell, lambda corner: circuit.tables,
+                          lambda device, w, l: SIGMA_VT[device])
+    corner = Corner("tt", "tt", VDD, 27.0)
+    mean = equations.snm(circuit, "hold", VDD)
+    upper, lower = equations.sigma_snm(circuit, "hold", VDD,
+                                       {name: SIGMA_VT[d.kind] for name, d in circuit.devices.items()})
+    expected = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+    other = 1e3 * max(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+    assert abs(mean.upper_left - mean.lower_right) > 0.05
+    assert other - expected > 40.0
+    assert predictor.value("hsnm_mc_mv", sizes, corner) == pytest.approx(expected, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+#  Model equations against ngspice on the same device law
+# ----------------------------------------------------------------------------
+
+# Velocity saturation, DIBL and length modulation all on, so that every term
+# of the model takes part.
+FULL_N = Params(vt0=0.45, n=1.35, kp=280e-6, theta=0.6, eta=0.03, lam=0.12)
+FULL_P = Params(vt0=0.55, n=1.45, kp=70e-6, theta=0.3, eta=0.02, lam=0.15)
+
+
+def model_bench(tmp_path, monkeypatch, capsys, circuit, arguments):
+    from cutmargin.bench import main
+    from netlists import bench_folder, model_netlist
+    sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}
+    params = {"nfet_01v8": FULL_N, "pfet_01v8": FULL_P}
+    bench_folder(monkeypatch, tmp_path, model_netlist(circuit.cell, sizes, params, thermal_voltage(27.0)))
+    assert main([arguments[0], "--cell", str(ROOT / "cells" / "cm10t.toml"), *arguments[1:]]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_write_current_matches_ngspice_of_model_devices(tmp_path, monkeypatch, capsys, side):
+    circuit = cm10t(FULL_N, FULL_P, **LOPSIDED[side])
+    figures = model_bench(tmp_path, monkeypatch, capsys, circuit,
+                          ["ncurve", "--deck", str(ROOT / "benches" / "ncurve.spice")])
+    predicted = equations.write_current(circuit, VDD, points=1201)
+    assert figures["wti_ua"] == pytest.approx(1e6 * predicted.wti, rel=0.02)
+    from cutmargin.kit import Corner
+    from cutmargin.sizer import Predictor
+    sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}
+    sizer = Predictor(circuit.cell, lambda corner: circuit.tables, lambda device, w, l: 0.0)
+    assert sizer.value("wti_ua", sizes, Corner("tt", "tt", VDD, 27.0)) == pytest.approx(figures["wti_ua"], rel=0.02)
+    assert figures["sinm_ua"] == pytest.approx(1e6 * predicted.sinm, rel=0.02)
+    assert figures["wtv_mv"] == pytest.approx(1e3 * predicted.wtv, abs=3.0)
+    assert figures["svnm_mv"] == pytest.approx(1e3 * predicted.svnm, abs=3.0)
+
+
+@pytest.mark.parametrize("mode", ["hold", "read"])
+def test_butterfly_matches_ngspice_of_model_devices(tmp_path, monkeypatch, capsys, mode):
+    circuit = cm10t(FULL_N, FULL_P, **LOPSIDED["right"])
+    figures = model_bench(tmp_path, monkeypatch, capsys, circuit,
+                          ["snm", "--deck", str(ROOT / "benches" / "snm.spice"), "--mode", mode,
+                           "--figure", "snm_mv"])
+    predicted = equations.snm(circuit, mode, VDD)
+    assert set(figures) == {"snm_upper_left_mv", "snm_lower_right_mv", "snm_mv"}
+    assert figures["snm_upper_left_mv"] == pytest.approx(1e3 * predicted.upper_left, abs=2.0)
+    assert figures["snm_lower_right_mv"] == pytest.approx(1e3 * predicted.lower_right, abs=2.0)
+    assert figures["snm_mv"] == pytest.approx(1e3 * predicted.snm, abs=2.0)

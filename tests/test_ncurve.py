@@ -102,6 +102,24 @@ def test_curve_just_short_of_third_crossing_fails():
         ncurve(v, cubic(v, K, A, B, VDD + 0.001))
 
 
+def test_lobes_just_past_current_tolerance_measured():
+    # SINM of the cubic is 18.389 uA at K, so this scale puts it at 1.1 pA,
+    # just past the 1 pA below which a current counts as zero.
+    v = np.linspace(0.0, VDD, 1801)
+    scale = 1.1e-12 / SINM
+    result = ncurve(v, cubic(v, K * scale, A, B, C))
+    assert result.sinm == pytest.approx(1.1e-12, rel=1e-4)
+    assert result.wti == pytest.approx(WTI * scale, rel=1e-4)
+    assert result.wtv == pytest.approx(C - B, abs=0.005)
+
+
+def test_lobes_under_current_tolerance_refused():
+    v = np.linspace(0.0, VDD, 1801)
+    scale = 0.9e-12 / max(SINM, WTI)
+    with pytest.raises(MeasureError, match="crosses zero"):
+        ncurve(v, cubic(v, K * scale, A, B, C))
+
+
 @pytest.mark.parametrize("bad", [np.nan, np.inf])
 def test_not_finite_fails(bad):
     v = np.linspace(0.0, VDD, 181)
@@ -141,6 +159,8 @@ def run_bench(tmp_path, monkeypatch, capsys, k):
 def test_bench_on_cubic(tmp_path, monkeypatch, capsys):
     code, figures, _ = run_bench(tmp_path, monkeypatch, capsys, K)
     assert code == 0
+    assert set(figures) == {"svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
+    assert figures["svnm_mv"] == pytest.approx(1e3 * (B - A), abs=0.01)
     assert figures["wtv_mv"] == pytest.approx(1e3 * (C - B), abs=0.01)
     assert figures["wti_ua"] == pytest.approx(1e6 * WTI, abs=0.01)
     assert figures["sinm_ua"] == pytest.approx(1e6 * SINM, abs=0.01)

@@ -128,9 +128,15 @@ def test_sizing_file_round_trip(tmp_path):
 #  Size command
 # ----------------------------------------------------------------------------
 
+def passing_checks(tables):
+    return {"checks": {name: [{"w": fit.w, "l": fit.l, "high_error": 0.0, "low_error": 0.0}
+                              for fit in table.fits]
+                       for name, table in tables.items()}}
+
+
 def calibration(folder):
     for corner in CORNERS:
-        save_corner(folder / f"{corner.name}.json", corner.name, tables())
+        save_corner(folder / f"{corner.name}.json", corner.name, tables(), extra=passing_checks(tables()))
 
 
 @pytest.fixture
@@ -220,8 +226,19 @@ def test_predict_prints_three_corners(project, capsys):
     assert lines[0].split() == ["corner", "hsnm_mv", "rsnm_mv", "drv_mv", "sigma_hsnm_mv", "wti_ua"]
     rows = {line.split()[0]: [float(value) for value in line.split()[1:]] for line in lines[1:]}
     assert list(rows) == ["tt", "ss_hot", "ff_hot"]
-    for hsnm, rsnm, drv, sigma, wti in rows.values():
-        assert 0.0 < rsnm < hsnm and 0.0 < drv < 1800.0 and sigma > 0.0 and wti > 0.0
+    from cutmargin.cli import predictor as make_predictor
+    model = make_predictor(CM6T, folder / "calib")
+    sizes = load_sizing(folder / "sizing" / "cm6t.toml", CM6T)
+    for corner in CORNERS:
+        if corner.name not in rows:
+            continue
+        hsnm, rsnm, drv, sigma, wti = rows[corner.name]
+        assert hsnm == pytest.approx(model.value("hsnm_mv", sizes, corner), abs=0.05)
+        assert rsnm == pytest.approx(model.value("rsnm_mv", sizes, corner), abs=0.05)
+        assert drv == pytest.approx(model.value("drv_mv", sizes, corner), abs=0.5)
+        assert sigma == pytest.approx(model.sigma_hsnm(sizes, corner), abs=0.005)
+        assert wti == pytest.approx(model.value("wti_ua", sizes, corner), abs=0.005)
+        assert 0.0 < rsnm < hsnm and sigma > 0.0 and wti > 0.0
 
 
 def test_predict_without_mismatch_table_fails(project, capsys):
@@ -229,3 +246,38 @@ def test_predict_without_mismatch_table_fails(project, capsys):
     shutil.copy(ROOT / "sizing" / "cm6t.toml", folder / "sizing" / "cm6t.toml")
     assert main(["--calibration", "calib", "predict", "cm6t"]) == 1
     assert "mismatch.json" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+#  Worst corner
+# ----------------------------------------------------------------------------
+
+class Table(Predictor):
+    """Figures looked up by corner name, whatever the sizes."""
+
+    def __init__(self, values):
+        super().__init__(CM6T, tables, lambda device, w, l: 0.01)
+        self.values = values
+
+    def value(self, figure, sizes, corner):
+        return self.values[(figure, corner.name)]
+
+
+@pytest.mark.parametrize("first, second", [(310.0, 290.0), (290.0, 310.0)])
+def test_worst_of_a_floor_is_the_least(first, second):
+    from cutmargin.sizer import Search
+    two = tuple(corner for corner in CORNERS if corner.name in ("tt", "ff_hot"))
+    target = Target("rsnm_mv", "min", 250.0, 0.0, two)
+    search = Search([target], Table({("rsnm_mv", "tt"): first, ("rsnm_mv", "ff_hot"): second}))
+    least = min((first, "tt"), (second, "ff_hot"))
+    assert search.worst({})["rsnm_mv"] == least
+
+
+@pytest.mark.parametrize("first, second", [(220.0, 260.0), (260.0, 220.0)])
+def test_worst_of_a_ceiling_is_the_greatest(first, second):
+    from cutmargin.sizer import Search
+    two = tuple(corner for corner in CORNERS if corner.name in ("ss_hot", "ff_hot"))
+    target = Target("drv_mv", "max", 700.0, 0.0, two)
+    search = Search([target], Table({("drv_mv", "ss_hot"): first, ("drv_mv", "ff_hot"): second}))
+    greatest = max((first, "ss_hot"), (second, "ff_hot"))
+    assert search.worst({})["drv_mv"] == greatest

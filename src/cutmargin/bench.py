@@ -24,6 +24,7 @@ DRV_POINTS    = 400
 HOLD_NS       = 100000.0
 RAMP_NS       = 1000.0
 TRAN_MAX_NS   = 20.0
+STEP_CEILING  = 8
 
 
 def _environment():
@@ -308,6 +309,7 @@ def retention(cell, template, folder, common, vdd, low, name="retention"):
         "SOURCES": text,
         "STEP":    f"{TRAN_MAX_NS:.6g}n",
         "STOP":    f"{stop:.6g}n",
+        "STEPS":   int(STEP_CEILING * stop / TRAN_MAX_NS),
         "SUPPLY":  cell.supply.lower(),
         "OUTPUT":  f"{name}.txt",
     })

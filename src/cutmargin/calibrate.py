@@ -21,8 +21,8 @@ from cutmargin.bench import fill, read_template
 from cutmargin.kit import (DEVICES, POLARITY, corner_files, load_corners, mismatch_coefficient,
                            mismatch_files, model_library, pdk_root, select_corners)
 from cutmargin.measure import read_columns
-from cutmargin.model import (PARAMETERS, DeviceTable, Params, SizeFit, drain_current, load_corner,
-                             save_corner)
+from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Params, SizeFit,
+                             drain_current, load_corner, save_corner)
 from cutmargin.spice import run_ngspice
 
 WIDTHS          = (0.42, 0.50, 0.63, 0.84, 1.00, 1.26, 1.68)
@@ -34,8 +34,6 @@ SIZE_TOLERANCE  = 1e-4
 BIAS_TOLERANCE  = 1e-6
 
 CHECK_LOW       = 0.3
-HIGH_LIMIT      = 0.05
-LOW_LIMIT       = 0.20
 CHECK_WEIGHT    = 30.0
 FLOOR_FACTOR    = 10.0
 

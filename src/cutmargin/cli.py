@@ -80,7 +80,7 @@ def command_predict(args):
 
 
 def command_confirm(args):
-    from cutmargin.confirm import BENCHES, check_pending, confirm, pending_keys, write_table
+    from cutmargin.confirm import BENCHES, check_pending, confirm, pending_rows, write_table
     cell_path = Path("cells") / f"{args.cell}.toml"
     cell = load_cell(cell_path)
     sizes = load_sizing(Path("sizing") / f"{args.cell}.toml", cell)
@@ -103,7 +103,7 @@ def command_confirm(args):
               f"{100 * row.error:+7.1f}%{mark}")
     print(f"written to {table}")
     if args.pending:
-        problems = check_pending(rows, pending_keys(args.pending))
+        problems = check_pending(rows, pending_rows(args.pending))
         if problems:
             raise CutmarginError(f"{args.pending}: " + "; ".join(problems))
 

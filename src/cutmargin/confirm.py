@@ -6,6 +6,7 @@ import csv
 import fnmatch
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,9 +15,12 @@ from pathlib import Path
 
 from cutmargin import CutmarginError
 from cutmargin.kit import model_library
+from cutmargin.spice import WALL_LIMIT
 
-AGREEMENT = 0.20
+AGREEMENT  = 0.20
 ROW_PREFIX = "cutmargin:agreement:"
+ROW_DRIFT  = 1.0
+LISTED     = re.compile(r"\(([-+]\d+(?:\.\d+)?)%\)")
 
 # figure: bench arguments after the cell description
 BENCHES = {
@@ -82,7 +86,10 @@ def run_bench(cell_path, netlist, corner, figure, folder):
                        PYTHONPATH=str(Path(__file__).resolve().parents[1]))
     command = [sys.executable, "-m", "cutmargin.bench", BENCHES[figure][0], "--cell", str(cell_path),
                *BENCHES[figure][1:]]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=WALL_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise CutmarginError(f"{figure} at {corner.name} still ran after {WALL_LIMIT:g} s") from None
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CutmarginError(f"{figure} at {corner.name} failed: {result.stderr.strip()}")
@@ -119,37 +126,56 @@ def write_table(path, rows):
 #  Pending rows
 # ----------------------------------------------------------------------------
 
-def pending_keys(path):
+def pending_rows(path):
+    """Key and reason of every row of a pending list, in file order."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise CutmarginError(f"{path}: no such file") from None
-    keys = []
+    rows = []
     for number, line in enumerate(lines, start=1):
         if not line.strip():
             continue
         fields = line.split(None, 1)
         if len(fields) < 2:
             raise CutmarginError(f"{path}:{number}: a row needs a key and a reason")
-        keys.append(fields[0])
-    return keys
+        rows.append((fields[0], fields[1].strip()))
+    return rows
 
 
-def check_pending(rows, keys):
+def pending_keys(path):
+    return [key for key, _ in pending_rows(path)]
+
+
+def listed_error(reason):
+    """The error in percent that a row was listed at, as '(+25.0%)' in its reason, or None."""
+    found = LISTED.findall(reason)
+    return float(found[0]) if len(found) == 1 else None
+
+
+def check_pending(rows, pending):
     """Problems between the misses of a run and the agreement rows of the pending list.
 
-    Every miss needs its own row, a row naming a figure, cell and corner of
-    the run needs a miss, and no wider row may cover an item of the run.
+    pending holds (key, reason) pairs. Every miss needs its own row, which
+    gives the error it was listed at; a row naming a figure, cell and corner
+    of the run needs a miss of that size and sign, within ROW_DRIFT percentage
+    points; and no wider row may cover an item of the run.
     """
     problems = []
     run = {row.key: row for row in rows}
-    rows_here = [key for key in keys if key.startswith(ROW_PREFIX)]
-    for key in rows_here:
+    rows_here = {key: reason for key, reason in pending if key.startswith(ROW_PREFIX)}
+    for key, reason in rows_here.items():
         if key in run:
+            error = 100 * run[key].error
+            listed = listed_error(reason)
             if run[key].agrees:
-                problems.append(f"{key} is pending, but the prediction agrees "
-                                f"({100 * run[key].error:+.1f}%): remove the row")
+                problems.append(f"{key} is pending, but the prediction agrees ({error:+.1f}%): remove the row")
+            elif listed is None:
+                problems.append(f"{key} gives no error it was listed at, as (+25.0%) in its reason")
+            elif not math.isfinite(error) or abs(error - listed) > ROW_DRIFT or error * listed <= 0.0:
+                problems.append(f"{key} was listed at {listed:+.1f}% and now misses by {error:+.1f}%: "
+                                "update the row")
         elif any(ch in key for ch in "*?[") and any(fnmatch.fnmatchcase(item, key) for item in run):
             problems.append(f"{key} covers figures of this run: narrow it to FIGURE/CELL/CORNER")
     for key, row in run.items():

@@ -54,10 +54,18 @@ class Circuit:
             self.devices[name] = Device(name, device["type"], device["d"], device["g"], device["s"], w, l)
 
     def shifted(self, name, shift):
+        return self.with_shifts({name: shift})
+
+    def with_shifts(self, shifts):
+        """The circuit with the threshold of each named device raised by its shift in V."""
+        unknown = [name for name in shifts if name not in self.devices]
+        if unknown:
+            raise CutmarginError(f"no device {unknown[0]} in {self.cell.name}")
         other = Circuit.__new__(Circuit)
         other.cell, other.tables = self.cell, self.tables
         other.devices = dict(self.devices)
-        other.devices[name] = replace(self.devices[name], shift=shift)
+        for name, shift in shifts.items():
+            other.devices[name] = replace(self.devices[name], shift=shift)
         return other
 
     def current(self, device, v_drain, v_gate, v_source):

@@ -14,6 +14,10 @@ from cutmargin import CutmarginError
 BOLTZMANN_OVER_Q = 8.617333262e-5
 PARAMETERS = ("vt0", "n", "kp", "theta", "eta", "lam")
 
+# Largest relative error of a fit at VGS = VDS = VDD and at the low check point
+HIGH_LIMIT = 0.05
+LOW_LIMIT  = 0.20
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
@@ -135,6 +139,7 @@ def save_corner(path, corner, tables, extra=None):
 
 
 def load_corner(path):
+    """Fitted tables of one corner, refused unless every fit met its check points."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -143,6 +148,7 @@ def load_corner(path):
             fits = [SizeFit(size["w"], size["l"], Params(**{key: size[key] for key in PARAMETERS}))
                     for size in entry["sizes"]]
             tables[name] = DeviceTable(name, entry["temp_c"], fits)
+        checks = data["checks"]
     except FileNotFoundError:
         raise CutmarginError(f"{path}: no calibration; run cutmargin calibrate") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
@@ -151,4 +157,33 @@ def load_corner(path):
         for fit in table.fits:
             if not all(math.isfinite(getattr(fit.params, name)) for name in PARAMETERS):
                 raise CutmarginError(f"{path}: a parameter of {table.device} is not finite")
+    failed = check_failures(tables, checks)
+    if failed:
+        raise CutmarginError(f"{path}: the calibration failed its checks, so it is not used: "
+                             + "; ".join(failed))
     return data["corner"], tables
+
+
+def check_failures(tables, checks):
+    """Fits whose recorded check errors are missing or past the limits."""
+    failed = []
+    for name, table in tables.items():
+        rows = checks.get(name) if isinstance(checks, dict) else None
+        recorded = {}
+        for row in rows if isinstance(rows, list) else []:
+            try:
+                recorded[(float(row["w"]), float(row["l"]))] = (float(row["high_error"]), float(row["low_error"]))
+            except (KeyError, TypeError, ValueError):
+                failed.append(f"{name} has a garbled check row")
+        for fit in table.fits:
+            errors = recorded.get((fit.w, fit.l))
+            size = f"{name} {fit.w}/{fit.l}"
+            if errors is None:
+                failed.append(f"{size} has no recorded check")
+                continue
+            high, low = errors
+            if not (math.isfinite(high) and abs(high) <= HIGH_LIMIT):
+                failed.append(f"{size} is {100 * high:+.1f}% off at VGS = VDS = VDD")
+            if not (math.isfinite(low) and abs(low) <= LOW_LIMIT):
+                failed.append(f"{size} is {100 * low:+.1f}% off at the low check point")
+    return failed

@@ -9,15 +9,24 @@ from pathlib import Path
 
 from cutmargin import CutmarginError
 
-# ngspice skips a bad alterparam or a missing model with one of these words
-# and still exits 0, so any of them fails the run.
-LOG_FAULTS = re.compile(r"error|skipped|not found", re.IGNORECASE)
+# ngspice skips a bad alterparam or a missing model, gives up on a point that
+# does not converge, and halts a transient at its step ceiling, each with one
+# of these words, and still exits 0, so any of them fails the run.
+LOG_FAULTS = re.compile(r"error|warning|skipped|not found|failed|aborted|interrupted|too small"
+                        r"|transient op|condition met", re.IGNORECASE)
+
+# Iteration limits of an operating point, a DC point and a transient point
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
+
+# A run that passes its iteration and step limits ends long before this; the
+# clock only guards against a hang outside them.
+WALL_LIMIT = 1800.0
 
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
-"""
+""" + "".join(f"option {name}={value}\n" for name, value in ITERATION_LIMITS.items())
 
 
 class SimulationError(CutmarginError):
@@ -71,7 +80,7 @@ def expose_nodes(text, cell, nodes):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def run_ngspice(deck, folder, outputs):
+def run_ngspice(deck, folder, outputs, wall_limit=WALL_LIMIT):
     """Run one deck in its own folder and return the log text.
 
     Every output is removed first and must exist afterwards, so a sweep that
@@ -88,9 +97,11 @@ def run_ngspice(deck, folder, outputs):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+                                capture_output=True, text=True, timeout=wall_limit)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck_path}: ngspice still ran after {wall_limit:g} s") from None
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:
