@@ -23,6 +23,7 @@ The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the
 | netgen | LVS, called by signoff |
 | ngspice | every simulation |
 | klayout | DRC, called by signoff |
+| iverilog, vvp | Icarus Verilog, for the tests of the behavioural model |
 | python3 | Python 3.11 with pip, for the `cutmargin` package |
 
 ## 3 Sign-off
@@ -53,8 +54,8 @@ The folders of the project are listed below.
 | sizing | device sizes of each cell |
 | xschem | cell schematics and symbols |
 | layout | Magic Tcl generators |
-| views | committed LEF views |
-| benches | ngspice deck templates of the benches |
+| views | committed LEF views and the behavioural Verilog model |
+| benches | ngspice deck templates of the benches, and the write-and-read pattern files |
 | signoff | sign-off configuration, locked limits copy, pending list |
 | tools | short generators |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
