@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout calibrate sizes confirm signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics calibrate sizes confirm signoff characterise test clean check-env
 
 all: signoff
 
@@ -34,15 +34,27 @@ build/installed.stamp: pyproject.toml
 #  Views
 # ----------------------------------------------------------------------------
 
-views: netlist layout
+ARRAYS          = cm10t_array16 cm10t_array16x4
+ARRAY_NETLISTS  = $(ARRAYS:%=build/netlist/%.spice)
+ARRAY_LAYOUTS   = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/lef/%.lef)
+ARRAY_GENERATED = $(ARRAYS:%=build/xschem/arrays/%.sch) $(ARRAYS:%=build/xschem/arrays/%.sym)
 
-netlist: build/netlist/cm10t.spice build/netlist/cm6t.spice
+views: netlist layout schematics
 
-layout: build/gds/cm10t.gds build/lef/cm10t.lef
+netlist: build/netlist/cm10t.spice build/netlist/cm6t.spice $(ARRAY_NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym sizing/%.toml tools/sizes_tcl.py | check-env
+layout: build/gds/cm10t.gds build/lef/cm10t.lef $(ARRAY_LAYOUTS)
+
+# The committed array schematics must equal these (signoff's rebuilt check).
+schematics: $(ARRAY_GENERATED)
+
+.SECONDARY: build/xschem/cm10t.sizes.tcl build/xschem/cm6t.sizes.tcl
+
+build/xschem/%.sizes.tcl: sizing/%.toml tools/sizes_tcl.py
+	$(PYTHON) tools/sizes_tcl.py $< $@
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/%.sizes.tcl | check-env
 	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
-	$(PYTHON) tools/sizes_tcl.py sizing/$*.toml build/xschem/$*.sizes.tcl
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
 	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; source build/xschem/$*.sizes.tcl' \
 	    -o build/xschem -N $*.spice xschem/$*.sch
@@ -54,6 +66,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym sizing/%.toml tools/sizes_tcl.p
 build/gds/cm10t.gds build/lef/cm10t.lef &: layout/cm10t.tcl sizing/cm10t.toml | check-env
 	@mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t.tcl
+
+$(ARRAY_GENERATED) &: tools/array_netlist.py xschem/cm10t.sym
+	$(PYTHON) tools/array_netlist.py build/xschem/arrays xschem/cm10t.sym
+
+# The arrays take the cm10t subcircuit from xschem/, so that folder joins the
+# symbol path after the kit's rcfile has set it.
+$(ARRAY_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/cm10t.sch xschem/cm10t.sym \
+                                        build/xschem/cm10t.sizes.tcl | check-env
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; source build/xschem/cm10t.sizes.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
+	    -o build/xschem -N $*.spice xschem/$*.sch
+	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* netlist"; exit 1; fi
+	@# xschem writes an instance whose symbol it cannot find as a comment and still exits 0.
+	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* netlist"; exit 1; fi
+	sed '/^\*\* s[cy][hm]_path:/d' build/xschem/$*.spice > $@
+
+# Magic ends a script that fails in Tcl with status 0, so the outputs are
+# removed first and must exist afterwards.
+$(ARRAY_LAYOUTS) &: layout/cm10t_array.tcl build/gds/cm10t.gds | check-env
+	@mkdir -p build/gds build/lef
+	rm -f $(ARRAY_LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t_array.tcl
+	@for file in $(ARRAY_LAYOUTS); do test -s $$file || { echo "cm10t_array.tcl wrote no $$file"; exit 1; }; done
 
 # ----------------------------------------------------------------------------
 #  Sizing tool

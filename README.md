@@ -27,7 +27,7 @@ The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the
 
 ## 3 Sign-off
 
-`signoff run signoff/cm10t.toml` judges the built views against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what is not met yet, which CI prints after each run.
+`signoff run signoff/cm10t.toml` judges the built views against the locked specification. It covers the cell and its two arrays, cm10t_array16 (16 rows by 16 columns) and cm10t_array16x4 (16 rows by 4 columns), which layout/cm10t_array.tcl tiles from the built cell and tools/array_netlist.py types out as schematics. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, the list of what is not met yet, which CI prints after each run.
 
 ## 4 Sizing tool
 
