@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics calibrate sizes confirm signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics benches calibrate sizes confirm signoff characterise test clean check-env
 
 all: signoff
 
@@ -39,14 +39,25 @@ ARRAY_NETLISTS  = $(ARRAYS:%=build/netlist/%.spice)
 ARRAY_LAYOUTS   = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/lef/%.lef)
 ARRAY_GENERATED = $(ARRAYS:%=build/xschem/arrays/%.sch) $(ARRAYS:%=build/xschem/arrays/%.sym)
 
-views: netlist layout schematics
+BENCHES         = cm10t_halfsel cm10t_wdelay cm10t_drift
+BENCH_DECKS     = $(BENCHES:%=build/benches/%.spice)
+PERIPHERY       = cm_line_driver cm_write_driver cm_precharge
+BENCH_GENERATED = $(BENCHES:%=build/xschem/generated/tb/%.sch) \
+                  $(foreach cell,$(PERIPHERY),build/xschem/generated/periphery/$(cell).sch \
+                                              build/xschem/generated/periphery/$(cell).sym) \
+                  build/xschem/generated/cm10t_nodes.sch build/xschem/generated/cm10t_nodes.sym
+
+views: netlist layout schematics benches
 
 netlist: build/netlist/cm10t.spice build/netlist/cm6t.spice $(ARRAY_NETLISTS)
 
 layout: build/gds/cm10t.gds build/lef/cm10t.lef $(ARRAY_LAYOUTS)
 
-# The committed array schematics must equal these (signoff's rebuilt check).
-schematics: $(ARRAY_GENERATED)
+# The committed array schematics and testbenches must equal these (signoff's
+# rebuilt check).
+schematics: $(ARRAY_GENERATED) $(BENCH_GENERATED)
+
+benches: $(BENCH_DECKS)
 
 .SECONDARY: build/xschem/cm10t.sizes.tcl build/xschem/cm6t.sizes.tcl
 
@@ -81,6 +92,23 @@ $(ARRAY_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/cm10t
 	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* netlist"; exit 1; fi
 	@# xschem writes an instance whose symbol it cannot find as a comment and still exits 0.
 	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* netlist"; exit 1; fi
+	sed '/^\*\* s[cy][hm]_path:/d' build/xschem/$*.spice > $@
+
+$(BENCH_GENERATED) &: tools/testbenches.py src/cutmargin/stimulus.py xschem/cm10t.sch xschem/cm10t.sym
+	$(PYTHON) tools/testbenches.py build/xschem/generated
+
+# Testbenches are netlisted for simulation, with the kit's device formats and
+# the top level left open.
+$(BENCH_DECKS): build/benches/%.spice: xschem/tb/%.sch xschem/cm10t.sch xschem/cm10t.sym \
+                                      xschem/cm10t_nodes.sch xschem/cm10t_nodes.sym \
+                                      $(foreach cell,$(PERIPHERY),xschem/periphery/$(cell).sch) \
+                                      build/xschem/cm10t.sizes.tcl | check-env
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory; source build/xschem/cm10t.sizes.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
+	    -o build/xschem -N $*.spice xschem/tb/$*.sch
+	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* testbench"; exit 1; fi
+	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* testbench"; exit 1; fi
 	sed '/^\*\* s[cy][hm]_path:/d' build/xschem/$*.spice > $@
 
 # Magic ends a script that fails in Tcl with status 0, so the outputs are
@@ -130,7 +158,7 @@ characterise: install views
 	signoff sim signoff/cm10t.toml wtrip
 	signoff sim signoff/cm10t.toml ncurve
 
-test: install
+test: install benches
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -35,8 +35,12 @@ item stands in signoff/pending.
      - The halfsel bench also drives the bit lines of row half-selected
        columns to the complement of the stored data, and a second fault
        ties the row select to the column select.
-     - Not built. The halfsel bench and the faults lost_column_select and
-       lost_row_select are pending.
+     - The halfsel bench (xschem/tb/cm10t_halfsel.sch) at every corner, and
+       the faults lost_column_select and lost_row_select of ``signoff run``.
+       In ``signoff sim`` of the lost column select fault the first cases to
+       fail are the two with the row half-selected bit lines driven to the
+       complement, and the fault gives 9 disturbed cells at every corner.
+       The lost row select fault gives 15.
    * - R2
      - A device model with no weak-inversion current predicts a DRV of 0.45
        to 1.1 V against 0.22 to 0.30 V in ngspice.
@@ -263,3 +267,39 @@ item stands in signoff/pending.
        nV), test_ncurve.py (lobes of 1.1 pA and 0.9 pA),
        test_sizer.py::test_predict_prints_three_corners against the
        predictor.
+   * - B4
+     - The tile starts from its metastable point, with Q and QB of every
+       cell near 0.79 V, so a cell not yet written has no data, and a
+       half-select margin taken over it would read 0 mV.
+     - low
+     - The schedule first writes each cell once. Cells of unknown data are
+       neither counted as disturbed nor taken into hs_min_mv.
+     - test_halfsel.py::test_cell_of_unknown_data_is_not_judged.
+   * - B5
+     - The write delay has no second calculation. At tt the extracted cell
+       gives 187.2 ps for a 1 and 180.1 ps for a 0 (``signoff sim
+       signoff/cm10t.toml wdelay --corner tt``).
+     - low
+     - Hand calculation from ngspice operating points of single kit devices
+       at tt. Q and QB each carry about 3.0 fF: 1.3 fF of wiring in the
+       extracted netlist, 1.0 fF of gate (cgg of NL and PL, 0.64 and
+       0.38 fF), 0.5 fF of junction and 0.2 fF of Miller coupling to the
+       other node. QB falls to the trip point with the write stack's
+       216 uA less PL's 61 uA, which takes 3.0 fF x 0.9 V / 155 uA = 17 ps.
+       Q then rises to 90% of VDD with PR's 50 uA on average and about
+       5 uA through its own stack, 3.0 fF x 1.62 V / 55 uA = 88 ps. With
+       about 30 ps for WWL to rise from half supply until the stack is
+       fully on, the estimate is 135 ps, 0.72 of the simulated delay.
+     - This row. The figures agree within the factor of 2 that the
+       comparison allows.
+   * - B6
+     - The drift bench sets its temperatures in the ngspice session, where
+       the hsnm bench takes the corner's temperature from signoff's
+       header, so the two could differ.
+     - low
+     - The drift bench is compared with the hsnm bench run at -40 C and at
+       125 C. At tt the extracted cell gives 726.93 and 668.02 mV in both,
+       and a drift of 8.104%.
+     - test_drift.py::test_drift_matches_hold_bench_at_both_ends (within
+       0.1 percentage point), and the analysis temperatures that the bench
+       checks in its log.

@@ -12,8 +12,8 @@ import numpy as np
 
 from cutmargin import CutmarginError
 from cutmargin.cell import load_cell
-from cutmargin.measure import butterfly, crossing, ncurve, read_columns
-from cutmargin.spice import expose_nodes, run_ngspice
+from cutmargin.measure import butterfly, crossing, drift_pct, ncurve, read_columns
+from cutmargin.spice import expose_nodes, logical_lines, run_ngspice
 
 SWEEP_POINTS  = 1800
 REPEAT_LIMIT  = 1e-6
@@ -357,6 +357,97 @@ def drv_bench(cell, deck_path, retention_path):
 
 
 # ----------------------------------------------------------------------------
+#  Netlisted testbenches
+# ----------------------------------------------------------------------------
+
+def node_cell_name(cell):
+    return f"{cell.name}_nodes"
+
+
+def deck_from_testbench(path, cell, folder, header, netlist_text, vdd):
+    """A netlisted xschem testbench with signoff's models and cell in place of its own.
+
+    The testbench instantiates the cell with its storage nodes as pins, so the
+    cell netlist gets the same pins and name. Its own models, its default
+    supply and its own copies of the cell are dropped.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{path}: cannot read the testbench ({error.strerror})") from None
+    own = {cell.name.lower(), node_cell_name(cell).lower()}
+    kept, inside, models, instances = [], None, 0, 0
+    for line in logical_lines(text):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside is not None:
+            if first == ".ends":
+                inside = None
+            continue
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in own:
+            inside = words[1]
+            continue
+        if first == ".lib":
+            models += 1
+            continue
+        if first == ".param" and re.match(r"(?i)\.param\s+vdd\s*=", line):
+            continue
+        if first == ".end":
+            continue
+        if first.startswith("x") and words[-1].lower() == node_cell_name(cell).lower():
+            instances += 1
+        kept.append(line)
+    if inside is not None:
+        raise CutmarginError(f"{path}: subcircuit {inside} has no .ends")
+    if models != 1:
+        raise CutmarginError(f"{path}: {models} model libraries, a testbench loads one")
+    if instances != 1:
+        raise CutmarginError(f"{path}: {instances} instances of {node_cell_name(cell)}, a testbench has one")
+    nodes, _ = expose_nodes(netlist_text, cell.name, list(cell.roles["storage"]))
+    nodes = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell.name)}(\s)", rf"\g<1>{node_cell_name(cell)}\g<2>",
+                   nodes, count=1)
+    (Path(folder) / "cell_nodes.spice").write_text(nodes)
+    return "\n".join([f"* {Path(path).name} with the cell under test", f".include {header}",
+                      f".param vdd={vdd}", f".include {Path(folder) / 'cell_nodes.spice'}",
+                      *kept, ".end"]) + "\n"
+
+
+def check_temperatures(log, wanted):
+    """Fail unless the analyses ran at the wanted temperatures, in order."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(found) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(found, wanted)):
+        raise CutmarginError(f"analyses ran at {found} C, the bench asked for {list(wanted)} C")
+
+
+# ----------------------------------------------------------------------------
+#  HSNM drift bench
+# ----------------------------------------------------------------------------
+
+DRIFT = {"cold": -40.0, "hot": 125.0}
+
+
+def drift_bench(cell, testbench):
+    env = _environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{env['SIGNOFF_NETLIST']}: cannot read the netlist ({error.strerror})") from None
+    deck = deck_from_testbench(testbench, cell, folder, env["SIGNOFF_HEADER"], netlist_text, env["SIGNOFF_VDD"])
+    outputs = [f"drift_{name}_{side}.txt" for name in DRIFT for side in ("forward", "reverse")]
+    log = run_ngspice(deck, folder, outputs)
+    check_temperatures(log, [temp for temp in DRIFT.values() for _ in range(2)])
+    margins = {}
+    for name in DRIFT:
+        forward = read_columns(folder / f"drift_{name}_forward.txt", ["v(q)", "v(qb)"])
+        reverse = read_columns(folder / f"drift_{name}_reverse.txt", ["v(qb)", "v(q)"])
+        margins[name] = butterfly((forward["v(q)"], forward["v(qb)"]), (reverse["v(qb)"], reverse["v(q)"])).snm
+    print(f"hsnm_cold_mv = {1e3 * margins['cold']:.2f}")
+    print(f"hsnm_hot_mv = {1e3 * margins['hot']:.2f}")
+    print(f"hsnm_drift_pct = {drift_pct(margins['cold'], margins['hot']):.3f}")
+
+
+# ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
 
@@ -368,6 +459,9 @@ def main(argv=None):
     butterfly_parser.add_argument("--deck", required=True, help="deck template")
     butterfly_parser.add_argument("--mode", required=True, choices=["hold", "read"])
     butterfly_parser.add_argument("--figure", required=True, help="name of the printed figure")
+    drift_parser = sub.add_parser("drift", help="hold butterfly at -40 and 125 C")
+    drift_parser.add_argument("--cell", required=True, help="cell description")
+    drift_parser.add_argument("--testbench", required=True, help="netlisted xschem testbench")
     for name, text in (("ncurve", "N-curve with the write port open"),
                        ("wtrip", "bit-line write-trip point"),
                        ("drv", "data retention voltage")):
@@ -385,6 +479,8 @@ def main(argv=None):
             ncurve_bench(cell, args.deck)
         elif args.bench == "wtrip":
             wtrip_bench(cell, args.deck)
+        elif args.bench == "drift":
+            drift_bench(cell, args.testbench)
         else:
             drv_bench(cell, args.deck, args.retention)
     except CutmarginError as error:

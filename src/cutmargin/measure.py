@@ -231,3 +231,109 @@ def crossing(x, first, second):
         raise MeasureError(f"crossing: the nodes cross {len(changes)} times")
     a, b = changes[0]
     return float(x[a] - gap[a] * (x[b] - x[a]) / (gap[b] - gap[a]))
+
+
+# ----------------------------------------------------------------------------
+#  Drift over temperature
+# ----------------------------------------------------------------------------
+
+def drift_pct(cold, hot):
+    """Change of a margin from cold to hot, in percent of its cold value."""
+    if not (math.isfinite(cold) and math.isfinite(hot)):
+        raise MeasureError(f"margins {cold} and {hot} are not both finite")
+    if cold <= 0.0:
+        raise MeasureError(f"the margin at the cold end is {cold:g}, so no drift relative to it exists")
+    return 100.0 * abs(cold - hot) / cold
+
+
+# ----------------------------------------------------------------------------
+#  Transient waveforms
+# ----------------------------------------------------------------------------
+
+def read_transient(path, names, stop_ns, tolerance_ns=0.01):
+    """Columns of a transient wrdata file, with time in ns, that reach stop_ns."""
+    table = read_columns(path, ["time", *names])
+    time = 1e9 * table.pop("time")
+    if np.any(np.diff(time) <= 0.0):
+        raise MeasureError(f"{path}: time does not rise from row to row")
+    if time[-1] < stop_ns - tolerance_ns:
+        raise MeasureError(f"{path}: the transient stopped at {time[-1]:.3f} ns, before {stop_ns:g} ns")
+    return time, table
+
+
+def crossing_time(time, wave, level, rising, after=-math.inf):
+    """First instant after `after` at which wave passes level upward (rising) or downward."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError(f"crossing time: {time.size} times for {wave.size} values")
+    above = wave >= level if rising else wave <= level
+    for index in range(1, time.size):
+        if time[index] <= after or not above[index] or above[index - 1]:
+            continue
+        t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if at > after:
+            return float(at)
+    edge = "rises through" if rising else "falls through"
+    raise MeasureError(f"the waveform never {edge} {level:.4g} after {after:.4g}")
+
+
+def write_delay(time, word, node, vdd, start):
+    """Time from the word line at half supply, rising after start, to node rising to 90% of it."""
+    trigger = crossing_time(time, word, 0.5 * vdd, rising=True, after=start)
+    return crossing_time(time, node, 0.9 * vdd, rising=True, after=trigger) - trigger
+
+
+# ----------------------------------------------------------------------------
+#  Half-select disturbance
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Disturbance:
+    disturbed: int
+    least:     float
+    cases:     tuple
+
+
+def disturbance(time, gaps, windows, expected, half):
+    """Cells whose data differs from the expected at the end of each case.
+
+    gaps maps a cell to its Q - QB over time; windows holds the start,
+    sampling and end instants of each case, expected the data of every cell
+    after it (None where never written), and half the cells that it
+    half-selects. A gap of exactly zero at the sampling instant decides no
+    value, so it counts as disturbed. The least |Q - QB| is taken over the
+    half-selected cells whose data was known before the case.
+    """
+    if not (len(windows) == len(expected) == len(half)):
+        raise MeasureError(f"{len(windows)} windows, {len(expected)} expectations and {len(half)} "
+                           "half-selected lists do not match")
+    if not windows:
+        raise MeasureError("no cases to judge")
+    time = np.asarray(time, dtype=float)
+    if time[-1] < windows[-1][2] - 1e-6 or time[0] > windows[0][0] + 1e-6:
+        raise MeasureError(f"the waveforms cover {time[0]:g} to {time[-1]:g}, not every case")
+    disturbed, least, cases = 0, math.inf, []
+    previous = {cell: None for cell in gaps}
+    for (start, sample, end), after, selected_half in zip(windows, expected, half):
+        flipped = []
+        for cell, bit in after.items():
+            if bit is None:
+                continue
+            if cell not in gaps:
+                raise MeasureError(f"no waveform of cell {cell}")
+            value = float(np.interp(sample, time, gaps[cell]))
+            if value == 0.0 or (value > 0.0) != bool(bit):
+                flipped.append(cell)
+        inside = (time >= start) & (time <= end)
+        for cell in selected_half:
+            if previous.get(cell) is None:
+                continue
+            least = min(least, float(np.min(np.abs(np.asarray(gaps[cell])[inside]))))
+        disturbed += len(flipped)
+        cases.append(tuple(flipped))
+        previous = after
+    if not math.isfinite(least):
+        raise MeasureError("no case half-selects a cell of known data")
+    return Disturbance(disturbed=disturbed, least=least, cases=tuple(cases))

@@ -37,7 +37,7 @@ class SimulationError(CutmarginError):
 #  Netlists
 # ----------------------------------------------------------------------------
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -49,7 +49,7 @@ def _logical_lines(text):
 
 def expose_nodes(text, cell, nodes):
     """The netlist with inner nets of a subcircuit added to its port list."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     header = [i for i, line in enumerate(lines)
               if line.split()[:2] and line.split()[0].lower() == ".subckt"
               and line.split()[1].lower() == cell.lower()]

@@ -52,7 +52,7 @@ The folders of the project are listed below.
 | specs | margin targets of each cell |
 | cells | cell descriptions (ports, devices, bench roles) |
 | sizing | device sizes of each cell |
-| xschem | cell schematics and symbols |
+| xschem | cell and array schematics and symbols, testbenches in xschem/tb and bench periphery in xschem/periphery |
 | layout | Magic Tcl generators |
 | views | committed LEF views and the behavioural Verilog model |
 | benches | ngspice deck templates of the benches, and the write-and-read pattern files |
@@ -60,3 +60,13 @@ The folders of the project are listed below.
 | tools | short generators |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc | design review and calibration |
+
+## 6 Testbenches
+
+The transient and drift benches are xschem testbenches under xschem/tb, written by tools/testbenches.py from the write schedules of src/cutmargin/stimulus.py. Each opens in xschem and simulates there with the kit's models at tt. `make benches` netlists them into build/benches, where signoff runs them on the extracted cells. The testbenches are listed below.
+
+| testbench | circuit | figures |
+|---|---|---|
+| cm10t_halfsel | 2 x 2 tile with precharge, write drivers and line drivers of kit devices | disturbed, hs_min_mv |
+| cm10t_wdelay | 16 cells on one bit-line pair, writes into the far cell | delay_1_ps, delay_0_ps, delay_ps |
+| cm10t_drift | one cell with Q and QB as pins, hold butterflies at -40 C and 125 C | hsnm_cold_mv, hsnm_hot_mv, hsnm_drift_pct |
