@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches calibrate sizes confirm signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm signoff characterise test clean check-env
 
 all: signoff
 
@@ -39,7 +39,7 @@ ARRAY_NETLISTS  = $(ARRAYS:%=build/netlist/%.spice)
 ARRAY_LAYOUTS   = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/lef/%.lef)
 ARRAY_GENERATED = $(ARRAYS:%=build/xschem/arrays/%.sch) $(ARRAYS:%=build/xschem/arrays/%.sym)
 
-BENCHES         = cm10t_halfsel cm10t_wdelay cm10t_drift
+BENCHES         = cm10t_halfsel cm10t_wdelay cm10t_drift cm10t_array16x4_pattern cm10t_array16_pattern
 BENCH_DECKS     = $(BENCHES:%=build/benches/%.spice)
 PERIPHERY       = cm_line_driver cm_write_driver cm_precharge
 BENCH_GENERATED = $(BENCHES:%=build/xschem/generated/tb/%.sch) \
@@ -94,13 +94,16 @@ $(ARRAY_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/cm10t
 	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* netlist"; exit 1; fi
 	sed '/^\*\* s[cy][hm]_path:/d' build/xschem/$*.spice > $@
 
-$(BENCH_GENERATED) &: tools/testbenches.py src/cutmargin/stimulus.py xschem/cm10t.sch xschem/cm10t.sym
+$(BENCH_GENERATED) &: tools/testbenches.py src/cutmargin/stimulus.py src/cutmargin/pattern.py \
+                      xschem/cm10t.sch xschem/cm10t.sym $(ARRAYS:%=xschem/%.sym) \
+                      $(ARRAYS:%=benches/patterns/%.pattern)
 	$(PYTHON) tools/testbenches.py build/xschem/generated
 
 # Testbenches are netlisted for simulation, with the kit's device formats and
 # the top level left open.
 $(BENCH_DECKS): build/benches/%.spice: xschem/tb/%.sch xschem/cm10t.sch xschem/cm10t.sym \
                                       xschem/cm10t_nodes.sch xschem/cm10t_nodes.sym \
+                                      $(ARRAYS:%=xschem/%.sch) $(ARRAYS:%=xschem/%.sym) \
                                       $(foreach cell,$(PERIPHERY),xschem/periphery/$(cell).sch) \
                                       build/xschem/cm10t.sizes.tcl | check-env
 	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
@@ -151,6 +154,11 @@ confirm: build/calib/calibrated.stamp netlist
 
 signoff: install views
 	signoff run signoff/cm10t.toml
+
+# The full array's pattern run takes about half an hour a corner, so it runs
+# outside CI; doc/reports/pattern16.rst records it.
+pattern16: install views
+	signoff sim signoff/cm10t.toml pattern16
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.

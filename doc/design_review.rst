@@ -113,8 +113,13 @@ item stands in signoff/pending.
        corners inside the CI budget.
      - medium
      - The pattern row runs on the trimmed 16x4 array in CI, and the full
-       array runs outside CI.
-     - Not built. The arrays are pending.
+       array runs outside CI (``make pattern16``). The extracted 16x4 array
+       loads in 9 to 10 s and the 16x16 in 132 to 138 s, at 3.6 and
+       31.7 ms per timepoint of a quiet transient. The pattern testbench
+       solves with KLU and caps the step at 200 ps, which brings the 16x4
+       run to about 2 minutes of one core per corner.
+     - The pattern row at tt, ss_hot and ff_cold in every ``signoff run``,
+       and doc/reports/pattern16.rst for the full array.
    * - R10
      - The sigma of 40 samples has a 95% band of 0.78 to 1.22, so it
        cannot be held to 20%.
@@ -303,3 +308,41 @@ item stands in signoff/pending.
      - test_drift.py::test_drift_matches_hold_bench_at_both_ends (within
        0.1 percentage point), and the analysis temperatures that the bench
        checks in its log.
+   * - R12
+     - In the 16x4 array an interleaved word of stride 4 fills a whole row,
+       so no write would half-select a column.
+     - medium
+     - Each column of a 16x4 row holds a bit of a different word, so every
+       write selects one column and half-selects the other three, whose
+       drivers stay on and drive the complement of the data their cells
+       hold. The bench counts the half-selected cell-writes and fails at
+       zero.
+     - The pattern bench prints halfselected = 768;
+       test_pattern_bench.py::test_pattern_without_half_select_fails_the_post.
+   * - B7
+     - In the first pattern run the read after a run of writes kept the
+       precharge on for 0.3 ns only, and at ss_hot the first row read back
+       with its bit lines still 0.3 V apart, 6 bits wrong and a least split
+       of -75.9 mV.
+     - medium
+     - The bench periphery was at fault, not the cell. A read now keeps the
+       precharge on for its first 0.6 ns, and the precharge devices are
+       2.0 um wide with a 1.0 um equaliser. The pattern row then passes at
+       tt, ss_hot and ff_cold with least splits of 400.9, 202.1 and
+       640.1 mV.
+     - The pattern row of ``signoff run`` at ss_hot.
+   * - B8
+     - The read split has no second calculation.
+     - low
+     - Hand calculation at tt. The read path of AL and NR carries 144 uA
+       with BL at VDD (ngspice operating point of the two kit devices).
+       BL0 of the extracted 16x4 array carries 16.6 fF of wiring and
+       4.64 um2 of junction, about 4.6 fF, and the bench periphery adds
+       about 3 fF, so about 24 fF in all. WL rises from half supply to
+       90% in 44 ps, during which the read current averages about half, so
+       the 142 ps between WL at half supply and the sense instant count as
+       about 120 ps of full current. The estimate is 144 uA x 120 ps /
+       24 fF = 0.72 V. The run gives a median of 515 mV and a least of
+       401 mV, 0.72 and 0.56 of the estimate.
+     - This row. Both agree within the factor of 2 that the comparison
+       allows.

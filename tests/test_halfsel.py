@@ -106,6 +106,12 @@ def write_table(path, rows):
     return path
 
 
+def test_repeated_timepoint_keeps_the_later_row(tmp_path):
+    path = write_table(tmp_path / "t.txt", [(0.0, 0.0), (1e-9, 1.0), (1e-9, 1.2), (2e-9, 1.8)])
+    time, table = read_transient(path, ["v(a)"], 2.0)
+    assert time.tolist() == pytest.approx([0.0, 1.0, 2.0]) and table["v(a)"].tolist() == [0.0, 1.2, 1.8]
+
+
 def test_transient_read_in_ns(tmp_path):
     path = write_table(tmp_path / "t.txt", [(0.0, 0.0), (1e-9, 1.0), (2e-9, 1.8)])
     time, table = read_transient(path, ["v(a)"], 2.0)
@@ -114,7 +120,7 @@ def test_transient_read_in_ns(tmp_path):
 
 @pytest.mark.parametrize("rows, match", [
     ([(0.0, 0.0), (1e-9, 1.0), (1.5e-9, 1.8)], "stopped"),
-    ([(0.0, 0.0), (1e-9, 1.0), (1e-9, 1.8), (2e-9, 1.8)], "does not rise"),
+    ([(0.0, 0.0), (1e-9, 1.0), (0.9e-9, 1.8), (2e-9, 1.8)], "falls"),
 ])
 def test_bad_transient_fails(tmp_path, rows, match):
     with pytest.raises(MeasureError, match=match):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from cutmargin import pattern
+
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = Path(__file__).parent / "cases"
 BENCHES  = Path(__file__).parent / "verilog"
@@ -27,7 +29,6 @@ def load_tool(name):
     return module
 
 
-pattern       = load_tool("pattern")
 array_verilog = load_tool("array_verilog")
 
 
@@ -266,6 +267,34 @@ def test_readback_equals_pattern(name, pattern_benches, tmp_path):
     found    = pattern.read_readback(readback, rows, columns)
     assert len(expected) == 64
     assert pattern.differences(expected, found) == []
+
+
+# The transistor read-back of the pattern bench on the extracted
+# cm10t_array16x4 at tt, copied from its run folder; its first line names
+# the run.
+TRANSISTOR_READBACK = CASES / "readback_cm10t_array16x4_tt.txt"
+
+
+def test_model_reads_back_as_the_transistors(pattern_benches, tmp_path):
+    first = TRANSISTOR_READBACK.read_text().splitlines()[0]
+    assert first.startswith("# ") and "signoff sim signoff/cm10t.toml pattern" in first
+    transistors = pattern.read_readback(TRANSISTOR_READBACK, 16, 4)
+    result = run_pattern(pattern_benches["cm10t_array16x4"], PATTERNS / "cm10t_array16x4.pattern",
+                         tmp_path / "readback.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    model = pattern.read_readback(tmp_path / "readback.txt", 16, 4)
+    assert len(transistors) == 64
+    assert pattern.differences(transistors, model) == []
+
+
+def test_transistor_readback_that_differs_is_caught(tmp_path):
+    lines = TRANSISTOR_READBACK.read_text().splitlines()
+    row, bits = lines[-1].split()
+    lines[-1] = f"{row} {bits[::-1] if bits != bits[::-1] else bits.translate(str.maketrans('01', '10'))}"
+    changed = tmp_path / "readback.txt"
+    changed.write_text("\n".join(lines) + "\n")
+    assert pattern.differences(pattern.read_readback(TRANSISTOR_READBACK, 16, 4),
+                               pattern.read_readback(changed, 16, 4))
 
 
 @pytest.mark.parametrize("fault, replacement", [

@@ -254,8 +254,13 @@ def read_transient(path, names, stop_ns, tolerance_ns=0.01):
     """Columns of a transient wrdata file, with time in ns, that reach stop_ns."""
     table = read_columns(path, ["time", *names])
     time = 1e9 * table.pop("time")
-    if np.any(np.diff(time) <= 0.0):
-        raise MeasureError(f"{path}: time does not rise from row to row")
+    step = np.diff(time)
+    if np.any(step < 0.0):
+        raise MeasureError(f"{path}: time falls from one row to the next")
+    # ngspice repeats a timepoint at some breakpoints; the later row is kept.
+    keep = np.append(step > 0.0, True)
+    time = time[keep]
+    table = {name: values[keep] for name, values in table.items()}
     if time[-1] < stop_ns - tolerance_ns:
         raise MeasureError(f"{path}: the transient stopped at {time[-1]:.3f} ns, before {stop_ns:g} ns")
     return time, table
@@ -337,3 +342,52 @@ def disturbance(time, gaps, windows, expected, half):
     if not math.isfinite(least):
         raise MeasureError("no case half-selects a cell of known data")
     return Disturbance(disturbed=disturbed, least=least, cases=tuple(cases))
+
+
+# ----------------------------------------------------------------------------
+#  Read-back of a pattern
+# ----------------------------------------------------------------------------
+
+# A bit reads back as the sign of BL - BLB at the sense instant, and counts as
+# an error when the split in the expected direction is under this.
+SPLIT_LIMIT = 0.050
+
+
+@dataclass(frozen=True)
+class Readback:
+    lines:  tuple
+    errors: int
+    least:  float
+
+
+def decode_reads(time, splits, instants, expected):
+    """Bits read back and their errors.
+
+    splits holds BL - BLB of each column over time, instants the sense time of
+    each read, expected the bits each read should give, column 0 first. The
+    least split is taken in the expected direction, so a bit of the wrong sign
+    gives a negative one.
+    """
+    if len(instants) != len(expected):
+        raise MeasureError(f"{len(instants)} reads and {len(expected)} expected rows")
+    if not instants:
+        raise MeasureError("no reads to decode")
+    time = np.asarray(time, dtype=float)
+    if instants[-1] > time[-1] or instants[0] < time[0]:
+        raise MeasureError(f"a sense instant lies outside the waveforms, {time[0]:g} to {time[-1]:g}")
+    lines, errors, least = [], 0, math.inf
+    for instant, (row, bits) in zip(instants, expected):
+        if len(bits) != len(splits):
+            raise MeasureError(f"row {row} expects {len(bits)} bits from {len(splits)} columns")
+        read = ""
+        for column, bit in enumerate(bits):
+            if bit not in "01":
+                raise MeasureError(f"row {row}, column {column} is read before it was written")
+            split = float(np.interp(instant, time, splits[column]))
+            read += "1" if split > 0.0 else "0" if split < 0.0 else "x"
+            directed = split if bit == "1" else -split
+            least = min(least, directed)
+            if directed < SPLIT_LIMIT:
+                errors += 1
+        lines.append(f"{row} {read}")
+    return Readback(lines=tuple(lines), errors=errors, least=least)

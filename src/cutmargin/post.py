@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 from cutmargin import CutmarginError, stimulus
-from cutmargin.measure import MeasureError, disturbance, read_transient, write_delay
+from cutmargin.measure import MeasureError, decode_reads, disturbance, read_transient, write_delay
+from cutmargin.pattern import expected_readback, read_pattern
 
 CELLS = [(row, column) for row in range(stimulus.HALFSEL_ROWS) for column in range(stimulus.HALFSEL_COLUMNS)]
 
@@ -76,17 +77,43 @@ def wdelay(folder, vdd):
 
 
 # ----------------------------------------------------------------------------
+#  Write-and-read pattern
+# ----------------------------------------------------------------------------
+
+def pattern(folder, pattern_path):
+    header, operations = read_pattern(pattern_path)
+    _, rows, columns = header
+    _, reads, half, stop = stimulus.pattern_events(operations, rows, columns)
+    if half == 0:
+        raise MeasureError(f"{pattern_path}: no write half-selects a cell, so the run tests no interleaving")
+    names = [f"v({line}{column})" for column in range(columns) for line in ("bl", "blb")]
+    time, table = read_transient(folder / "pattern.txt", names, stop)
+    splits = [table[f"v(bl{column})"] - table[f"v(blb{column})"] for column in range(columns)]
+    expected = [line.split() for line in expected_readback(header, operations)]
+    result = decode_reads(time, splits, [read.sense for read in reads], [(int(row), bits) for row, bits in expected])
+    (folder / "readback.txt").write_text("\n".join(result.lines) + "\n")
+    print(f"errors = {result.errors}")
+    print(f"read_split_min_mv = {1e3 * result.least:.2f}")
+    print(f"halfselected = {half}")
+
+
+# ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutmargin.post")
-    parser.add_argument("bench", choices=["halfsel", "wdelay"])
+    parser.add_argument("bench", choices=["halfsel", "wdelay", "pattern"])
+    parser.add_argument("--pattern", help="pattern file of the pattern bench")
     args = parser.parse_args(argv)
     try:
         folder = _folder()
         if args.bench == "halfsel":
             halfsel(folder)
+        elif args.bench == "pattern":
+            if not args.pattern:
+                raise CutmarginError("the pattern bench needs --pattern FILE")
+            pattern(folder, args.pattern)
         else:
             wdelay(folder, _vdd())
     except CutmarginError as error:

@@ -169,8 +169,9 @@ def pwl(events, stop):
             continue
         if high == points[-1][1]:
             continue
-        if time <= points[-1][0] + EDGE:
-            raise CutmarginError(f"events at {points[-1][0]:g} and {time:g} ns are closer than an edge")
+        if time <= points[-1][0]:
+            raise CutmarginError(f"an event at {time:g} ns falls inside the edge that ends at "
+                                 f"{points[-1][0]:g} ns")
         points += [(time, points[-1][1]), (time + EDGE, high)]
     points.append((stop, points[-1][1]))
     return "PWL(" + " ".join(f"{time:g}n {_level(high)}" for time, high in points) + ")"
@@ -222,3 +223,92 @@ def slot_events(writes, rows, columns):
 def slot_windows(writes):
     """Start, sample and end time in ns of each write's slot."""
     return [(index * SLOT, index * SLOT + SAMPLE, (index + 1) * SLOT) for index in range(len(writes))]
+
+
+# ----------------------------------------------------------------------------
+#  Write-and-read pattern
+# ----------------------------------------------------------------------------
+
+# A pattern run holds hundreds of operations, so its slots are shorter than
+# the single-cell benches'. A read releases the precharge, raises the row's
+# read word line and senses the bit lines SENSE ns after it rose. The read
+# keeps the precharge on for its first 0.6 ns, since a bit line that a write
+# driver has just pulled to ground needs that long to return to VDD at ss.
+PATTERN_WRITE = {"slot": 2.5, "precharge_off": 0.1, "data_set": 0.15, "drive_on": 0.3, "select_rise": 0.4,
+                 "word_rise": 0.6, "word_fall": 1.6, "select_fall": 1.8, "drive_off": 2.0,
+                 "precharge_on": 2.2}
+PATTERN_READ  = {"slot": 2.5, "precharge_off": 0.6, "word_rise": 0.8, "word_fall": 1.5, "precharge_on": 1.7}
+SENSE         = 0.3
+
+
+@dataclass(frozen=True)
+class Read:
+    row:   int
+    sense: float
+
+
+def pattern_events(operations, rows, columns):
+    """Logic events of every line of a pattern run, its reads and its half-selected cell-writes.
+
+    operations are ('write', row, bits) with '-' for a half-selected column,
+    or ('read', row, None). Through a run of writes every column's drivers
+    stay on, and a half-selected column's drivers drive the complement of
+    the data its cell in the written row holds, which is the hardest case for
+    the cell; where that cell holds nothing yet they drive 0. Before a read
+    the drivers turn off and the precharge takes the bit lines back to VDD.
+    Returns events, reads, the count of half-selected cell-writes and the
+    stop time in ns.
+    """
+    stored = [[None] * columns for _ in range(rows)]
+    events = {}
+
+    def add(line, time, high):
+        events.setdefault(line, []).append((time, high))
+
+    for column in range(columns):
+        for line in ("PCB", "EN", "DBL", "DBLB", "WCS"):
+            add(f"{line}{column}", 0.0, False)
+    for row in range(rows):
+        add(f"WWL{row}", 0.0, False)
+        add(f"WL{row}", 0.0, False)
+    time, reads, half = 0.0, [], 0
+    for index, (kind, row, bits) in enumerate(operations):
+        if not 0 <= row < rows:
+            raise CutmarginError(f"operation on row {row} outside 0 to {rows - 1}")
+        if kind == "write":
+            timing = PATTERN_WRITE
+            if len(bits) != columns or set(bits) - set("01-") or set(bits) == {"-"}:
+                raise CutmarginError(f"write '{bits}' of row {row} selects no column of {columns}")
+            last = index + 1 == len(operations) or operations[index + 1][0] != "write"
+            for column, bit in enumerate(bits):
+                if bit == "-":
+                    half += 1
+                    value = 0 if stored[row][column] is None else 1 - stored[row][column]
+                else:
+                    value = int(bit)
+                    add(f"WCS{column}", time + timing["select_rise"], True)
+                    add(f"WCS{column}", time + timing["select_fall"], False)
+                add(f"PCB{column}", time + timing["precharge_off"], True)
+                add(f"DBL{column}", time + timing["data_set"], not value)
+                add(f"DBLB{column}", time + timing["data_set"], bool(value))
+                add(f"EN{column}", time + timing["drive_on"], True)
+                if last:
+                    add(f"EN{column}", time + timing["drive_off"], False)
+                    add(f"PCB{column}", time + timing["precharge_on"], False)
+            for column, bit in enumerate(bits):
+                if bit != "-":
+                    stored[row][column] = int(bit)
+            add(f"WWL{row}", time + timing["word_rise"], True)
+            add(f"WWL{row}", time + timing["word_fall"], False)
+        elif kind == "read":
+            timing = PATTERN_READ
+            for column in range(columns):
+                add(f"PCB{column}", time + timing["precharge_off"], True)
+                add(f"PCB{column}", time + timing["precharge_on"], False)
+            add(f"WL{row}", time + timing["word_rise"], True)
+            add(f"WL{row}", time + timing["word_fall"], False)
+            reads.append(Read(row, time + timing["word_rise"] + SENSE))
+        else:
+            raise CutmarginError(f"unknown operation '{kind}'")
+        time += timing["slot"]
+    return {line: sorted(items, key=lambda item: item[0]) for line, items in events.items()}, reads, half, time

@@ -63,10 +63,12 @@ The folders of the project are listed below.
 
 ## 6 Testbenches
 
-The transient and drift benches are xschem testbenches under xschem/tb, written by tools/testbenches.py from the write schedules of src/cutmargin/stimulus.py. Each opens in xschem and simulates there with the kit's models at tt. `make benches` netlists them into build/benches, where signoff runs them on the extracted cells. The testbenches are listed below.
+The transient and drift benches are xschem testbenches under xschem/tb, written by tools/testbenches.py from the write schedules of src/cutmargin/stimulus.py and the pattern files, which tools/pattern.py writes. Each opens in xschem and simulates there with the kit's models at tt. `make benches` netlists them into build/benches, where signoff runs them on the extracted cells. The testbenches are listed below.
 
 | testbench | circuit | figures |
 |---|---|---|
 | cm10t_halfsel | 2 x 2 tile with precharge, write drivers and line drivers of kit devices | disturbed, hs_min_mv |
 | cm10t_wdelay | 16 cells on one bit-line pair, writes into the far cell | delay_1_ps, delay_0_ps, delay_ps |
 | cm10t_drift | one cell with Q and QB as pins, hold butterflies at -40 C and 125 C | hsnm_cold_mv, hsnm_hot_mv, hsnm_drift_pct |
+| cm10t_array16x4_pattern | cm10t_array16x4 with precharge, write drivers and line drivers, the write-and-read pattern of benches/patterns | errors, read_split_min_mv, halfselected |
+| cm10t_array16_pattern | the same on cm10t_array16, run outside CI by `make pattern16` | errors, read_split_min_mv, halfselected |
