@@ -47,6 +47,13 @@ BENCH_GENERATED = $(BENCHES:%=build/xschem/generated/tb/%.sch) \
                                               build/xschem/generated/periphery/$(cell).sym) \
                   build/xschem/generated/cm10t_nodes.sch build/xschem/generated/cm10t_nodes.sym
 
+# Every DC bench of each cell has its own testbench, drawn with the cell's
+# node-pin symbol and its lines taken from cells/CELL.toml.
+CELL_BENCHES        = $(foreach cell,cm10t cm6t,$(foreach bench,hsnm rsnm ncurve wtrip drv retention,$(cell)_$(bench)))
+CELL_BENCH_DECKS    = $(CELL_BENCHES:%=build/benches/%.spice)
+BENCH_GENERATED    += $(CELL_BENCHES:%=build/xschem/generated/tb/%.sch) \
+                      build/xschem/generated/cm6t_nodes.sch build/xschem/generated/cm6t_nodes.sym
+
 views: netlist layout schematics benches
 
 netlist: build/netlist/cm10t.spice build/netlist/cm6t.spice $(ARRAY_NETLISTS)
@@ -57,7 +64,7 @@ layout: build/gds/cm10t.gds build/lef/cm10t.lef $(ARRAY_LAYOUTS)
 # rebuilt check).
 schematics: $(ARRAY_GENERATED) $(BENCH_GENERATED)
 
-benches: $(BENCH_DECKS)
+benches: $(BENCH_DECKS) $(CELL_BENCH_DECKS)
 
 .SECONDARY: build/xschem/cm10t.sizes.tcl build/xschem/cm6t.sizes.tcl
 
@@ -97,6 +104,8 @@ $(ARRAY_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/cm10t
 $(BENCH_GENERATED) &: tools/testbenches.py src/cutmargin/stimulus.py xschem/cm10t.sch xschem/cm10t.sym
 	$(PYTHON) tools/testbenches.py build/xschem/generated
 
+$(BENCH_GENERATED): src/cutmargin/bench.py cells/cm10t.toml cells/cm6t.toml xschem/cm6t.sch xschem/cm6t.sym
+
 # Testbenches are netlisted for simulation, with the kit's device formats and
 # the top level left open.
 $(BENCH_DECKS): build/benches/%.spice: xschem/tb/%.sch xschem/cm10t.sch xschem/cm10t.sym \
@@ -106,6 +115,17 @@ $(BENCH_DECKS): build/benches/%.spice: xschem/tb/%.sch xschem/cm10t.sch xschem/c
 	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
 	    --tcl 'set undo_type memory; source build/xschem/cm10t.sizes.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
+	    -o build/xschem -N $*.spice xschem/tb/$*.sch
+	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* testbench"; exit 1; fi
+	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* testbench"; exit 1; fi
+	sed '/^\*\* s[cy][hm]_path:/d' build/xschem/$*.spice > $@
+
+$(CELL_BENCH_DECKS): build/benches/%.spice: xschem/tb/%.sch xschem/cm10t_nodes.sch xschem/cm10t_nodes.sym \
+                                           xschem/cm6t_nodes.sch xschem/cm6t_nodes.sym \
+                                           build/xschem/cm10t.sizes.tcl build/xschem/cm6t.sizes.tcl | check-env
+	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory; source build/xschem/cm10t.sizes.tcl; source build/xschem/cm6t.sizes.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
 	    -o build/xschem -N $*.spice xschem/tb/$*.sch
 	@if grep -n '?' build/xschem/$*.spice; then echo "unresolved size in $* testbench"; exit 1; fi
 	@if grep -n 'IS MISSING' build/xschem/$*.spice; then echo "missing symbol in $* testbench"; exit 1; fi
@@ -141,7 +161,7 @@ sizes: build/calib/calibrated.stamp
 	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
 	cmp sizing/cm6t.toml build/sizing/cm6t.toml
 
-confirm: build/calib/calibrated.stamp netlist
+confirm: build/calib/calibrated.stamp netlist benches
 	$(CUTMARGIN) confirm cm6t --pending signoff/pending
 	$(CUTMARGIN) confirm cm10t --pending signoff/pending
 

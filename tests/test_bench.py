@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.bench import fill, line_levels, main, pins, same_sweep
+from cutmargin.bench import line_levels, main, same_sweep
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.spice import expose_nodes
 from netlists import typed_netlist
@@ -18,7 +18,8 @@ from netlists import typed_netlist
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELL = load_cell(ROOT / "cells" / "cm10t.toml")
-DECK = ROOT / "benches" / "snm.spice"
+BENCHES = ROOT / "build" / "benches"
+HOLD = BENCHES / "cm10t_hsnm.spice"
 
 
 # ----------------------------------------------------------------------------
@@ -35,8 +36,10 @@ def test_read_levels():
     assert levels == {"BL": 1.62, "BLB": 1.62, "WL": 1.62, "WWL": 0.0, "WCS": 0.0}
 
 
-def test_pins_follow_port_order():
-    assert pins(CELL) == "bl blb wl wwl wcs vdd 0 q qb"
+def test_write_levels_of_each_cell():
+    cm6t = load_cell(ROOT / "cells" / "cm6t.toml")
+    assert line_levels(CELL, "write", 1.8) == {"BL": 1.8, "BLB": 1.8, "WL": 0.0, "WWL": 1.8, "WCS": 1.8}
+    assert line_levels(cm6t, "write", 1.8) == {"BL": 1.8, "BLB": 1.8, "WL": 1.8}
 
 
 # ----------------------------------------------------------------------------
@@ -73,12 +76,6 @@ def test_expose_nodes():
 def test_expose_nodes_refuses(text, nodes):
     with pytest.raises(CutmarginError):
         expose_nodes(text, "cm10t", nodes)
-
-
-def test_fill_leaves_no_placeholder():
-    assert fill("V1 a 0 @VDD@\n* @note@ in a comment\n", {"VDD": 1.8}) == "V1 a 0 1.8\n* @note@ in a comment\n"
-    with pytest.raises(CutmarginError):
-        fill("V1 a 0 @VDD@\nV2 b 0 @VSS@\n", {"VDD": 1.8})
 
 
 # ----------------------------------------------------------------------------
@@ -127,7 +124,7 @@ def test_cell_file_refused(name):
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(HOLD),
                  "--mode", "hold", "--figure", "hsnm_mv"]) == 1
     assert "run under signoff" in capsys.readouterr().err
 
@@ -136,21 +133,68 @@ def cell_netlist():
     return typed_netlist(CELL, load_sizing(ROOT / "sizing" / "cm10t.toml", CELL))
 
 
-@pytest.mark.parametrize("mode, low, high", [("hold", 650, 760), ("read", 380, 460)])
-def test_bench_runs_ngspice(tmp_path, monkeypatch, capsys, mode, low, high):
+def kit_folder(folder, monkeypatch, netlist, temp=27):
+    """A run folder with the kit's models at tt and the variables signoff sets."""
     assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
-    header = tmp_path / "header.spice"
+    assert HOLD.is_file(), "build/benches holds no testbenches; run make benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cell_netlist())
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+                      f".temp {temp}\n")
+    (folder / "cells.spice").write_text(netlist)
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", folder / "cells.spice"),
+                        ("SIGNOFF_DIR", folder), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, str(value))
-    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("mode, testbench, low, high", [("hold", "cm10t_hsnm.spice", 650, 760),
+                                                         ("read", "cm10t_rsnm.spice", 380, 460)])
+def test_bench_runs_ngspice(tmp_path, monkeypatch, capsys, mode, testbench, low, high):
+    kit_folder(tmp_path, monkeypatch, cell_netlist())
+    testbench = BENCHES / testbench
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(testbench),
                  "--mode", mode, "--figure", "snm_mv"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert low < float(figures["snm_mv"]) < high
+    assert low < printed(capsys)["snm_mv"] < high
+
+
+def test_cm6t_runs_its_own_testbench(tmp_path, monkeypatch, capsys):
+    cm6t = load_cell(ROOT / "cells" / "cm6t.toml")
+    kit_folder(tmp_path, monkeypatch, typed_netlist(cm6t, load_sizing(ROOT / "sizing" / "cm6t.toml", cm6t)))
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm6t.toml"), "--testbench",
+                 str(BENCHES / "cm6t_rsnm.spice"), "--mode", "read", "--figure", "rsnm_mv"]) == 0
+    assert 300 < printed(capsys)["rsnm_mv"] < 500
+
+
+@pytest.mark.parametrize("cell, testbench, mode", [
+    ("cm10t", "cm10t_rsnm.spice", "hold"),
+    ("cm10t", "cm10t_hsnm.spice", "read"),
+    ("cm10t", "cm6t_hsnm.spice", "hold"),
+    ("cm6t", "cm10t_hsnm.spice", "hold"),
+])
+def test_bench_refuses_a_testbench_of_another_mode_or_cell(tmp_path, monkeypatch, capsys, cell, testbench, mode):
+    kit_folder(tmp_path, monkeypatch, cell_netlist())
+    assert main(["snm", "--cell", str(ROOT / "cells" / f"{cell}.toml"), "--testbench", str(BENCHES / testbench),
+                 "--mode", mode, "--figure", "snm_mv"]) == 1
+    captured = capsys.readouterr()
+    assert "snm_mv" not in captured.out
+    assert testbench in captured.err
+
+
+@pytest.mark.parametrize("temp, code", [(27, 0), (125, 1)])
+def test_bench_runs_at_the_corner_temperature(tmp_path, monkeypatch, capsys, temp, code):
+    # signoff sets SIGNOFF_TEMP, and every analysis must run at it; a header
+    # at another temperature must fail.
+    kit_folder(tmp_path, monkeypatch, cell_netlist(), temp=temp)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(HOLD),
+                 "--mode", "hold", "--figure", "hsnm_mv"]) == code
+    if code:
+        assert "analyses ran at [125.0, 125.0, 125.0] C" in capsys.readouterr().err
 
 
 # A wider PR and a narrower NR shrink the upper-left lobe and widen the
@@ -162,22 +206,13 @@ LOPSIDED = {"right": {"PR": (1.26, 0.15), "NR": (0.42, 0.15)},
 def lopsided_figures(tmp_path, monkeypatch, capsys, side):
     sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
     sizes.update(LOPSIDED[side])
-    tmp_path.mkdir()
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n")
-    (tmp_path / "cells.spice").write_text(typed_netlist(CELL, sizes))
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
-        monkeypatch.setenv(name, str(value))
-    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+    kit_folder(tmp_path, monkeypatch, typed_netlist(CELL, sizes))
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(HOLD),
                  "--mode", "hold", "--figure", "hsnm_mv"]) == 0
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    return printed(capsys)
 
 
 def test_lopsided_bench_prints_the_smaller_lobe_in_both_orders(tmp_path, monkeypatch, capsys):
-    assert os.environ.get("PDK_ROOT") and shutil.which("ngspice"), "needs PDK_ROOT and ngspice"
     right = lopsided_figures(tmp_path / "right", monkeypatch, capsys, "right")
     left = lopsided_figures(tmp_path / "left", monkeypatch, capsys, "left")
     for figures in (right, left):
@@ -189,20 +224,20 @@ def test_lopsided_bench_prints_the_smaller_lobe_in_both_orders(tmp_path, monkeyp
     assert left["hsnm_lower_right_mv"] == pytest.approx(right["hsnm_upper_left_mv"], abs=1.0)
 
 
-def test_bench_missing_deck_fails(tmp_path, monkeypatch, capsys):
+def test_bench_missing_testbench_fails(tmp_path, monkeypatch, capsys):
     for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, str(value))
     (tmp_path / "n").write_text(cell_netlist())
-    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(tmp_path / "none.spice"),
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(tmp_path / "none.spice"),
                  "--mode", "hold", "--figure", "hsnm_mv"]) == 1
-    assert "cannot read the deck" in capsys.readouterr().err
+    assert "cannot read the testbench" in capsys.readouterr().err
 
 
 def test_bench_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "none.spice"),
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, str(value))
-    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck", str(DECK),
+    assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(HOLD),
                  "--mode", "hold", "--figure", "hsnm_mv"]) == 1
     assert "cannot read the netlist" in capsys.readouterr().err

@@ -135,3 +135,15 @@ def test_figures_parsed():
 def test_garbled_figures_fail(text):
     with pytest.raises(CutmarginError):
         parse_figures(text, "log")
+
+
+# ----------------------------------------------------------------------------
+#  Testbenches of each cell
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["cm10t", "cm6t"])
+def test_each_figure_runs_the_cells_own_testbenches(cell):
+    from cutmargin.confirm import BENCHES, bench_arguments
+    for figure in BENCHES:
+        paths = [argument for argument in bench_arguments(cell, figure) if argument.endswith(".spice")]
+        assert paths and all(path.startswith(f"build/benches/{cell}_") for path in paths)

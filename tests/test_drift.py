@@ -115,8 +115,9 @@ def test_drift_matches_hold_bench_at_both_ends(tmp_path, monkeypatch, capsys):
     hold = {}
     for name, temp in (("cold", -40), ("hot", 125)):
         figures = run(tmp_path / name, monkeypatch, capsys, temp,
-                      ["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--deck",
-                       str(ROOT / "benches" / "snm.spice"), "--mode", "hold", "--figure", "hsnm_mv"])
+                      ["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench",
+                       str(ROOT / "build" / "benches" / "cm10t_hsnm.spice"), "--mode", "hold",
+                       "--figure", "hsnm_mv"])
         hold[name] = figures["hsnm_mv"]
     assert drift["hsnm_cold_mv"] == pytest.approx(hold["cold"], abs=0.05)
     assert drift["hsnm_hot_mv"] == pytest.approx(hold["hot"], abs=0.05)

@@ -10,14 +10,14 @@ import pytest
 from cutmargin import CutmarginError
 import numpy as np
 
-from cutmargin.bench import (lost_values, lowest_bistable, main, prepare, read_template, retention,
-                             retention_sources, supplies)
+from cutmargin.bench import lost_values, lowest_bistable, main, retention, retention_timeline, supplies
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.measure import Butterfly
 from netlists import typed_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = load_cell(ROOT / "cells" / "cm10t.toml")
+BENCHES = ROOT / "build" / "benches"
 OPEN = Butterfly(snm=0.01, upper_left=0.01, lower_right=0.02, closed=False)
 SHUT = Butterfly(snm=0.0, upper_left=0.0, lower_right=0.0, closed=True)
 
@@ -66,16 +66,29 @@ def test_lowest_bistable_empty_fails():
 # ----------------------------------------------------------------------------
 
 def test_retention_timeline():
-    text, stop, checks = retention_sources(CELL, 1.8, 0.25, hold_ns=1000.0, ramp_ns=100.0)
+    events, stop, checks = retention_timeline(CELL, hold_ns=1000.0, ramp_ns=100.0)
     assert [value for value, _, _ in checks] == [1, 0]
     for _, held, read in checks:
         assert held < read < stop
     assert checks[1][1] > checks[0][2]
-    rows = {line.split()[0]: line for line in text.splitlines()}
-    assert set(rows) == {"VVDD", "VBL", "VBLB", "VWL", "VWWL", "VWCS"}
-    assert rows["VWL"].split()[-1] == "0"
-    assert "0.250" in rows["VVDD"] or "0.25" in rows["VVDD"]
-    assert rows["VBL"].split()[2] == "vdd"
+    assert set(events) == {"VDD", "BL", "BLB", "WL", "WWL", "WCS"}
+    assert events["WL"] == [(0.0, "0")]
+    assert {level for _, level in events["WWL"]} == {"0", "{vdd}"}
+    for line in ("VDD", "BL", "BLB"):
+        levels = dict(events[line])
+        assert levels[0.0] == "{vdd}"
+        for _, held, _ in checks:
+            assert levels[held] == "{vhold}"
+    for line in events.values():
+        times = [time for time, _ in line]
+        assert times == sorted(set(times))
+
+
+def test_cm6t_writes_through_its_word_line():
+    cm6t = load_cell(ROOT / "cells" / "cm6t.toml")
+    events, _, _ = retention_timeline(cm6t)
+    assert set(events) == {"VDD", "BL", "BLB", "WL"}
+    assert {level for _, level in events["WL"]} == {"0", "{vdd}"}
 
 
 # ----------------------------------------------------------------------------
@@ -124,23 +137,31 @@ def lopsided_netlist():
     return typed_netlist(CELL, sizes)
 
 
-def test_drv_agrees_with_retention(tmp_path, monkeypatch, capsys):
+def lopsided_folder(tmp_path, monkeypatch):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert (BENCHES / "cm10t_drv.spice").is_file(), "build/benches holds no testbenches; run make benches"
     (tmp_path / "header.spice").write_text(
         f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp 125\n")
     (tmp_path / "cells.spice").write_text(lopsided_netlist())
     for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
                         ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "125")):
         monkeypatch.setenv(name, str(value))
-    template = ROOT / "benches" / "retention.spice"
-    assert main(["drv", "--cell", str(ROOT / "cells" / "cm10t.toml"),
-                 "--deck", str(ROOT / "benches" / "drv.spice"), "--retention", str(template)]) == 0
+
+
+def drv_arguments():
+    return ["drv", "--cell", str(ROOT / "cells" / "cm10t.toml"),
+            "--testbench", str(BENCHES / "cm10t_drv.spice"),
+            "--retention", str(BENCHES / "cm10t_retention.spice")]
+
+
+def test_drv_agrees_with_retention(tmp_path, monkeypatch, capsys):
+    lopsided_folder(tmp_path, monkeypatch)
+    assert main(drv_arguments()) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     drv = float(figures["drv_mv"]) / 1e3
     assert figures["retention_lost"] == "0"
-    folder, vdd, common = prepare(CELL)
-    assert retention(CELL, read_template(template), folder, common, vdd, drv - 0.02, name="below")
+    assert retention(CELL, BENCHES / "cm10t_retention.spice", tmp_path, drv - 0.02, name="below")
 
 
 def test_retention_loss_at_reported_drv_fails_the_bench(tmp_path, monkeypatch, capsys):
@@ -148,14 +169,7 @@ def test_retention_loss_at_reported_drv_fails_the_bench(tmp_path, monkeypatch, c
     # shows the lopsided cell losing a value, must fail through the bench's
     # own retention run.
     import cutmargin.bench as bench
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    (tmp_path / "header.spice").write_text(
-        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss\n.temp 125\n")
-    (tmp_path / "cells.spice").write_text(lopsided_netlist())
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
-        monkeypatch.setenv(name, str(value))
+    lopsided_folder(tmp_path, monkeypatch)
     scan = bench.lowest_bistable
     calls = []
 
@@ -165,10 +179,20 @@ def test_retention_loss_at_reported_drv_fails_the_bench(tmp_path, monkeypatch, c
         return (round(level - 0.04, 6) if len(calls) == 2 else level), result
 
     monkeypatch.setattr(bench, "lowest_bistable", too_low)
-    assert main(["drv", "--cell", str(ROOT / "cells" / "cm10t.toml"),
-                 "--deck", str(ROOT / "benches" / "drv.spice"),
-                 "--retention", str(ROOT / "benches" / "retention.spice")]) == 1
+    assert main(drv_arguments()) == 1
     captured = capsys.readouterr()
     assert len(calls) == 2
     assert "retention_lost = 0" not in captured.out
     assert "the cell lost" in captured.err
+
+
+def test_retention_at_another_supply_than_the_timeline_fails(tmp_path, monkeypatch):
+    # A testbench whose supply does not reach the held level at the end of
+    # the hold is not the transient that the judgement expects.
+    lopsided_folder(tmp_path, monkeypatch)
+    text = (BENCHES / "cm10t_retention.spice").read_text()
+    (tmp_path / "late.spice").write_text(text.replace("102000.000n {vhold}", "101000.000n {vhold}", 1)
+                                         .replace("103000.000n {vdd}", "101500.000n {vdd}", 1))
+    assert text != (tmp_path / "late.spice").read_text()
+    with pytest.raises(CutmarginError, match="retention supply"):
+        retention(CELL, tmp_path / "late.spice", tmp_path, 0.3)

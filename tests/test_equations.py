@@ -220,6 +220,10 @@ FULL_N = Params(vt0=0.45, n=1.35, kp=280e-6, theta=0.6, eta=0.03, lam=0.12)
 FULL_P = Params(vt0=0.55, n=1.45, kp=70e-6, theta=0.3, eta=0.02, lam=0.15)
 
 
+BENCHES = ROOT / "build" / "benches"
+STEMS = {"hold": "hsnm", "read": "rsnm"}
+
+
 def model_bench(tmp_path, monkeypatch, capsys, circuit, arguments):
     from cutmargin.bench import main
     from netlists import bench_folder, model_netlist
@@ -235,7 +239,7 @@ def model_bench(tmp_path, monkeypatch, capsys, circuit, arguments):
 def test_write_current_matches_ngspice_of_model_devices(tmp_path, monkeypatch, capsys, side):
     circuit = cm10t(FULL_N, FULL_P, **LOPSIDED[side])
     figures = model_bench(tmp_path, monkeypatch, capsys, circuit,
-                          ["ncurve", "--deck", str(ROOT / "benches" / "ncurve.spice")])
+                          ["ncurve", "--testbench", str(BENCHES / "cm10t_ncurve.spice")])
     predicted = equations.write_current(circuit, VDD, points=1201)
     assert figures["wti_ua"] == pytest.approx(1e6 * predicted.wti, rel=0.02)
     from cutmargin.kit import Corner
@@ -252,7 +256,7 @@ def test_write_current_matches_ngspice_of_model_devices(tmp_path, monkeypatch, c
 def test_butterfly_matches_ngspice_of_model_devices(tmp_path, monkeypatch, capsys, mode):
     circuit = cm10t(FULL_N, FULL_P, **LOPSIDED["right"])
     figures = model_bench(tmp_path, monkeypatch, capsys, circuit,
-                          ["snm", "--deck", str(ROOT / "benches" / "snm.spice"), "--mode", mode,
+                          ["snm", "--testbench", str(BENCHES / f"cm10t_{STEMS[mode]}.spice"), "--mode", mode,
                            "--figure", "snm_mv"])
     predicted = equations.snm(circuit, mode, VDD)
     assert set(figures) == {"snm_upper_left_mv", "snm_lower_right_mv", "snm_mv"}

@@ -13,7 +13,6 @@ from cutmargin.measure import MeasureError, ncurve
 from netlists import bench_folder
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 
 
@@ -137,20 +136,25 @@ def test_repeated_voltage_fails():
 
 
 # ----------------------------------------------------------------------------
-#  Bench deck on a behavioural cell
+#  Testbench on a behavioural cell
 # ----------------------------------------------------------------------------
 
+# The stand-in takes cm6t's name and ports, as an extracted cell would, so the
+# netlisted cm6t testbench runs on it unchanged.
+TESTBENCH = ROOT / "build" / "benches" / "cm6t_ncurve.spice"
+
+
 def cubic_netlist(k):
-    return (".subckt cubic BL BLB WL VDD VSS\n"
+    return (".subckt cm6t BL BLB WL VDD VSS\n"
             f"Bcell q VSS I = {k}*(v(q,VSS)-{A})*(v(q,VSS)-{B})*(v(q,VSS)-{C})\n"
             "Rhold qb VSS 1meg\n"
             ".ends\n")
 
 
 def run_bench(tmp_path, monkeypatch, capsys, k):
+    assert TESTBENCH.is_file(), "build/benches/cm6t_ncurve.spice is missing; run make benches"
     bench_folder(monkeypatch, tmp_path, cubic_netlist(k), vdd=VDD)
-    code = main(["ncurve", "--cell", str(CASES / "cubic_cell.toml"),
-                 "--deck", str(ROOT / "benches" / "ncurve.spice")])
+    code = main(["ncurve", "--cell", str(ROOT / "cells" / "cm6t.toml"), "--testbench", str(TESTBENCH)])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
     return code, {name: float(value) for name, value in figures.items()}, captured.err

@@ -6,7 +6,8 @@ import shutil
 
 import pytest
 
-from cutmargin.spice import SimulationError, run_ngspice
+from cutmargin import CutmarginError
+from cutmargin.spice import SimulationError, fill, read_template, run_ngspice
 
 DIVIDER = """\
 * divider
@@ -134,3 +135,18 @@ def test_transient_at_step_ceiling_fails(tmp_path):
 def test_wall_clock_guard_fails(tmp_path):
     with pytest.raises(SimulationError, match="still ran after"):
         run_ngspice(RING.format(stop="", stop_time="1"), tmp_path, ["out.txt"], wall_limit=2.0)
+
+
+# ----------------------------------------------------------------------------
+#  Deck templates
+# ----------------------------------------------------------------------------
+
+def test_fill_leaves_no_placeholder():
+    assert fill("V1 a 0 @VDD@\n* @note@ in a comment\n", {"VDD": 1.8}) == "V1 a 0 1.8\n* @note@ in a comment\n"
+    with pytest.raises(CutmarginError):
+        fill("V1 a 0 @VDD@\nV2 b 0 @VSS@\n", {"VDD": 1.8})
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(CutmarginError, match="cannot read the deck"):
+        read_template(tmp_path / "none.spice")

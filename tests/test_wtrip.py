@@ -13,7 +13,6 @@ from cutmargin.spice import run_ngspice
 from netlists import bench_folder
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 
 # Half of the swept line against a fixed 0.6 V: they cross at 1.2 V.
@@ -87,19 +86,24 @@ def test_garbled_lengths_fail():
 
 
 # ----------------------------------------------------------------------------
-#  Bench deck on a divider cell
+#  Testbench on a divider cell
 # ----------------------------------------------------------------------------
 
+# The divider takes cm6t's name and ports, so the netlisted cm6t testbench
+# runs on it unchanged. Q is half of BL and QB a fixed 0.6 V.
+TESTBENCH = ROOT / "build" / "benches" / "cm6t_wtrip.spice"
+
+
 def run_bench(tmp_path, monkeypatch, capsys, netlist):
+    assert TESTBENCH.is_file(), "build/benches/cm6t_wtrip.spice is missing; run make benches"
     bench_folder(monkeypatch, tmp_path, netlist, vdd=VDD)
-    code = main(["wtrip", "--cell", str(CASES / "divider_cell.toml"),
-                 "--deck", str(ROOT / "benches" / "wtrip.spice")])
+    code = main(["wtrip", "--cell", str(ROOT / "cells" / "cm6t.toml"), "--testbench", str(TESTBENCH)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
 def test_bench_on_divider(tmp_path, monkeypatch, capsys):
-    netlist = (".subckt divider BL BLB WL VDD VSS\n"
+    netlist = (".subckt cm6t BL BLB WL VDD VSS\n"
                "R1 BL q 1k\nR2 q VSS 1k\nR3 VDD qb 2k\nR4 qb VSS 1k\n.ends\n")
     code, out, _ = run_bench(tmp_path, monkeypatch, capsys, netlist)
     assert code == 0
@@ -107,7 +111,7 @@ def test_bench_on_divider(tmp_path, monkeypatch, capsys):
 
 
 def test_bench_refuses_cell_not_holding_one(tmp_path, monkeypatch, capsys):
-    netlist = (".subckt divider BL BLB WL VDD VSS\n"
+    netlist = (".subckt cm6t BL BLB WL VDD VSS\n"
                "R1 BL qb 1k\nR2 qb VSS 1k\nR3 VDD q 2k\nR4 q VSS 1k\n.ends\n")
     code, out, error = run_bench(tmp_path, monkeypatch, capsys, netlist)
     assert code == 1

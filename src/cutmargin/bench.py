@@ -17,14 +17,28 @@ from cutmargin.spice import expose_nodes, logical_lines, run_ngspice
 
 SWEEP_POINTS  = 1800
 REPEAT_LIMIT  = 1e-6
+LEVEL_LIMIT   = 1e-6
+SUPPLY_LIMIT  = 1e-3
 DRV_STEP      = 0.010
 DRV_COARSE    = 0.100
 DRV_LOWEST    = 0.050
 DRV_POINTS    = 400
 HOLD_NS       = 100000.0
 RAMP_NS       = 1000.0
+EDGE_NS       = 0.1
 TRAN_MAX_NS   = 20.0
 STEP_CEILING  = 8
+
+# Mode of the lines in each testbench. The retention testbench starts in
+# hold and opens the write port for its writes.
+MODES = {"hsnm": "hold", "rsnm": "read", "ncurve": "write", "wtrip": "write", "drv": "hold",
+         "retention": "retention", "drift": "hold"}
+SNM_STEMS = {"hold": "hsnm", "read": "rsnm"}
+
+# Levels a line source may take, in units of the supply; the held supply of
+# the retention testbench lies between 0 and VDD.
+LEVEL_NAMES = {"{vdd}": 1.0, "{vhold}": 0.5}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def _environment():
@@ -35,47 +49,18 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
-def fill(template, values):
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    code = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
-    left = re.findall(r"@[A-Z_]+@", code)
-    if left:
-        raise CutmarginError(f"placeholder {left[0]} of the deck was left unfilled")
-    return text
-
-
-def read_template(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CutmarginError(f"{path}: cannot read the deck ({error.strerror})") from None
-
-
-def prepare(cell):
-    """Run folder, supply and the cell netlist with its storage nodes as ports."""
+def signoff_inputs():
+    """Run folder, model header, cell netlist text and supply that signoff gives."""
     env = _environment()
-    folder = Path(env["SIGNOFF_DIR"])
     try:
         vdd = float(env["SIGNOFF_VDD"])
     except ValueError:
         raise CutmarginError(f"SIGNOFF_VDD is no number: {env['SIGNOFF_VDD']}") from None
     try:
-        text = Path(env["SIGNOFF_NETLIST"]).read_text()
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     except OSError as error:
         raise CutmarginError(f"{env['SIGNOFF_NETLIST']}: cannot read the netlist ({error.strerror})") from None
-    netlist, _ = expose_nodes(text, cell.name, list(cell.roles["storage"]))
-    (folder / "cell_nodes.spice").write_text(netlist)
-    common = {
-        "HEADER":  env["SIGNOFF_HEADER"],
-        "NETLIST": folder / "cell_nodes.spice",
-        "PINS":    pins(cell),
-        "CELL":    cell.name,
-        "VDD":     vdd,
-        "STEP":    f"{vdd / SWEEP_POINTS:.6g}",
-    }
-    return folder, vdd, common
+    return Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], netlist, vdd
 
 
 # ----------------------------------------------------------------------------
@@ -98,29 +83,6 @@ def line_levels(cell, mode, vdd):
     return levels
 
 
-def sources(cell, levels, vdd, swept=(), follow=False):
-    """Sources of the supply and lines; a swept line gets no source here.
-
-    With follow, the bit lines hang on the supply node, so they stay
-    precharged while the supply is altered.
-    """
-    supply = cell.supply.lower()
-    rows = [f"V{cell.supply:<5} {supply:<6} 0  {vdd}"]
-    for port, level in levels.items():
-        if port in swept:
-            continue
-        if follow and port in cell.roles["bit_lines"]:
-            rows.append(f"V{port:<5} {port.lower():<6} {supply}  0")
-        else:
-            rows.append(f"V{port:<5} {port.lower():<6} 0  {level}")
-    return "\n".join(rows)
-
-
-def pins(cell):
-    nets = ["0" if port == cell.ground else port.lower() for port in cell.ports]
-    return " ".join(nets + ["q", "qb"])
-
-
 def same_sweep(first, second, limit=REPEAT_LIMIT):
     """Fail unless two runs of one sweep agree within limit volts."""
     for name in first:
@@ -134,24 +96,229 @@ def same_sweep(first, second, limit=REPEAT_LIMIT):
 
 
 # ----------------------------------------------------------------------------
+#  Line sources of a netlisted testbench
+# ----------------------------------------------------------------------------
+
+def node_cell_name(cell):
+    return f"{cell.name}_nodes"
+
+
+def _time(token, source):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)", token)
+    if not found or found.group(2).lower() not in SCALES:
+        raise CutmarginError(f"{source}: '{token}' is no time")
+    return float(found.group(1)) * SCALES[found.group(2).lower()]
+
+
+def _level(token, source, name):
+    if token.lower() in LEVEL_NAMES:
+        return LEVEL_NAMES[token.lower()]
+    try:
+        value = float(token)
+    except ValueError:
+        raise CutmarginError(f"{source}: source {name} has the level '{token}', "
+                             "neither {vdd} nor 0") from None
+    if value != 0.0:
+        raise CutmarginError(f"{source}: source {name} is fixed at {token} V; a line is at {{vdd}} or 0")
+    return 0.0
+
+
+def source_levels(value, source, name):
+    """Levels of a source value in units of the supply, as (time, level) pairs."""
+    text = value.strip()
+    if text.lower().startswith("pwl"):
+        inner = re.fullmatch(r"(?is)pwl\s*\((.*)\)", text)
+        tokens = inner.group(1).split() if inner else []
+        if not tokens or len(tokens) % 2:
+            raise CutmarginError(f"{source}: source {name} has a garbled PWL '{text}'")
+        pairs = [(_time(tokens[k], source), _level(tokens[k + 1], source, name))
+                 for k in range(0, len(tokens), 2)]
+        times = [time for time, _ in pairs]
+        if times[0] != 0.0 or any(b <= a for a, b in zip(times, times[1:])):
+            raise CutmarginError(f"{source}: source {name} has PWL times that do not rise from 0")
+        return pairs
+    if len(text.split()) != 1:
+        raise CutmarginError(f"{source}: source {name} has the value '{text}', not one level")
+    return [(0.0, _level(text, source, name))]
+
+
+def check_lines(text, cell, mode, source="testbench"):
+    """Fail unless a netlisted testbench drives every line of the cell at its
+    level in mode, and drives no net that is not the cell's.
+
+    Each line and the supply need one source to ground. In a DC mode the
+    source holds one level; in the retention mode it starts at the hold level
+    and reaches the write level at its highest. Any other source must force
+    a storage node, by name VF..., or sit on a storage net.
+    """
+    node = node_cell_name(cell)
+    lines = logical_lines(text)
+    instances = [line.split() for line in lines
+                 if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == node.lower()]
+    if len(instances) != 1:
+        raise CutmarginError(f"{source}: {len(instances)} instances of {node}, a testbench has one")
+    pins = list(cell.ports) + list(cell.roles["storage"])
+    nets = [net.lower() for net in instances[0][1:-1]]
+    if len(nets) != len(pins):
+        raise CutmarginError(f"{source}: {node} is given {len(nets)} nets for its {len(pins)} pins")
+    net_of = dict(zip(pins, nets))
+    if net_of[cell.ground] not in ("0", "gnd"):
+        raise CutmarginError(f"{source}: {cell.ground} of {node} is on {net_of[cell.ground]}, not on ground")
+    driven = [port for port in cell.ports if port != cell.ground]
+    if len({net_of[port] for port in driven}) != len(driven):
+        raise CutmarginError(f"{source}: two lines of {node} share a net")
+
+    sources = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "vV":
+            continue
+        if len(words) < 4:
+            raise CutmarginError(f"{source}: the source line '{line}' has no value")
+        name = words[0].upper()
+        if name in sources:
+            raise CutmarginError(f"{source}: two sources named {name}")
+        sources[name] = (words[1].lower(), words[2].lower(), " ".join(words[3:]))
+
+    port_of = {net_of[port]: port for port in driven}
+    storage = {net_of[node_name] for node_name in cell.roles["storage"]}
+    found = {}
+    for name, (plus, minus, value) in sources.items():
+        if plus in port_of:
+            port = port_of[plus]
+            if port in found:
+                raise CutmarginError(f"{source}: {found[port][0]} and {name} both drive {port}")
+            if minus not in ("0", "gnd"):
+                raise CutmarginError(f"{source}: source {name} of {port} returns to {minus}, not to ground")
+            found[port] = (name, source_levels(value, source, name))
+        elif plus not in storage and minus not in storage and not name.startswith("VF"):
+            raise CutmarginError(f"{source}: source {name} drives {plus}, which is no line of {cell.name}")
+
+    if mode == "retention":
+        start, peak = line_levels(cell, "hold", 1.0), line_levels(cell, "write", 1.0)
+    else:
+        start = peak = line_levels(cell, mode, 1.0)
+    start, peak = {**start, cell.supply: 1.0}, {**peak, cell.supply: 1.0}
+    for port in driven:
+        if port not in found:
+            raise CutmarginError(f"{source}: no source on {port} of {cell.name}")
+        name, levels = found[port]
+        if mode != "retention" and len(levels) != 1:
+            raise CutmarginError(f"{source}: source {name} of {port} changes level in a {mode} bench")
+        first, highest = levels[0][1], max(level for _, level in levels)
+        if first != start[port] or highest != peak[port]:
+            raise CutmarginError(f"{source}: {port} starts at {first:g} and reaches {highest:g} of VDD, "
+                                 f"where {cell.name} in {mode} needs {start[port]:g} and {peak[port]:g}")
+
+
+# ----------------------------------------------------------------------------
+#  Netlisted testbenches
+# ----------------------------------------------------------------------------
+
+def deck_from_testbench(path, cell, folder, header, netlist_text, vdd, mode=None, params=None):
+    """A netlisted xschem testbench with signoff's models and cell in place of its own.
+
+    The testbench instantiates the cell with its storage nodes as pins, so the
+    cell netlist gets the same pins and name. Its own models, its default
+    supply and its own copies of the cell are dropped. Each entry of params
+    replaces the testbench's own .param line of that name. With a mode, the
+    line sources are first held to the cell description.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{path}: cannot read the testbench ({error.strerror})") from None
+    if mode is not None:
+        check_lines(text, cell, mode, source=path)
+    values = {"vdd": vdd, **(params or {})}
+    own = {cell.name.lower(), node_cell_name(cell).lower()}
+    kept, inside, models, instances, given = [], None, 0, 0, {}
+    for line in logical_lines(text):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside is not None:
+            if first == ".ends":
+                inside = None
+            continue
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in own:
+            inside = words[1]
+            continue
+        if first == ".lib":
+            models += 1
+            continue
+        setting = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if setting and setting.group(1).lower() in values:
+            if line.count("=") != 1:
+                raise CutmarginError(f"{path}: '{line}' sets more than {setting.group(1)}")
+            given[setting.group(1).lower()] = given.get(setting.group(1).lower(), 0) + 1
+            continue
+        if first == ".end":
+            continue
+        if first.startswith("x") and words[-1].lower() == node_cell_name(cell).lower():
+            instances += 1
+        kept.append(line)
+    if inside is not None:
+        raise CutmarginError(f"{path}: subcircuit {inside} has no .ends")
+    if models != 1:
+        raise CutmarginError(f"{path}: {models} model libraries, a testbench loads one")
+    if instances != 1:
+        raise CutmarginError(f"{path}: {instances} instances of {node_cell_name(cell)}, a testbench has one")
+    for name in params or {}:
+        if given.get(name.lower()) != 1:
+            raise CutmarginError(f"{path}: {given.get(name.lower(), 0)} .param lines of {name}, "
+                                 "the bench replaces one")
+    nodes, _ = expose_nodes(netlist_text, cell.name, list(cell.roles["storage"]))
+    nodes = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell.name)}(\s)", rf"\g<1>{node_cell_name(cell)}\g<2>",
+                   nodes, count=1)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "cell_nodes.spice").write_text(nodes)
+    settings = [f".param {name}={value}" for name, value in values.items()]
+    return "\n".join([f"* {Path(path).name} with the cell under test", f".include {header}",
+                      *settings, f".include {Path(folder) / 'cell_nodes.spice'}",
+                      *kept, ".end"]) + "\n"
+
+
+def check_temperatures(log, wanted):
+    """Fail unless the analyses ran at the wanted temperatures, in order."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(found) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(found, wanted)):
+        raise CutmarginError(f"analyses ran at {found} C, the bench asked for {list(wanted)} C")
+
+
+def run_testbench(cell, testbench, mode, folder, outputs, analyses, params=None):
+    """Run a netlisted testbench on signoff's cell; under signoff every
+    analysis must run at the corner's temperature."""
+    _, header, netlist, vdd = signoff_inputs()
+    deck = deck_from_testbench(testbench, cell, folder, header, netlist, f"{vdd:g}", mode=mode, params=params)
+    log = run_ngspice(deck, folder, outputs)
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature:
+        try:
+            wanted = float(temperature)
+        except ValueError:
+            raise CutmarginError(f"SIGNOFF_TEMP is no number: {temperature}") from None
+        check_temperatures(log, [wanted] * analyses)
+    return log
+
+
+# ----------------------------------------------------------------------------
 #  Butterfly bench
 # ----------------------------------------------------------------------------
 
-def snm(cell, deck_path, mode, figure):
-    template = read_template(deck_path)
-    folder, vdd, common = prepare(cell)
-    deck = fill(template, {
-        **common,
-        "SOURCES": sources(cell, line_levels(cell, mode, vdd), vdd),
-        "FORWARD": "forward.txt",
-        "REVERSE": "reverse.txt",
-        "REPEAT":  "repeat.txt",
-    })
-    run_ngspice(deck, folder, ["forward.txt", "reverse.txt", "repeat.txt"])
-    forward = read_columns(folder / "forward.txt", ["v(q)", "v(qb)"])
-    reverse = read_columns(folder / "reverse.txt", ["v(qb)", "v(q)"])
-    same_sweep(forward, read_columns(folder / "repeat.txt", ["v(q)", "v(qb)"]))
+def read_butterfly(forward_path, reverse_path, extra=()):
+    forward = read_columns(forward_path, ["v(q)", "v(qb)", *extra])
+    reverse = read_columns(reverse_path, ["v(qb)", "v(q)", *extra])
     result = butterfly((forward["v(q)"], forward["v(qb)"]), (reverse["v(qb)"], reverse["v(q)"]))
+    return result, forward, reverse
+
+
+def snm(cell, testbench, mode, figure):
+    folder, _, _, _ = signoff_inputs()
+    stem = SNM_STEMS[mode]
+    outputs = [f"{stem}_{side}.txt" for side in ("forward", "reverse", "repeat")]
+    run_testbench(cell, testbench, mode, folder, outputs, analyses=3)
+    result, forward, _ = read_butterfly(folder / outputs[0], folder / outputs[1])
+    same_sweep(forward, read_columns(folder / outputs[2], ["v(q)", "v(qb)"]))
     stem = figure.removesuffix("_mv")
     print(f"{stem}_upper_left_mv = {1e3 * result.upper_left:.2f}")
     print(f"{stem}_lower_right_mv = {1e3 * result.lower_right:.2f}")
@@ -162,15 +329,9 @@ def snm(cell, deck_path, mode, figure):
 #  N-curve bench
 # ----------------------------------------------------------------------------
 
-def ncurve_bench(cell, deck_path):
-    template = read_template(deck_path)
-    folder, vdd, common = prepare(cell)
-    deck = fill(template, {
-        **common,
-        "SOURCES": sources(cell, line_levels(cell, "write", vdd), vdd),
-        "OUTPUT":  "ncurve.txt",
-    })
-    run_ngspice(deck, folder, ["ncurve.txt"])
+def ncurve_bench(cell, testbench):
+    folder, _, _, _ = signoff_inputs()
+    run_testbench(cell, testbench, "write", folder, ["ncurve.txt"], analyses=1)
     table = read_columns(folder / "ncurve.txt", ["v(q)", "iq"])
     result = ncurve(table["v(q)"], table["iq"])
     print(f"svnm_mv = {1e3 * result.svnm:.2f}")
@@ -183,21 +344,16 @@ def ncurve_bench(cell, deck_path):
 #  Write-trip bench
 # ----------------------------------------------------------------------------
 
-def wtrip_bench(cell, deck_path):
-    template = read_template(deck_path)
-    folder, vdd, common = prepare(cell)
-    swept, held = cell.roles["bit_lines"]
-    deck = fill(template, {
-        **common,
-        "SOURCES": sources(cell, line_levels(cell, "write", vdd), vdd, swept=(swept,)),
-        "SWEPT":   swept.lower(),
-        "OUTPUT":  "wtrip.txt",
-    })
-    run_ngspice(deck, folder, ["wtrip.txt"])
-    name = f"v({swept.lower()})"
+def wtrip_bench(cell, testbench):
+    folder, _, _, vdd = signoff_inputs()
+    swept = cell.roles["bit_lines"][0].lower()
+    run_testbench(cell, testbench, "write", folder, ["wtrip.txt"], analyses=1)
+    name = f"v({swept})"
     table = read_columns(folder / "wtrip.txt", [name, "v(q)", "v(qb)"])
+    if abs(table[name][0] - vdd) > LEVEL_LIMIT:
+        raise CutmarginError(f"the sweep of {swept.upper()} starts at {table[name][0]:g} V, not at VDD")
     if not table["v(q)"][0] > table["v(qb)"][0]:
-        raise CutmarginError(f"the cell does not hold Q = 1 with {swept} at VDD")
+        raise CutmarginError(f"the cell does not hold Q = 1 with {swept.upper()} at VDD")
     print(f"wtp_mv = {1e3 * crossing(table[name], table['v(q)'], table['v(qb)']):.2f}")
 
 
@@ -206,46 +362,10 @@ def wtrip_bench(cell, deck_path):
 # ----------------------------------------------------------------------------
 
 def supplies(top, step, lowest=DRV_LOWEST):
-    """Supplies from top down in steps, ending on lowest itself."""
+    """Supplies from top down in steps, ending on lowest itself, as the testbench scans them."""
     count = int((top - lowest) / step + 1e-6) + 1
     levels = [round(top - k * step, 6) for k in range(count)]
     return levels if levels[-1] <= lowest + 1e-9 else levels + [lowest]
-
-
-def drv_sweeps(cell, levels, stem):
-    supply = f"V{cell.supply}"
-    rows = []
-    for index, level in enumerate(levels):
-        step = f"{level / DRV_POINTS:.6g}"
-        rows += [f"alter {supply} dc = {level}",
-                 "alter RFQ  1", "alter RFQB 1e12",
-                 f"dc VFQ 0 {level} {step}",
-                 f"wrdata {stem}_forward_{index}.txt v(q) v(qb)",
-                 "alter RFQ  1e12", "alter RFQB 1",
-                 f"dc VFQB 0 {level} {step}",
-                 f"wrdata {stem}_reverse_{index}.txt v(qb) v(q)"]
-    return "\n".join(rows)
-
-
-def scan(cell, template, folder, common, levels, stem):
-    """Hold butterflies at each supply, down to the first with a closed lobe."""
-    deck = fill(template, {
-        **common,
-        "SOURCES": sources(cell, line_levels(cell, "hold", levels[0]), levels[0], follow=True),
-        "SWEEPS":  drv_sweeps(cell, levels, stem),
-    })
-    outputs = [f"{stem}_{kind}_{index}.txt" for index in range(len(levels))
-               for kind in ("forward", "reverse")]
-    run_ngspice(deck, folder / stem, outputs)
-    butterflies = []
-    for index in range(len(levels)):
-        forward = read_columns(folder / stem / f"{stem}_forward_{index}.txt", ["v(q)", "v(qb)"])
-        reverse = read_columns(folder / stem / f"{stem}_reverse_{index}.txt", ["v(qb)", "v(q)"])
-        butterflies.append(butterfly((forward["v(q)"], forward["v(qb)"]),
-                                     (reverse["v(qb)"], reverse["v(q)"])))
-        if butterflies[-1].closed:
-            break
-    return butterflies
 
 
 def lowest_bistable(levels, butterflies):
@@ -260,62 +380,80 @@ def lowest_bistable(levels, butterflies):
     raise CutmarginError(f"both lobes are still open at {levels[-1]} V, the lowest supply scanned")
 
 
-def _pwl(events):
-    return "PWL(" + " ".join(f"{t:.3f}n {v:.6g}" for t, v in events) + ")"
+def scan(cell, testbench, folder, top, step, lowest):
+    """Hold butterflies at each supply of a scan, down to the first with a closed lobe."""
+    levels = supplies(top, step, lowest)
+    supply = f"v({cell.supply.lower()})"
+    outputs = [f"drv_{side}_{index}.txt" for index in range(len(levels)) for side in ("forward", "reverse")]
+    run_testbench(cell, testbench, "hold", folder, outputs, analyses=2 * len(levels),
+                  params={"drv_top": f"{top:g}", "drv_step": f"{step:g}", "drv_lowest": f"{lowest:g}"})
+    butterflies = []
+    for index, level in enumerate(levels):
+        result, forward, reverse = read_butterfly(folder / f"drv_forward_{index}.txt",
+                                                  folder / f"drv_reverse_{index}.txt", extra=(supply,))
+        for table in (forward, reverse):
+            worst = float(np.abs(table[supply] - level).max())
+            if worst > LEVEL_LIMIT:
+                raise CutmarginError(f"sweep {index} of the scan ran {1e3 * worst:.3f} mV off its supply "
+                                     f"of {level} V")
+        butterflies.append(result)
+        if result.closed:
+            break
+    return levels, butterflies
 
 
-def retention_sources(cell, vdd, low, hold_ns=HOLD_NS, ramp_ns=RAMP_NS):
-    """PWL sources of a write, lower, hold, restore and read of 1, then of 0.
+def retention_timeline(cell, hold_ns=HOLD_NS, ramp_ns=RAMP_NS):
+    """Events of a write, lower, hold, restore and read of 1, then of 0.
 
-    Returns the source text, the stop time and for each value the times at the
-    end of the hold and after the restore, in ns.
+    Returns the events of the supply and of each line as (ns, level) pairs,
+    with the levels '{vdd}', '{vhold}' and '0', the stop time, and for each
+    value the times at the end of the hold and after the restore, in ns.
+    Every line is a source to ground, and a bit line follows the supply
+    except where a write drives it low.
     """
-    edge = 0.1
     period = hold_ns + 5 * ramp_ns
-    supply_events, checks = [(0.0, vdd)], []
-    bit_events = {line: [(0.0, 0.0)] for line in cell.roles["bit_lines"]}
-    write_events = [(0.0, 0.0)]
+    supply, checks = [(0.0, "{vdd}")], []
     true_line, false_line = cell.roles["bit_lines"]
+    bits = {line: [(0.0, "{vdd}")] for line in cell.roles["bit_lines"]}
+    write = [(0.0, "0")]
     for phase, value in enumerate((1, 0)):
         start = phase * period
         low_line = false_line if value else true_line
-        for line in cell.roles["bit_lines"]:
-            drop = -vdd if line == low_line else 0.0
-            bit_events[line] += [(start + 10, 0.0), (start + 10 + edge, drop),
-                                 (start + 80, drop), (start + 80 + edge, 0.0)]
-        write_events += [(start + 20, 0.0), (start + 20 + edge, vdd),
-                         (start + 70, vdd), (start + 70 + edge, 0.0)]
         down = start + ramp_ns
         up = down + ramp_ns + hold_ns
-        supply_events += [(down, vdd), (down + ramp_ns, low), (up, low), (up + ramp_ns, vdd)]
+        fall = [(down, "{vdd}"), (down + ramp_ns, "{vhold}"), (up, "{vhold}"), (up + ramp_ns, "{vdd}")]
+        for line in cell.roles["bit_lines"]:
+            driven = "0" if line == low_line else "{vdd}"
+            bits[line] += [(start + 10, "{vdd}"), (start + 10 + EDGE_NS, driven),
+                           (start + 80, driven), (start + 80 + EDGE_NS, "{vdd}"), *fall]
+        write += [(start + 20, "0"), (start + 20 + EDGE_NS, "{vdd}"),
+                  (start + 70, "{vdd}"), (start + 70 + EDGE_NS, "0")]
+        supply += fall
         checks.append((value, up, up + 2 * ramp_ns))
-    supply = cell.supply.lower()
-    rows = [f"V{cell.supply:<5} {supply:<6} 0  {_pwl(supply_events)}"]
-    for line in cell.roles["bit_lines"]:
-        rows.append(f"V{line:<5} {line.lower():<6} {supply}  {_pwl(bit_events[line])}")
+    events = {cell.supply: supply, **bits}
     for line in cell.roles["word_lines"]:
-        if line in cell.roles["write_port"]:
-            rows.append(f"V{line:<5} {line.lower():<6} 0  {_pwl(write_events)}")
-        else:
-            rows.append(f"V{line:<5} {line.lower():<6} 0  0")
-    return "\n".join(rows), 2 * period, checks
+        events[line] = write if line in cell.roles["write_port"] else [(0.0, "0")]
+    return events, 2 * period, checks
 
 
-def retention(cell, template, folder, common, vdd, low, name="retention"):
+def retention(cell, testbench, folder, low, name="retention"):
     """Values lost by a write, hold at low volts and read, of 1 and of 0."""
-    text, stop, checks = retention_sources(cell, vdd, low)
-    deck = fill(template, {
-        **common,
-        "SOURCES": text,
-        "STEP":    f"{TRAN_MAX_NS:.6g}n",
-        "STOP":    f"{stop:.6g}n",
-        "STEPS":   int(STEP_CEILING * stop / TRAN_MAX_NS),
-        "SUPPLY":  cell.supply.lower(),
-        "OUTPUT":  f"{name}.txt",
-    })
-    run_ngspice(deck, folder / name, [f"{name}.txt"])
-    table = read_columns(folder / name / f"{name}.txt", ["time", "v(q)", "v(qb)"])
-    return lost_values(1e9 * table["time"], table["v(q)"] - table["v(qb)"], checks, vdd)
+    _, _, _, vdd = signoff_inputs()
+    _, stop, checks = retention_timeline(cell)
+    run_testbench(cell, testbench, "retention", folder / name, ["retention.txt"], analyses=1,
+                  params={"vhold": f"{low:g}"})
+    supply = f"v({cell.supply.lower()})"
+    table = read_columns(folder / name / "retention.txt", ["time", "v(q)", "v(qb)", supply])
+    time_ns = 1e9 * table["time"]
+    if time_ns[-1] < checks[-1][2]:
+        raise CutmarginError(f"the retention transient stopped at {time_ns[-1]:.1f} ns")
+    for _, held, read in checks:
+        for instant, level in ((held, low), (read, vdd)):
+            found = float(np.interp(instant, time_ns, table[supply]))
+            if abs(found - level) > SUPPLY_LIMIT:
+                raise CutmarginError(f"the retention supply is {found:.4f} V at {instant:.0f} ns, "
+                                     f"the bench's timeline has {level:g} V there")
+    return lost_values(time_ns, table["v(q)"] - table["v(qb)"], checks, vdd)
 
 
 def lost_values(time_ns, gap, checks, vdd):
@@ -333,90 +471,24 @@ def lost_values(time_ns, gap, checks, vdd):
     return lost
 
 
-def drv_bench(cell, deck_path, retention_path):
-    template = read_template(deck_path)
-    transient = read_template(retention_path)
-    folder, vdd, common = prepare(cell)
+def drv_bench(cell, testbench, retention_testbench):
+    folder, _, _, vdd = signoff_inputs()
 
     # A coarse scan brackets the closing supply and a 10 mV scan resolves it,
     # on the premise that a lobe once closed stays closed at lower supplies.
-    coarse = supplies(vdd, DRV_COARSE)
-    found = scan(cell, template, folder, common, coarse, "coarse")
+    coarse, found = scan(cell, testbench, folder / "coarse", vdd, DRV_COARSE, DRV_LOWEST)
     top, _ = lowest_bistable(coarse[:len(found)], found)
-    fine = supplies(top, DRV_STEP, lowest=max(DRV_LOWEST, top - DRV_COARSE))
-    found = scan(cell, template, folder, common, fine, "fine")
+    lowest = round(max(DRV_LOWEST, top - DRV_COARSE), 6)
+    fine, found = scan(cell, testbench, folder / "fine", top, DRV_STEP, lowest)
     drv, at_drv = lowest_bistable(fine[:len(found)], found)
 
-    lost = retention(cell, transient, folder, common, vdd, drv)
+    lost = retention(cell, retention_testbench, folder, drv)
     print(f"drv_snm_mv = {1e3 * at_drv.snm:.3f}")
     print(f"retention_lost = {len(lost)}")
     print(f"drv_mv = {1e3 * drv:.0f}")
     if lost:
         raise CutmarginError(f"the cell lost {' and '.join(map(str, lost))} held at {drv} V, "
                              "the supply where the butterfly still has two lobes")
-
-
-# ----------------------------------------------------------------------------
-#  Netlisted testbenches
-# ----------------------------------------------------------------------------
-
-def node_cell_name(cell):
-    return f"{cell.name}_nodes"
-
-
-def deck_from_testbench(path, cell, folder, header, netlist_text, vdd):
-    """A netlisted xschem testbench with signoff's models and cell in place of its own.
-
-    The testbench instantiates the cell with its storage nodes as pins, so the
-    cell netlist gets the same pins and name. Its own models, its default
-    supply and its own copies of the cell are dropped.
-    """
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CutmarginError(f"{path}: cannot read the testbench ({error.strerror})") from None
-    own = {cell.name.lower(), node_cell_name(cell).lower()}
-    kept, inside, models, instances = [], None, 0, 0
-    for line in logical_lines(text):
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if inside is not None:
-            if first == ".ends":
-                inside = None
-            continue
-        if first == ".subckt" and len(words) > 1 and words[1].lower() in own:
-            inside = words[1]
-            continue
-        if first == ".lib":
-            models += 1
-            continue
-        if first == ".param" and re.match(r"(?i)\.param\s+vdd\s*=", line):
-            continue
-        if first == ".end":
-            continue
-        if first.startswith("x") and words[-1].lower() == node_cell_name(cell).lower():
-            instances += 1
-        kept.append(line)
-    if inside is not None:
-        raise CutmarginError(f"{path}: subcircuit {inside} has no .ends")
-    if models != 1:
-        raise CutmarginError(f"{path}: {models} model libraries, a testbench loads one")
-    if instances != 1:
-        raise CutmarginError(f"{path}: {instances} instances of {node_cell_name(cell)}, a testbench has one")
-    nodes, _ = expose_nodes(netlist_text, cell.name, list(cell.roles["storage"]))
-    nodes = re.sub(rf"(?im)^(\.subckt\s+){re.escape(cell.name)}(\s)", rf"\g<1>{node_cell_name(cell)}\g<2>",
-                   nodes, count=1)
-    (Path(folder) / "cell_nodes.spice").write_text(nodes)
-    return "\n".join([f"* {Path(path).name} with the cell under test", f".include {header}",
-                      f".param vdd={vdd}", f".include {Path(folder) / 'cell_nodes.spice'}",
-                      *kept, ".end"]) + "\n"
-
-
-def check_temperatures(log, wanted):
-    """Fail unless the analyses ran at the wanted temperatures, in order."""
-    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
-    if len(found) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(found, wanted)):
-        raise CutmarginError(f"analyses ran at {found} C, the bench asked for {list(wanted)} C")
 
 
 # ----------------------------------------------------------------------------
@@ -427,21 +499,16 @@ DRIFT = {"cold": -40.0, "hot": 125.0}
 
 
 def drift_bench(cell, testbench):
-    env = _environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    try:
-        netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    except OSError as error:
-        raise CutmarginError(f"{env['SIGNOFF_NETLIST']}: cannot read the netlist ({error.strerror})") from None
-    deck = deck_from_testbench(testbench, cell, folder, env["SIGNOFF_HEADER"], netlist_text, env["SIGNOFF_VDD"])
+    folder, header, netlist_text, vdd = signoff_inputs()
+    deck = deck_from_testbench(testbench, cell, folder, header, netlist_text, os.environ["SIGNOFF_VDD"],
+                               mode="hold")
     outputs = [f"drift_{name}_{side}.txt" for name in DRIFT for side in ("forward", "reverse")]
     log = run_ngspice(deck, folder, outputs)
     check_temperatures(log, [temp for temp in DRIFT.values() for _ in range(2)])
     margins = {}
     for name in DRIFT:
-        forward = read_columns(folder / f"drift_{name}_forward.txt", ["v(q)", "v(qb)"])
-        reverse = read_columns(folder / f"drift_{name}_reverse.txt", ["v(qb)", "v(q)"])
-        margins[name] = butterfly((forward["v(q)"], forward["v(qb)"]), (reverse["v(qb)"], reverse["v(q)"])).snm
+        margins[name] = read_butterfly(folder / f"drift_{name}_forward.txt",
+                                       folder / f"drift_{name}_reverse.txt")[0].snm
     print(f"hsnm_cold_mv = {1e3 * margins['cold']:.2f}")
     print(f"hsnm_hot_mv = {1e3 * margins['hot']:.2f}")
     print(f"hsnm_drift_pct = {drift_pct(margins['cold'], margins['hot']):.3f}")
@@ -455,34 +522,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cutmargin.bench")
     sub = parser.add_subparsers(dest="bench", required=True)
     butterfly_parser = sub.add_parser("snm", help="hold or read butterfly")
-    butterfly_parser.add_argument("--cell", required=True, help="cell description")
-    butterfly_parser.add_argument("--deck", required=True, help="deck template")
-    butterfly_parser.add_argument("--mode", required=True, choices=["hold", "read"])
+    butterfly_parser.add_argument("--mode", required=True, choices=sorted(SNM_STEMS))
     butterfly_parser.add_argument("--figure", required=True, help="name of the printed figure")
-    drift_parser = sub.add_parser("drift", help="hold butterfly at -40 and 125 C")
-    drift_parser.add_argument("--cell", required=True, help="cell description")
-    drift_parser.add_argument("--testbench", required=True, help="netlisted xschem testbench")
+    drv_parser = sub.add_parser("drv", help="data retention voltage")
+    drv_parser.add_argument("--retention", required=True, help="netlisted retention testbench")
+    parsers = [butterfly_parser, drv_parser]
     for name, text in (("ncurve", "N-curve with the write port open"),
                        ("wtrip", "bit-line write-trip point"),
-                       ("drv", "data retention voltage")):
-        other = sub.add_parser(name, help=text)
-        other.add_argument("--cell", required=True, help="cell description")
-        other.add_argument("--deck", required=True, help="deck template")
-        if name == "drv":
-            other.add_argument("--retention", required=True, help="retention transient template")
+                       ("drift", "hold butterfly at -40 and 125 C")):
+        parsers.append(sub.add_parser(name, help=text))
+    for each in parsers:
+        each.add_argument("--cell", required=True, help="cell description")
+        each.add_argument("--testbench", required=True, help="netlisted xschem testbench")
     args = parser.parse_args(argv)
     try:
         cell = load_cell(args.cell)
         if args.bench == "snm":
-            snm(cell, args.deck, args.mode, args.figure)
+            snm(cell, args.testbench, args.mode, args.figure)
         elif args.bench == "ncurve":
-            ncurve_bench(cell, args.deck)
+            ncurve_bench(cell, args.testbench)
         elif args.bench == "wtrip":
-            wtrip_bench(cell, args.deck)
+            wtrip_bench(cell, args.testbench)
         elif args.bench == "drift":
             drift_bench(cell, args.testbench)
         else:
-            drv_bench(cell, args.deck, args.retention)
+            drv_bench(cell, args.testbench, args.retention)
     except CutmarginError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -17,13 +17,12 @@ from scipy.optimize import least_squares
 from scipy.stats import chi2
 
 from cutmargin import CutmarginError
-from cutmargin.bench import fill, read_template
 from cutmargin.kit import (DEVICES, POLARITY, corner_files, load_corners, mismatch_coefficient,
                            mismatch_files, model_library, pdk_root, select_corners)
 from cutmargin.measure import read_columns
 from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Params, SizeFit,
                              drain_current, load_corner, save_corner)
-from cutmargin.spice import run_ngspice
+from cutmargin.spice import fill, read_template, run_ngspice
 
 WIDTHS          = (0.42, 0.50, 0.63, 0.84, 1.00, 1.26, 1.68)
 LENGTHS         = (0.15, 0.25)
@@ -48,7 +47,7 @@ SWEEP_DECK      = Path("benches/calibrate.spice")
 MISMATCH_DECK   = Path("benches/vt_mismatch.spice")
 OUTPUT_FOLDER   = Path("build/calib")
 MISMATCH_FILE   = "mismatch.json"
-SOURCES         = ("calibrate.py", "kit.py", "model.py", "spice.py", "measure.py", "bench.py")
+SOURCES         = ("calibrate.py", "kit.py", "model.py", "spice.py", "measure.py")
 
 COLUMNS         = ("v(g)", "v(d)", "i(vd)", "i(vip)")
 INSTANCES       = {"nfet_01v8": "@m.xn1.msky130_fd_pr__nfet_01v8",

@@ -22,13 +22,19 @@ ROW_PREFIX = "cutmargin:agreement:"
 ROW_DRIFT  = 1.0
 LISTED     = re.compile(r"\(([-+]\d+(?:\.\d+)?)%\)")
 
-# figure: bench arguments after the cell description
+# figure: bench arguments after the cell description, each testbench of the cell
 BENCHES = {
-    "hsnm_mv": ["snm", "--deck", "benches/snm.spice", "--mode", "hold", "--figure", "hsnm_mv"],
-    "rsnm_mv": ["snm", "--deck", "benches/snm.spice", "--mode", "read", "--figure", "rsnm_mv"],
-    "wti_ua":  ["ncurve", "--deck", "benches/ncurve.spice"],
-    "drv_mv":  ["drv", "--deck", "benches/drv.spice", "--retention", "benches/retention.spice"],
+    "hsnm_mv": ["snm", "--testbench", "build/benches/{cell}_hsnm.spice", "--mode", "hold", "--figure", "hsnm_mv"],
+    "rsnm_mv": ["snm", "--testbench", "build/benches/{cell}_rsnm.spice", "--mode", "read", "--figure", "rsnm_mv"],
+    "wti_ua":  ["ncurve", "--testbench", "build/benches/{cell}_ncurve.spice"],
+    "drv_mv":  ["drv", "--testbench", "build/benches/{cell}_drv.spice",
+                "--retention", "build/benches/{cell}_retention.spice"],
 }
+
+
+def bench_arguments(cell, figure):
+    """Bench arguments of a figure, with the cell's own testbenches."""
+    return [argument.format(cell=cell) for argument in BENCHES[figure]]
 
 
 @dataclass(frozen=True)
@@ -83,9 +89,10 @@ def run_bench(cell_path, netlist, corner, figure, folder):
                        SIGNOFF_NETLIST=str(Path(netlist).resolve()),
                        SIGNOFF_DIR=str(folder.resolve()),
                        SIGNOFF_VDD=f"{corner.vdd:g}",
+                       SIGNOFF_TEMP=f"{corner.temp:g}",
                        PYTHONPATH=str(Path(__file__).resolve().parents[1]))
-    command = [sys.executable, "-m", "cutmargin.bench", BENCHES[figure][0], "--cell", str(cell_path),
-               *BENCHES[figure][1:]]
+    arguments = bench_arguments(Path(cell_path).stem, figure)
+    command = [sys.executable, "-m", "cutmargin.bench", arguments[0], "--cell", str(cell_path), *arguments[1:]]
     try:
         result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=WALL_LIMIT)
     except subprocess.TimeoutExpired:

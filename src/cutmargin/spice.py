@@ -37,6 +37,24 @@ class SimulationError(CutmarginError):
 #  Netlists
 # ----------------------------------------------------------------------------
 
+def fill(template, values):
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    left = re.findall(r"@[A-Z_]+@", code)
+    if left:
+        raise CutmarginError(f"placeholder {left[0]} of the deck was left unfilled")
+    return text
+
+
+def read_template(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise CutmarginError(f"{path}: cannot read the deck ({error.strerror})") from None
+
+
 def logical_lines(text):
     lines = []
     for line in text.splitlines():

@@ -1,14 +1,13 @@
 # ============================================================================
-#  cm10t.toml   device sizes of the cm10t bit cell
+#  sizing_missing_device.toml   cm10t sizes with no entry for NR
 # ============================================================================
 
-# These are the start sizes of the plan (cutmargin-sizer architecture,
-# section 2.1), entered from its device table. `cutmargin size cm10t` will
-# write this file from specs/cm10t.toml and then name itself below.
+# Every device of the cell description but NR has a size, so the sizing
+# reader must refuse the file.
 
 cell      = "cm10t"
-generator = "start sizes of the plan, section 2.1"
-spec      = "none"
+generator = "cutmargin size"
+spec      = "specs/cm10t.toml"
 unit      = "um"
 
 # ----------------------------------------------------------------------------
@@ -17,11 +16,11 @@ unit      = "um"
 
 [devices]
 PL  = { w = 0.42, l = 0.15 }
-NL  = { w = 0.84, l = 0.15 }
+NL  = { w = 0.52, l = 0.15 }
 PR  = { w = 0.42, l = 0.15 }
-AL  = { w = 0.42, l = 0.15 }
-AR  = { w = 0.42, l = 0.15 }
-WOL = { w = 0.84, l = 0.15 }
-WIL = { w = 0.84, l = 0.15 }
-WOR = { w = 0.84, l = 0.15 }
-WIR = { w = 0.84, l = 0.15 }
+AL  = { w = 0.42, l = 0.25 }
+AR  = { w = 0.42, l = 0.25 }
+WOL = { w = 0.42, l = 0.15 }
+WIL = { w = 0.42, l = 0.15 }
+WOR = { w = 0.42, l = 0.15 }
+WIR = { w = 0.42, l = 0.15 }

@@ -55,7 +55,7 @@ The folders of the project are listed below.
 | xschem | cell and array schematics and symbols, testbenches in xschem/tb and bench periphery in xschem/periphery |
 | layout | Magic Tcl generators |
 | views | committed LEF views and the behavioural Verilog model |
-| benches | ngspice deck templates of the benches, and the write-and-read pattern files |
+| benches | ngspice deck templates of the calibration, and the write-and-read pattern files |
 | signoff | sign-off configuration, locked limits copy, pending list |
 | tools | short generators |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
@@ -63,7 +63,18 @@ The folders of the project are listed below.
 
 ## 6 Testbenches
 
-The transient and drift benches are xschem testbenches under xschem/tb, written by tools/testbenches.py from the write schedules of src/cutmargin/stimulus.py. Each opens in xschem and simulates there with the kit's models at tt. `make benches` netlists them into build/benches, where signoff runs them on the extracted cells. The testbenches are listed below.
+Every bench is an xschem testbench under xschem/tb, written by tools/testbenches.py from the cell descriptions in cells/ and the write schedules of src/cutmargin/stimulus.py. Each opens in xschem and simulates there with the kit's models at tt. `make benches` netlists them into build/benches, where signoff runs them on the extracted cells and `cutmargin confirm` on the schematic netlists. The DC testbenches of one cell draw it with Q and QB as pins (xschem/CELL_nodes.sym), with a source on every line at its level in the bench's mode, and tests/test_testbenches.py holds those levels to the cell description. Each of cm10t and cm6t has the DC testbenches in the next table.
+
+| testbench | circuit | figures |
+|---|---|---|
+| CELL_hsnm | hold butterfly, Q and then QB forced and swept, the forward sweep repeated | hsnm_upper_left_mv, hsnm_lower_right_mv, hsnm_mv |
+| CELL_rsnm | read butterfly, read port open, bit lines at VDD | rsnm_upper_left_mv, rsnm_lower_right_mv, rsnm_mv |
+| CELL_ncurve | write port open, Q forced and swept, current into Q | svnm_mv, sinm_ua, wtv_mv, wti_ua |
+| CELL_wtrip | cell holding Q = 1, write port open, BL swept from VDD down | wtp_mv |
+| CELL_drv | hold butterflies from drv_top down in steps of drv_step | drv_snm_mv, drv_mv |
+| CELL_retention | write, hold at vhold, restore and read of 1 and of 0 | retention_lost |
+
+The drv bench runs CELL_drv twice, in 100 mV steps from VDD and then in 10 mV steps below the last supply with two open lobes, and runs CELL_retention at the DRV it found. The testbenches of cm10t alone are listed below.
 
 | testbench | circuit | figures |
 |---|---|---|
