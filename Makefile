@@ -156,13 +156,14 @@ build/calib/calibrated.stamp: $(CALIBRATION_INPUTS) | install check-env
 	$(CUTMARGIN) calibrate-mismatch
 	@touch $@
 
-# The sizer writes into build/, and the committed cm6t sizes must equal its
-# output. cm10t keeps the plan's start sizes (design review, B3).
+# The sizer writes into build/, and the committed sizes of both cells must
+# equal its output.
 sizes: build/calib/calibrated.stamp
 	@mkdir -p build/sizing
 	$(CUTMARGIN) size cm6t --out build/sizing/cm6t.toml
 	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
 	cmp sizing/cm6t.toml build/sizing/cm6t.toml
+	cmp sizing/cm10t.toml build/sizing/cm10t.toml
 
 confirm: build/calib/calibrated.stamp netlist benches
 	$(CUTMARGIN) confirm cm6t --pending signoff/pending

@@ -277,7 +277,7 @@ TRANSISTOR_READBACK = CASES / "readback_cm10t_array16x4_tt.txt"
 
 def test_model_reads_back_as_the_transistors(pattern_benches, tmp_path):
     first = TRANSISTOR_READBACK.read_text().splitlines()[0]
-    assert first.startswith("# ") and "signoff sim signoff/cm10t.toml pattern" in first
+    assert first.startswith("# ") and "pattern bench" in first and "signoff run signoff/cm10t.toml" in first
     transistors = pattern.read_readback(TRANSISTOR_READBACK, 16, 4)
     result = run_pattern(pattern_benches["cm10t_array16x4"], PATTERNS / "cm10t_array16x4.pattern",
                          tmp_path / "readback.txt")
