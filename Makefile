@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all signoff characterise test clean check-env
 
 all: signoff
 
@@ -165,9 +165,20 @@ sizes: build/calib/calibrated.stamp
 	cmp sizing/cm6t.toml build/sizing/cm6t.toml
 	cmp sizing/cm10t.toml build/sizing/cm10t.toml
 
+# CI runs the short form: three corners, and the sigma comparison on 40
+# samples in the sampling band of that count.
 confirm: build/calib/calibrated.stamp netlist benches
-	$(CUTMARGIN) confirm cm6t --pending signoff/pending
-	$(CUTMARGIN) confirm cm10t --pending signoff/pending
+	$(CUTMARGIN) confirm cm6t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending
+	$(CUTMARGIN) confirm cm10t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending
+
+# Wall times of 200 mismatch samples batched in sessions and run one process
+# a sample, on the same cores; a measurement, never a test.
+benchmark: install netlist benches
+	$(PYTHON) tools/benchmark.py
+
+confirm-full: build/calib/calibrated.stamp netlist benches
+	$(CUTMARGIN) confirm cm6t --samples 200 --pending signoff/pending
+	$(CUTMARGIN) confirm cm10t --samples 200 --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 #  Sign-off and tests
@@ -180,6 +191,12 @@ signoff: install views
 # outside CI; doc/reports/pattern16.rst records it.
 pattern16: install views
 	signoff sim signoff/cm10t.toml pattern16
+
+# Every bench of both cells at every corner with 40 mismatch samples, into
+# build/characterise; it runs outside CI.
+characterise-all: build/calib/calibrated.stamp views
+	$(CUTMARGIN) characterise cm10t
+	$(CUTMARGIN) characterise cm6t
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.

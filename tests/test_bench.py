@@ -101,7 +101,7 @@ def test_same_sweep_limit():
 # ----------------------------------------------------------------------------
 
 def test_sizing_file_read():
-    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
+    sizes = load_sizing(CASES / "cm10t_start_sizes.toml", CELL)
     assert sizes["NL"] == (0.84, 0.15) and sizes["AL"] == (0.42, 0.15)
 
 
@@ -130,7 +130,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def cell_netlist():
-    return typed_netlist(CELL, load_sizing(ROOT / "sizing" / "cm10t.toml", CELL))
+    return typed_netlist(CELL, load_sizing(CASES / "cm10t_start_sizes.toml", CELL))
 
 
 def kit_folder(folder, monkeypatch, netlist, temp=27):
@@ -204,7 +204,7 @@ LOPSIDED = {"right": {"PR": (1.26, 0.15), "NR": (0.42, 0.15)},
 
 
 def lopsided_figures(tmp_path, monkeypatch, capsys, side):
-    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
+    sizes = load_sizing(CASES / "cm10t_start_sizes.toml", CELL)
     sizes.update(LOPSIDED[side])
     kit_folder(tmp_path, monkeypatch, typed_netlist(CELL, sizes))
     assert main(["snm", "--cell", str(ROOT / "cells" / "cm10t.toml"), "--testbench", str(HOLD),

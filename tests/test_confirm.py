@@ -147,3 +147,30 @@ def test_each_figure_runs_the_cells_own_testbenches(cell):
     for figure in BENCHES:
         paths = [argument for argument in bench_arguments(cell, figure) if argument.endswith(".spice")]
         assert paths and all(path.startswith(f"build/benches/{cell}_") for path in paths)
+
+
+# ----------------------------------------------------------------------------
+#  Sampling band of a sigma
+# ----------------------------------------------------------------------------
+
+BAND = (0.87, 1.13)
+
+
+def sigma_row(predicted, simulated):
+    return Row("cm10t", "tt", "sigma_hsnm_upper_left_mv", predicted, simulated, BAND)
+
+
+def test_sigma_just_inside_band_agrees():
+    assert sigma_row(10.0, 8.71).agrees and sigma_row(10.0, 11.29).agrees
+
+
+def test_sigma_just_past_band_misses():
+    assert not sigma_row(10.0, 8.69).agrees and not sigma_row(10.0, 11.31).agrees
+
+
+def test_sigma_band_is_not_the_twenty_percent():
+    assert row(10.0, 8.5).agrees and not sigma_row(10.0, 8.5).agrees
+
+
+def test_zero_predicted_sigma_misses():
+    assert not sigma_row(0.0, 5.0).agrees

@@ -16,6 +16,7 @@ from cutmargin.measure import Butterfly
 from netlists import typed_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 CELL = load_cell(ROOT / "cells" / "cm10t.toml")
 BENCHES = ROOT / "build" / "benches"
 OPEN = Butterfly(snm=0.01, upper_left=0.01, lower_right=0.02, closed=False)
@@ -132,7 +133,7 @@ LOPSIDED = {"PR": (1.26, 0.15), "NR": (0.42, 0.15)}
 
 
 def lopsided_netlist():
-    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", CELL)
+    sizes = load_sizing(CASES / "cm10t_start_sizes.toml", CELL)
     sizes.update(LOPSIDED)
     return typed_netlist(CELL, sizes)
 

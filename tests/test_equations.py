@@ -30,7 +30,7 @@ def tables(nmos, pmos, temp_c=27.0):
 
 def cm10t(nmos=SQUARE_N, pmos=SQUARE_P, **changes):
     cell = load_cell(ROOT / "cells" / "cm10t.toml")
-    sizes = load_sizing(ROOT / "sizing" / "cm10t.toml", cell)
+    sizes = load_sizing(CASES / "cm10t_start_sizes.toml", cell)
     sizes.update(changes)
     return equations.Circuit(cell, sizes, tables(nmos, pmos))
 

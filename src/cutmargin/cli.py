@@ -87,25 +87,52 @@ def command_confirm(args):
     netlist = Path("build/netlist") / f"{args.cell}.spice"
     if not netlist.is_file():
         raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
-    corners = select_corners(load_corners(LIMITS), args.corners.split(","))
+    corners = load_corners(LIMITS)
+    if args.corners:
+        corners = select_corners(corners, args.corners.split(","))
     figures = args.figures.split(",")
     unknown = [figure for figure in figures if figure not in BENCHES]
     if unknown:
         raise CutmarginError(f"no bench gives {unknown[0]}; known are {', '.join(BENCHES)}")
-    rows = confirm(cell, cell_path, netlist, sizes, corners, figures, predictor(cell, args.calibration),
+    model = predictor(cell, args.calibration)
+    rows = confirm(cell, cell_path, netlist, sizes, corners, figures, model,
                    Path("build/confirm") / args.cell, args.workers)
+    if args.samples:
+        from cutmargin.confirm import SIGMA_BENCHES, sigma_rows
+        from cutmargin.runner import Progress
+        typical = select_corners(load_corners(LIMITS), ["tt"])[0]
+        with Progress(args.samples * len(SIGMA_BENCHES), f"{args.cell} mismatch at tt") as progress:
+            rows += sigma_rows(cell, netlist, sizes, model, typical, args.samples,
+                               Path("build/confirm") / args.cell / "mismatch", workers=args.workers,
+                               progress=progress)
     table = Path("build/confirm") / f"{args.cell}.csv"
     write_table(table, rows)
-    print(f"{'corner':<8} {'figure':<9} {'predicted':>10} {'simulated':>10} {'error':>8}")
+    print(f"{'corner':<8} {'figure':<28} {'predicted':>10} {'simulated':>10} {'error':>8}")
     for row in rows:
         mark = "" if row.agrees else "  miss"
-        print(f"{row.corner:<8} {row.figure:<9} {row.predicted:10.2f} {row.simulated:10.2f} "
+        print(f"{row.corner:<8} {row.figure:<28} {row.predicted:10.2f} {row.simulated:10.2f} "
               f"{100 * row.error:+7.1f}%{mark}")
     print(f"written to {table}")
     if args.pending:
         problems = check_pending(rows, pending_rows(args.pending))
         if problems:
             raise CutmarginError(f"{args.pending}: " + "; ".join(problems))
+
+
+def command_characterise(args):
+    from cutmargin.characterise import characterise, extracted_netlist, write_rows
+    cell = load_cell(Path("cells") / f"{args.cell}.toml")
+    netlist = extracted_netlist(cell) or Path("build/netlist") / f"{args.cell}.spice"
+    if not netlist.is_file():
+        raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
+    corners = load_corners(LIMITS)
+    if args.corners:
+        corners = select_corners(corners, args.corners.split(","))
+    rows = characterise(cell, netlist, corners, Path("build/characterise") / args.cell, args.samples,
+                        workers=args.workers)
+    table = Path("build/characterise") / f"{args.cell}.csv"
+    write_rows(table, rows)
+    print(f"{netlist} characterised, written to {table}")
 
 
 def main(argv=None):
@@ -127,11 +154,21 @@ def main(argv=None):
 
     confirming = sub.add_parser("confirm", help="predicted margins against ngspice on the schematic")
     confirming.add_argument("cell")
-    confirming.add_argument("--corners", default=",".join(SHORT_CORNERS))
+    confirming.add_argument("--corners", default="",
+                            help="corners to run, every corner of the specification by default")
+    confirming.add_argument("--samples", type=int, default=200,
+                            help="mismatch samples of the sigma comparison at tt, 0 for none")
     confirming.add_argument("--figures", default="hsnm_mv,rsnm_mv,drv_mv,wti_ua")
     confirming.add_argument("--pending", help="check the misses against this pending list")
     confirming.add_argument("--workers", type=int, help="benches run at once, default the core count")
     confirming.set_defaults(handler=command_confirm)
+
+    characterising = sub.add_parser("characterise", help="every bench at every corner with mismatch samples")
+    characterising.add_argument("cell")
+    characterising.add_argument("--corners", default="", help="corners to run, all by default")
+    characterising.add_argument("--samples", type=int, default=40, help="mismatch samples at each corner")
+    characterising.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
+    characterising.set_defaults(handler=command_characterise)
 
     add_calibrate_command(sub)
 

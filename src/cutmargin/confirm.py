@@ -44,6 +44,7 @@ class Row:
     figure:    str
     predicted: float
     simulated: float
+    band:      tuple = None
 
     @property
     def error(self):
@@ -54,7 +55,12 @@ class Row:
 
     @property
     def agrees(self):
-        return abs(self.error) <= AGREEMENT + 1e-12
+        """Within 20%, or for a sample sigma within the sampling band of its count."""
+        if self.band is None:
+            return abs(self.error) <= AGREEMENT + 1e-12
+        if not self.predicted > 0.0:
+            return False
+        return self.band[0] <= self.simulated / self.predicted <= self.band[1]
 
     @property
     def key(self):
@@ -116,6 +122,47 @@ def confirm(cell, cell_path, netlist, sizes, corners, figures, predictor, folder
                                   Path(folder) / job[0].name / job[1]), jobs))
     return [Row(cell.name, corner.name, figure, predictor.value(figure, sizes, corner), value)
             for (corner, figure), value in zip(jobs, simulated)]
+
+
+# ----------------------------------------------------------------------------
+#  Mismatch spread
+# ----------------------------------------------------------------------------
+
+SIGMA_BENCHES = {"hsnm": "hold", "rsnm": "read"}
+
+
+def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=None, workers=None,
+               progress=None):
+    """Each lobe's predicted sigma against the spread of count mismatch samples in ngspice,
+    and the predicted mean minus 3 sigma of the smaller lobe against the samples' own."""
+    from cutmargin import equations
+    from cutmargin.batch import bench_batch, spread
+    from cutmargin.calibrate import sampling_band
+    from cutmargin.runner import BASE_SEED, run
+    seeds = [BASE_SEED + k for k in range(count)]
+    batches = [bench_batch(cell, bench, netlist, corner, Path(folder) / bench, seeds) for bench in SIGMA_BENCHES]
+    outcomes = run(batches, Path(folder) / "run", executor=executor, workers=workers, progress=progress)
+    band = sampling_band(count)
+    circuit = predictor.circuit(sizes, corner)
+    sigmas = {name: predictor.sigma_vt(device["type"], *sizes[name]) for name, device in cell.devices.items()}
+    rows = []
+    for bench, mode in SIGMA_BENCHES.items():
+        found = [outcome for key, outcome in outcomes.items() if key.startswith(f"{bench}/")]
+        failed = [outcome for outcome in found if outcome.failed]
+        if failed:
+            raise CutmarginError(f"{len(failed)} of {count} {bench} samples at {corner.name} failed: {failed[0].error}")
+        lobes = {name: spread([outcome.figures[name] for outcome in found])
+                 for name in ("upper_left_mv", "lower_right_mv", "snm_mv")}
+        mean = equations.snm(circuit, mode, corner.vdd)
+        upper, lower = equations.sigma_snm(circuit, mode, corner.vdd, sigmas)
+        rows.append(Row(cell.name, corner.name, f"sigma_{bench}_upper_left_mv", 1e3 * upper,
+                        lobes["upper_left_mv"].sigma, band))
+        rows.append(Row(cell.name, corner.name, f"sigma_{bench}_lower_right_mv", 1e3 * lower,
+                        lobes["lower_right_mv"].sigma, band))
+        predicted = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+        rows.append(Row(cell.name, corner.name, f"mc_{bench}_mv", predicted,
+                        lobes["snm_mv"].mean - 3.0 * lobes["snm_mv"].sigma))
+    return rows
 
 
 def write_table(path, rows):

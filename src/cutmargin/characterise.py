@@ -1,0 +1,102 @@
+# ============================================================================
+#  characterise.py   every cell bench at every corner with mismatch
+# ============================================================================
+
+import csv
+import os
+import subprocess
+import time
+from pathlib import Path
+
+from cutmargin import CutmarginError
+from cutmargin.batch import BENCHES, bench_batch, spread
+from cutmargin.cell import read_toml
+from cutmargin.bench import DRV_LOWEST
+from cutmargin.measure import MeasureError
+from cutmargin.runner import BASE_SEED, Progress, run, split
+
+SAMPLES     = 40
+DRV_WINDOW  = 0.150
+CONFIG      = "signoff/cm10t.toml"
+
+
+def extracted_netlist(cell):
+    """The cell as signoff extracts it, or None where the cell has no layout."""
+    cells = [entry.get("name") for entry in read_toml(CONFIG).get("cell", [])]
+    if cell.name not in cells:
+        return None
+    result = subprocess.run(["signoff", "extract", CONFIG, cell.name], capture_output=True, text=True)
+    path = Path("build/extracted") / f"{cell.name}.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise CutmarginError(f"signoff extract of {cell.name} failed: {(result.stdout + result.stderr).strip()}")
+    return path
+
+
+def figures_of(outcomes, prefix):
+    """Values of each figure over the samples that ran, and the count that failed."""
+    values, failed = {}, 0
+    for key, outcome in outcomes.items():
+        if not key.startswith(prefix):
+            continue
+        if outcome.failed:
+            failed += 1
+            continue
+        for name, value in outcome.figures.items():
+            values.setdefault(name, []).append(value)
+    return values, failed
+
+
+def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, executor=None, report=print):
+    """Nominal value, mean, sigma, least and greatest of each figure, bench and corner."""
+    folder = Path(folder)
+    seeds = [BASE_SEED + k for k in range(samples)]
+    start = time.perf_counter()
+    nominal = [bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "nominal", None)
+               for corner in corners for bench in BENCHES]
+    found = run(nominal, folder / "run", executor=executor, workers=workers)
+    failed = [outcome for outcome in found.values() if outcome.failed]
+    if failed:
+        raise CutmarginError(f"a nominal run failed: {failed[0].error}")
+    batches = []
+    for corner in corners:
+        for bench in BENCHES:
+            window = None
+            if bench == "drv":
+                drv = found[f"drv/{corner.name}/nominal"].figures["drv_mv"] / 1e3
+                window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6))
+            batches.append(bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "samples",
+                                       seeds, window=window))
+    total = sum(len(batch.jobs) for batch in batches)
+    with Progress(total, f"{cell.name} characterise") as progress:
+        sampled = run(batches, folder / "run", executor=executor, workers=workers, progress=progress)
+    workers_used = workers or os.cpu_count() or 1
+    processes = len(nominal) + sum(len(split(batch.jobs, workers_used)) for batch in batches)
+    rows = []
+    for corner in corners:
+        for bench in BENCHES:
+            values, lost = figures_of(sampled, f"{bench}/{corner.name}/sample")
+            base = found[f"{bench}/{corner.name}/nominal"].figures
+            for name in base:
+                try:
+                    result = spread(values.get(name, []), failed=lost)
+                except MeasureError as error:
+                    raise CutmarginError(f"{bench} at {corner.name}: {error}") from None
+                rows.append({"cell": cell.name, "corner": corner.name, "bench": bench, "figure": name,
+                             "nominal": base[name], "mean": result.mean, "sigma": result.sigma,
+                             "least": result.least, "greatest": result.most, "samples": result.count,
+                             "failed": result.failed, "seeds": f"{seeds[0]}-{seeds[-1]}"})
+    report(f"{cell.name}: {len(corners)} corners, {len(BENCHES)} benches, {samples} samples, "
+           f"{time.perf_counter() - start:.0f} s, {processes} ngspice processes")
+    return rows
+
+
+def write_rows(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scratch = path.with_name(path.name + ".part")
+    with scratch.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value for key, value in row.items()})
+    scratch.replace(path)
