@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all crossings signoff characterise test clean check-env
 
 all: signoff
 
@@ -197,6 +197,12 @@ pattern16: install views
 characterise-all: build/calib/calibrated.stamp views
 	$(CUTMARGIN) characterise cm10t
 	$(CUTMARGIN) characterise cm6t
+
+# The shortest bench of each block at the crossing corners, outside CI, and
+# doc/reports/crossings.rst from those runs.
+crossings: install views
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py report $$(git rev-parse --short HEAD)
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.

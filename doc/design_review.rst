@@ -357,3 +357,14 @@ item stands in signoff/pending.
        401 mV, 0.72 and 0.56 of the estimate.
      - This row. Both agree within the factor of 2 that the comparison
        allows.
+   * - B9
+     - At the sizer's sizes the full array's pattern run read 420 bits
+       wrong at ss_cold, with a least split of 41.8 mV. The bench drove each
+       word line of the 16-column array with the driver of the 16x4 array,
+       so at ss_cold the word line passed half supply 246 ps after its
+       stimulus and only 54 ps before the sense instant.
+     - medium
+     - The bench periphery was at fault, not the cell. The pattern
+       testbench repeats the row driver once for every four columns, so
+       that the full array's word lines rise as fast as the 16x4 array's.
+     - doc/reports/pattern16.rst, ``make pattern16`` at every corner.

@@ -395,15 +395,22 @@ def pattern(folder, array):
                          stimulus.pwl(events[f"{line}{column}"], stop), x - 200, y0 + 640 + 100 * offset)
         sheet.source(f"VIN_WCS{column}", f"in_wcs{column}", "0", stimulus.pwl(events[f"WCS{column}"], stop),
                      x - 200, y0 + 1040)
+    # One row driver serves four columns, so a wider array repeats the driver
+    # on each row line and keeps the word-line edge that the 16x4 array has.
+    drivers = max(1, columns // 4)
     x0 = -800
     for row in range(rows):
         y = 300 * row - 300 * rows
         for offset, line in enumerate(("WWL", "WL")):
-            sheet.place("periphery/cm_line_driver.sym", x0 - 400 * offset, y, {"name": f"x{line.lower()}{row}"},
-                        {"IN": f"in_{line.lower()}{row}", "OUT": f"{line.lower()}{row}", "VDD": "vdd", "VSS": "0"})
+            x = x0 - 400 * drivers * offset
+            for index in range(drivers):
+                suffix = f"_{index}" if drivers > 1 else ""
+                sheet.place("periphery/cm_line_driver.sym", x - 400 * index, y,
+                            {"name": f"x{line.lower()}{row}{suffix}"},
+                            {"IN": f"in_{line.lower()}{row}", "OUT": f"{line.lower()}{row}", "VDD": "vdd", "VSS": "0"})
             sheet.source(f"VIN_{line}{row}", f"in_{line.lower()}{row}", "0",
-                         stimulus.pwl(events[f"{line}{row}"], stop), x0 - 400 * offset - 200, y)
-    sheet.source("VVDD", "vdd", "0", "{vdd}", x0 - 1000, 0)
+                         stimulus.pwl(events[f"{line}{row}"], stop), x - 400 * drivers, y)
+    sheet.source("VVDD", "vdd", "0", "{vdd}", x0 - 800 * drivers - 600, 0)
     probes = [f"v({line}{column})" for column in range(columns) for line in ("bl", "blb")]
     probes += [f"v(wl{row})" for row in range(rows)]
     sheet.models(-1600, -400)

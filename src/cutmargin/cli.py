@@ -14,6 +14,7 @@ from cutmargin.model import load_corner
 from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
 
 LIMITS        = Path("signoff/cm10t.limits.toml")
+CROSSINGS     = Path("signoff/cm10t_crossings.toml")
 CALIBRATION   = Path("build/calib")
 SHORT_CORNERS = ("tt", "ss_hot", "ff_hot")
 
@@ -135,6 +136,56 @@ def command_characterise(args):
     print(f"{netlist} characterised, written to {table}")
 
 
+# row figure of the specification: batch bench and its figure
+YIELD_FIGURES = {"rsnm.rsnm_mv": ("rsnm", "snm_mv"), "hsnm.hsnm_mv": ("hsnm", "snm_mv"),
+                 "ncurve.wti_ua": ("ncurve", "wti_ua"), "drv.drv_mv": ("drv", "drv_mv")}
+
+
+def command_yield(args):
+    from cutmargin.batch import bench_batch
+    from cutmargin.characterise import DRV_WINDOW, extracted_netlist
+    from cutmargin.cell import read_toml
+    from cutmargin.runner import Progress, run
+    from cutmargin.yields import write_samples, yield_figures
+    cell = load_cell(Path("cells") / "cm10t.toml")
+    rows = {row["name"]: row for row in read_toml(LIMITS).get("spec", [])}
+    if args.row not in rows:
+        raise CutmarginError(f"{LIMITS}: no row {args.row}")
+    row = rows[args.row]
+    if row["figure"] not in YIELD_FIGURES:
+        raise CutmarginError(f"row {args.row} has figure {row['figure']}, which no yield run measures")
+    bench, figure = YIELD_FIGURES[row["figure"]]
+    bound = "min" if "min" in row else "max"
+    corners = load_corners(LIMITS) + load_corners(CROSSINGS)
+    corner = select_corners(corners, [args.corner])[0]
+    netlist = extracted_netlist(cell)
+    folder = Path("build/yield") / f"{args.row}_{corner.name}"
+    seeds = [args.seed + k for k in range(args.samples)]
+    window = None
+    if bench == "drv":
+        nominal = run([bench_batch(cell, bench, netlist, corner, folder / "nominal", None)], folder / "run",
+                      workers=args.workers)
+        outcome = next(iter(nominal.values()))
+        if outcome.failed:
+            raise CutmarginError(f"the nominal DRV run failed: {outcome.error}")
+        drv = outcome.figures["drv_mv"] / 1e3
+        window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(0.05, drv - DRV_WINDOW), 6))
+    batch = bench_batch(cell, bench, netlist, corner, folder / "samples", seeds, window=window)
+    with Progress(len(batch.jobs), f"{args.row} at {corner.name}") as progress:
+        outcomes = run([batch], folder / "run", workers=args.workers, progress=progress)
+    samples = [(seed, None if outcomes[job.key].failed else outcomes[job.key].figures[figure])
+               for seed, job in zip(seeds, batch.jobs)]
+    table = Path("build/yield") / f"{args.row}_{corner.name}.csv"
+    write_samples(table, row["figure"], samples)
+    result = yield_figures([value for _, value in samples if value is not None], bound, row[bound],
+                           failed=sum(value is None for _, value in samples))
+    print(f"{args.row} at {corner.name}, {row['figure']}, {bound} {row[bound]:g}, "
+          f"seeds {seeds[0]} to {seeds[-1]}, {netlist}")
+    for name in ("count", "failed", "failing", "mean", "sigma", "least", "greatest", "distance", "tail", "counted"):
+        print(f"  {name:<9} {getattr(result, name):.6g}")
+    print(f"written to {table}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cutmargin")
     parser.add_argument("--calibration", default=str(CALIBRATION), help="folder of the calibration")
@@ -169,6 +220,14 @@ def main(argv=None):
     characterising.add_argument("--samples", type=int, default=40, help="mismatch samples at each corner")
     characterising.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
     characterising.set_defaults(handler=command_characterise)
+
+    yielding = sub.add_parser("yield", help="mismatch yield of a specification row at one corner")
+    yielding.add_argument("row", help="row of the specification, such as rsnm_worst")
+    yielding.add_argument("--corner", required=True, help="a corner of the specification or of the crossings")
+    yielding.add_argument("--samples", type=int, default=1000)
+    yielding.add_argument("--seed", type=int, default=1000, help="seed of the first sample")
+    yielding.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
+    yielding.set_defaults(handler=command_yield)
 
     add_calibrate_command(sub)
 

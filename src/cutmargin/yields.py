@@ -1,0 +1,101 @@
+# ============================================================================
+#  yields.py   mismatch yield of a figure against its limit
+# ============================================================================
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.stats import norm
+
+from cutmargin import CutmarginError
+
+
+@dataclass(frozen=True)
+class Yield:
+    count:     int
+    failed:    int
+    failing:   int
+    mean:      float
+    sigma:     float
+    least:     float
+    greatest:  float
+    distance:  float
+    tail:      float
+    counted:   float
+
+
+def passes(value, bound, limit):
+    """A sample meets an 'at least' limit when equal to it, and an 'at most' one likewise."""
+    return value >= limit if bound == "min" else value <= limit
+
+
+def yield_figures(values, bound, limit, failed=0):
+    """Statistics of the samples that ran against a limit.
+
+    failed counts the samples whose run failed; they are reported and taken
+    as failing samples in the counted failure probability, never dropped.
+    The distance is that of the mean from the limit in sigma, positive on
+    the passing side, and the tail is the normal estimate of the failure
+    probability at that distance.
+    """
+    if bound not in ("min", "max"):
+        raise CutmarginError(f"a limit is 'min' or 'max', not '{bound}'")
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise CutmarginError(f"{len(values)} samples ran, a yield needs at least 2")
+    if not all(math.isfinite(value) for value in values):
+        raise CutmarginError("a sample value is not finite")
+    count = len(values)
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
+    if sigma == 0.0:
+        raise CutmarginError("the samples have no spread, so no distance in sigma exists")
+    failing = sum(not passes(value, bound, limit) for value in values)
+    distance = (mean - limit) / sigma if bound == "min" else (limit - mean) / sigma
+    return Yield(count=count, failed=failed, failing=failing, mean=mean, sigma=sigma,
+                 least=min(values), greatest=max(values), distance=distance,
+                 tail=float(norm.sf(distance)), counted=(failing + failed) / (count + failed))
+
+
+# ----------------------------------------------------------------------------
+#  Sample files
+# ----------------------------------------------------------------------------
+
+def write_samples(path, figure, samples):
+    """One row a seed: its value, or 'failed' where the run failed."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scratch = path.with_name(path.name + ".part")
+    with scratch.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", figure])
+        for seed, value in samples:
+            writer.writerow([seed, "failed" if value is None else f"{value:.6g}"])
+    scratch.replace(path)
+
+
+def read_samples(path, figure):
+    """Values and the count of failed runs of a sample file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CutmarginError(f"{path}: no such file")
+    rows = list(csv.reader(path.read_text().splitlines()))
+    if not rows or rows[0] != ["seed", figure]:
+        raise CutmarginError(f"{path}: the header is not 'seed,{figure}'")
+    values, failed, seeds = [], 0, set()
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2 or not row[0].isdigit() or row[0] in seeds:
+            raise CutmarginError(f"{path}:{number}: expected a new seed and a value, got {row}")
+        seeds.add(row[0])
+        if row[1] == "failed":
+            failed += 1
+            continue
+        try:
+            values.append(float(row[1]))
+        except ValueError:
+            raise CutmarginError(f"{path}:{number}: '{row[1]}' is no number") from None
+    if not values and not failed:
+        raise CutmarginError(f"{path}: no samples")
+    return values, failed

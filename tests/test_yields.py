@@ -1,0 +1,69 @@
+# ============================================================================
+#  test_yields.py   yield statistics against a limit
+# ============================================================================
+
+import math
+
+import pytest
+
+from cutmargin import CutmarginError
+from cutmargin.yields import read_samples, write_samples, yield_figures
+
+
+def test_sample_at_the_limit_passes_and_just_past_fails():
+    assert yield_figures([250.0, 300.0, 350.0], "min", 250.0).failing == 0
+    assert yield_figures([249.99, 300.0, 350.0], "min", 250.0).failing == 1
+    assert yield_figures([700.0, 300.0, 350.0], "max", 700.0).failing == 0
+    assert yield_figures([700.01, 300.0, 350.0], "max", 700.0).failing == 1
+
+
+@pytest.mark.parametrize("values", [[240.0, 300.0, 245.0, 320.0], [320.0, 245.0, 300.0, 240.0]])
+def test_failing_samples_counted_in_both_orders(values):
+    result = yield_figures(values, "min", 250.0)
+    assert result.failing == 2 and result.least == 240.0 and result.greatest == 320.0
+
+
+def test_distance_and_tail_by_hand():
+    # mean 300, sample sigma sqrt(((-20)^2 + 0 + 20^2) / 2) = 20, so 2.5 sigma above 250
+    result = yield_figures([280.0, 300.0, 320.0], "min", 250.0)
+    assert result.mean == pytest.approx(300.0) and result.sigma == pytest.approx(20.0)
+    assert result.distance == pytest.approx(2.5)
+    assert result.tail == pytest.approx(0.00620967, rel=1e-5)
+    ceiling = yield_figures([280.0, 300.0, 320.0], "max", 350.0)
+    assert ceiling.distance == pytest.approx(2.5)
+
+
+def test_failed_runs_count_as_failing_in_the_counted_probability():
+    result = yield_figures([280.0, 300.0, 320.0], "min", 250.0, failed=1)
+    assert result.failed == 1 and result.counted == pytest.approx(0.25)
+
+
+def test_zero_sigma_fails():
+    with pytest.raises(CutmarginError, match="no spread"):
+        yield_figures([300.0, 300.0, 300.0], "min", 250.0)
+
+
+@pytest.mark.parametrize("values", [[], [300.0], [300.0, math.nan]])
+def test_too_few_or_not_finite_fails(values):
+    with pytest.raises(CutmarginError):
+        yield_figures(values, "min", 250.0)
+
+
+def test_sample_file_round_trip(tmp_path):
+    path = tmp_path / "samples.csv"
+    write_samples(path, "rsnm.rsnm_mv", [(1000, 300.5), (1001, None), (1002, 280.25)])
+    assert read_samples(path, "rsnm.rsnm_mv") == ([300.5, 280.25], 1)
+
+
+@pytest.mark.parametrize("text", ["", "seed,rsnm.rsnm_mv\n", "seed,other\n1000,3\n", "seed,rsnm.rsnm_mv\n1000,abc\n",
+                                  "seed,rsnm.rsnm_mv\n1000,3\n1000,4\n", "seed,rsnm.rsnm_mv\n1000\n"])
+def test_empty_or_garbled_sample_file_fails(tmp_path, text):
+    path = tmp_path / "samples.csv"
+    path.write_text(text)
+    with pytest.raises(CutmarginError):
+        read_samples(path, "rsnm.rsnm_mv")
+
+
+def test_missing_sample_file_fails(tmp_path):
+    with pytest.raises(CutmarginError, match="no such file"):
+        read_samples(tmp_path / "none.csv", "rsnm.rsnm_mv")
