@@ -58,32 +58,43 @@ failure ends the command with a message that names the file and the cause.
 Each corner runs in one ngspice process, in its own folder
 build/calib/run/CORNER. The session loads the kit once and steps through the
 sizes with ``alterparam`` and ``reset``. One sweep drives an nfet_01v8 and a
-pfet_01v8 at once, the PMOS with both biases inverted, so its currents come
-out in source-referred magnitudes. The body is tied to the source. The table
-below lists the sweeps of one size, each of 91 points from 0 V to VDD.
+pfet_01v8 at once, the PMOS with all biases inverted, so its currents come
+out in source-referred magnitudes. The source is at 0 V and the body at its
+own source VB, which holds it at the source or below it. The table below
+lists the 20 sweeps of one size, each of 91 points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 30 40 30
 
    * - Swept
      - Held
      - Use
-   * - VGS
+   * - VGS from 0 V to VDD
      - VDS = VDD
      - Weak to strong inversion in saturation.
-   * - VGS
+   * - VGS from 0 V to VDD
      - VDS = 0.05 V
      - Linear region.
-   * - VGS = VDS
+   * - VGS = VDS from 0 V to VDD
      - drain tied to gate
      - The two check points.
-   * - VDS
-     - VGS = 0.6, 0.9, 1.2 and 1.8 V
-     - Output conductance.
-   * - VDS
-     - VGS = 0
-     - Leakage floor, not fitted.
+   * - VDS from 0 V to VDD
+     - VGS = 0, 0.6, 0.9, 1.2 and 1.8 V
+     - Output conductance and the current at VGS = 0.
+   * - VGS from 0 V to VDD - VSB
+     - VSB = 0.45, 0.9 and 1.35 V, VDS = VDD - VSB and 0.05 V
+     - Body effect, up to a gate and drain at VDD, as for an access or
+       write device whose source is a storage or stack node.
+   * - VGS = VDS from 0 V to 0.36 V
+     - drain tied to gate
+     - Weak inversion at the bias of a cell near its retention supply.
+   * - VDS from 0 V to 0.36 V
+     - VGS = 0, 0.1, 0.2 and 0.3 V
+     - The same region at fixed gates.
+   * - VSB from 0 V to VDD
+     - VGS = VDS = 0
+     - Junction conductance, from the body current of drain and source.
 
 The grid holds W of 0.42, 0.50, 0.63, 0.84, 1.00, 1.26 and 1.68 um and L of 0.15 and
 0.25 um for each type.
@@ -95,22 +106,81 @@ A session fails on any log line with "error", "skipped" or "not found". Every
 sweep writes its own file, which is removed before the run. After each sweep
 the deck echoes the W and L of both devices and the values of the W and L
 parameters, and calibrate compares them with the request. It also compares
-the voltages in each file with the requested sweep, and the temperature of
-every analysis with the corner.
+the gate, drain and body voltages in each file with the requested sweep,
+and the temperature of every analysis with the corner.
 
-2.3 Fit
+2.3 Device law
+~~~~~~~~~~~~~~
+
+model.drain_current is an EKV interpolation from weak to strong inversion.
+The next table lists its parameters. The first six make up the plain law,
+and the others default to values that leave it unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Parameter
+     - Meaning
+   * - vt0
+     - Threshold voltage at VSB = 0 and VDS = 0, in V.
+   * - n
+     - Slope factor in weak inversion at VSB = 0.
+   * - kp
+     - Transconductance factor per square, in A/V2.
+   * - theta
+     - Mobility and velocity degradation with the overdrive, in 1/V.
+   * - eta
+     - Threshold shift per volt of VDS (DIBL).
+   * - lam
+     - Channel-length modulation, in 1/V.
+   * - bulk
+     - Pinch-off factor in strong inversion as a share of n. The
+       drain pinches off at (VGS - Vt) / (bulk n), while weak inversion
+       keeps the slope n.
+   * - gamma
+     - Body factor in V^0.5. The threshold rises by
+       gamma (sqrt(0.8 V + VSB) - sqrt(0.8 V)), and the slope factor falls by
+       gamma / 2 (1 / sqrt(0.8 V) - 1 / sqrt(0.8 V + VSB)).
+   * - steep, knee
+     - Below the gate drive knee (VGS - Vt, under threshold) the inverse
+       slope grows by steep over a width of 0.1 V.
+   * - junction
+     - Conductance of each drain or source junction to the body, in S. It
+       is no part of the channel current.
+
+The steep term serves the pfet_01v8, whose subthreshold swing is about
+100 mV per decade at VSG under 0.15 V and 170 mV per decade from 0.3 to
+0.6 V at tt. The kit's devices carry no junction areas, so each junction
+holds only ngspice's gmin of 1 pS, which at a 0.2 V supply is a fifth of a
+pull-down's current. The equations put each junction between its diffusion
+and the body of its device.
+
+2.4 Fit
 ~~~~~~~
 
-Each size of each type is fitted on its own at every corner with the model
-of model.drain_current. The fit minimises the error in the logarithm of the
-current, so each decade of weak inversion counts as much as strong inversion.
-Points within ten times the leakage at VGS = 0 are left out, because the
-model has no junction or GIDL current. The two check points of the tied
-sweep carry a weight of 30. The fit must hold the current within 5% at
-VGS = VDS = VDD and within 20% at VGS = VDS = 0.3 V. A miss is written to the
-corner file and then fails the command.
+Each size of each type is fitted on its own at every corner. The junction
+conductance is the slope of the body current of the junction sweep over
+VSB, halved for its two junctions. The other parameters are fitted on all
+points with drain current, down to VGS = 0, against the channel current plus
+the drain junction current, and the fit minimises the error in the
+logarithm of the current, so each decade of weak inversion counts as much
+as strong inversion. The two check points of the tied sweep carry a weight
+of 60. The fit must hold the current within 5% at VGS = VDS = VDD and
+within 20% at VGS = VDS = 0.3 V. A miss is written to the corner file and
+then fails the command. A corner takes about 10 s of one core, and the seven
+corners of the limits file take about 50 s on two workers.
 
-2.4 Output
+2.5 Sizes between the grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``DeviceTable.current`` evaluates the fits of the surrounding grid sizes at
+the requested size and blends the logarithms of their currents bilinearly
+in 1/W and 1/L. Neighbouring fits may reach similar curves with different
+parameters, and a blend of the parameters could give a curve that neither
+fit has. The junction conductance is blended linearly.
+
+2.6 Output
 ~~~~~~~~~~
 
 build/calib/CORNER.json holds the fitted tables in the format of

@@ -346,3 +346,111 @@ item stands in signoff/pending.
        401 mV, 0.72 and 0.56 of the estimate.
      - This row. Both agree within the factor of 2 that the comparison
        allows.
+   * - A1
+     - The equations were run on ngspice's own currents to find where the
+       four tt misses of confirm arise: each kit device of cm6t and cm10t
+       swept in ngspice over VGS, VDS and VSB in 10 mV steps at tt, and the
+       tables put in place of the fitted model. The equations then give
+       HSNM 717.5, RSNM 363.7 and WTI 26.22 uA for cm6t against 717.8,
+       363.75 and 26.22 in the benches, and 704.8, 416.5 and 29.52 uA for
+       cm10t against 704.95, 416.64 and 29.52. DRV comes out at 200 and
+       170 mV, the benches' figures, once the junction current of each table
+       is moved to the junctions (A5).
+     - none
+     - No fix. The node solution, the N-curve and the DRV criterion of two
+       lobes hold, so the misses lie in the fitted device law (A2 to A5).
+     - This run, and the model-device tests of test_equations.py, which
+       hold the N-curve, both butterflies and the DRV scan to ngspice on the
+       same device law.
+   * - A2
+     - WTI at tt missed by -26.5% (cm6t, 19.3 against 26.2 uA) and -26.0%
+       (cm10t, 21.9 against 29.5 uA). At the write-trip point of cm6t
+       (Q 1.331 V, QB 0.372 V) the whole 26.22 uA flows through the pull-up
+       PR at VSG 1.43 V and VSD 0.47 V, where the fit gave 19.95 uA (-24%).
+       The fitted pfet_01v8 slope factor of 2.5, which its subthreshold
+       swing of about 170 mV per decade sets, also set the pinch-off at
+       (VGS - Vt) / n, about 0.25 V, so the model saturated far too early.
+     - high
+     - The pinch-off factor bulk times n is fitted apart from the slope
+       factor. PR at that bias is now within -10.1% at tt.
+     - test_calibrate.py::test_fit_at_cell_biases (the PMOS at VSG 1.43 V,
+       VSD 0.47 V within 20% at tt, ss_hot and ff_cold, where the first
+       model was -24%, -14% and -27%), and
+       test_model.py::test_pinch_off_factor_by_hand.
+   * - A3
+     - The read access and write devices sit with their source above VSS,
+       while calibration tied the body to the source. In the A1 run the
+       equations give a WTI of 24.10 uA for cm6t from tables with the body
+       at the source and 26.22 uA from tables over VSB, and RSNM 337.6
+       against 363.7 mV. At the write-trip point AR (VGS = VDS = 1.43 V,
+       VSB 0.37 V) carried 80.25 uA in ngspice and 10.1% more in the model.
+     - medium
+     - A body term, threshold shift and slope factor from
+       gamma (sqrt(0.8 V + VSB) - sqrt(0.8 V)), fitted from gate sweeps with
+       the source raised by 0.45, 0.9 and 1.35 V. The equations give every
+       device the voltage of its body.
+     - test_fit_at_cell_biases (AR at VSB 0.37 V and cm10t's column write
+       device at VSB 0.55 V), test_model.py::test_body_term_by_hand,
+       test_equations.py::test_raised_source_sees_the_body and the
+       model-device tests with gamma on.
+   * - A4
+     - DRV at tt missed by +25.0% (cm6t, 250 against 200 mV) and +29.4%
+       (cm10t, 220 against 170 mV). The fit left out every point within ten
+       times the current at VGS = 0, which for the pfet_01v8 is channel
+       current (16 pA at VDS 1.8 V), so nothing below VSG of about 0.15 V
+       was fitted, and there the pfet's swing steepens from 170 to about
+       100 mV per decade. At the trip point of cm6t's hold butterfly at a
+       0.2 V supply PL (VSG = VSD = 0.02 V) carried 1.63 pA in ngspice and
+       5.65 pA in the model, so the model's trip point sat 13 to 17 mV
+       higher and its lobes closed at 0.24 V against 0.19 V.
+     - high
+     - Every point with drain current is fitted down to VGS = 0, sweeps up
+       to 0.36 V resolve the retention bias, and a knee term steepens the
+       weak-inversion slope below it.
+     - test_fit_at_cell_biases (the PMOS at VSG = VSD = 0.04 V, where the
+       first model was +182%, +17% and +259% off, a pull-down at 0.2 V and
+       an off pull-down, where it was -95%, -14% and -100% off) and
+       test_model.py::test_steep_slope_below_the_knee.
+   * - A5
+     - The kit's devices carry no junction areas, so each junction holds
+       ngspice's gmin of 1 pS, which the first model neither fitted nor
+       placed. In the A1 run the tables with their junction current left in
+       the channel give DRV 210 and 180 mV, and with it moved to a
+       conductance from each diffusion to its body 200 and 170 mV, the
+       benches' figures.
+     - medium
+     - The junction conductance comes from a sweep of the body with gate,
+       drain and source at 0 V, and the node currents carry it to the body.
+     - test_equations.py::test_junctions_of_a_storage_node,
+       test_drv_matches_ngspice_of_model_devices (the bench's scan and the
+       model both give 0.19 V, and 0.20 V with the junctions across the
+       channels) and test_calibrate.py::test_junction_is_the_simulator_floor.
+   * - A6
+     - With the extended law, neighbouring grid sizes may fit similar
+       curves with different parameters (at ff_cold n 2.06 and theta 20 at
+       nfet_01v8 0.50/0.15, n 1.61 and theta 4.5 at 0.63/0.15). A blend of
+       their parameters gave currents up to 3.7 times ngspice's at
+       0.56/0.15 and VGS up to 0.3 V, with an RMS relative error of 0.61
+       there.
+     - medium
+     - The tables blend the logarithms of the neighbouring fits' currents,
+       each evaluated at the requested size. The RMS relative error at
+       0.56/0.15 is then 0.11.
+     - test_model.py::test_blend_between_sizes_is_geometric.
+   * - A7
+     - After the fixes of A2 to A6 every figure of both cells agrees within
+       20% at all seven corners (cm6t at the sizer's new sizes). The largest
+       error is WTI at the cold corners, -15.0% and -15.3% for cm6t at
+       tt_cold and ff_cold and -12.4% for cm10t at tt_cold, from the linear
+       region of the short devices at -40 C (PR at VSG 1.43 V, VSD 0.47 V is
+       -18% at tt_cold). The first model missed twelve figures at those four
+       corners, among them DRV by -53% and +64% and WTI by -28% to -30%.
+     - low
+     - No fix. A velocity-saturation divisor in the drain spread was tried
+       and dropped: it moved cm6t at ff_cold, at the sizes then in use, to
+       WTI -37.0% and RSNM -31.5%. A DIBL that grows with inversion, added
+       to that law at 0.05 and 0.1 per volt, left the fit of nfet_01v8
+       0.63/0.15 at ff_cold no better (RMS error in the logarithm 0.176 and
+       0.177 against 0.172).
+     - ``cutmargin confirm`` at tt_cold, tt_hot, ss_cold and ff_cold, outside
+       the short form.

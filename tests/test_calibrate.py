@@ -13,16 +13,17 @@ import numpy as np
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, WIDTHS,
+from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, WIDTHS, Curve,
                                  add_calibrate_command, calibrate_corners,
                                  calibrate_mismatch, check_echoes, check_temperatures, corner_deck,
-                                 draws_by_size, fitted_a_vt, load_mismatch, read_curve, read_show,
-                                 reusable_corner, run_mismatch, run_session, sampling_band,
-                                 sweep_commands, sweep_plan)
+                                 draws_by_size, fitted_a_vt, junction_conductance, load_mismatch,
+                                 read_curve, read_show, reusable_corner, run_mismatch, run_session,
+                                 sampling_band, sweep_commands, sweep_plan)
 from cutmargin.kit import (DEVICES, corner_files, load_corners, mismatch_coefficient, model_library,
                            select_corners)
 from cutmargin.measure import read_columns
 from cutmargin.model import load_corner
+from cutmargin.spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -83,12 +84,17 @@ def test_missing_kit_coefficient_fails(tmp_path):
 
 def test_sweep_plan_covers_grid():
     sweeps = sweep_plan(1.8)
-    assert len(sweeps) == 8 * len(SIZES)
+    assert len(sweeps) == 20 * len(SIZES)
     assert len({sweep.name for sweep in sweeps}) == len(sweeps)
     for w, l in SIZES:
-        kinds = sorted((s.kind, s.level) for s in sweeps if (s.w, s.l) == (w, l))
-        assert kinds == [("diode", 0.0), ("drain", 0.0), ("drain", 0.6), ("drain", 0.9), ("drain", 1.2),
-                         ("drain", 1.8), ("gate", 0.05), ("gate", 1.8)]
+        kinds = sorted((s.kind, s.level, s.top, s.body) for s in sweeps if (s.w, s.l) == (w, l))
+        assert kinds == [("diode", 0.0, 0.36, 0.0), ("diode", 0.0, 1.8, 0.0),
+                         ("drain", 0.0, 0.36, 0.0), ("drain", 0.0, 1.8, 0.0), ("drain", 0.1, 0.36, 0.0),
+                         ("drain", 0.2, 0.36, 0.0), ("drain", 0.3, 0.36, 0.0), ("drain", 0.6, 1.8, 0.0),
+                         ("drain", 0.9, 1.8, 0.0), ("drain", 1.2, 1.8, 0.0), ("drain", 1.8, 1.8, 0.0),
+                         ("gate", 0.05, 0.45, 1.35), ("gate", 0.05, 0.9, 0.9), ("gate", 0.05, 1.35, 0.45),
+                         ("gate", 0.05, 1.8, 0.0), ("gate", 0.45, 0.45, 1.35), ("gate", 0.9, 0.9, 0.9),
+                         ("gate", 1.35, 1.35, 0.45), ("gate", 1.8, 1.8, 0.0), ("junction", 0.0, 1.8, 0.0)]
 
 
 def test_commands_alter_size_before_its_sweeps():
@@ -99,6 +105,11 @@ def test_commands_alter_size_before_its_sweeps():
     assert lines[second + 2] == "reset"
     assert [line for line in lines if line.startswith("wrdata")][8].startswith("wrdata s008.txt")
     assert sum(line.startswith("dc ") for line in lines) == len(sweeps)
+    raised = lines.index("alter VB dc = -0.45")
+    assert lines[raised + 1] == "dc VG 0 1.35 0.015"
+    junction = lines.index("dc VB 0 -1.8 -0.02")
+    assert lines[junction - 4:junction] == ["alter VG dc = 0.0", "alter VD dc = 0.0", "alter EDG gain = 0",
+                                            "alter VB dc = 0"]
 
 
 def echo_line(name, w, l, w_gate=None, l_gate=None):
@@ -147,6 +158,34 @@ def test_sweep_bias_checked():
         read_curve(CASES / "sweep_gate_good.txt", sweep, 1.8, points=4)
 
 
+def test_raised_source_checked():
+    sweep = next(s for s in sweep_plan(1.8) if s.kind == "gate" and s.body == 0.9 and s.level == 0.9)
+    curve = read_curve(CASES / "sweep_raised_good.txt", sweep, 1.8, points=3)
+    assert list(curve.vsb) == [0.9, 0.9, 0.9, 0.9]
+    with pytest.raises(CutmarginError, match="body voltage is 900.000 mV off"):
+        read_curve(CASES / "sweep_raised_body_off.txt", sweep, 1.8, points=3)
+
+
+def junction_curve(currents):
+    sweep = next(s for s in sweep_plan(1.8) if s.kind == "junction")
+    reverse = np.array([0.0, 0.6, 1.2, 1.8])
+    return sweep, Curve(sweep=sweep, vgs=np.zeros(4), vds=np.zeros(4), vsb=reverse,
+                        current={device: np.array(currents) for device in DEVICES})
+
+
+def test_junction_conductance_of_one_junction():
+    # Drain and source each carry 1 pS to the body
+    sweep, curve = junction_curve([0.0, 1.2e-12, 2.4e-12, 3.6e-12])
+    assert junction_conductance([curve], "nfet_01v8", sweep.w, sweep.l, 1.8) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("currents", [[0.0, -1.2e-12, -2.4e-12, -3.6e-12], [0.0, 0.0, 0.0, 0.0]])
+def test_junction_without_reverse_current_fails(currents):
+    sweep, curve = junction_curve(currents)
+    with pytest.raises(CutmarginError, match="junction sweep gives a conductance"):
+        junction_conductance([curve], "pfet_01v8", sweep.w, sweep.l, 1.8)
+
+
 # ----------------------------------------------------------------------------
 #  Session faults
 # ----------------------------------------------------------------------------
@@ -184,7 +223,7 @@ def test_aborted_sweep_fails_without_stale_file(tmp_path):
 def test_device_ignoring_width_fails(tmp_path):
     template, count = re.subn(r"^(XN1\s.*\s)w=\{w_gate\}", r"\1w=0.42", SWEEP_DECK.read_text(), flags=re.M)
     assert count == 1
-    with pytest.raises(CutmarginError, match="sweep s008 ran with nfet_01v8_w = 4.2e-07, asked for 6.3e-07"):
+    with pytest.raises(CutmarginError, match="sweep s020 ran with nfet_01v8_w = 4.2e-07, asked for 6.3e-07"):
         run_session(short_deck(template), CORNERS["tt"], tmp_path, SHORT)
 
 
@@ -203,7 +242,7 @@ def fitted(tmp_path_factory):
 
 
 def diode_values(out, corner, w, l):
-    sweep = next(s for s in sweep_plan(corner.vdd) if (s.w, s.l, s.kind) == (w, l, "diode"))
+    sweep = next(s for s in sweep_plan(corner.vdd) if (s.w, s.l, s.kind, s.top) == (w, l, "diode", corner.vdd))
     table = read_columns(out / "run" / corner.name / f"{sweep.name}.txt", ["v(g)", "v(d)", "i(vd)", "i(vip)"])
     values = {}
     for level in (corner.vdd, CHECK_LOW):
@@ -223,9 +262,67 @@ def test_fit_at_check_points(fitted, name, device, w, l):
     assert saved == name
     measured = diode_values(out, corner, w, l)
     for level, limit in ((corner.vdd, HIGH_LIMIT), (CHECK_LOW, LOW_LIMIT)):
-        predicted = float(tables[device].current(w, l, level, level))
+        predicted = float(tables[device].current(w, l, level, level)) + tables[device].junction(w, l) * level
         error = predicted / measured[level][device] - 1.0
         assert abs(error) <= limit, f"{device} {w}/{l} at {name}: {100 * error:+.1f}% at {level} V"
+
+
+# Biases at which the first model missed, each a device of a cell at one
+# point of a confirmed figure: the PMOS pull-up and the pull-down on the
+# low side at the write-trip current, the read access with its source at
+# QB and the column write device with its source at SQB at the same point,
+# and the pull-up, pull-down and an off pull-down near the retention supply.
+#             device       W     L     VGS   VDS   VSB
+CELL_BIASES = [("pfet_01v8", 0.42, 0.15, 1.43, 0.47, 0.0),
+               ("nfet_01v8", 0.42, 0.15, 1.33, 0.37, 0.0),
+               ("nfet_01v8", 0.42, 0.25, 1.43, 1.43, 0.37),
+               ("nfet_01v8", 0.84, 0.15, 1.25, 1.25, 0.55),
+               ("pfet_01v8", 0.42, 0.15, 0.04, 0.04, 0.0),
+               ("nfet_01v8", 0.50, 0.15, 0.20, 0.20, 0.0),
+               ("nfet_01v8", 0.50, 0.15, 0.00, 0.20, 0.0)]
+CELL_BIAS_LIMIT = 0.20
+
+
+def operating_points(corner, folder):
+    """Drain currents of kit devices at CELL_BIASES, body at 0, in one ngspice run."""
+    rows = [f".lib {model_library()} {corner.process}", f".temp {corner.temp:g}"]
+    for index, (device, w, l, vgs, vds, vsb) in enumerate(CELL_BIASES):
+        polarity = 1 if device == "nfet_01v8" else -1
+        rows += [f"VS{index} s{index} 0 {polarity * vsb}", f"VG{index} g{index} 0 {polarity * (vsb + vgs)}",
+                 f"VD{index} d{index} 0 {polarity * (vsb + vds)}",
+                 f"X{index} d{index} g{index} s{index} 0 sky130_fd_pr__{device} w={w} l={l}"]
+    names = " ".join(f"i(VD{index})" for index in range(len(CELL_BIASES)))
+    rows += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata op.txt {names}", "quit",
+             ".endc", ".end"]
+    run_ngspice("\n".join(rows) + "\n", folder, ["op.txt"])
+    header, values = (folder / "op.txt").read_text().splitlines()[:2]
+    table = dict(zip(header.split(), (float(value) for value in values.split())))
+    return [-table[f"i(VD{index})"] * (1 if device == "nfet_01v8" else -1)
+            for index, (device, *_) in enumerate(CELL_BIASES)]
+
+
+@pytest.mark.parametrize("name", CHECKED)
+def test_fit_at_cell_biases(fitted, tmp_path, name):
+    out, _ = fitted
+    _, tables = load_corner(out / f"{name}.json")
+    measured = operating_points(CORNERS[name], tmp_path)
+    for (device, w, l, vgs, vds, vsb), current in zip(CELL_BIASES, measured):
+        table = tables[device]
+        predicted = float(table.current(w, l, vgs, vds, vsb)) + table.junction(w, l) * (vds + vsb)
+        error = predicted / current - 1.0
+        assert abs(error) <= CELL_BIAS_LIMIT, (f"{device} {w}/{l} at VGS {vgs}, VDS {vds}, VSB {vsb} "
+                                               f"and {name}: {100 * error:+.1f}%")
+
+
+def test_junction_is_the_simulator_floor(fitted):
+    # With no junction areas on the devices, each junction carries only
+    # ngspice's gmin of 1 pS.
+    out, _ = fitted
+    for name in CHECKED:
+        _, tables = load_corner(out / f"{name}.json")
+        for device in DEVICES:
+            for w, l in SIZES:
+                assert tables[device].junction(w, l) == pytest.approx(1e-12, rel=0.05)
 
 
 def test_corner_file_records_check_errors(fitted):

@@ -142,6 +142,61 @@ def test_drv_of_subthreshold_latch():
     assert expected <= found < expected + equations.DRV_STEP
 
 
+def test_junctions_of_a_storage_node():
+    # Q holds the drains of PR (body VDD) and NR and the sources of AL and
+    # WIL (body VSS); SQ holds the source of WOL and the drain of WIL.
+    leaky = Params(vt0=0.5, n=1.0, kp=300e-6, theta=0.0, eta=0.0, lam=0.0, junction=2e-12)
+    circuit = cm10t(leaky, leaky)
+    levels = equations.mode_levels(circuit.cell, "hold", VDD)
+    for v in (0.3, 1.2):
+        assert float(circuit.junctions("Q", np.array(v), levels)) == pytest.approx(-2e-12 * ((v - VDD) + 3 * v))
+        assert float(circuit.junctions("SQ", np.array(v), levels)) == pytest.approx(-2e-12 * 2 * v)
+    assert float(circuit.junctions("BL", np.array(VDD), levels)) == pytest.approx(-2e-12 * 2 * VDD)
+
+
+def test_raised_source_sees_the_body():
+    # AL has its body at VSS, so with Q at 0.5 V it conducts as a device whose
+    # source sits 0.5 V above its body.
+    body = Params(vt0=0.5, n=1.3, kp=300e-6, theta=0.5, eta=0.02, lam=0.1, gamma=0.4)
+    circuit = cm10t(body, SQUARE_P)
+    access = circuit.devices["AL"]
+    table = circuit.tables["nfet_01v8"]
+    through = float(circuit.current(access, VDD, VDD, 0.5, 0.0))
+    assert through == pytest.approx(float(table.current(access.w, access.l, VDD - 0.5, VDD - 0.5, 0.5)))
+    assert through < 0.9 * float(table.current(access.w, access.l, VDD - 0.5, VDD - 0.5, 0.0))
+
+
+# Fits of the kit's devices at tt, rounded: the PMOS slope steepens below
+# its knee, and every junction carries 1 pS.
+RETAIN_N = Params(vt0=0.74, n=1.47, kp=4e-4, theta=1.6, eta=0.048, lam=0.03, bulk=0.82, gamma=0.38,
+                  steep=0.074, knee=-0.37, junction=1e-12)
+RETAIN_P = Params(vt0=0.835, n=2.59, kp=2.8e-4, theta=3.3, eta=0.028, lam=0.64, bulk=0.43, gamma=0.37,
+                  steep=0.59, knee=-0.82, junction=1e-12)
+
+
+def test_drv_matches_ngspice_of_model_devices(tmp_path, monkeypatch):
+    # The drv bench's scan of hold butterflies, on the same device law with
+    # its junctions as resistors to the bodies. Near 0.2 V the junctions draw
+    # a fifth of the pull-down's current, so a model that put them across
+    # the channels would close its butterfly 10 mV higher.
+    from cutmargin import bench
+    from netlists import bench_folder, model_netlist
+    circuit = cm10t(RETAIN_N, RETAIN_P)
+    sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}
+    params = {"nfet_01v8": RETAIN_N, "pfet_01v8": RETAIN_P}
+    bench_folder(monkeypatch, tmp_path, model_netlist(circuit.cell, sizes, params, thermal_voltage(27.0)))
+    template = bench.read_template(ROOT / "benches" / "drv.spice")
+    folder, vdd, common = bench.prepare(circuit.cell)
+    coarse = bench.supplies(vdd, bench.DRV_COARSE)
+    found = bench.scan(circuit.cell, template, folder, common, coarse, "coarse")
+    top, _ = bench.lowest_bistable(coarse[:len(found)], found)
+    fine = bench.supplies(top, bench.DRV_STEP, lowest=max(bench.DRV_LOWEST, top - bench.DRV_COARSE))
+    found = bench.scan(circuit.cell, template, folder, common, fine, "fine")
+    simulated, _ = bench.lowest_bistable(fine[:len(found)], found)
+    assert equations.drv(circuit, VDD) == pytest.approx(simulated, abs=1e-9)
+    assert 0.15 <= simulated <= 0.25
+
+
 def test_drv_refuses_cell_without_lobes():
     strong = Params(vt0=-0.5, n=1.0, kp=300e-6, theta=0.0, eta=0.0, lam=0.0)
     circuit = cm10t(nmos=strong, pmos=SQUARE_P)
@@ -214,10 +269,13 @@ def test_mismatch_statistic_is_least_lobe_less_three_sigma(side):
 #  Model equations against ngspice on the same device law
 # ----------------------------------------------------------------------------
 
-# Velocity saturation, DIBL and length modulation all on, so that every term
-# of the model takes part.
-FULL_N = Params(vt0=0.45, n=1.35, kp=280e-6, theta=0.6, eta=0.03, lam=0.12)
-FULL_P = Params(vt0=0.55, n=1.45, kp=70e-6, theta=0.3, eta=0.02, lam=0.15)
+# Velocity saturation, DIBL, length modulation, the pinch-off factor, body
+# effect, the weak-inversion knee and the junctions all on, so that every
+# term of the model takes part.
+FULL_N = Params(vt0=0.45, n=1.35, kp=280e-6, theta=0.6, eta=0.03, lam=0.12, bulk=0.8, gamma=0.4, steep=0.1,
+                knee=-0.3, junction=1e-12)
+FULL_P = Params(vt0=0.55, n=1.45, kp=70e-6, theta=0.3, eta=0.02, lam=0.15, bulk=0.7, gamma=0.35, steep=0.5,
+                knee=-0.4, junction=1e-12)
 
 
 def model_bench(tmp_path, monkeypatch, capsys, circuit, arguments):

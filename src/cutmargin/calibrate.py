@@ -9,7 +9,7 @@ import os
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import astuple, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -30,12 +30,14 @@ LENGTHS         = (0.15, 0.25)
 SWEEP_POINTS    = 90
 LOW_DRAIN       = 0.05
 DRAIN_GATES     = (0.0, 0.6, 0.9, 1.2)
+RAISED_SOURCES  = (0.45, 0.9, 1.35)
+LOW_TOP         = 0.36
+LOW_GATES       = (0.0, 0.1, 0.2, 0.3)
 SIZE_TOLERANCE  = 1e-4
 BIAS_TOLERANCE  = 1e-6
 
 CHECK_LOW       = 0.3
-CHECK_WEIGHT    = 30.0
-FLOOR_FACTOR    = 10.0
+CHECK_WEIGHT    = 60.0
 
 MISMATCH_SEED   = 1
 MISMATCH_COUNT  = 200
@@ -50,16 +52,19 @@ OUTPUT_FOLDER   = Path("build/calib")
 MISMATCH_FILE   = "mismatch.json"
 SOURCES         = ("calibrate.py", "kit.py", "model.py", "spice.py", "measure.py", "bench.py")
 
-COLUMNS         = ("v(g)", "v(d)", "i(vd)", "i(vip)")
+COLUMNS         = ("v(g)", "v(d)", "v(bn)", "i(vd)", "i(vip)", "i(vb)", "i(vibp)")
 INSTANCES       = {"nfet_01v8": "@m.xn1.msky130_fd_pr__nfet_01v8",
                    "pfet_01v8": "@m.xp1.msky130_fd_pr__pfet_01v8"}
 CURRENTS        = {"nfet_01v8": "i(vd)", "pfet_01v8": "i(vip)"}
+BODY_CURRENTS   = {"nfet_01v8": "i(vb)", "pfet_01v8": "i(vibp)"}
 
-# Starting values and bounds of the fit, in the order of model.PARAMETERS
-START           = Params(vt0=0.5,  n=1.3, kp=2e-4, theta=0.5,  eta=0.05, lam=0.1)
-LOWER           = Params(vt0=-0.5, n=1.0, kp=1e-7, theta=0.0,  eta=-0.2, lam=0.0)
-UPPER           = Params(vt0=1.5,  n=4.0, kp=1e-2, theta=20.0, eta=0.5,  lam=3.0)
-SCALE           = Params(vt0=0.1,  n=0.1, kp=1e-4, theta=0.1,  eta=0.01, lam=0.1)
+# Starting values and bounds of the fit. The junction conductance comes from
+# its own sweep, so it is no fitted parameter.
+FITTED = tuple(name for name in PARAMETERS if name != "junction")
+START  = Params(vt0=0.5,  n=1.3, kp=2e-4, theta=0.5,  eta=0.05, lam=0.1, bulk=1.0, gamma=0.5, steep=0.0, knee=-0.3)
+LOWER  = Params(vt0=-0.5, n=1.0, kp=1e-7, theta=0.0,  eta=-0.2, lam=0.0, bulk=0.2, gamma=0.0, steep=0.0, knee=-1.2)
+UPPER  = Params(vt0=1.5,  n=4.0, kp=1e-2, theta=20.0, eta=0.5,  lam=3.0, bulk=1.5, gamma=2.0, steep=2.0, knee=-0.1)
+SCALE  = Params(vt0=0.1,  n=0.1, kp=1e-4, theta=0.1,  eta=0.01, lam=0.1, bulk=0.1, gamma=0.1, steep=0.1, knee=0.1)
 
 
 class FitMissError(CutmarginError):
@@ -73,6 +78,8 @@ class Sweep:
     l:     float
     kind:  str
     level: float
+    top:   float
+    body:  float = 0.0
 
 
 @dataclass(frozen=True)
@@ -80,6 +87,7 @@ class Curve:
     sweep:   Sweep
     vgs:     np.ndarray
     vds:     np.ndarray
+    vsb:     np.ndarray
     current: dict
 
 
@@ -112,27 +120,36 @@ def sweep_plan(vdd, widths=WIDTHS, lengths=LENGTHS):
     """Sweeps of every size, both device types at once.
 
     Gate sweeps at VDS = VDD and at a low VDS, a sweep with drain tied to
-    gate, which holds both check points, and drain sweeps at fixed gates. The
-    drain sweep at VGS = 0 gives the leakage floor.
+    gate, which holds both check points, and drain sweeps at fixed gates.
+    Gate sweeps with the source raised above the body, up to a gate and drain
+    at VDD, give the body effect. Sweeps up to LOW_TOP resolve weak inversion
+    at the bias of a cell near its retention supply, and a body sweep with
+    gate, drain and source at 0 gives the junction conductance.
     """
-    steps = [("gate", vdd), ("gate", LOW_DRAIN), ("diode", 0.0)]
-    steps += [("drain", gate) for gate in DRAIN_GATES if gate < vdd] + [("drain", vdd)]
+    steps = [("gate", vdd, vdd, 0.0), ("gate", LOW_DRAIN, vdd, 0.0), ("diode", 0.0, vdd, 0.0)]
+    steps += [("drain", gate, vdd, 0.0) for gate in DRAIN_GATES if gate < vdd] + [("drain", vdd, vdd, 0.0)]
+    for raised in RAISED_SOURCES:
+        steps += [("gate", vdd - raised, vdd - raised, raised), ("gate", LOW_DRAIN, vdd - raised, raised)]
+    steps += [("diode", 0.0, LOW_TOP, 0.0)] + [("drain", gate, LOW_TOP, 0.0) for gate in LOW_GATES]
+    steps += [("junction", 0.0, vdd, 0.0)]
     sweeps = []
     for w in widths:
         for l in lengths:
-            for kind, level in steps:
-                sweeps.append(Sweep(f"s{len(sweeps):03d}", w, l, kind, level))
+            for kind, level, top, body in steps:
+                sweeps.append(Sweep(f"s{len(sweeps):03d}", w, l, kind, round(level, 9), round(top, 9), body))
     return sweeps
 
 
 def _bias(sweep):
-    """Gate level, drain level, drain-to-gate gain and swept source of a sweep."""
+    """Gate level, drain level, drain-to-gate gain, body level and swept source of a sweep."""
     if sweep.kind == "gate":
-        return 0.0, sweep.level, 0, "VG"
+        return 0.0, sweep.level, 0, 0.0 - sweep.body, "VG"
     if sweep.kind == "diode":
-        return 0.0, 0.0, 1, "VG"
+        return 0.0, 0.0, 1, 0.0 - sweep.body, "VG"
     if sweep.kind == "drain":
-        return sweep.level, 0.0, 0, "VD"
+        return sweep.level, 0.0, 0, 0.0 - sweep.body, "VD"
+    if sweep.kind == "junction":
+        return 0.0, 0.0, 0, 0.0, "VB"
     raise CutmarginError(f"sweep {sweep.name} has an unknown kind '{sweep.kind}'")
 
 
@@ -141,17 +158,19 @@ def sweep_commands(sweeps, vdd, points=SWEEP_POINTS):
 
     Every sweep echoes the size of both devices and the parameters in force,
     so a skipped alterparam shows as a size that differs from the request.
+    The junction sweep takes the body below the source.
     """
-    step = f"{vdd / points:.9g}"
     rows = []
     size = None
     for sweep in sweeps:
         if (sweep.w, sweep.l) != size:
             size = (sweep.w, sweep.l)
             rows += [f"alterparam w_gate = {sweep.w}", f"alterparam l_gate = {sweep.l}", "reset"]
-        gate, drain, gain, swept = _bias(sweep)
+        gate, drain, gain, body, swept = _bias(sweep)
+        direction = -1.0 if sweep.kind == "junction" else 1.0
         rows += [f"alter VG dc = {gate}", f"alter VD dc = {drain}", f"alter EDG gain = {gain}",
-                 f"dc {swept} 0 {vdd} {step}"]
+                 f"alter VB dc = {body:g}",
+                 f"dc {swept} 0 {direction * sweep.top:.9g} {direction * sweep.top / points:.9g}"]
         echo = [f"sweep {sweep.name}"]
         for device, instance in INSTANCES.items():
             for side in ("w", "l"):
@@ -227,19 +246,30 @@ def check_temperatures(log, count, temp, deck_path):
 
 
 def read_curve(path, sweep, vdd, points=SWEEP_POINTS):
-    """Biases and currents of one sweep, checked against its request."""
+    """Biases and currents of one sweep, checked against its request.
+
+    The currents are the drain currents, or for the junction sweep the body
+    currents, both positive.
+    """
     table = read_columns(path, list(COLUMNS))
-    gate, drain = table["v(g)"], table["v(d)"]
-    ramp = np.linspace(0.0, vdd, points + 1)
-    expected = {"gate": (ramp, sweep.level), "diode": (ramp, ramp), "drain": (sweep.level, ramp)}[sweep.kind]
-    for label, values, target in (("gate", gate, expected[0]), ("drain", drain, expected[1])):
+    gate, drain, body = table["v(g)"], table["v(d)"], table["v(bn)"]
+    ramp = np.linspace(0.0, sweep.top, points + 1)
+    expected = {"gate":     (ramp, sweep.level, -sweep.body),
+                "diode":    (ramp, ramp, -sweep.body),
+                "drain":    (sweep.level, ramp, -sweep.body),
+                "junction": (0.0, 0.0, -ramp)}[sweep.kind]
+    for label, values, target in (("gate", gate, expected[0]), ("drain", drain, expected[1]),
+                                  ("body", body, expected[2])):
         if values.size != points + 1:
             raise CutmarginError(f"{path}: {values.size} points, the sweep asked for {points + 1}")
         worst = float(np.max(np.abs(values - target)))
         if worst > BIAS_TOLERANCE:
             raise CutmarginError(f"{path}: the {label} voltage is {1e3 * worst:.3f} mV off the request")
-    currents = {device: -table[CURRENTS[device]] for device in DEVICES}
-    return Curve(sweep=sweep, vgs=gate, vds=drain, current=currents)
+    if sweep.kind == "junction":
+        currents = {device: table[BODY_CURRENTS[device]] for device in DEVICES}
+    else:
+        currents = {device: -table[CURRENTS[device]] for device in DEVICES}
+    return Curve(sweep=sweep, vgs=gate, vds=drain, vsb=-body, current=currents)
 
 
 def run_session(deck, corner, folder, sweeps, points=SWEEP_POINTS):
@@ -256,18 +286,34 @@ def run_session(deck, corner, folder, sweeps, points=SWEEP_POINTS):
 #  Fit of one size
 # ----------------------------------------------------------------------------
 
-def _one(curves, w, l, kind, level, device):
+def _one(curves, w, l, kind, top, device, body=0.0):
     found = [curve for curve in curves
              if (curve.sweep.w, curve.sweep.l, curve.sweep.kind) == (w, l, kind)
-             and (level is None or abs(curve.sweep.level - level) < 1e-9)]
+             and abs(curve.sweep.top - top) < 1e-9 and abs(curve.sweep.body - body) < 1e-9]
     if len(found) != 1:
-        raise CutmarginError(f"{device} {w}/{l}: {len(found)} {kind} sweeps, expected 1")
+        raise CutmarginError(f"{device} {w}/{l}: {len(found)} {kind} sweeps up to {top} V, expected 1")
     return found[0]
+
+
+def junction_conductance(curves, device, w, l, vdd):
+    """Conductance in S of one junction, from the body current of drain and source together."""
+    curve = _one(curves, w, l, "junction", vdd, device)
+    reverse = curve.vsb
+    current = curve.current[device]
+    conductance = float(np.dot(current, reverse) / np.dot(reverse, reverse)) / 2.0
+    if not (math.isfinite(conductance) and conductance > 0.0):
+        raise CutmarginError(f"{device} {w}/{l}: the junction sweep gives a conductance of {conductance:g} S")
+    return conductance
+
+
+def terminal_current(params, w, l, vgs, vds, vsb, temp_c):
+    """Drain current of the sweep deck: the channel and the drain junction to the body."""
+    return drain_current(params, w, l, vgs, vds, temp_c, vsb) + params.junction * (vds + vsb)
 
 
 def check_currents(curves, device, w, l, vdd):
     """Currents at VGS = VDS = VDD and at VGS = VDS = CHECK_LOW, from the tied sweep."""
-    diode = _one(curves, w, l, "diode", None, device)
+    diode = _one(curves, w, l, "diode", vdd, device)
     values = []
     for level in (vdd, CHECK_LOW):
         at = np.flatnonzero(np.abs(diode.vgs - level) < BIAS_TOLERANCE)
@@ -280,43 +326,48 @@ def check_currents(curves, device, w, l, vdd):
 
 
 def fit_size(curves, device, w, l, corner):
-    """EKV parameters of one size on the log of the current.
+    """Model parameters of one size on the log of the current.
 
-    Points within FLOOR_FACTOR of the leakage at VGS = 0 are left out, since
-    the model has no junction or GIDL term; the two check points of the tied
-    sweep carry CHECK_WEIGHT.
+    Every point with drain current is fitted, down to VGS = 0, against the
+    channel and the drain junction together; the two check points of the
+    tied sweep carry CHECK_WEIGHT.
     """
-    floor = _one(curves, w, l, "drain", 0.0, device)
-    fitted = [curve for curve in curves if (curve.sweep.w, curve.sweep.l) == (w, l) and curve is not floor]
+    junction = junction_conductance(curves, device, w, l, corner.vdd)
+    check_sweep = _one(curves, w, l, "diode", corner.vdd, device)
+    fitted = [curve for curve in curves if (curve.sweep.w, curve.sweep.l) == (w, l)
+              and curve.sweep.kind != "junction"]
     vgs = np.concatenate([curve.vgs for curve in fitted])
     vds = np.concatenate([curve.vds for curve in fitted])
+    vsb = np.concatenate([curve.vsb for curve in fitted])
     current = np.concatenate([curve.current[device] for curve in fitted])
-    tied = np.concatenate([np.full(curve.vgs.size, curve.sweep.kind == "diode") for curve in fitted])
+    tied = np.concatenate([np.full(curve.vgs.size, curve is check_sweep) for curve in fitted])
     check = np.zeros(current.size, dtype=bool)
     for level in (corner.vdd, CHECK_LOW):
         check |= tied & (np.abs(vgs - level) < BIAS_TOLERANCE)
-    leakage = np.interp(vds, floor.vds, np.abs(floor.current[device]))
-    keep = ((vds > 0.0) & (current > FLOOR_FACTOR * leakage)) | check
-    if np.count_nonzero(keep) < 4 * len(PARAMETERS):
+    keep = ((vds > 0.0) & (current > 0.0)) | check
+    if np.count_nonzero(keep) < 4 * len(FITTED):
         raise CutmarginError(f"{device} {w}/{l} at {corner.name}: {np.count_nonzero(keep)} points "
-                             "above the leakage floor, too few to fit")
-    vgs, vds, current, check = vgs[keep], vds[keep], current[keep], check[keep]
+                             "with drain current, too few to fit")
+    vgs, vds, vsb, current, check = vgs[keep], vds[keep], vsb[keep], current[keep], check[keep]
     weight = np.where(check, CHECK_WEIGHT, 1.0)
     measured = np.log(current)
 
+    def params_of(values):
+        return Params(**dict(zip(FITTED, (float(value) for value in values))), junction=junction)
+
     def residual(values):
-        model = drain_current(Params(*values), w, l, vgs, vds, corner.temp)
+        model = terminal_current(params_of(values), w, l, vgs, vds, vsb, corner.temp)
         return weight * (np.log(np.maximum(model, 1e-30)) - measured)
 
-    solution = least_squares(residual, astuple(START), bounds=(astuple(LOWER), astuple(UPPER)),
-                             x_scale=astuple(SCALE))
+    vector = [[getattr(bound, name) for name in FITTED] for bound in (START, LOWER, UPPER, SCALE)]
+    solution = least_squares(residual, vector[0], bounds=(vector[1], vector[2]), x_scale=vector[3])
     if not solution.success:
         raise CutmarginError(f"{device} {w}/{l} at {corner.name}: the fit did not converge ({solution.message})")
-    params = Params(*(float(value) for value in solution.x))
+    params = params_of(solution.x)
     high, low = check_currents(curves, device, w, l, corner.vdd)
-    model_high, model_low = (float(drain_current(params, w, l, level, level, corner.temp))
+    model_high, model_low = (float(terminal_current(params, w, l, level, level, 0.0, corner.temp))
                              for level in (corner.vdd, CHECK_LOW))
-    spread = np.log(drain_current(params, w, l, vgs, vds, corner.temp)) - measured
+    spread = np.log(terminal_current(params, w, l, vgs, vds, vsb, corner.temp)) - measured
     return SizeResult(device=device, fit=SizeFit(w, l, params),
                       high_current=high, low_current=low,
                       high_error=model_high / high - 1.0, low_error=model_low / low - 1.0,

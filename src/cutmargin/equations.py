@@ -30,14 +30,15 @@ class ModelLimit(CutmarginError):
 
 @dataclass(frozen=True)
 class Device:
-    name:  str
-    kind:  str
-    drain: str
-    gate:  str
+    name:   str
+    kind:   str
+    drain:  str
+    gate:   str
     source: str
-    w:     float
-    l:     float
-    shift: float = 0.0
+    body:   str
+    w:      float
+    l:      float
+    shift:  float = 0.0
 
 
 class Circuit:
@@ -51,7 +52,8 @@ class Circuit:
             if device["type"] not in tables:
                 raise CutmarginError(f"no calibrated model of {device['type']}")
             w, l = sizes[name]
-            self.devices[name] = Device(name, device["type"], device["d"], device["g"], device["s"], w, l)
+            self.devices[name] = Device(name, device["type"], device["d"], device["g"], device["s"], device["b"],
+                                        w, l)
 
     def shifted(self, name, shift):
         return self.with_shifts({name: shift})
@@ -68,12 +70,24 @@ class Circuit:
             other.devices[name] = replace(self.devices[name], shift=shift)
         return other
 
-    def current(self, device, v_drain, v_gate, v_source):
-        """Current from drain to source of an NMOS, or source to drain of a PMOS."""
+    def current(self, device, v_drain, v_gate, v_source, v_body):
+        """Channel current from drain to source of an NMOS, or source to drain of a PMOS."""
         table = self.tables[device.kind]
         if device.kind == NMOS:
-            return table.current(device.w, device.l, v_gate - v_source - device.shift, v_drain - v_source)
-        return table.current(device.w, device.l, v_source - v_gate - device.shift, v_source - v_drain)
+            return table.current(device.w, device.l, v_gate - v_source - device.shift, v_drain - v_source,
+                                 v_source - v_body)
+        return table.current(device.w, device.l, v_source - v_gate - device.shift, v_source - v_drain,
+                             v_body - v_source)
+
+    def junctions(self, node, v_node, levels):
+        """Current into node through the junctions of every diffusion on it to its body."""
+        total = np.zeros_like(np.asarray(v_node, dtype=float))
+        for device in self.devices.values():
+            count = (device.drain == node) + (device.source == node)
+            if count:
+                conductance = self.tables[device.kind].junction(device.w, device.l)
+                total = total - count * conductance * (v_node - levels[device.body])
+        return total
 
 
 def bisect(residual, low, high, count=BISECTIONS):
@@ -104,16 +118,17 @@ def _path_current(circuit, devices, levels, node, v_node):
         device = devices[0]
         far = device.drain if device.source == node else device.source
         v_far = levels[far]
+        v_body = levels[device.body]
         if device.source == node:
-            return circuit.current(device, v_far, levels[device.gate], v_node)
-        return -circuit.current(device, v_node, levels[device.gate], v_far)
+            return circuit.current(device, v_far, levels[device.gate], v_node, v_body)
+        return -circuit.current(device, v_node, levels[device.gate], v_far, v_body)
     inner, outer = devices
     middle = inner.drain if inner.source == node else inner.source
 
     def residual(v_middle):
         into = _path_current(circuit, [outer], levels, middle, v_middle)
         out = _path_current(circuit, [inner], {**levels, middle: v_middle}, node, v_node)
-        return into - out
+        return into - out + circuit.junctions(middle, v_middle, levels)
 
     v_middle = bisect(residual, np.zeros_like(v_node) - 0.2, np.full_like(v_node, max(levels.values()) + 0.2))
     return _path_current(circuit, [inner], {**levels, middle: v_middle}, node, v_node)
@@ -154,16 +169,17 @@ def path_table(circuit, node, levels, vdd):
 
 
 def node_current(circuit, node, v_node, v_input, levels, vdd, paths=None):
-    """Current into a storage node from its inverter and its open paths."""
+    """Current into a storage node from its inverter, its open paths and its junctions."""
     storage, supply, ground = _roles(circuit)
     other = storage[1] if node == storage[0] else storage[0]
-    total = np.zeros_like(np.asarray(v_node, dtype=float))
+    total = circuit.junctions(node, np.asarray(v_node, dtype=float), levels)
     for device in circuit.devices.values():
         if device.gate == other and node in (device.drain, device.source):
+            v_body = levels[device.body]
             if device.kind == PMOS:
-                total = total + circuit.current(device, v_node, v_input, vdd)
+                total = total + circuit.current(device, v_node, v_input, vdd, v_body)
             else:
-                total = total - circuit.current(device, v_node, v_input, 0.0)
+                total = total - circuit.current(device, v_node, v_input, 0.0, v_body)
     if paths is None:
         paths = path_table(circuit, node, levels, vdd)
     return total + np.interp(v_node, *paths)

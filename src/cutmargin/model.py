@@ -12,11 +12,18 @@ import numpy as np
 from cutmargin import CutmarginError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-PARAMETERS = ("vt0", "n", "kp", "theta", "eta", "lam")
+PARAMETERS = ("vt0", "n", "kp", "theta", "eta", "lam", "bulk", "gamma", "steep", "knee", "junction")
 
 # Largest relative error of a fit at VGS = VDS = VDD and at the low check point
 HIGH_LIMIT = 0.05
 LOW_LIMIT  = 0.20
+
+# Surface potential of the body term and width of the weak-inversion knee, in V
+SURFACE    = 0.8
+KNEE_WIDTH = 0.1
+
+# Floor of a current in the logarithmic blend between sizes, in A
+TINY_CURRENT = 1e-300
 
 
 def thermal_voltage(temp_c):
@@ -29,37 +36,53 @@ def thermal_voltage(temp_c):
 
 @dataclass(frozen=True)
 class Params:
-    vt0:   float
-    n:     float
-    kp:    float
-    theta: float
-    eta:   float
-    lam:   float
+    vt0:      float
+    n:        float
+    kp:       float
+    theta:    float
+    eta:      float
+    lam:      float
+    bulk:     float = 1.0
+    gamma:    float = 0.0
+    steep:    float = 0.0
+    knee:     float = 0.0
+    junction: float = 0.0
 
 
 def _softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def drain_current(params, w, l, vgs, vds, temp_c):
-    """Drain current in A of an NMOS, or of a PMOS in source-referred magnitudes.
+def drain_current(params, w, l, vgs, vds, temp_c, vsb=0.0):
+    """Channel current in A of an NMOS, or of a PMOS in source-referred magnitudes.
 
-    vgs and vds may be arrays; a negative vds swaps drain and source, so the
-    current changes sign. kp is in A/V2 per square.
+    vgs, vds and vsb may be arrays; a negative vds swaps drain and source, so
+    the current changes sign. kp is in A/V2 per square. n sets the slope in
+    weak inversion, and bulk times n the pinch-off in strong inversion, so
+    the two may differ. Below the knee, a gate drive under threshold, the
+    slope steepens by steep. The junction conductance is no part of this
+    current.
     """
     vgs = np.asarray(vgs, dtype=float)
     vds = np.asarray(vds, dtype=float)
+    vsb = np.asarray(vsb, dtype=float)
     ut = thermal_voltage(temp_c)
-    sign = np.where(vds < 0.0, -1.0, 1.0)
-    vgs_eff = np.where(vds < 0.0, vgs - vds, vgs)
+    swapped = vds < 0.0
+    sign = np.where(swapped, -1.0, 1.0)
+    vgs_eff = np.where(swapped, vgs - vds, vgs)
+    vsb_eff = np.where(swapped, vsb + vds, vsb)
     vds_abs = np.abs(vds)
-    vt = params.vt0 - params.eta * vds_abs
-    pinch = (vgs_eff - vt) / params.n
-    forward = _softplus(pinch / (2.0 * ut)) ** 2
-    reverse = _softplus((pinch - vds_abs) / (2.0 * ut)) ** 2
-    specific = 2.0 * params.n * params.kp * (w / l) * ut * ut
-    overdrive = 2.0 * params.n * ut * _softplus(pinch / (2.0 * ut))
-    current = specific * (forward - reverse) * (1.0 + params.lam * vds_abs) / (1.0 + params.theta * overdrive)
+    root = np.sqrt(np.maximum(SURFACE + vsb_eff, 0.1 * SURFACE))
+    body = params.gamma * (root - np.sqrt(SURFACE))
+    n = params.n - 0.5 * params.gamma * (1.0 / np.sqrt(SURFACE) - 1.0 / root)
+    drive = vgs_eff - params.vt0 - body + params.eta * vds_abs
+    pinch = drive / n - params.steep * KNEE_WIDTH * _softplus((params.knee - drive) / KNEE_WIDTH)
+    forward = _softplus(pinch / (2.0 * ut))
+    share = params.bulk + (1.0 - params.bulk) / (1.0 + forward)
+    reverse = _softplus((pinch - share * vds_abs) / (2.0 * ut))
+    specific = 2.0 * n * params.kp * (w / l) * ut * ut
+    overdrive = 2.0 * n * ut * forward
+    current = specific * (forward ** 2 - reverse ** 2) * (1.0 + params.lam * vds_abs) / (1.0 + params.theta * overdrive)
     return sign * current
 
 
@@ -75,7 +98,15 @@ class SizeFit:
 
 
 class DeviceTable:
-    """Fitted parameters over a grid of W and L, interpolated in 1/W and 1/L."""
+    """Fitted parameters over a grid of W and L.
+
+    Between grid sizes the logarithms of the currents of the neighbouring
+    fits, each evaluated at the requested size, are blended bilinearly in
+    1/W and 1/L, which in weak inversion moves the threshold and slope
+    linearly. Fits of neighbouring sizes may reach a similar curve with
+    different parameters, so a blend of the parameters themselves could give
+    a curve that neither fit has.
+    """
 
     def __init__(self, device, temp_c, fits):
         if not fits:
@@ -90,7 +121,8 @@ class DeviceTable:
         if missing:
             raise CutmarginError(f"{device}: the fitted sizes are no full grid, missing {missing[0]}")
 
-    def params(self, w, l):
+    def neighbours(self, w, l):
+        """Parameters of the grid sizes around W and L, with their weights."""
         def bracket(values, x):
             if len(values) == 1 or x <= values[0]:
                 return values[0], values[0], 0.0
@@ -103,16 +135,26 @@ class DeviceTable:
 
         w_low, w_high, w_share = bracket(self.widths, w)
         l_low, l_high, l_share = bracket(self.lengths, l)
-        blend = {}
-        for name in PARAMETERS:
-            corners = [getattr(self._grid[(a, b)], name) for a in (w_low, w_high) for b in (l_low, l_high)]
-            low_w = corners[0] * (1 - l_share) + corners[1] * l_share
-            high_w = corners[2] * (1 - l_share) + corners[3] * l_share
-            blend[name] = low_w * (1 - w_share) + high_w * w_share
-        return Params(**blend)
+        weights = {}
+        for width, w_weight in ((w_low, 1.0 - w_share), (w_high, w_share)):
+            for length, l_weight in ((l_low, 1.0 - l_share), (l_high, l_share)):
+                if w_weight * l_weight > 0.0:
+                    key = (width, length)
+                    weights[key] = weights.get(key, 0.0) + w_weight * l_weight
+        return [(self._grid[key], weight) for key, weight in weights.items()]
 
-    def current(self, w, l, vgs, vds):
-        return drain_current(self.params(w, l), w, l, vgs, vds, self.temp_c)
+    def current(self, w, l, vgs, vds, vsb=0.0):
+        neighbours = self.neighbours(w, l)
+        if len(neighbours) == 1:
+            return drain_current(neighbours[0][0], w, l, vgs, vds, self.temp_c, vsb)
+        logarithm = sum(weight * np.log(np.maximum(np.abs(drain_current(params, w, l, vgs, vds, self.temp_c, vsb)),
+                                                   TINY_CURRENT))
+                        for params, weight in neighbours)
+        return np.where(np.asarray(vds) < 0.0, -1.0, 1.0) * np.exp(logarithm)
+
+    def junction(self, w, l):
+        """Conductance in S of one drain or source junction to the body."""
+        return sum(weight * params.junction for params, weight in self.neighbours(w, l))
 
 
 # ----------------------------------------------------------------------------
