@@ -12,7 +12,8 @@ The table below holds the ten findings of the plan's design review (R1 to
 R10), the cases of the second review of the plan (S1 onward), the faults
 found while building the benches (B1 onward) and the cases of the review of
 the measurement code and its tests (M1 to M9), in which small changes were
-planted in a copy of the product and ``make test`` was run on each. Each row gives the failing
+planted in a copy of the product and ``make test`` was run on each, and the
+causes of the sizer's prediction misses (A1 onward). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. A cover that does not exist yet is marked as not built, and its
 item stands in signoff/pending.
@@ -171,22 +172,26 @@ item stands in signoff/pending.
        so the start sizes first stayed in sizing/cm10t.toml.
      - medium
      - sizing/cm10t.toml is now the sizer's output, and CI holds it equal
-       to ``cutmargin size cm10t``. At these sizes ``signoff run`` meets
-       every row after extraction: HSNM 672.07 mV at tt_hot, RSNM
-       308.93 mV at ff_hot, mean minus 3 sigma 638.91 mV, WTI 23.996 uA at
-       ss_cold, DRV 260 mV at ss_hot, no disturbed cell and no pattern
-       error, write delay 290.2 ps at ss_hot, drift 12.174% at ff_hot and
-       10.46 um2. The fault is redefined, as R11 gives.
+       to ``cutmargin size cm10t``. With the device law of A1 onward the
+       sizer gives NL and NR 0.42/0.15, AL and AR 0.42/0.25 and the rest
+       0.42/0.15. At these sizes ``signoff run signoff/cm10t.toml`` meets
+       every row after extraction: HSNM 674.63 mV at tt_hot, RSNM
+       298.56 mV at ff_hot, mean minus 3 sigma 613.07 mV, WTI 20.887 uA at
+       ss_cold, DRV 320 mV at ss_hot, no disturbed cell and no pattern
+       error, write delay 262.9 ps at ss_hot, drift 11.754% at ff_hot and
+       9.9456 um2. The fault is redefined, as R11 gives.
      - ``make sizes`` in CI and every row of ``signoff run``.
    * - R11
-     - At the sizer's sizes a cell ratio of 1 leaves RSNM at 252.2 mV at
-       ff_hot, so the weak pull-down fault of that ratio is not caught.
+     - At the sizer's first sizes (NL and NR 0.52/0.15) a cell ratio of 1
+       leaves RSNM at 252.2 mV at ff_hot, so the weak pull-down fault of
+       that ratio is not caught.
      - medium
      - The fault changes the pull-down alone, to 0.42/0.30 against the
        read access at 0.42/0.25, a cell ratio of 0.83, the slip of a
        pull-down entered at the access width and given the next length up.
-       After extraction it gives 235.89 mV at ff_hot and fails
-       rsnm_worst.
+       The fault sets the pull-down's size outright, so after extraction
+       it gives 235.89 mV at ff_hot and fails rsnm_worst at the first
+       sizes and at the present ones alike.
      - The weak_pulldown fault of every ``signoff run``.
    * - M1
      - The predicted sigma(HSNM) could be doubled, and the sizer's mean

@@ -184,14 +184,18 @@ def test_drv_matches_ngspice_of_model_devices(tmp_path, monkeypatch):
     circuit = cm10t(RETAIN_N, RETAIN_P)
     sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}
     params = {"nfet_01v8": RETAIN_N, "pfet_01v8": RETAIN_P}
-    bench_folder(monkeypatch, tmp_path, model_netlist(circuit.cell, sizes, params, thermal_voltage(27.0)))
-    template = bench.read_template(ROOT / "benches" / "drv.spice")
-    folder, vdd, common = bench.prepare(circuit.cell)
-    coarse = bench.supplies(vdd, bench.DRV_COARSE)
-    found = bench.scan(circuit.cell, template, folder, common, coarse, "coarse")
+    # The behavioural sources' inner nodes carry derivatives many decades
+    # apart, so the relative pivot limit is lowered, or ngspice calls the
+    # matrix singular at QB and falls back to gmin stepping.
+    header = "* no device models\n.options pivrel=1e-6\n"
+    bench_folder(monkeypatch, tmp_path, model_netlist(circuit.cell, sizes, params, thermal_voltage(27.0)), header)
+    testbench = ROOT / "build" / "benches" / "cm10t_drv.spice"
+    assert testbench.is_file(), "build/benches holds no testbenches; run make benches"
+    coarse, found = bench.scan(circuit.cell, testbench, tmp_path / "coarse", VDD, bench.DRV_COARSE,
+                               bench.DRV_LOWEST)
     top, _ = bench.lowest_bistable(coarse[:len(found)], found)
-    fine = bench.supplies(top, bench.DRV_STEP, lowest=max(bench.DRV_LOWEST, top - bench.DRV_COARSE))
-    found = bench.scan(circuit.cell, template, folder, common, fine, "fine")
+    lowest = round(max(bench.DRV_LOWEST, top - bench.DRV_COARSE), 6)
+    fine, found = bench.scan(circuit.cell, testbench, tmp_path / "fine", top, bench.DRV_STEP, lowest)
     simulated, _ = bench.lowest_bistable(fine[:len(found)], found)
     assert equations.drv(circuit, VDD) == pytest.approx(simulated, abs=1e-9)
     assert 0.15 <= simulated <= 0.25
