@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all signoff characterise test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all signoff characterise datasheet datasheet-check test clean check-env
 
 all: signoff
 
@@ -188,9 +188,10 @@ signoff: install views
 	signoff run signoff/cm10t.toml
 
 # The full array's pattern run takes about half an hour a corner, so it runs
-# outside CI; doc/reports/pattern16.rst records it.
+# outside CI; doc/reports/pattern16.rst records it. signoff sim empties its
+# output folder first, so it writes beside the sign-off run, never into it.
 pattern16: install views
-	signoff sim signoff/cm10t.toml pattern16
+	signoff sim signoff/cm10t.toml pattern16 --out build/signoff/sim/pattern16
 
 # Every bench of both cells at every corner with 40 mismatch samples, into
 # build/characterise; it runs outside CI.
@@ -201,8 +202,17 @@ characterise-all: build/calib/calibrated.stamp views
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.
 characterise: install views
-	signoff sim signoff/cm10t.toml wtrip
-	signoff sim signoff/cm10t.toml ncurve
+	signoff sim signoff/cm10t.toml wtrip --out build/signoff/sim/wtrip
+	signoff sim signoff/cm10t.toml ncurve --out build/signoff/sim/ncurve
+
+# The datasheet is written from the sign-off run and the confirm tables, and
+# the check regenerates it into build/datasheet and fails where the committed
+# one differs beyond the commit and date of a run.
+datasheet: install
+	$(CUTMARGIN) datasheet
+
+datasheet-check: install
+	$(CUTMARGIN) datasheet --check
 
 test: install benches
 	$(PYTHON) -m pytest -q tests

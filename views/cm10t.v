@@ -13,8 +13,11 @@
 // and a write that ends sooner leaves the node at X unless it already held
 // that value. The read split time runs from WL rising to BL and BLB driven.
 
-`define CM10T_WRITE_DELAY_PS  500   // write delay into a 16-cell bit line
-`define CM10T_READ_SPLIT_PS   200   // read split time of the pattern bench
+// Both values are set from the cm10t datasheet (section 10, behavioural
+// model), which fails to generate while they differ from its figures.
+
+`define CM10T_WRITE_DELAY_PS  300   // worst write delay into a 16-cell bit line, rounded up
+`define CM10T_READ_SPLIT_PS   139   // WL at half supply to the pattern bench's sense instant, tt
 
 // ----------------------------------------------------------------------------
 //  Cell

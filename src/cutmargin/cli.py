@@ -135,6 +135,16 @@ def command_characterise(args):
     print(f"{netlist} characterised, written to {table}")
 
 
+def command_datasheet(args):
+    from cutmargin.datasheet import CHECK_OUT, OUTPUT, PLOTS, check, generate
+    if args.check:
+        check(Path("."), args.commit)
+        print(f"{OUTPUT} and {PLOTS} agree with the run regenerated in {CHECK_OUT}")
+        return
+    _, names = generate(Path("."), OUTPUT, PLOTS, args.commit)
+    print(f"{OUTPUT} written with {len(names)} plots in {PLOTS}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cutmargin")
     parser.add_argument("--calibration", default=str(CALIBRATION), help="folder of the calibration")
@@ -169,6 +179,12 @@ def main(argv=None):
     characterising.add_argument("--samples", type=int, default=40, help="mismatch samples at each corner")
     characterising.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
     characterising.set_defaults(handler=command_characterise)
+
+    sheet = sub.add_parser("datasheet", help="doc/datasheet.rst and its plots from the sign-off and confirm runs")
+    sheet.add_argument("--check", action="store_true",
+                       help="regenerate into build/datasheet and fail where the committed datasheet differs")
+    sheet.add_argument("--commit", help="commit of the tree the runs were made on, HEAD by default")
+    sheet.set_defaults(handler=command_datasheet)
 
     add_calibrate_command(sub)
 

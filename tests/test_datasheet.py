@@ -1,0 +1,432 @@
+# ============================================================================
+#  test_datasheet.py   datasheet inputs, text and its check
+# ============================================================================
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cutmargin import stimulus
+from cutmargin import datasheet as sheet_module
+from cutmargin.bench import lowest_bistable, read_butterfly
+from cutmargin.datasheet import (OUTPUT, PLOTS, REPORT, RUNS, VALUES, Agreement, DatasheetError, Row,
+                                 check, collect, differences, generate, reference_text, row_results)
+from cutmargin.measure import butterfly, decode_reads, disturbance, ncurve, write_delay
+from cutmargin.pattern import expected_readback, read_pattern
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).parent / "cases" / "datasheet"
+VDD    = 1.8
+COMMIT = "0123abc"
+
+# Project files the datasheet reads, taken as they stand
+PROJECT = ["signoff/cm10t.limits.toml", "cells/cm10t.toml", "sizing/cm10t.toml", "views/lef/cm10t.lef",
+           "views/lef/cm10t_array16x4.lef", "views/lef/cm10t_array16.lef", "doc/reports/pattern16.rst",
+           "Makefile"]
+
+# Case files and where the datasheet looks for them
+PLACED = {"report.json": REPORT, "values.csv": VALUES, "confirm_cm10t.csv": "build/confirm/cm10t.csv",
+          "confirm_cm6t.csv": "build/confirm/cm6t.csv", "pending": "signoff/pending",
+          "short.pattern": "benches/patterns/cm10t_array16x4.pattern"}
+
+# Drawn boxes (left, bottom, right, top) whose areas are the report's
+BOXES = {"cm10t": (0.0, -0.25, 3.05, 3.18), "cm10t_array16x4": (0.0, -0.25, 13.76, 49.29),
+         "cm10t_array16": (0.0, -0.25, 50.36, 49.29)}
+
+
+# ----------------------------------------------------------------------------
+#  Synthetic run
+# ----------------------------------------------------------------------------
+
+def write_table(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack(columns)
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def inverter(x, threshold, supply=VDD, floor=0.0, width=0.05):
+    return floor + (supply - floor) / (1.0 + np.exp((x - threshold) / width))
+
+
+def write_butterfly(folder, stem, forward_threshold, reverse_threshold, floor=0.0):
+    sweep = np.linspace(0.0, VDD, 181)
+    write_table(folder / f"{stem}_forward.txt", ["v-sweep", "v(q)", "v(qb)"],
+                [sweep, sweep, inverter(sweep, forward_threshold, floor=floor)])
+    write_table(folder / f"{stem}_reverse.txt", ["v-sweep", "v(qb)", "v(q)"],
+                [sweep, sweep, inverter(sweep, reverse_threshold, floor=floor)])
+    result, _, _ = read_butterfly(folder / f"{stem}_forward.txt", folder / f"{stem}_reverse.txt")
+    (folder / "command.log").write_text(f"{stem}_mv = {1e3 * result.snm:.2f}\n")
+
+
+def write_scan(folder, supplies):
+    results = []
+    for index, supply in enumerate(supplies):
+        sweep = np.linspace(0.0, supply, 101)
+        level = np.full(sweep.size, supply)
+        for side, names in (("forward", ["v-sweep", "v(q)", "v(qb)", "v(vdd)"]),
+                            ("reverse", ["v-sweep", "v(qb)", "v(q)", "v(vdd)"])):
+            write_table(folder / f"drv_{side}_{index}.txt", names,
+                        [sweep, sweep, inverter(sweep, supply / 2, supply, width=0.0625), level])
+        result, _, _ = read_butterfly(folder / f"drv_forward_{index}.txt", folder / f"drv_reverse_{index}.txt")
+        results.append(result)
+        if result.closed:
+            break
+    return results
+
+
+def ramp(time, start, low, high, rise=0.1):
+    return low + (high - low) * np.clip((time - start) / rise, 0.0, 1.0)
+
+
+def write_wdelay(folder):
+    row = stimulus.WDELAY_ROW
+    time = np.linspace(0.0, 3 * stimulus.SLOT, 3601)
+    word = np.zeros(time.size)
+    q = np.zeros(time.size)
+    for slot, write in enumerate(stimulus.WDELAY):
+        start = slot * stimulus.SLOT
+        word += ramp(time, start + stimulus.WORD_RISE, 0.0, VDD) - ramp(time, start + stimulus.WORD_FALL, 0.0, VDD)
+        if slot:
+            q += (1 if write.bit else -1) * ramp(time, start + stimulus.WORD_RISE + 0.05, 0.0, VDD, 0.25 + 0.05 * slot)
+    write_table(folder / "wdelay.txt", ["time", f"v(x{row}.q)", f"v(x{row}.qb)", f"v(wwl{row})", "v(bl0)", "v(blb0)"],
+                [1e-9 * time, q, VDD - q, word, np.full(time.size, VDD), np.full(time.size, VDD)])
+    delays = [write_delay(time, word, q if write.bit else VDD - q, VDD, slot * stimulus.SLOT)
+              for slot, write in enumerate(stimulus.WDELAY) if slot]
+    (folder / "post.log").write_text(f"delay_ps = {1e3 * max(delays):.1f}\n")
+
+
+def write_halfsel(folder):
+    writes = stimulus.HALFSEL
+    rows, columns = stimulus.HALFSEL_ROWS, stimulus.HALFSEL_COLUMNS
+    cells = [(row, column) for row in range(rows) for column in range(columns)]
+    time = np.linspace(0.0, len(writes) * stimulus.SLOT, 18001)
+    gaps = {cell: np.zeros(time.size) for cell in cells}
+    words = {row: np.zeros(time.size) for row in range(rows)}
+    data = {cell: None for cell in cells}
+    for slot, write in enumerate(writes):
+        start = slot * stimulus.SLOT
+        words[write.row] += ramp(time, start + stimulus.WORD_RISE, 0.0, VDD) - \
+            ramp(time, start + stimulus.WORD_FALL, 0.0, VDD)
+        cell = (write.row, write.column)
+        before = 0.0 if data[cell] is None else (VDD if data[cell] else -VDD)
+        gaps[cell] += ramp(time, start + stimulus.WORD_RISE, 0.0, (VDD if write.bit else -VDD) - before)
+        data[cell] = write.bit
+    # A dip in the row half-selected cell of the sixth write
+    dipped = (writes[5].row, 1 - writes[5].column)
+    inside = (time > 5 * stimulus.SLOT + 3.0) & (time < 5 * stimulus.SLOT + 4.0)
+    gaps[dipped][inside] *= 0.8
+    names, columns_ = ["time"], [1e-9 * time]
+    for cell in cells:
+        names += [f"v(xr{cell[0]}c{cell[1]}.q)", f"v(xr{cell[0]}c{cell[1]}.qb)"]
+        columns_ += [0.5 * VDD + 0.5 * gaps[cell], 0.5 * VDD - 0.5 * gaps[cell]]
+    for row in range(rows):
+        names.append(f"v(wwl{row})")
+        columns_.append(words[row])
+    write_table(folder / "halfsel.txt", names, columns_)
+    result = disturbance(time, gaps, stimulus.slot_windows(writes), stimulus.expected_data(writes, rows, columns),
+                         [stimulus.half_selected(write, rows, columns) for write in writes])
+    (folder / "post.log").write_text(f"disturbed = {result.disturbed}\nhs_min_mv = {1e3 * result.least:.2f}\n")
+
+
+def write_pattern(folder, pattern_path, word_delay=0.15):
+    header, operations = read_pattern(pattern_path)
+    _, rows, columns = header
+    _, reads, _, stop = stimulus.pattern_events(operations, rows, columns)
+    expected = [line.split()[1] for line in expected_readback(header, operations)]
+    time = np.linspace(0.0, stop, int(round(stop / 0.01)) + 1)
+    lines = {f"v({kind}{column})": np.full(time.size, VDD) for column in range(columns) for kind in ("bl", "blb")}
+    words = {f"v(wl{row})": np.zeros(time.size) for row in range(rows)}
+    for read, bits in zip(reads, expected):
+        rise = read.sense - stimulus.SENSE
+        words[f"v(wl{read.row})"] += ramp(time, rise + word_delay - 0.05, 0.0, VDD) - \
+            ramp(time, rise + 0.7, 0.0, VDD)
+        for column, bit in enumerate(bits):
+            falling = lines[f"v(blb{column})" if bit == "1" else f"v(bl{column})"]
+            falling -= ramp(time, rise, 0.0, 0.4 + 0.01 * column, stimulus.SENSE) - \
+                ramp(time, rise + 0.7, 0.0, 0.4 + 0.01 * column, 0.2)
+    names = list(lines) + list(words)
+    write_table(folder / "pattern.txt", ["time", *names], [1e-9 * time, *lines.values(), *words.values()])
+    splits = [lines[f"v(bl{column})"] - lines[f"v(blb{column})"] for column in range(columns)]
+    result = decode_reads(time, splits, [read.sense for read in reads],
+                          [(int(line.split()[0]), line.split()[1]) for line in expected_readback(header, operations)])
+    (folder / "post.log").write_text(f"errors = {result.errors}\nread_split_min_mv = {1e3 * result.least:.2f}\n"
+                                     f"halfselected = 6\n")
+    return 1e3 * min(read.sense - (read.sense - stimulus.SENSE + word_delay) for read in reads)
+
+
+def write_gds(root):
+    script = "import sys, klayout.db as db\n"
+    for name, box in BOXES.items():
+        script += (f"layout = db.Layout(); cell = layout.create_cell('{name}')\n"
+                   f"cell.shapes(layout.layer(68, 20)).insert(db.DBox(*{box}))\n"
+                   f"layout.write(sys.argv[1] + '/{name}.gds')\n")
+    (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    subprocess.run([sheet_module.klayout_python(), "-c", script, str(root / "build" / "gds")], check=True,
+                   timeout=120)
+
+
+def write_model(root, write_ps, read_ps):
+    (root / "views").mkdir(parents=True, exist_ok=True)
+    (root / "views" / "cm10t.v").write_text(f"`define CM10T_WRITE_DELAY_PS  {write_ps}\n"
+                                            f"`define CM10T_READ_SPLIT_PS   {read_ps}\n")
+
+
+def build_run(root):
+    for name in PROJECT:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, root / name)
+    for name, place in PLACED.items():
+        (root / place).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / name, root / place)
+    runs = root / RUNS
+    write_butterfly(runs / "hsnm" / "tt", "hsnm", 0.90, 0.90)
+    write_butterfly(runs / "hsnm" / "tt_hot", "hsnm", 0.85, 0.92)
+    for k in range(1, 41):
+        write_butterfly(runs / "hsnm" / f"tt_sample_{k}", "hsnm", 0.90 + 0.03 * math.sin(k), 0.90 - 0.02 * math.cos(k))
+    write_butterfly(runs / "rsnm" / "tt", "rsnm", 0.90, 0.90, floor=0.25)
+    write_butterfly(runs / "rsnm" / "ff_hot", "rsnm", 0.88, 0.90, floor=0.30)
+    sweep = np.linspace(0.0, VDD, 181)
+    write_table(runs / "ncurve" / "tt" / "ncurve.txt", ["v-sweep", "v(q)", "iq", "v(qb)"],
+                [sweep, sweep, 1e-4 * (sweep - 0.2) * (sweep - 0.9) * (sweep - 1.6), VDD - sweep])
+    found = ncurve(sweep, 1e-4 * (sweep - 0.2) * (sweep - 0.9) * (sweep - 1.6))
+    (runs / "ncurve" / "tt" / "command.log").write_text(f"wti_ua = {1e6 * found.wti:.3f}\n")
+    write_scan(runs / "drv" / "ss_hot" / "coarse", [round(1.8 - 0.1 * k, 6) for k in range(17)])
+    fine = [round(0.3 - 0.01 * k, 6) for k in range(11)]
+    drv, _ = lowest_bistable(fine, write_scan(runs / "drv" / "ss_hot" / "fine", fine))
+    (runs / "drv" / "ss_hot" / "command.log").write_text(f"drv_mv = {1e3 * drv:.0f}\n")
+    write_wdelay(runs / "wdelay" / "ss_hot")
+    for corner in ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        (runs / "halfsel" / corner).mkdir(parents=True, exist_ok=True)
+        (runs / "halfsel" / corner / "post.log").write_text("disturbed = 0\nhs_min_mv = 1790.00\n")
+    write_halfsel(runs / "halfsel" / "ss_cold")
+    sense = write_pattern(runs / "pattern" / "tt", root / PLACED["short.pattern"])
+    write_gds(root)
+    write_model(root, 300, round(sense))
+    return root
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return build_run(tmp_path_factory.mktemp("run"))
+
+
+@pytest.fixture
+def copy(run, tmp_path):
+    """A private copy of the synthetic run to change."""
+    shutil.copytree(run, tmp_path / "run")
+    return tmp_path / "run"
+
+
+@pytest.fixture(scope="module")
+def written(run):
+    text, names = generate(run, run / OUTPUT, run / PLOTS, COMMIT)
+    return text, names
+
+
+# ----------------------------------------------------------------------------
+#  Text
+# ----------------------------------------------------------------------------
+
+def test_opens_generated_and_holds_every_row(run, written):
+    text, names = written
+    lines = text.splitlines()
+    assert "datasheet.rst" in lines[1] and "Generated by cutmargin datasheet" in lines[4]
+    rows = sheet_module.load_rows(run / "signoff/cm10t.limits.toml",
+                                  sheet_module.load_corners(run / "signoff/cm10t.limits.toml"))
+    for row in rows:
+        assert f"   * - {row.name}" in lines
+    assert len(names) == 10 and all((run / PLOTS / name).is_file() for name in names)
+    assert f":Commit: {COMMIT}" in lines
+
+
+def test_model_timing_is_named(written):
+    text, _ = written
+    assert "CM10T_WRITE_DELAY_PS" in text and "     - 300" in text.splitlines()
+    assert "290.2 ps at ss_hot" in text
+
+
+def test_statuses_said_plainly(written):
+    text, _ = written
+    assert "     - met, stretch row" in text.splitlines()
+    assert "     - no, pending" in text.splitlines()
+
+
+# ----------------------------------------------------------------------------
+#  Check
+# ----------------------------------------------------------------------------
+
+def test_check_passes_on_identical_regeneration_with_other_commit(run, written):
+    assert check(run, "fedcba9", report=lambda line: None) == []
+
+
+def test_check_fails_on_changed_figure(copy):
+    generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+    values = copy / VALUES
+    values.write_text(values.read_text().replace("hsnm_tt,tt,717.81", "hsnm_tt,tt,717.91"))
+    said = []
+    with pytest.raises(DatasheetError, match="differ from the run"):
+        check(copy, COMMIT, report=said.append)
+    assert any(line.startswith("+") and "717.91" in line for line in said)
+    assert any(line.startswith("-") and "717.81" in line for line in said)
+
+
+def test_check_without_committed_datasheet_fails(copy):
+    with pytest.raises(DatasheetError, match="no such file"):
+        check(copy, COMMIT)
+
+
+def test_differences_ignore_only_commit_and_date(tmp_path):
+    (tmp_path / "old").mkdir()
+    (tmp_path / "new").mkdir()
+    old = "a\n:Commit: 1111111\n:Date: 2026-01-01\n:Command: ``make views``\n"
+    assert differences(old, old.replace("1111111", "2222222").replace("01-01", "02-02"),
+                       tmp_path / "old", tmp_path / "new") == []
+    assert differences(old, old.replace("make views", "make layout"), tmp_path / "old", tmp_path / "new")
+    assert differences(old, old.replace("a\n", "b\n"), tmp_path / "old", tmp_path / "new")
+
+
+def test_differences_in_plots_both_ways(tmp_path):
+    (tmp_path / "old").mkdir()
+    (tmp_path / "new").mkdir()
+    (tmp_path / "old" / "a.png").write_bytes(b"1")
+    (tmp_path / "new" / "a.png").write_bytes(b"1")
+    assert differences("x\n", "x\n", tmp_path / "old", tmp_path / "new") == []
+    (tmp_path / "new" / "a.png").write_bytes(b"2")
+    assert any("differs" in line for line in differences("x\n", "x\n", tmp_path / "old", tmp_path / "new"))
+    (tmp_path / "new" / "b.png").write_bytes(b"2")
+    assert any("b.png: missing" in line for line in differences("x\n", "x\n", tmp_path / "old", tmp_path / "new"))
+    (tmp_path / "old" / "c.png").write_bytes(b"2")
+    assert any("c.png: the run draws no such plot" in line
+               for line in differences("x\n", "x\n", tmp_path / "old", tmp_path / "new"))
+
+
+# ----------------------------------------------------------------------------
+#  Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_garbled_report_fails(copy):
+    shutil.copy(CASES / "report_garbled.json", copy / REPORT)
+    with pytest.raises(DatasheetError, match="not a JSON report"):
+        collect(copy, COMMIT)
+
+
+def test_report_missing_a_row_fails(copy):
+    shutil.copy(CASES / "report_missing_row.json", copy / REPORT)
+    with pytest.raises(DatasheetError, match="hsnm_drift is missing from the run's report.json"):
+        collect(copy, COMMIT)
+
+
+def test_missing_row_under_a_pending_row_is_said(copy):
+    shutil.copy(CASES / "report_missing_row.json", copy / REPORT)
+    with (copy / "signoff/pending").open("a") as pending:
+        pending.write("cutmargin:bench:drift        not built yet: drift bench\n")
+    sheet = collect(copy, COMMIT)
+    status = {result.row.name: result.status for result in sheet.results}
+    assert status["hsnm_drift"] == "not measured, pending: not built yet: drift bench"
+
+
+def test_values_missing_a_row_fails(copy):
+    shutil.copy(CASES / "values_missing_row.csv", copy / VALUES)
+    with pytest.raises(DatasheetError, match="wdelay_ss is missing from the run's values.csv"):
+        collect(copy, COMMIT)
+
+
+def test_missing_report_fails(copy):
+    (copy / REPORT).unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        collect(copy, COMMIT)
+
+
+def test_partial_confirm_table_fails(copy):
+    shutil.copy(CASES / "confirm_partial.csv", copy / "build/confirm/cm10t.csv")
+    with pytest.raises(DatasheetError, match="not that of a whole make confirm"):
+        collect(copy, COMMIT)
+
+
+def test_missing_sample_fails(copy):
+    shutil.rmtree(copy / RUNS / "hsnm" / "tt_sample_40")
+    with pytest.raises(DatasheetError, match="tt_sample_40"):
+        collect(copy, COMMIT)
+
+
+def test_waveform_against_printed_figure_fails(copy):
+    (copy / RUNS / "hsnm" / "tt" / "command.log").write_text("hsnm_mv = 100.00\n")
+    with pytest.raises(DatasheetError, match="its waveforms give"):
+        collect(copy, COMMIT)
+
+
+def test_run_of_another_tree_fails(copy):
+    limits = copy / "signoff/cm10t.limits.toml"
+    limits.write_text(limits.read_text() + "\n")
+    with pytest.raises(DatasheetError, match="another tree"):
+        collect(copy, COMMIT)
+
+
+def test_model_timing_other_than_the_figures_fails(copy):
+    write_model(copy, 500, 150)
+    with pytest.raises(DatasheetError, match="CM10T_WRITE_DELAY_PS as 500"):
+        collect(copy, COMMIT)
+
+
+def test_missing_gds_fails(copy):
+    (copy / "build/gds/cm10t_array16.gds").unlink()
+    with pytest.raises(DatasheetError, match="cm10t_array16.gds: no such file"):
+        collect(copy, COMMIT)
+
+
+# ----------------------------------------------------------------------------
+#  Rows
+# ----------------------------------------------------------------------------
+
+def floor_row(**changes):
+    fields = dict(name="hsnm_tt", figure="hsnm.hsnm_mv", bound="min", limit=450.0, unit="mV",
+                  about="hold margin", corners=("tt", "tt_hot"), stretch=False, samples=0, statistic="")
+    fields.update(changes)
+    return Row(**fields)
+
+
+def test_limit_just_met_and_just_past():
+    assert floor_row().meets(450.0) and not floor_row().meets(449.99)
+    ceiling = floor_row(bound="max", limit=700.0)
+    assert ceiling.meets(700.0) and not ceiling.meets(700.01)
+
+
+@pytest.mark.parametrize("values", [(600.0, 500.0), (500.0, 600.0)])
+def test_worst_of_a_floor_and_of_a_ceiling(values):
+    assert floor_row().worst_of(values) == 500.0
+    assert floor_row(bound="max").worst_of(values) == 600.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_takes_the_worst_corner_in_both_orders(order):
+    entries = [Agreement("tt", "hsnm_mv", 700.0, 710.0, 0.0, True),
+               Agreement("tt_hot", "hsnm_mv", 650.0, 660.0, 0.0, True),
+               Agreement("ss_hot", "hsnm_mv", 600.0, 610.0, 0.0, True)][::order]
+    assert reference_text(floor_row(), entries) == "660 mV at tt_hot"
+    assert reference_text(floor_row(bound="max"), entries) == "710 mV at tt"
+
+
+def minimal_report(status, figure):
+    return {"name": "cm10t", "figures": {"spec.hsnm_tt": figure},
+            "checks": {"spec": {"items": [{"name": "hsnm_tt", "status": status}], "notes": []}}}
+
+
+def test_report_verdict_against_worst_value():
+    values = {"hsnm_tt": [sheet_module.Value("tt", 500.0, "mV"), sheet_module.Value("tt_hot", 449.0, "mV")]}
+    samples = sheet_module.Samples([1.0, 2.0], 1.5, 0.5)
+    agreements = {"cm6t": []}
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, [], agreements, samples)
+    assert results[0].status == "unmet" and results[0].where == "tt_hot"
+    pending = [("cm10t:spec:hsnm_tt", "a reason")]
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, pending, agreements, samples)
+    assert results[0].status == "unmet, pending: a reason"
+    with pytest.raises(DatasheetError, match="disagree"):
+        row_results([floor_row()], minimal_report("pass", 449.0), values, [], agreements, samples)
+    with pytest.raises(DatasheetError, match="report.json gives"):
+        row_results([floor_row()], minimal_report("fail", 448.0), values, [], agreements, samples)

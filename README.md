@@ -41,6 +41,8 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin size CELL | write the smallest sizes that meet specs/CELL.toml | make sizes |
 | cutmargin predict CELL | predicted HSNM, RSNM, DRV, sigma(HSNM) and WTI at tt, ss_hot and ff_hot | |
 | cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
+| cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
+| cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
 
 ## 5 Folders
 
@@ -59,7 +61,7 @@ The folders of the project are listed below.
 | signoff | sign-off configuration, locked limits copy, pending list |
 | tools | short generators |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
-| doc | design review and calibration |
+| doc | the cm10t datasheet and its plots, design review, calibration and reports of runs outside CI |
 
 ## 6 Testbenches
 
