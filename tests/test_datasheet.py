@@ -277,6 +277,7 @@ def test_check_fails_on_changed_figure(copy):
 
 
 def test_check_without_committed_datasheet_fails(copy):
+    (copy / OUTPUT).unlink(missing_ok=True)
     with pytest.raises(DatasheetError, match="no such file"):
         check(copy, COMMIT)
 

@@ -924,6 +924,9 @@ def collect(root=Path("."), commit=None):
             raise DatasheetError(f"{GDS / (name + '.gds')}: no such file; run {VIEWS_COMMAND}")
 
     by_row = {row.name: row for row in rows}
+    mc = by_row["hsnm_mc"]
+    samples = sample_data(root, mc.corners[0] if mc.corners else "tt", mc.samples)
+    results = row_results(rows, report, values, pending, agreements, samples)
     for wanted in ("hsnm_tt", "rsnm_worst", "hsnm_mc", "wdelay_ss", "drv_ss_hot", "halfselect", "pattern"):
         if wanted not in by_row or not values.get(wanted):
             raise DatasheetError(f"the run has no values of the row {wanted}, which the plots need")
@@ -932,11 +935,9 @@ def collect(root=Path("."), commit=None):
     read = [butterfly_curves(root, "rsnm", corner)
             for corner in dict.fromkeys(["tt", worst_corner(values["rsnm_worst"], by_row["rsnm_worst"])])]
     drv_corner = by_row["drv_ss_hot"].corners[0]
-    mc = by_row["hsnm_mc"]
-    samples = sample_data(root, mc.corners[0] if mc.corners else "tt", mc.samples)
     write_corner = worst_corner(values["wdelay_ss"], by_row["wdelay_ss"])
     sheet = Sheet(
-        corners=corners, rows=rows, results=row_results(rows, report, values, pending, agreements, samples),
+        corners=corners, rows=rows, results=results,
         report=report, pending=pending, cell=cell, sizes=sizes, agreements=agreements, macros=macros,
         runs={}, full=full, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
         drv=(drv_corner, *drv_data(root, drv_corner)), samples=samples,
