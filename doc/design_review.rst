@@ -373,6 +373,19 @@ item stands in signoff/pending.
        testbench repeats the row driver once for every four columns, so
        that the full array's word lines rise as fast as the 16x4 array's.
      - doc/reports/pattern16.rst, ``make pattern16`` at every corner.
+   * - B10
+     - The four passive crossings of the crossing study, res and cap low
+       and high against ss_hot and against ff_cold, gave the same figures
+       in pairs at every bench. The PDK's res and cap corners select the
+       models of its resistor and capacitor devices, which the cells do
+       not use, and the extraction carries the wiring as fixed
+       capacitors, so these crossings do not move the parasitics.
+     - low
+     - None in the design. The four crossings test only the transistor
+       corner, supply and temperature, and the report says so. The wiring
+       enters every bench at its extracted value.
+     - Section 3 of the report Crossing study of cm10t, which compares
+       each pair of passive crossings.
    * - A1
      - The equations were run on ngspice's own currents to find where the
        four tt misses of confirm arise: each kit device of cm6t and cm10t
