@@ -9,22 +9,21 @@ Pattern test of cm10t_array16
 -----
 
 The pattern bench ran on the extracted cm10t_array16 at every corner of the
-specification, outside CI, with ``make pattern16``, which calls ``signoff sim
-signoff/cm10t.toml pattern16``. The tree was that of commit 8cfc52e, and the
-runs were made on 2026-12-24. Five corners ran together in one call and
-took 26 to 28 minutes each. The runs at tt_hot and ff_hot were ended by the
-machine for lack of memory, since each ngspice process of the full array
-holds about 3 GB, and they were run again two at a time with ``signoff sim
-signoff/cm10t.toml pattern16 --corner tt_hot`` and ``--corner ff_hot``, in
-19 minutes each.
+specification, outside CI. ``make pattern16`` runs it with ``signoff sim
+signoff/cm10t.toml pattern16``, and for these runs each corner was started
+on its own with ``signoff sim signoff/cm10t.toml pattern16 --corner CORNER``,
+so that no more than four ran at once. The tree was that of commit af1aaf0,
+the sizer's sizes under the present device law, and the runs were made on
+2026-12-24. Each ngspice process of the full array holds about 4 GB.
 
 The testbench is xschem/tb/cm10t_array16_pattern.sch. It writes the
 checkerboard, its inverse, all zeros and all ones of
 benches/patterns/cm10t_array16.pattern one interleaved 4-bit word at a time,
 with the other twelve columns of the row half-selected and their drivers
 driving the complement of their cells' data, and reads every row after
-each pattern. A bit counts as an error when BL - BLB at the sense instant is
-under 50 mV or of the wrong sign.
+each pattern. Each word line has one row driver for every four columns. A
+bit counts as an error when BL - BLB at the sense instant is under 50 mV or
+of the wrong sign.
 
 2 Results
 ---------
@@ -42,41 +41,68 @@ The figures of each corner are listed below. Every corner reads back all
      - halfselected
    * - tt
      - 0
-     - 153.18
+     - 328.47
      - 3072
    * - tt_cold
      - 0
-     - 167.16
+     - 383.76
      - 3072
    * - tt_hot
      - 0
-     - 140.07
+     - 270.33
      - 3072
    * - ss_cold
      - 0
-     - 59.89
+     - 248.52
      - 3072
    * - ss_hot
      - 0
-     - 59.19
+     - 165.33
      - 3072
    * - ff_cold
      - 0
-     - 305.27
+     - 529.98
      - 3072
    * - ff_hot
      - 0
-     - 251.41
+     - 384.28
      - 3072
 
 3 Margin
 --------
 
-The least split of the full array is 59.2 mV at ss_hot, 9.2 mV over the
-50 mV at which a bit counts as an error, against 202.1 mV on
-cm10t_array16x4 at the same corner. Both arrays have the same bit-line
-length. The word-line driver of the bench is the same size for both, and on
-the full array it drives sixteen cells instead of four, so the word line
-rises later and the bit lines have less time to split before the sense
-instant, which is fixed in the stimulus. The cell is not the cause, and the
-bench's word-line driver was not resized for this run.
+The least split of the full array is 165.33 mV at ss_hot, 115.33 mV over
+the 50 mV at which a bit counts as an error. The sign-off run of the same
+tree gives cm10t_array16x4 a least split of 322.65 mV at tt, 161.05 mV at
+ss_hot and 521.62 mV at ff_cold, within 9 mV of the full array at each of
+those corners. Both arrays have the same bit-line length, and with one row
+driver for every four columns their word lines rise alike, so the width of
+the array leaves the read split nearly unchanged.
+
+4 Run times
+-----------
+
+The wall time of each corner is listed in the next table. Three or four
+corners ran at once beside other simulations on the eight cores of the
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Corner
+     - Wall time (s)
+   * - tt
+     - 2071
+   * - tt_cold
+     - 1720
+   * - tt_hot
+     - 1677
+   * - ss_cold
+     - 2058
+   * - ss_hot
+     - 1970
+   * - ff_cold
+     - 1768
+   * - ff_hot
+     - 1734

@@ -1293,6 +1293,13 @@ def model_lines(sheet):
          f"least time from WL at half supply to the sense instant over the {sheet.pattern.reads} reads of "
          f"the pattern run at tt, {sheet.pattern.sense:.1f} ps (section 9.1), rounded to 1 ps"],
     ], [26, 12, 62])
+    lines += paragraph("The model keeps its data at any supply that is a logic 1, so a supply lowered "
+                       "towards the DRV of section 7.4 is not represented. Its two delays are fixed and do "
+                       "not follow the corner, the temperature or the load of a bit line. A read drives "
+                       "full logic levels at pull strength, so the bit-line swing and the sense margin are "
+                       "absent, and two cells read onto one bit line at once give X. A read never disturbs "
+                       "the stored value, and mismatch, leakage, supply current and the stacked nodes SQ "
+                       "and SQB have no counterpart in the model.")
     return lines
 
 

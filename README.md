@@ -41,6 +41,8 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin size CELL | write the smallest sizes that meet specs/CELL.toml | make sizes |
 | cutmargin predict CELL | predicted HSNM, RSNM, DRV, sigma(HSNM) and WTI at tt, ss_hot and ff_hot | |
 | cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
+| cutmargin characterise CELL | every bench at every corner with 40 mismatch samples, into build/characterise | make characterise-all |
+| cutmargin yield ROW --corner C | mismatch yield of one specification row at one corner, into build/yield | make yield |
 | cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
 | cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
 
@@ -85,3 +87,16 @@ The drv bench runs CELL_drv twice, in 100 mV steps from VDD and then in 10 mV st
 | cm10t_drift | one cell with Q and QB as pins, hold butterflies at -40 C and 125 C | hsnm_cold_mv, hsnm_hot_mv, hsnm_drift_pct |
 | cm10t_array16x4_pattern | cm10t_array16x4 with precharge, write drivers and line drivers, the write-and-read pattern of benches/patterns | errors, read_split_min_mv, halfselected |
 | cm10t_array16_pattern | the same on cm10t_array16, run outside CI by `make pattern16` | errors, read_split_min_mv, halfselected |
+
+## 7 Runs outside CI
+
+The runs below take too long for CI. Each writes a committed report under doc/reports, which names the commit and date of its run.
+
+| target | run | report |
+|---|---|---|
+| make pattern16 | the pattern bench on the extracted cm10t_array16 at every corner | doc/reports/pattern16.rst |
+| make confirm-full | `cutmargin confirm` of both cells at every corner, with 200 mismatch samples at tt | doc/reports/confirm.rst |
+| make crossings | the shortest bench of each block at every corner of signoff/cm10t_crossings.toml | doc/reports/crossings.rst |
+| make yield | 1,000-sample yields of RSNM and WTI and a 200-sample yield of DRV | doc/reports/yield.rst |
+| make characterise-all | `cutmargin characterise` of both cells | none, the table stays in build/characterise |
+| make benchmark | 200 mismatch samples batched in sessions and run one process a sample | none, the times are printed |
