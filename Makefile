@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all crossings signoff characterise datasheet datasheet-check test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all crossings yield signoff characterise datasheet datasheet-check test clean check-env
 
 all: signoff
 
@@ -204,6 +204,14 @@ characterise-all: build/calib/calibrated.stamp views
 crossings: install views
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py report $$(git rev-parse --short HEAD)
+
+# Mismatch yields at the worst corner of each row, the skewed corners
+# included, and their histograms; outside CI, recorded in doc/reports/yield.rst.
+yield: install views
+	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --samples 1000
+	$(CUTMARGIN) yield wti_worst --corner sf_cold --samples 1000
+	$(CUTMARGIN) yield drv_ss_hot --corner ss_hot --samples 200
+	$(PYTHON) tools/yield_plots.py
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.

@@ -386,6 +386,40 @@ item stands in signoff/pending.
        enters every bench at its extracted value.
      - Section 3 of the report Crossing study of cm10t, which compares
        each pair of passive crossings.
+   * - B11
+     - Under mismatch the read margin fails at sf_hot. Of 1,000 samples of
+       the extracted cell, 862 give an RSNM under 250 mV, with a mean of
+       222.57 mV and a sigma of 26.52 mV, while the nominal cell passes
+       there by 5 mV. sf_hot is no corner of the specification, and its
+       RSNM row is a nominal figure, so the sign-off passes.
+     - high
+     - Still open. The sizer holds only the hold margin to a mismatch
+       target, so its cell ratio is set for the nominal read margin. The
+       mend is a read-margin mismatch target in specs/cm10t.toml, which
+       widens the pull-downs, with the sign-off and every study run again
+       at the new sizes.
+     - The RSNM study of the report Mismatch yield of cm10t, ``make
+       yield``.
+   * - B12
+     - The 200-sample DRV yield at ss_hot failed on every sample. The
+       runner dealt the samples into one session a worker, 100 each on two
+       workers, and each session reached the wall limit of one ngspice run
+       after about 75 samples.
+     - medium
+     - The runner caps a session at 25 jobs and deals a longer batch into
+       more sessions, so that a session's length is set by its count.
+     - test_split_caps_the_jobs_of_a_session, and the DRV study of the
+       report Mismatch yield of cm10t.
+   * - B13
+     - A mismatch sample whose DRV lay above the scan window, which is
+       set around the nominal DRV, was counted as a failed run, and the
+       window cut the upper tail of the DRV spread.
+     - medium
+     - The yield command runs such samples again with the scan over the
+       whole supply range. ``cutmargin characterise`` still counts them as
+       failed, which gave one failed sample of 40 at four corners of cm6t.
+     - test_window_edges_pick_scans_that_ended_at_an_edge, and the DRV
+       study of the report Mismatch yield of cm10t.
    * - A1
      - The equations were run on ngspice's own currents to find where the
        four tt misses of confirm arise: each kit device of cm6t and cm10t

@@ -26,7 +26,8 @@ COMMIT = "0123abc"
 # Project files the datasheet reads, taken as they stand
 PROJECT = ["signoff/cm10t.limits.toml", "cells/cm10t.toml", "sizing/cm10t.toml", "views/lef/cm10t.lef",
            "views/lef/cm10t_array16x4.lef", "views/lef/cm10t_array16.lef", "doc/reports/pattern16.rst",
-           "Makefile"]
+           "doc/reports/yield.rst", "doc/reports/yield_rsnm_worst_sf_hot.png",
+           "doc/reports/yield_wti_worst_sf_cold.png", "doc/reports/yield_drv_ss_hot_ss_hot.png", "Makefile"]
 
 # Case files and where the datasheet looks for them
 PLACED = {"report.json": REPORT, "values.csv": VALUES, "confirm_cm10t.csv": "build/confirm/cm10t.csv",
@@ -431,3 +432,47 @@ def test_report_verdict_against_worst_value():
         row_results([floor_row()], minimal_report("pass", 449.0), values, [], agreements, samples)
     with pytest.raises(DatasheetError, match="report.json gives"):
         row_results([floor_row()], minimal_report("fail", 448.0), values, [], agreements, samples)
+
+
+# ----------------------------------------------------------------------------
+#  Yield report
+# ----------------------------------------------------------------------------
+
+def yield_text(copy):
+    return (copy / "doc/reports/yield.rst").read_text()
+
+
+def test_yield_table_and_histograms_reach_the_sheet(run, written):
+    text, _ = written
+    section = text.split("7.6 Yield")[1].split("8 Write")[0]
+    assert "   * - rsnm_worst\n     - sf_hot" in section
+    assert section.count(".. figure:: reports/yield_") == 3
+    assert "Yield runs" in text.split("11 Runs")[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("   * - wti_worst\n", "   * - wti_best\n"), "not rsnm_worst, wti_worst"),
+    (lambda text: text.replace("``make yield``", "``make yields``"), "no single commit, date and make yield"),
+    (lambda text: text.replace("af1aaf0", "af1aaf0 and commit 1234567", 1), "no single commit"),
+    (lambda text: text.replace("     - Normal tail\n", "     - Tail\n"), "0 results tables"),
+    (lambda text: text.replace("     - 862\n", "     - many\n"), "garbled results row"),
+    (lambda text: text.replace(".. figure:: yield_wti_worst_sf_cold.png", "see above"), "2 histograms"),
+])
+def test_garbled_yield_report_fails(copy, change, message):
+    path = copy / "doc/reports/yield.rst"
+    path.write_text(change(yield_text(copy)))
+    with pytest.raises(DatasheetError, match=message):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+
+
+def test_missing_yield_histogram_fails(copy):
+    (copy / "doc/reports/yield_drv_ss_hot_ss_hot.png").unlink()
+    with pytest.raises(DatasheetError, match="1 of them missing"):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+
+
+def test_missing_yield_report_fails(copy):
+    (copy / "doc/reports/yield.rst").unlink()
+    with pytest.raises(DatasheetError, match="yield.rst: no such file"):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+

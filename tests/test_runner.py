@@ -53,6 +53,22 @@ def test_split_keeps_order_and_balance(count, workers, sizes):
     assert [item for chunk in chunks for item in chunk] == list(range(count))
 
 
+@pytest.mark.parametrize("count, workers, most, sizes", [(100, 2, 25, [25, 25, 25, 25]),
+                                                        (101, 2, 25, [21, 20, 20, 20, 20]),
+                                                        (50, 2, 25, [25, 25]),
+                                                        (51, 2, 25, [17, 17, 17]),
+                                                        (8, 3, 25, [3, 3, 2])])
+def test_split_caps_the_jobs_of_a_session(count, workers, most, sizes):
+    chunks = split(range(count), workers, most)
+    assert [len(chunk) for chunk in chunks] == sizes
+    assert [item for chunk in chunks for item in chunk] == list(range(count))
+
+
+def test_split_refuses_an_empty_session_cap():
+    with pytest.raises(CutmarginError):
+        split(range(4), 2, 0)
+
+
 # ----------------------------------------------------------------------------
 #  Same cells over every split
 # ----------------------------------------------------------------------------

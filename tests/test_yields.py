@@ -67,3 +67,20 @@ def test_empty_or_garbled_sample_file_fails(tmp_path, text):
 def test_missing_sample_file_fails(tmp_path):
     with pytest.raises(CutmarginError, match="no such file"):
         read_samples(tmp_path / "none.csv", "rsnm.rsnm_mv")
+
+
+# ----------------------------------------------------------------------------
+#  DRV window
+# ----------------------------------------------------------------------------
+
+def test_window_edges_pick_scans_that_ended_at_an_edge():
+    from cutmargin.yields import window_edges
+    samples = [(1000, ""),
+               (1001, "the hold butterfly has no two lobes even at 0.47 V"),
+               (1002, "both lobes are still open at 0.17 V, the lowest supply scanned"),
+               (1003, "sweep 3 of the scan ran off its supply of 0.44 V"),
+               (1004, "session cm10t.drv.0: ngspice still ran after 1800 s"),
+               (1005, "session cm10t.drv.1: the hold butterfly has no two lobes even at 0.47 V")]
+    assert window_edges(samples) == [1001, 1002]
+    assert window_edges(list(reversed(samples))) == [1002, 1001]
+    assert window_edges([]) == []

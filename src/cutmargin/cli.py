@@ -153,10 +153,11 @@ YIELD_FIGURES = {"rsnm.rsnm_mv": ("rsnm", "snm_mv"), "hsnm.hsnm_mv": ("hsnm", "s
 
 def command_yield(args):
     from cutmargin.batch import bench_batch
+    from cutmargin.bench import DRV_LOWEST
     from cutmargin.characterise import DRV_WINDOW, extracted_netlist
     from cutmargin.cell import read_toml
     from cutmargin.runner import Progress, run
-    from cutmargin.yields import write_samples, yield_figures
+    from cutmargin.yields import window_edges, write_samples, yield_figures
     cell = load_cell(Path("cells") / "cm10t.toml")
     rows = {row["name"]: row for row in read_toml(LIMITS).get("spec", [])}
     if args.row not in rows:
@@ -179,18 +180,30 @@ def command_yield(args):
         if outcome.failed:
             raise CutmarginError(f"the nominal DRV run failed: {outcome.error}")
         drv = outcome.figures["drv_mv"] / 1e3
-        window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(0.05, drv - DRV_WINDOW), 6))
+        window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6))
     batch = bench_batch(cell, bench, netlist, corner, folder / "samples", seeds, window=window)
     with Progress(len(batch.jobs), f"{args.row} at {corner.name}") as progress:
         outcomes = run([batch], folder / "run", workers=args.workers, progress=progress)
-    samples = [(seed, None if outcomes[job.key].failed else outcomes[job.key].figures[figure])
-               for seed, job in zip(seeds, batch.jobs)]
+    found = {seed: outcomes[job.key] for seed, job in zip(seeds, batch.jobs)}
+    edges = window_edges([(seed, outcome.error) for seed, outcome in found.items()]) if window else []
+    if edges:
+        wide = bench_batch(cell, bench, netlist, corner, folder / "wide", edges, window=(corner.vdd, DRV_LOWEST))
+        with Progress(len(wide.jobs), f"{len(edges)} samples over the whole supply range") as progress:
+            again = run([wide], folder / "run_wide", workers=args.workers, progress=progress)
+        found.update({seed: again[job.key] for seed, job in zip(edges, wide.jobs)})
+    for seed, outcome in found.items():
+        if outcome.failed:
+            print(f"  seed {seed} failed: {outcome.error}")
+    samples = [(seed, None if found[seed].failed else found[seed].figures[figure]) for seed in seeds]
     table = Path("build/yield") / f"{args.row}_{corner.name}.csv"
     write_samples(table, row["figure"], samples)
     result = yield_figures([value for _, value in samples if value is not None], bound, row[bound],
                            failed=sum(value is None for _, value in samples))
     print(f"{args.row} at {corner.name}, {row['figure']}, {bound} {row[bound]:g}, "
           f"seeds {seeds[0]} to {seeds[-1]}, {netlist}")
+    if window:
+        print(f"  window    {window[0]:g} V to {window[1]:g} V, {len(edges)} samples run again "
+              f"from {corner.vdd:g} V")
     for name in ("count", "failed", "failing", "mean", "sigma", "least", "greatest", "distance", "tail", "counted"):
         print(f"  {name:<9} {getattr(result, name):.6g}")
     print(f"written to {table}")

@@ -48,6 +48,7 @@ SIZING     = Path("sizing")
 MAKEFILE   = Path("Makefile")
 PATTERN    = Path("benches/patterns/cm10t_array16x4.pattern")
 PATTERN16  = Path("doc/reports/pattern16.rst")
+YIELD      = Path("doc/reports/yield.rst")
 OUTPUT     = Path("doc/datasheet.rst")
 PLOTS      = Path("doc/plots")
 CHECK_OUT  = Path("build/datasheet")
@@ -451,17 +452,24 @@ def read_list_table(lines):
     return rows
 
 
-def load_full_array(path, corners):
+def report_run(path, target):
+    """Text of a committed report, with the one commit, date and make target it names."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such file") from None
-    commit = re.findall(r"\bcommit ([0-9a-f]{7,40})\b", text)
+    commit = re.findall(r"\bcommit\s+([0-9a-f]{7,40})\b", text)
     date = re.findall(r"\b(\d{4}-\d{2}-\d{2})\b", text)
-    command = re.findall(r"``(make pattern16)``", text)
+    command = re.findall(rf"``(make {target})``", text)
     if len(set(commit)) != 1 or len(set(date)) != 1 or not command:
-        raise DatasheetError(f"{path}: the report names no single commit, date and make pattern16 run")
+        raise DatasheetError(f"{path}: the report names no single commit, date and make {target} run")
+    return text, commit[0], date[0], command[0]
+
+
+def load_full_array(path, corners):
+    path = Path(path)
+    text, commit, date, command = report_run(path, "pattern16")
     table = read_list_table(text.splitlines())
     if not table or table[0] != ["Corner", "errors", "read_split_min_mv", "halfselected"]:
         raise DatasheetError(f"{path}: no results table of corner, errors, read_split_min_mv, halfselected")
@@ -476,7 +484,58 @@ def load_full_array(path, corners):
     if missing or len(found) != len(corners):
         raise DatasheetError(f"{path}: the results table does not hold every corner once "
                              f"({', '.join(missing) or 'extra rows'})")
-    return FullArray(commit[0], date[0], command[0], {corner: found[corner] for corner in corners})
+    return FullArray(commit, date, command, {corner: found[corner] for corner in corners})
+
+
+YIELD_HEADER = ["Row", "Corner", "Limit", "Samples", "Failed runs", "Failing samples", "Mean", "Sigma",
+                "Least", "Greatest", "Distance", "Normal tail", "Counted"]
+YIELD_ROWS   = ("rsnm_worst", "wti_worst", "drv_ss_hot")
+
+
+@dataclass(frozen=True)
+class YieldStudy:
+    commit:  str
+    date:    str
+    command: str
+    rows:    dict
+    plots:   list
+
+
+def list_tables(lines):
+    """Rows of every list-table among lines."""
+    tables, start = [], 0
+    while True:
+        found = next((index for index in range(start, len(lines))
+                      if lines[index].startswith(".. list-table::")), None)
+        if found is None:
+            return tables
+        tables.append(read_list_table(lines[found:]))
+        start = found + 1
+
+
+def load_yields(path):
+    path = Path(path)
+    text, commit, date, command = report_run(path, "yield")
+    tables = [table for table in list_tables(text.splitlines()) if table and table[0] == YIELD_HEADER]
+    if len(tables) != 1:
+        raise DatasheetError(f"{path}: {len(tables)} results tables of {', '.join(YIELD_HEADER)}, expected 1")
+    rows = {}
+    for cells in tables[0][1:]:
+        if len(cells) != len(YIELD_HEADER) or cells[0] in rows:
+            raise DatasheetError(f"{path}: garbled results row {cells}")
+        try:
+            int(cells[3]), int(cells[4]), int(cells[5]), float(cells[10])
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled results row {cells}") from None
+        rows[cells[0]] = dict(zip(YIELD_HEADER, cells))
+    if sorted(rows) != sorted(YIELD_ROWS):
+        raise DatasheetError(f"{path}: the results table holds {', '.join(rows) or 'no row'}, "
+                             f"not {', '.join(YIELD_ROWS)}")
+    plots = re.findall(r"^\.\. figure:: (yield_[\w.]+\.png)\s*$", text, re.M)
+    missing = [name for name in plots if not (path.parent / name).is_file()]
+    if len(plots) != len(YIELD_ROWS) or missing:
+        raise DatasheetError(f"{path}: {len(plots)} histograms, {len(missing)} of them missing")
+    return YieldStudy(commit, date, command, rows, plots)
 
 
 # ----------------------------------------------------------------------------
@@ -790,6 +849,7 @@ class Sheet:
     macros:     dict
     runs:       dict
     full:       FullArray
+    yields:     YieldStudy
     hold:       list
     read:       list
     ncurve:     NCurveData
@@ -919,6 +979,7 @@ def collect(root=Path("."), commit=None):
         if not isinstance(report["figures"].get(f"{name}.area_um2"), (int, float)):
             raise DatasheetError(f"{REPORT}: no area figure of {name}")
     full = load_full_array(root / PATTERN16, names)
+    yields = load_yields(root / YIELD)
     for name in (CELL, *ARRAYS):
         if not (root / GDS / f"{name}.gds").is_file():
             raise DatasheetError(f"{GDS / (name + '.gds')}: no such file; run {VIEWS_COMMAND}")
@@ -939,7 +1000,7 @@ def collect(root=Path("."), commit=None):
     sheet = Sheet(
         corners=corners, rows=rows, results=results,
         report=report, pending=pending, cell=cell, sizes=sizes, agreements=agreements, macros=macros,
-        runs={}, full=full, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
+        runs={}, full=full, yields=yields, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
         drv=(drv_corner, *drv_data(root, drv_corner)), samples=samples,
         write=wdelay_data(root, write_corner, vdd[write_corner]),
         halfsel=halfsel_data(root, list(by_row["halfselect"].corners)),
@@ -970,6 +1031,9 @@ def collect(root=Path("."), commit=None):
         "pattern16": Run("Full-array pattern run", full.command, full.commit, full.date,
                          "the full-array table of section 9",
                          "outside CI, recorded in the report Pattern test of cm10t_array16"),
+        "yield": Run("Yield runs", yields.command, yields.commit, yields.date,
+                     "the yield table and histograms of section 7.6",
+                     "outside CI, recorded in the report Mismatch yield of cm10t"),
     }
     return sheet
 
@@ -1009,8 +1073,8 @@ def table(header, rows, widths=None):
     return lines + [""]
 
 
-def figure(name, caption, width="100%"):
-    lines = [f".. figure:: plots/{name}", f"   :width: {width}", ""]
+def figure(name, caption, width="100%", folder="plots"):
+    lines = [f".. figure:: {folder}/{name}", f"   :width: {width}", ""]
     wrapped = textwrap.fill(" ".join(caption.split()), width=75, break_on_hyphens=False)
     return lines + ["   " + line for line in wrapped.splitlines()] + [""]
 
@@ -1235,6 +1299,40 @@ def margin_lines(sheet):
                     f"Hold margin of the {len(samples.margins)} mismatch samples at tt, each taken from its "
                     f"butterfly, from the hsnm bench of {signoff}. The mean is {samples.mean:.2f} mV, sigma "
                     f"is {samples.sigma:.2f} mV and the mean minus 3 sigma is {samples.floor:.2f} mV.")
+    lines += yield_lines(sheet)
+    return lines
+
+
+def yield_lines(sheet):
+    study = run_name(sheet, "yield")
+    rows = sheet.yields.rows
+    lines = title("7.6 Yield", "~")
+    lines += paragraph(f"{study[0].upper() + study[1:]} drew mismatch samples of the extracted cell at the worst "
+                       "corner of each row, the skewed corners included, and their figures are listed in the "
+                       "next table. The distance is that of the mean from the limit in sigma, positive on the "
+                       "passing side, and the counted fraction takes failed runs and failing samples together.")
+    lines += table(["Row", "Corner", "Limit", "Samples", "Failing", "Mean", "Sigma", "Distance", "Counted"],
+                   [[name, rows[name]["Corner"], rows[name]["Limit"], rows[name]["Samples"],
+                     str(int(rows[name]["Failed runs"]) + int(rows[name]["Failing samples"])),
+                     rows[name]["Mean"], rows[name]["Sigma"], rows[name]["Distance"], rows[name]["Counted"]]
+                    for name in YIELD_ROWS], [13, 10, 15, 9, 9, 12, 11, 10, 11])
+    for name in YIELD_ROWS:
+        failing = int(rows[name]["Failed runs"]) + int(rows[name]["Failing samples"])
+        if failing:
+            lines += paragraph(f"Under mismatch {failing} of {rows[name]['Samples']} samples of {name} miss "
+                               f"the limit at {rows[name]['Corner']}. The specification holds this row as a "
+                               "nominal figure, which the sign-off run meets, and the miss stands open in the "
+                               "design review.")
+    short = [name for name in YIELD_ROWS if float(rows[name]["Distance"]) < 6.0]
+    if short:
+        names = short[0] if len(short) == 1 else ", ".join(short[:-1]) + " and " + short[-1]
+        said = (f"The mean of {names} lies less than 6 sigma from its limit." if len(short) == 1 else
+                f"The means of {names} lie less than 6 sigma from their limits.")
+        lines += paragraph(said + " The report of the yield runs gives the distance that an array of each "
+                                  "size needs.")
+    for name in sheet.yields.plots:
+        lines += figure(name, f"Histogram of the yield run {name[len('yield_'):-len('.png')]}, from "
+                              f"{study}.", folder="reports")
     return lines
 
 

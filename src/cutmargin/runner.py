@@ -11,7 +11,8 @@ from pathlib import Path
 from cutmargin import CutmarginError
 from cutmargin.spice import run_ngspice
 
-BASE_SEED = 1000
+BASE_SEED    = 1000
+SESSION_JOBS = 25
 
 
 @dataclass(frozen=True)
@@ -115,10 +116,17 @@ def run_batch(batch, base):
 #  Pool
 # ----------------------------------------------------------------------------
 
-def split(jobs, workers):
-    """Jobs dealt into at most `workers` consecutive chunks of near equal size."""
+def split(jobs, workers, most=SESSION_JOBS):
+    """Jobs dealt into consecutive chunks of near equal size, at least one a
+    worker where there are jobs enough, and never more than most in one.
+
+    The cap keeps a session's length set by its count of jobs, so a long
+    batch on few workers never runs into the wall limit of one ngspice run.
+    """
     jobs = list(jobs)
-    count = max(1, min(workers, len(jobs)))
+    if most < 1:
+        raise CutmarginError(f"a session holds at least one job, not {most}")
+    count = max(1, min(len(jobs), max(workers, -(-len(jobs) // most))))
     size, extra = divmod(len(jobs), count)
     chunks, start = [], 0
     for index in range(count):

@@ -99,3 +99,20 @@ def read_samples(path, figure):
     if not values and not failed:
         raise CutmarginError(f"{path}: no samples")
     return values, failed
+
+
+# ----------------------------------------------------------------------------
+#  DRV window
+# ----------------------------------------------------------------------------
+
+EDGES = ("has no two lobes even at", "both lobes are still open at")
+
+
+def window_edges(samples):
+    """Seeds whose DRV scan ended at an edge of its window, from (seed, error) pairs.
+
+    Such a sample's DRV lies outside the window rather than its run having
+    failed, so it is run again over the whole supply range.
+    """
+    return [seed for seed, error in samples
+            if error and not error.startswith("session ") and any(edge in error for edge in EDGES)]
