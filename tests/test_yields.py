@@ -84,3 +84,11 @@ def test_window_edges_pick_scans_that_ended_at_an_edge():
     assert window_edges(samples) == [1001, 1002]
     assert window_edges(list(reversed(samples))) == [1002, 1001]
     assert window_edges([]) == []
+
+
+@pytest.mark.parametrize("drv, window", [(0.32, (0.47, 0.17)), (1.70, (1.8, 1.55)), (0.15, (0.3, 0.05)),
+                                         (0.10, (0.25, 0.05))])
+def test_drv_window_stays_within_the_supply_range(drv, window):
+    from cutmargin.characterise import drv_window
+    from cutmargin.kit import Corner
+    assert drv_window(Corner("ss_hot", "ss", 1.8, 125.0), drv) == pytest.approx(window)

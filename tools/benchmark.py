@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from cutmargin.batch import Corner, bench_batch  # noqa: E402
+from cutmargin.batch import bench_batch  # noqa: E402
+from cutmargin.kit import Corner  # noqa: E402
 from cutmargin.cell import load_cell  # noqa: E402
 from cutmargin.runner import BASE_SEED, Batch, run  # noqa: E402
 

@@ -71,7 +71,8 @@ each of two sessions, both of which reached the 1800 s wall limit of one
 ngspice run with about 75 samples done, so that every sample counted as a
 failed run and the command stopped with "0 samples ran, a yield needs at
 least 2". The runner now caps a session at 25 samples, and the call above
-replaced that one.
+replaced that one. It ran with the session cap and the second scan of
+window edges in the tool, as the tree that carries this report has them.
 
 The study of each row ran at the lowest nominal value among the corners of
 the specification and the skewed corners. The nominal values compared are

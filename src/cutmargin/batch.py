@@ -108,14 +108,6 @@ def job_commands(control):
     return tuple(commands)
 
 
-@dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    vdd:     float
-    temp:    float
-
-
 def header_text(corner, mismatch):
     library = model_library()
     section = f"{corner.process}_mm" if mismatch else corner.process

@@ -32,6 +32,11 @@ def extracted_netlist(cell):
     return path
 
 
+def drv_window(corner, drv):
+    """Supplies of the sample scan, DRV_WINDOW either side of the nominal DRV, within the supply range."""
+    return round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6)
+
+
 def figures_of(outcomes, prefix):
     """Values of each figure over the samples that ran, and the count that failed."""
     values, failed = {}, 0
@@ -63,7 +68,7 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
             window = None
             if bench == "drv":
                 drv = found[f"drv/{corner.name}/nominal"].figures["drv_mv"] / 1e3
-                window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6))
+                window = drv_window(corner, drv)
             batches.append(bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "samples",
                                        seeds, window=window))
     total = sum(len(batch.jobs) for batch in batches)

@@ -154,7 +154,7 @@ YIELD_FIGURES = {"rsnm.rsnm_mv": ("rsnm", "snm_mv"), "hsnm.hsnm_mv": ("hsnm", "s
 def command_yield(args):
     from cutmargin.batch import bench_batch
     from cutmargin.bench import DRV_LOWEST
-    from cutmargin.characterise import DRV_WINDOW, extracted_netlist
+    from cutmargin.characterise import drv_window, extracted_netlist
     from cutmargin.cell import read_toml
     from cutmargin.runner import Progress, run
     from cutmargin.yields import window_edges, write_samples, yield_figures
@@ -180,7 +180,7 @@ def command_yield(args):
         if outcome.failed:
             raise CutmarginError(f"the nominal DRV run failed: {outcome.error}")
         drv = outcome.figures["drv_mv"] / 1e3
-        window = (round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6))
+        window = drv_window(corner, drv)
     batch = bench_batch(cell, bench, netlist, corner, folder / "samples", seeds, window=window)
     with Progress(len(batch.jobs), f"{args.row} at {corner.name}") as progress:
         outcomes = run([batch], folder / "run", workers=args.workers, progress=progress)
