@@ -8,7 +8,7 @@ CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 calibrate sizes confirm confirm-full benchmark characterise-all crossings yield signoff characterise datasheet datasheet-check test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 faults calibrate sizes confirm confirm-full benchmark characterise-all crossings yield signoff characterise datasheet datasheet-check test clean check-env
 
 all: signoff
 
@@ -142,6 +142,16 @@ $(ARRAY_LAYOUTS) &: layout/cm10t_array.tcl build/gds/cm10t.gds | check-env
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t_array.tcl
 	@for file in $(ARRAY_LAYOUTS); do test -s $$file || { echo "cm10t_array.tcl wrote no $$file"; exit 1; }; done
 
+# The weak pull-down patch follows the sizing file, so it is generated here
+# and the committed patch must equal it (signoff's rebuilt check). It stays
+# out of views, because each fault's build rebuilds views on the patched copy.
+FAULT_PATCHES = build/faults/cm10t_weak_pulldown.patch
+
+faults: $(FAULT_PATCHES)
+
+$(FAULT_PATCHES) &: tools/fault_patches.py sizing/cm10t.toml
+	$(PYTHON) tools/fault_patches.py build/faults
+
 # ----------------------------------------------------------------------------
 #  Sizing tool
 # ----------------------------------------------------------------------------
@@ -184,7 +194,7 @@ confirm-full: build/calib/calibrated.stamp netlist benches
 #  Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: install views
+signoff: install views faults
 	signoff run signoff/cm10t.toml
 
 # The full array's pattern run takes about half an hour a corner, so it runs

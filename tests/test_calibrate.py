@@ -7,6 +7,7 @@ import math
 import os
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -47,8 +48,11 @@ def test_tools_present():
 # ----------------------------------------------------------------------------
 
 def test_corners_of_limits_file():
-    assert list(CORNERS) == ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-    assert (CORNERS["ss_hot"].process, CORNERS["ss_hot"].vdd, CORNERS["ss_hot"].temp) == ("ss", 1.8, 125.0)
+    table = tomllib.loads(LIMITS.read_text())["corner"]
+    assert list(CORNERS) == [entry["name"] for entry in table]
+    for entry in table:
+        corner = CORNERS[entry["name"]]
+        assert (corner.process, corner.vdd, corner.temp) == (entry["process"], entry["vdd"], float(entry["temp"]))
 
 
 def test_repeated_corner_fails():
@@ -57,8 +61,8 @@ def test_repeated_corner_fails():
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(CutmarginError, match="no corner sf_hot"):
-        select_corners(list(CORNERS.values()), ["tt", "sf_hot"])
+    with pytest.raises(CutmarginError, match="no corner tt_warm"):
+        select_corners(list(CORNERS.values()), ["tt", "tt_warm"])
 
 
 def test_kit_coefficient_read_from_file():

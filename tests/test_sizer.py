@@ -99,7 +99,7 @@ def test_unreachable_target_fails():
 def test_spec_read():
     targets = load_spec(ROOT / "specs" / "cm6t.toml", CM6T, CORNERS)
     figures = {target.figure: target for target in targets}
-    assert figures["rsnm_mv"].goal() == 300.0 and len(figures["rsnm_mv"].corners) == 7
+    assert figures["rsnm_mv"].goal() == 300.0 and figures["rsnm_mv"].corners == tuple(CORNERS)
     assert figures["drv_mv"].goal() == 560.0 and [c.name for c in figures["drv_mv"].corners] == ["ss_hot"]
 
 

@@ -1,3 +1,3 @@
 cell = "cm6t"
 [targets]
-rsnm_mv = { min = 250, guard = 50, corners = ["sf_hot"] }
+rsnm_mv = { min = 250, guard = 50, corners = ["tt_warm"] }
