@@ -62,8 +62,8 @@ def butterfly_files(tmp_path, open_levels, levels):
         qb = level * (q < level / 2) if sharp else level - q
         for side, (x, y) in (("forward", (q, qb)), ("reverse", (q, qb))):
             path = tmp_path / f"drv_{side}_{index}.txt"
-            names = "v(q) v(qb) v(vdd)" if side == "forward" else "v(qb) v(q) v(vdd)"
-            rows = "\n".join(f"{a:.6f} {b:.6f} {level:.6f}" for a, b in zip(x, y))
+            names = "v-sweep v(q) v(qb) v(vdd)" if side == "forward" else "v-sweep v(qb) v(q) v(vdd)"
+            rows = "\n".join(f"{a:.6f} {a:.6f} {b:.6f} {level:.6f}" for a, b in zip(x, y))
             path.write_text(f"{names}\n{rows}\n")
             paths.append(path)
     return paths

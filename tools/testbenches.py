@@ -117,6 +117,20 @@ class Sheet:
         path.write_text("\n".join(self.lines) + "\n")
 
 
+def symbol_pins(path):
+    """Pin offsets of an xschem symbol, from its pin boxes."""
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["B", "5"] and "name=" in line:
+            name = line.split("name=")[1].split()[0].rstrip("}")
+            x1, y1, x2, y2 = (float(value) for value in fields[2:6])
+            pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not pins:
+        raise SystemExit(f"{path}: no pins")
+    return pins
+
+
 def symbol_text(name, about, ports):
     lines = [HEADER.rstrip("\n"),
              f'K {{type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}}',
@@ -265,18 +279,6 @@ NODE_PINS = {"cm10t": {"Q": (100, 20), "QB": (100, 60)},
              "cm6t":  {"Q": (100, 20), "QB": (100, 40)}}
 
 
-def symbol_pins(path):
-    """Pin name to its centre on a symbol, from the symbol's pin boxes."""
-    pins = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["B", "5"] and "{name=" in line:
-            x1, y1, x2, y2 = (float(word) for word in words[2:6])
-            name = line.split("{name=")[1].split()[0].rstrip("}")
-            pins[name] = (round((x1 + x2) / 2), round((y1 + y2) / 2))
-    return pins
-
-
 def node_cell(folder, name="cm10t"):
     text = (folder / f"{name}.sch").read_text()
     head = text.split("C {sky130_fd_pr")[0]
@@ -350,20 +352,6 @@ def drift(folder):
 # ----------------------------------------------------------------------------
 #  Write-and-read pattern on an array
 # ----------------------------------------------------------------------------
-
-def symbol_pins(path):
-    """Pin offsets of an xschem symbol, from its pin boxes."""
-    pins = {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["B", "5"] and "name=" in line:
-            name = line.split("name=")[1].split()[0].rstrip("}")
-            x1, y1, x2, y2 = (float(value) for value in fields[2:6])
-            pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    if not pins:
-        raise SystemExit(f"{path}: no pins")
-    return pins
-
 
 def pattern(folder, array):
     """Precharge, write drivers and select driver on every column, word-line drivers on every row."""

@@ -11,10 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from cutmargin import CutmarginError
-from cutmargin.bench import (DRV_LOWEST, DRV_STEP, LEVEL_LIMIT, deck_from_testbench, read_butterfly,
-                             same_sweep, supplies)
+from cutmargin.bench import (DRV_LOWEST, DRV_STEP, deck_from_testbench, lowest_bistable, ncurve_figures,
+                             scan_butterflies, scan_outputs, snm_figures, supplies, wtrip_figures)
 from cutmargin.kit import model_library
-from cutmargin.measure import MeasureError, crossing, ncurve, read_columns
+from cutmargin.measure import MeasureError
 from cutmargin.runner import BASE_SEED, Batch, Job
 from cutmargin.spice import logical_lines
 
@@ -32,44 +32,27 @@ BENCHES = {
 #  Measurements of one sample
 # ----------------------------------------------------------------------------
 
-def measure_snm(folder, paths):
-    result, forward, _ = read_butterfly(paths[0], paths[1])
-    same_sweep(forward, read_columns(paths[2], ["v(q)", "v(qb)"]))
+def measure_snm(folder, paths, vdd):
+    """A sample whose butterfly has a closed lobe fails, rather than giving a margin of 0."""
+    result, figures = snm_figures(paths, vdd)
     if result.closed:
         raise MeasureError("a lobe of the butterfly is closed")
-    return {"upper_left_mv": 1e3 * result.upper_left, "lower_right_mv": 1e3 * result.lower_right,
-            "snm_mv": 1e3 * result.snm}
+    return figures
 
 
 def measure_ncurve(folder, paths):
-    table = read_columns(paths[0], ["v(q)", "iq"])
-    result = ncurve(table["v(q)"], table["iq"])
-    return {"svnm_mv": 1e3 * result.svnm, "sinm_ua": 1e6 * result.sinm,
-            "wtv_mv": 1e3 * result.wtv, "wti_ua": 1e6 * result.wti}
+    return ncurve_figures(paths[0])
 
 
-def measure_wtrip(folder, paths, swept):
-    name = f"v({swept})"
-    table = read_columns(paths[0], [name, "v(q)", "v(qb)"])
-    if not table["v(q)"][0] > table["v(qb)"][0]:
-        raise MeasureError(f"the cell does not hold Q = 1 with {swept.upper()} at VDD")
-    return {"wtp_mv": 1e3 * crossing(table[name], table["v(q)"], table["v(qb)"])}
+def measure_wtrip(folder, paths, swept, vdd):
+    return wtrip_figures(paths[0], swept, vdd)
 
 
 def measure_drv(folder, paths, levels, supply):
     """Lowest supply of the 10 mV scan from VDD down with two open lobes."""
-    previous = None
-    for index, level in enumerate(levels):
-        result, forward, reverse = read_butterfly(paths[2 * index], paths[2 * index + 1], extra=(supply,))
-        for table in (forward, reverse):
-            if float(np.abs(table[supply] - level).max()) > LEVEL_LIMIT:
-                raise MeasureError(f"sweep {index} of the scan ran off its supply of {level} V")
-        if result.closed:
-            if previous is None:
-                raise MeasureError(f"the hold butterfly has no two lobes even at {level} V")
-            return {"drv_mv": 1e3 * previous[0], "drv_snm_mv": 1e3 * previous[1]}
-        previous = (level, result.snm)
-    raise MeasureError(f"both lobes are still open at {levels[-1]} V, the lowest supply scanned")
+    butterflies = scan_butterflies(paths, levels, supply)
+    drv, at_drv = lowest_bistable(levels[:len(butterflies)], butterflies)
+    return {"drv_mv": 1e3 * drv, "drv_snm_mv": 1e3 * at_drv.snm}
 
 
 # ----------------------------------------------------------------------------
@@ -129,12 +112,15 @@ def bench_batch(cell, bench, netlist, corner, folder, seeds, testbenches="build/
     header = folder / "header.spice"
     header.write_text(header_text(corner, seeds is not None))
     params = None
-    measure = {"hsnm": measure_snm, "rsnm": measure_snm, "ncurve": measure_ncurve,
-               "wtrip": functools.partial(measure_wtrip, swept=cell.roles["bit_lines"][0].lower())}.get(bench)
+    measure = {"hsnm":   functools.partial(measure_snm, vdd=corner.vdd),
+               "rsnm":   functools.partial(measure_snm, vdd=corner.vdd),
+               "ncurve": measure_ncurve,
+               "wtrip":  functools.partial(measure_wtrip, swept=cell.roles["bit_lines"][0].lower(),
+                                           vdd=corner.vdd)}.get(bench)
     if bench == "drv":
         top, lowest = window or (corner.vdd, DRV_LOWEST)
         levels = supplies(top, DRV_STEP, lowest)
-        outputs = tuple(f"drv_{side}_{index}.txt" for index in range(len(levels)) for side in ("forward", "reverse"))
+        outputs = tuple(scan_outputs(levels))
         params = {"drv_top": f"{top:g}", "drv_step": f"{DRV_STEP:g}", "drv_lowest": f"{lowest:g}"}
         measure = functools.partial(measure_drv, levels=levels, supply=f"v({cell.supply.lower()})")
     deck = deck_from_testbench(Path(testbenches) / f"{cell.name}_{stem}.spice", cell, folder, header,
@@ -162,6 +148,29 @@ class Spread:
     sigma:  float
     least:  float
     most:   float
+
+
+def sample_figures(outcomes, prefix):
+    """Values of each figure over the samples under prefix that ran, and the outcomes of those that failed.
+
+    Every sample that ran must give the same figures, so that each figure's
+    count is the count of samples that ran.
+    """
+    values, failed, names = {}, [], None
+    for key, outcome in outcomes.items():
+        if not key.startswith(prefix):
+            continue
+        if outcome.failed:
+            failed.append(outcome)
+            continue
+        if names is None:
+            names = sorted(outcome.figures)
+        if sorted(outcome.figures) != names:
+            raise MeasureError(f"sample {key} gives the figures {', '.join(sorted(outcome.figures)) or 'none'}, "
+                               f"the first sample gave {', '.join(names) or 'none'}")
+        for name, value in outcome.figures.items():
+            values.setdefault(name, []).append(value)
+    return values, failed
 
 
 def spread(values, failed=0):

@@ -12,7 +12,7 @@ import numpy as np
 
 from cutmargin import CutmarginError
 from cutmargin.cell import load_cell
-from cutmargin.measure import butterfly, crossing, drift_pct, ncurve, read_columns
+from cutmargin.measure import MeasureError, butterfly, crossing, drift_pct, ncurve, read_columns
 from cutmargin.spice import expose_nodes, logical_lines, run_ngspice
 
 SWEEP_POINTS  = 1800
@@ -28,6 +28,7 @@ RAMP_NS       = 1000.0
 EDGE_NS       = 0.1
 TRAN_MAX_NS   = 20.0
 STEP_CEILING  = 8
+SWEEP_SCALE   = "v-sweep"
 
 # Mode of the lines in each testbench. The retention testbench starts in
 # hold and opens the write port for its writes.
@@ -312,49 +313,84 @@ def read_butterfly(forward_path, reverse_path, extra=()):
     return result, forward, reverse
 
 
+def check_sweep(path, table, start, stop):
+    """Fail unless the sweep of a wrdata table runs from start to stop volts."""
+    sweep = table[SWEEP_SCALE]
+    for end, found, wanted in (("starts", sweep[0], start), ("ends", sweep[-1], stop)):
+        if abs(found - wanted) > LEVEL_LIMIT:
+            raise MeasureError(f"{path}: the sweep {end} at {found:.6g} V, not at {wanted:g} V")
+
+
+def swept_butterfly(forward_path, reverse_path, top, extra=()):
+    """Butterfly of a forward and a reverse sweep that each run from 0 to top volts."""
+    result, forward, reverse = read_butterfly(forward_path, reverse_path, extra=(SWEEP_SCALE, *extra))
+    check_sweep(forward_path, forward, 0.0, top)
+    check_sweep(reverse_path, reverse, 0.0, top)
+    return result, forward, reverse
+
+
+def snm_figures(paths, top):
+    """Butterfly, and its lobes and margin in mV, of a forward, a reverse and a repeated forward sweep."""
+    result, forward, _ = swept_butterfly(paths[0], paths[1], top)
+    same_sweep(forward, read_columns(paths[2], [SWEEP_SCALE, "v(q)", "v(qb)"]))
+    return result, {"upper_left_mv": 1e3 * result.upper_left, "lower_right_mv": 1e3 * result.lower_right,
+                    "snm_mv": 1e3 * result.snm}
+
+
 def snm(cell, testbench, mode, figure):
-    folder, _, _, _ = signoff_inputs()
+    folder, _, _, vdd = signoff_inputs()
     stem = SNM_STEMS[mode]
     outputs = [f"{stem}_{side}.txt" for side in ("forward", "reverse", "repeat")]
     run_testbench(cell, testbench, mode, folder, outputs, analyses=3)
-    result, forward, _ = read_butterfly(folder / outputs[0], folder / outputs[1])
-    same_sweep(forward, read_columns(folder / outputs[2], ["v(q)", "v(qb)"]))
+    _, figures = snm_figures([folder / name for name in outputs], vdd)
     stem = figure.removesuffix("_mv")
-    print(f"{stem}_upper_left_mv = {1e3 * result.upper_left:.2f}")
-    print(f"{stem}_lower_right_mv = {1e3 * result.lower_right:.2f}")
-    print(f"{figure} = {1e3 * result.snm:.2f}")
+    print(f"{stem}_upper_left_mv = {figures['upper_left_mv']:.2f}")
+    print(f"{stem}_lower_right_mv = {figures['lower_right_mv']:.2f}")
+    print(f"{figure} = {figures['snm_mv']:.2f}")
 
 
 # ----------------------------------------------------------------------------
 #  N-curve bench
 # ----------------------------------------------------------------------------
 
+def ncurve_figures(path):
+    """Noise margins of an N-curve in mV and uA."""
+    table = read_columns(path, ["v(q)", "iq"])
+    result = ncurve(table["v(q)"], table["iq"])
+    return {"svnm_mv": 1e3 * result.svnm, "sinm_ua": 1e6 * result.sinm,
+            "wtv_mv": 1e3 * result.wtv, "wti_ua": 1e6 * result.wti}
+
+
 def ncurve_bench(cell, testbench):
     folder, _, _, _ = signoff_inputs()
     run_testbench(cell, testbench, "write", folder, ["ncurve.txt"], analyses=1)
-    table = read_columns(folder / "ncurve.txt", ["v(q)", "iq"])
-    result = ncurve(table["v(q)"], table["iq"])
-    print(f"svnm_mv = {1e3 * result.svnm:.2f}")
-    print(f"sinm_ua = {1e6 * result.sinm:.3f}")
-    print(f"wtv_mv = {1e3 * result.wtv:.2f}")
-    print(f"wti_ua = {1e6 * result.wti:.3f}")
+    figures = ncurve_figures(folder / "ncurve.txt")
+    print(f"svnm_mv = {figures['svnm_mv']:.2f}")
+    print(f"sinm_ua = {figures['sinm_ua']:.3f}")
+    print(f"wtv_mv = {figures['wtv_mv']:.2f}")
+    print(f"wti_ua = {figures['wti_ua']:.3f}")
 
 
 # ----------------------------------------------------------------------------
 #  Write-trip bench
 # ----------------------------------------------------------------------------
 
+def wtrip_figures(path, swept, vdd):
+    """Write-trip point in mV of a bit line swept from VDD down, the cell holding Q = 1 at its start."""
+    name = f"v({swept})"
+    table = read_columns(path, [name, "v(q)", "v(qb)"])
+    if abs(table[name][0] - vdd) > LEVEL_LIMIT:
+        raise MeasureError(f"the sweep of {swept.upper()} starts at {table[name][0]:g} V, not at VDD")
+    if not table["v(q)"][0] > table["v(qb)"][0]:
+        raise MeasureError(f"the cell does not hold Q = 1 with {swept.upper()} at VDD")
+    return {"wtp_mv": 1e3 * crossing(table[name], table["v(q)"], table["v(qb)"])}
+
+
 def wtrip_bench(cell, testbench):
     folder, _, _, vdd = signoff_inputs()
     swept = cell.roles["bit_lines"][0].lower()
     run_testbench(cell, testbench, "write", folder, ["wtrip.txt"], analyses=1)
-    name = f"v({swept})"
-    table = read_columns(folder / "wtrip.txt", [name, "v(q)", "v(qb)"])
-    if abs(table[name][0] - vdd) > LEVEL_LIMIT:
-        raise CutmarginError(f"the sweep of {swept.upper()} starts at {table[name][0]:g} V, not at VDD")
-    if not table["v(q)"][0] > table["v(qb)"][0]:
-        raise CutmarginError(f"the cell does not hold Q = 1 with {swept.upper()} at VDD")
-    print(f"wtp_mv = {1e3 * crossing(table[name], table['v(q)'], table['v(qb)']):.2f}")
+    print(f"wtp_mv = {wtrip_figures(folder / 'wtrip.txt', swept, vdd)['wtp_mv']:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -371,35 +407,43 @@ def supplies(top, step, lowest=DRV_LOWEST):
 def lowest_bistable(levels, butterflies):
     """Lowest supply of the unbroken run, from the top, with two open lobes."""
     if not butterflies or len(butterflies) > len(levels):
-        raise CutmarginError(f"{len(butterflies)} butterflies for {len(levels)} supplies")
+        raise MeasureError(f"{len(butterflies)} butterflies for {len(levels)} supplies")
     if butterflies[0].closed:
-        raise CutmarginError(f"the hold butterfly has no two lobes even at {levels[0]} V")
+        raise MeasureError(f"the hold butterfly has no two lobes even at {levels[0]} V")
     for index, result in enumerate(butterflies):
         if result.closed:
             return levels[index - 1], butterflies[index - 1]
-    raise CutmarginError(f"both lobes are still open at {levels[-1]} V, the lowest supply scanned")
+    raise MeasureError(f"both lobes are still open at {levels[-1]} V, the lowest supply scanned")
+
+
+def scan_outputs(levels):
+    return [f"drv_{side}_{index}.txt" for index in range(len(levels)) for side in ("forward", "reverse")]
+
+
+def scan_butterflies(paths, levels, supply):
+    """Hold butterflies of a scan's forward and reverse sweeps, paired in paths, down to the first
+    with a closed lobe; each sweep runs from 0 to its supply and holds that supply."""
+    butterflies = []
+    for index, level in enumerate(levels):
+        result, forward, reverse = swept_butterfly(paths[2 * index], paths[2 * index + 1], level, extra=(supply,))
+        for table in (forward, reverse):
+            worst = float(np.abs(table[supply] - level).max())
+            if worst > LEVEL_LIMIT:
+                raise MeasureError(f"sweep {index} of the scan ran {1e3 * worst:.3f} mV off its supply "
+                                   f"of {level} V")
+        butterflies.append(result)
+        if result.closed:
+            break
+    return butterflies
 
 
 def scan(cell, testbench, folder, top, step, lowest):
     """Hold butterflies at each supply of a scan, down to the first with a closed lobe."""
     levels = supplies(top, step, lowest)
-    supply = f"v({cell.supply.lower()})"
-    outputs = [f"drv_{side}_{index}.txt" for index in range(len(levels)) for side in ("forward", "reverse")]
+    outputs = scan_outputs(levels)
     run_testbench(cell, testbench, "hold", folder, outputs, analyses=2 * len(levels),
                   params={"drv_top": f"{top:g}", "drv_step": f"{step:g}", "drv_lowest": f"{lowest:g}"})
-    butterflies = []
-    for index, level in enumerate(levels):
-        result, forward, reverse = read_butterfly(folder / f"drv_forward_{index}.txt",
-                                                  folder / f"drv_reverse_{index}.txt", extra=(supply,))
-        for table in (forward, reverse):
-            worst = float(np.abs(table[supply] - level).max())
-            if worst > LEVEL_LIMIT:
-                raise CutmarginError(f"sweep {index} of the scan ran {1e3 * worst:.3f} mV off its supply "
-                                     f"of {level} V")
-        butterflies.append(result)
-        if result.closed:
-            break
-    return levels, butterflies
+    return levels, scan_butterflies([folder / name for name in outputs], levels, f"v({cell.supply.lower()})")
 
 
 def retention_timeline(cell, hold_ns=HOLD_NS, ramp_ns=RAMP_NS):
@@ -507,8 +551,8 @@ def drift_bench(cell, testbench):
     check_temperatures(log, [temp for temp in DRIFT.values() for _ in range(2)])
     margins = {}
     for name in DRIFT:
-        margins[name] = read_butterfly(folder / f"drift_{name}_forward.txt",
-                                       folder / f"drift_{name}_reverse.txt")[0].snm
+        margins[name] = swept_butterfly(folder / f"drift_{name}_forward.txt",
+                                        folder / f"drift_{name}_reverse.txt", vdd)[0].snm
     print(f"hsnm_cold_mv = {1e3 * margins['cold']:.2f}")
     print(f"hsnm_hot_mv = {1e3 * margins['hot']:.2f}")
     print(f"hsnm_drift_pct = {drift_pct(margins['cold'], margins['hot']):.3f}")

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from cutmargin import CutmarginError
-from cutmargin.batch import BENCHES, bench_batch, spread
+from cutmargin.batch import BENCHES, bench_batch, sample_figures, spread
 from cutmargin.cell import read_toml
 from cutmargin.bench import DRV_LOWEST
 from cutmargin.measure import MeasureError
@@ -35,20 +35,6 @@ def extracted_netlist(cell):
 def drv_window(corner, drv):
     """Supplies of the sample scan, DRV_WINDOW either side of the nominal DRV, within the supply range."""
     return round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6)
-
-
-def figures_of(outcomes, prefix):
-    """Values of each figure over the samples that ran, and the count that failed."""
-    values, failed = {}, 0
-    for key, outcome in outcomes.items():
-        if not key.startswith(prefix):
-            continue
-        if outcome.failed:
-            failed += 1
-            continue
-        for name, value in outcome.figures.items():
-            values.setdefault(name, []).append(value)
-    return values, failed
 
 
 def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, executor=None, report=print):
@@ -79,13 +65,19 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
     rows = []
     for corner in corners:
         for bench in BENCHES:
-            values, lost = figures_of(sampled, f"{bench}/{corner.name}/sample")
             base = found[f"{bench}/{corner.name}/nominal"].figures
-            for name in base:
-                try:
-                    result = spread(values.get(name, []), failed=lost)
-                except MeasureError as error:
-                    raise CutmarginError(f"{bench} at {corner.name}: {error}") from None
+            try:
+                values, lost = sample_figures(sampled, f"{bench}/{corner.name}/sample")
+                spreads = {}
+                for name in base:
+                    ran = values.get(name, [])
+                    if len(ran) + len(lost) != samples:
+                        raise MeasureError(f"{len(ran)} samples gave {name} and {len(lost)} failed, "
+                                           f"of {samples} run")
+                    spreads[name] = spread(ran, failed=len(lost))
+            except MeasureError as error:
+                raise CutmarginError(f"{bench} at {corner.name}: {error}") from None
+            for name, result in spreads.items():
                 rows.append({"cell": cell.name, "corner": corner.name, "bench": bench, "figure": name,
                              "nominal": base[name], "mean": result.mean, "sigma": result.sigma,
                              "least": result.least, "greatest": result.most, "samples": result.count,

@@ -136,7 +136,7 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
     """Each lobe's predicted sigma against the spread of count mismatch samples in ngspice,
     and the predicted mean minus 3 sigma of the smaller lobe against the samples' own."""
     from cutmargin import equations
-    from cutmargin.batch import bench_batch, spread
+    from cutmargin.batch import bench_batch, sample_figures, spread
     from cutmargin.calibrate import sampling_band
     from cutmargin.runner import BASE_SEED, run
     seeds = [BASE_SEED + k for k in range(count)]
@@ -147,12 +147,13 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
     sigmas = {name: predictor.sigma_vt(device["type"], *sizes[name]) for name, device in cell.devices.items()}
     rows = []
     for bench, mode in SIGMA_BENCHES.items():
-        found = [outcome for key, outcome in outcomes.items() if key.startswith(f"{bench}/")]
-        failed = [outcome for outcome in found if outcome.failed]
+        values, failed = sample_figures(outcomes, f"{bench}/")
         if failed:
             raise CutmarginError(f"{len(failed)} of {count} {bench} samples at {corner.name} failed: {failed[0].error}")
-        lobes = {name: spread([outcome.figures[name] for outcome in found])
-                 for name in ("upper_left_mv", "lower_right_mv", "snm_mv")}
+        lobes = {name: spread(values.get(name, [])) for name in ("upper_left_mv", "lower_right_mv", "snm_mv")}
+        if any(lobe.count != count for lobe in lobes.values()):
+            raise CutmarginError(f"{count} {bench} samples at {corner.name} were run, but not every one gave "
+                                 "both lobes and the margin")
         mean = equations.snm(circuit, mode, corner.vdd)
         upper, lower = equations.sigma_snm(circuit, mode, corner.vdd, sigmas)
         rows.append(Row(cell.name, corner.name, f"sigma_{bench}_upper_left_mv", 1e3 * upper,

@@ -182,8 +182,8 @@ class Value:
     unit:  str
 
 
-def load_values(path):
-    """Values of each specification row, in file order."""
+def load_values(path, rows):
+    """Values of each specification row, in file order; a row present holds each of its corners."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -204,6 +204,12 @@ def load_values(path):
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number_}: the value is not finite")
         values.setdefault(fields[0], []).append(Value(fields[1], value, fields[3]))
+    for row in rows:
+        held = sorted(entry.where.split(",")[0] for entry in values.get(row.name, []))
+        corners = sorted(set(held)) if row.statistic else held
+        if held and row.corners and corners != sorted(row.corners):
+            raise DatasheetError(f"{path}: row {row.name} holds the corners {', '.join(dict.fromkeys(held))}, "
+                                 f"not {', '.join(row.corners)}; the file is cut or from another run")
     return values
 
 
@@ -965,7 +971,7 @@ def collect(root=Path("."), commit=None):
     if report["name"] != CELL:
         raise DatasheetError(f"{REPORT}: a report of {report['name']}, not of {CELL}")
     check_inputs(root, report)
-    values = load_values(root / VALUES)
+    values = load_values(root / VALUES, rows)
     pending = pending_rows(root / PENDING)
     agreements = {cell: load_confirm(root / CONFIRM / f"{cell}.csv", cell, names) for cell in (CELL, REFERENCE)}
     commands = confirm_commands(root / MAKEFILE)

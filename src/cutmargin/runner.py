@@ -106,9 +106,14 @@ def run_batch(batch, base):
     for job in batch.jobs:
         paths = [folder / name.format(stem=stem(job)) for name in job.outputs]
         try:
-            outcomes.append(Outcome(job.key, figures=dict(job.measure(folder, paths))))
+            figures = dict(job.measure(folder, paths))
         except CutmarginError as error:
             outcomes.append(Outcome(job.key, error=str(error)))
+            continue
+        if not figures:
+            outcomes.append(Outcome(job.key, error="the measurement gave no figure"))
+            continue
+        outcomes.append(Outcome(job.key, figures=figures))
     return outcomes
 
 

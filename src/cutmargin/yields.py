@@ -64,12 +64,13 @@ def yield_figures(values, bound, limit, failed=0):
 # ----------------------------------------------------------------------------
 
 def write_samples(path, figure, samples):
-    """One row a seed: its value, or 'failed' where the run failed."""
+    """A row with the count of samples, then one row a seed: its value, or 'failed' where the run failed."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     scratch = path.with_name(path.name + ".part")
     with scratch.open("w", newline="") as handle:
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["samples", len(samples)])
         writer.writerow(["seed", figure])
         for seed, value in samples:
             writer.writerow([seed, "failed" if value is None else f"{value:.6g}"])
@@ -77,15 +78,28 @@ def write_samples(path, figure, samples):
 
 
 def read_samples(path, figure):
-    """Values and the count of failed runs of a sample file."""
+    """Values and the count of failed runs of a sample file.
+
+    The count in its first row must match its rows, and its last row must
+    end in a line end, so that a file cut before its last row or inside its
+    last value fails.
+    """
     path = Path(path)
     if not path.is_file():
         raise CutmarginError(f"{path}: no such file")
-    rows = list(csv.reader(path.read_text().splitlines()))
-    if not rows or rows[0] != ["seed", figure]:
+    text = path.read_text()
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or len(rows[0]) != 2 or rows[0][0] != "samples" or not rows[0][1].isdigit():
+        raise CutmarginError(f"{path}: the first row is not 'samples,COUNT'")
+    if rows[1:2] != [["seed", figure]]:
         raise CutmarginError(f"{path}: the header is not 'seed,{figure}'")
+    count = int(rows[0][1])
+    if len(rows) - 2 != count:
+        raise CutmarginError(f"{path}: {len(rows) - 2} samples, the file says {count}; the file is cut or padded")
+    if not text.endswith("\n"):
+        raise CutmarginError(f"{path}: the last row has no line end, so the file is cut inside it")
     values, failed, seeds = [], 0, set()
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in enumerate(rows[2:], start=3):
         if len(row) != 2 or not row[0].isdigit() or row[0] in seeds:
             raise CutmarginError(f"{path}:{number}: expected a new seed and a value, got {row}")
         seeds.add(row[0])
