@@ -2,12 +2,22 @@
 #  test_batch.py   testbench decks as batch jobs, and sample spreads
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from canned import FIGURES, Canned
 from cutmargin import CutmarginError
-from cutmargin.batch import job_commands, measure_drv, spread, split_deck
-from cutmargin.measure import MeasureError
+from cutmargin.batch import (job_commands, measure_drv, measure_ncurve, measure_snm, measure_wtrip, sample_figures,
+                             spread, split_deck)
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.measure import MeasureError, butterfly, ncurve
+from cutmargin.runner import BASE_SEED, Outcome
+from netlists import typed_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD  = 1.8
 
 DECK = """\
 * bench
@@ -85,3 +95,168 @@ def test_drv_window_open_at_foot_fails(tmp_path):
     levels = [0.30, 0.29]
     with pytest.raises(MeasureError, match="still open"):
         measure_drv(tmp_path, butterfly_files(tmp_path, {0.30, 0.29}, levels), levels, "v(vdd)")
+
+
+# ----------------------------------------------------------------------------
+#  Figures of one sample, in the units of the bench
+# ----------------------------------------------------------------------------
+
+def write_table(path, names, columns):
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+    return path
+
+
+def inverter(x, threshold, width=0.05):
+    return VDD / (1.0 + np.exp((x - threshold) / width))
+
+
+def snm_files(tmp_path, forward_threshold=0.85, reverse_threshold=0.95, top=VDD, points=181):
+    """Forward, reverse and repeated sweeps from 0 to top, the lobes of unequal size."""
+    sweep = np.linspace(0.0, top, points)
+    paths = []
+    for stem, threshold in (("forward", forward_threshold), ("reverse", reverse_threshold), ("repeat", forward_threshold)):
+        names = ["v-sweep", "v(qb)", "v(q)"] if stem == "reverse" else ["v-sweep", "v(q)", "v(qb)"]
+        paths.append(write_table(tmp_path / f"hsnm_{stem}.txt", names, [sweep, sweep, inverter(sweep, threshold)]))
+    return paths
+
+
+def test_snm_sample_in_millivolts(tmp_path):
+    sweep = np.linspace(0.0, VDD, 181)
+    result = butterfly((sweep, inverter(sweep, 0.85)), (sweep, inverter(sweep, 0.95)))
+    figures = measure_snm(tmp_path, snm_files(tmp_path), vdd=VDD)
+    assert figures == pytest.approx({"upper_left_mv": 1e3 * result.upper_left,
+                                     "lower_right_mv": 1e3 * result.lower_right, "snm_mv": 1e3 * result.snm})
+    assert result.upper_left != pytest.approx(result.lower_right)
+
+
+# The sweep's ends are held within 1 uV
+@pytest.mark.parametrize("top, match", [(VDD - 2e-6, "ends at 1.799998 V, not at 1.8 V"), (VDD + 2e-6, "ends at 1.800002 V"),
+                                        (VDD - 0.5e-6, None), (VDD + 0.5e-6, None)])
+def test_snm_sweep_that_stops_before_vdd_fails(tmp_path, top, match):
+    paths = snm_files(tmp_path, top=top)
+    if match is None:
+        assert measure_snm(tmp_path, paths, vdd=VDD)["snm_mv"] > 0.0
+        return
+    with pytest.raises(MeasureError, match=rf"hsnm_forward.txt: the sweep {match}"):
+        measure_snm(tmp_path, paths, vdd=VDD)
+
+
+def test_snm_sweep_cut_before_its_last_row_fails(tmp_path):
+    paths = snm_files(tmp_path)
+    lines = paths[1].read_text().splitlines()
+    paths[1].write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="hsnm_reverse.txt: the sweep ends at 1.790000 V, not at 1.8 V"):
+        measure_snm(tmp_path, paths, vdd=VDD)
+
+
+def test_snm_sweep_that_starts_above_zero_fails(tmp_path):
+    paths = snm_files(tmp_path)
+    lines = paths[0].read_text().splitlines()
+    paths[0].write_text("\n".join([lines[0], *lines[2:]]) + "\n")
+    paths[2].write_text(paths[0].read_text())
+    with pytest.raises(MeasureError, match="hsnm_forward.txt: the sweep starts at 0.010000 V, not at 0 V"):
+        measure_snm(tmp_path, paths, vdd=VDD)
+
+
+def test_snm_sample_with_a_closed_lobe_fails(tmp_path):
+    sweep = np.linspace(0.0, VDD, 181)
+    for stem, names in (("forward", ["v-sweep", "v(q)", "v(qb)"]), ("reverse", ["v-sweep", "v(qb)", "v(q)"]),
+                        ("repeat", ["v-sweep", "v(q)", "v(qb)"])):
+        write_table(tmp_path / f"hsnm_{stem}.txt", names, [sweep, sweep, VDD - sweep])
+    paths = [tmp_path / f"hsnm_{stem}.txt" for stem in ("forward", "reverse", "repeat")]
+    with pytest.raises(MeasureError, match="closed"):
+        measure_snm(tmp_path, paths, vdd=VDD)
+
+
+def cubic(v):
+    return 2e-4 * (v - 0.2) * (v - 0.8) * (v - 1.5)
+
+
+def test_ncurve_sample_in_millivolts_and_microamps(tmp_path):
+    sweep = np.linspace(0.0, VDD, 1801)
+    path = write_table(tmp_path / "ncurve.txt", ["v-sweep", "v(q)", "iq", "v(qb)"],
+                       [sweep, sweep, cubic(sweep), VDD - sweep])
+    result = ncurve(sweep, cubic(sweep))
+    assert measure_ncurve(tmp_path, [path]) == pytest.approx(
+        {"svnm_mv": 600.0, "sinm_ua": 1e6 * result.sinm, "wtv_mv": 700.0, "wti_ua": 1e6 * result.wti})
+    # SINM and WTI of this cubic are some 18 and 24 uA, so a scale slip of 1e3 shows
+    assert 18.0 < 1e6 * result.sinm < 19.0 and 23.5 < 1e6 * result.wti < 24.5
+
+
+def wtrip_file(tmp_path, q, qb, top=VDD):
+    line = np.linspace(top, 0.0, 181)
+    return write_table(tmp_path / "wtrip.txt", ["v-sweep", "v(bl)", "v(q)", "v(qb)"],
+                       [line, line, q(line), qb(line)])
+
+
+def test_wtrip_sample_in_millivolts(tmp_path):
+    # Q is half of BL and QB a fixed 0.6 V, so they cross at BL = 1.2 V
+    path = wtrip_file(tmp_path, lambda line: line / 2, lambda line: np.full(line.size, 0.6))
+    assert measure_wtrip(tmp_path, [path], swept="bl", vdd=VDD) == pytest.approx({"wtp_mv": 1200.0})
+
+
+def test_wtrip_sample_not_holding_one_fails(tmp_path):
+    path = wtrip_file(tmp_path, lambda line: np.full(line.size, 0.6), lambda line: line / 2)
+    with pytest.raises(MeasureError, match="does not hold Q = 1"):
+        measure_wtrip(tmp_path, [path], swept="bl", vdd=VDD)
+
+
+def test_wtrip_sample_starting_below_vdd_fails(tmp_path):
+    path = wtrip_file(tmp_path, lambda line: line / 2, lambda line: np.full(line.size, 0.6), top=1.7)
+    with pytest.raises(MeasureError, match="starts at 1.7 V, not at VDD"):
+        measure_wtrip(tmp_path, [path], swept="bl", vdd=VDD)
+
+
+def test_drv_sweep_that_stops_before_its_supply_fails(tmp_path):
+    levels = [0.30, 0.29, 0.28]
+    paths = butterfly_files(tmp_path, {0.30, 0.29}, levels)
+    lines = paths[3].read_text().splitlines()
+    paths[3].write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="drv_reverse_1.txt: the sweep ends at 0.282750 V, not at 0.29 V"):
+        measure_drv(tmp_path, paths, levels, "v(vdd)")
+
+
+# ----------------------------------------------------------------------------
+#  Failed samples are counted
+# ----------------------------------------------------------------------------
+
+def outcomes(*failed):
+    found = {}
+    for k in range(5):
+        key = f"hsnm/tt/sample{k}"
+        found[key] = Outcome(key, error="no lobes") if k in failed else Outcome(key, figures={"snm_mv": 300.0 + k})
+    found["hsnm/ss_hot/sample0"] = Outcome("hsnm/ss_hot/sample0", error="no lobes")
+    return found
+
+
+@pytest.mark.parametrize("failed", [(0,), (4,), (1, 3)])
+def test_sample_figures_return_every_failed_sample(failed):
+    values, lost = sample_figures(outcomes(*failed), "hsnm/tt/")
+    assert [outcome.key for outcome in lost] == [f"hsnm/tt/sample{k}" for k in failed]
+    assert values["snm_mv"] == [300.0 + k for k in range(5) if k not in failed]
+
+
+def test_sample_without_a_figure_of_the_others_fails():
+    found = outcomes()
+    found["hsnm/tt/sample2"] = Outcome("hsnm/tt/sample2", figures={"upper_left_mv": 310.0})
+    with pytest.raises(MeasureError, match="sample hsnm/tt/sample2 gives the figures upper_left_mv"):
+        sample_figures(found, "hsnm/tt/")
+
+
+def test_characterise_counts_each_failed_sample(tmp_path, monkeypatch):
+    from cutmargin.characterise import characterise
+    from cutmargin.kit import Corner
+    monkeypatch.chdir(ROOT)
+    assert (ROOT / "build" / "benches" / "cm10t_hsnm.spice").is_file(), "run make benches"
+    cell = load_cell(ROOT / "cells" / "cm10t.toml")
+    netlist = tmp_path / "cm10t.spice"
+    netlist.write_text(typed_netlist(cell, load_sizing(ROOT / "sizing" / "cm10t.toml", cell)))
+    corner = Corner("tt", "tt", VDD, 27.0)
+    rows = characterise(cell, netlist, [corner], tmp_path / "run", samples=6, workers=1,
+                        executor=Canned(failing={BASE_SEED + 1, BASE_SEED + 4}), report=lambda text: None)
+    assert {(row["bench"], row["figure"]) for row in rows} == {(bench, name) for bench, names in FIGURES.items()
+                                                              for name in names}
+    assert all((row["samples"], row["failed"]) == (4, 2) for row in rows)
+    snm = next(row for row in rows if row["bench"] == "hsnm" and row["figure"] == "snm_mv")
+    assert (snm["least"], snm["greatest"]) == (302.0, 323.0)

@@ -2,10 +2,22 @@
 #  test_confirm.py   agreement of predictions and pending rows
 # ============================================================================
 
+from pathlib import Path
+
+import numpy as np
 import pytest
 
+from canned import Canned, figures
 from cutmargin import CutmarginError
-from cutmargin.confirm import Row, check_pending, listed_error, parse_figures, pending_keys, pending_rows
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.confirm import Row, check_pending, listed_error, parse_figures, pending_keys, pending_rows, sigma_rows
+from cutmargin.kit import Corner
+from cutmargin.model import DeviceTable, Params, SizeFit
+from cutmargin.runner import BASE_SEED
+from cutmargin.sizer import Predictor
+from netlists import typed_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def row(predicted, simulated, figure="hsnm_mv", corner="tt"):
@@ -174,3 +186,40 @@ def test_sigma_band_is_not_the_twenty_percent():
 
 def test_zero_predicted_sigma_misses():
     assert not sigma_row(0.0, 5.0).agrees
+
+
+# ----------------------------------------------------------------------------
+#  Sigma rows of mismatch samples
+# ----------------------------------------------------------------------------
+
+def sigma_inputs(tmp_path, monkeypatch):
+    """cm6t, its netlist and sizes, a model of made-up devices and the tt corner."""
+    monkeypatch.chdir(ROOT)
+    assert (ROOT / "build" / "benches" / "cm6t_hsnm.spice").is_file(), "run make benches"
+    cell = load_cell(ROOT / "cells" / "cm6t.toml")
+    sizes = load_sizing(ROOT / "sizing" / "cm6t.toml", cell)
+    netlist = tmp_path / "cm6t.spice"
+    netlist.write_text(typed_netlist(cell, sizes))
+    nmos = Params(vt0=0.5, n=1.3, kp=300e-6, theta=0.5, eta=0.02, lam=0.1)
+    pmos = Params(vt0=0.5, n=1.3, kp=75e-6, theta=0.3, eta=0.02, lam=0.1)
+    tables = {"nfet_01v8": DeviceTable("nfet_01v8", 27.0, [SizeFit(0.42, 0.15, nmos)]),
+              "pfet_01v8": DeviceTable("pfet_01v8", 27.0, [SizeFit(0.42, 0.15, pmos)])}
+    predictor = Predictor(cell, lambda corner: tables, lambda device, w, l: 0.01)
+    return cell, netlist, sizes, predictor, Corner("tt", "tt", 1.8, 27.0)
+
+
+def test_sigma_rows_take_the_spread_of_every_sample(tmp_path, monkeypatch):
+    cell, netlist, sizes, predictor, corner = sigma_inputs(tmp_path, monkeypatch)
+    rows = sigma_rows(cell, netlist, sizes, predictor, corner, 5, tmp_path / "run", executor=Canned(), workers=1)
+    assert [found.figure for found in rows] == [f"{kind}_{bench}{lobe}" for bench in ("hsnm", "rsnm")
+                                               for kind, lobe in (("sigma", "_upper_left_mv"),
+                                                                  ("sigma", "_lower_right_mv"), ("mc", "_mv"))]
+    upper = [figures("hsnm/tt", BASE_SEED + k)["upper_left_mv"] for k in range(5)]
+    assert rows[0].simulated == pytest.approx(np.std(upper, ddof=1))
+
+
+@pytest.mark.parametrize("failing", [{1000}, {1004}, {1001, 1003}])
+def test_failed_sample_fails_the_sigma_rows(tmp_path, monkeypatch, failing):
+    cell, netlist, sizes, predictor, corner = sigma_inputs(tmp_path, monkeypatch)
+    with pytest.raises(CutmarginError, match=f"{len(failing)} of 5 hsnm samples at tt failed: sample"):
+        sigma_rows(cell, netlist, sizes, predictor, corner, 5, tmp_path / "run", executor=Canned(failing), workers=1)

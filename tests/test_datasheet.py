@@ -14,7 +14,9 @@ from cutmargin import stimulus
 from cutmargin import datasheet as sheet_module
 from cutmargin.bench import lowest_bistable, read_butterfly
 from cutmargin.datasheet import (OUTPUT, PLOTS, REPORT, RUNS, VALUES, Agreement, DatasheetError, Row,
-                                 check, collect, differences, generate, reference_text, row_results)
+                                 check, collect, differences, generate, load_rows, load_values, reference_text,
+                                 row_results)
+from cutmargin.kit import load_corners
 from cutmargin.measure import butterfly, decode_reads, disturbance, ncurve, write_delay
 from cutmargin.pattern import expected_readback, read_pattern
 
@@ -337,6 +339,48 @@ def test_values_missing_a_row_fails(copy):
     shutil.copy(CASES / "values_missing_row.csv", copy / VALUES)
     with pytest.raises(DatasheetError, match="wdelay_ss is missing from the run's values.csv"):
         collect(copy, COMMIT)
+
+
+LIMITS = ROOT / "signoff" / "cm10t.limits.toml"
+
+
+def values_lines():
+    """Lines of a values.csv with every corner of every row, a statistic row's corner given twice."""
+    lines = ["row,where,value,unit,netlist"]
+    for row in load_rows(LIMITS, load_corners(LIMITS)):
+        if not row.corners:
+            lines.append(f"{row.name},the bounding box of cm10t,10.4615,{row.unit},layout")
+        for corner in row.corners:
+            wheres = [f'"{corner}, 3sigma of {row.samples} samples"'] * 2 if row.statistic else [corner]
+            lines += [f"{row.name},{where},1.0,{row.unit},layout" for where in wheres]
+    return lines
+
+
+def test_values_with_every_corner_of_each_row_load(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(values_lines()) + "\n")
+    values = load_values(path, load_rows(LIMITS, load_corners(LIMITS)))
+    assert [entry.where for entry in values["hsnm_drift"]] == ["tt", "ss_hot", "ff_hot"]
+
+
+# A statistic row gives two lines a corner, which go together
+@pytest.mark.parametrize("name, cut", [("hsnm_tt", 1), ("rsnm_worst", 1), ("pattern", 1), ("wdelay_ss", 1),
+                                       ("hsnm_drift", 1), ("rsnm_mc", 2)])
+def test_values_cut_before_the_last_corner_of_a_row_fail(tmp_path, name, cut):
+    lines = values_lines()
+    last = max(index for index, line in enumerate(lines) if line.startswith(f"{name},"))
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines[:last + 1 - cut] + lines[last + 1:]) + "\n")
+    with pytest.raises(DatasheetError, match=f"{path}: row {name} holds the corners"):
+        load_values(path, load_rows(LIMITS, load_corners(LIMITS)))
+
+
+def test_values_row_with_a_corner_twice_fails(tmp_path):
+    lines = values_lines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines + ["hsnm_tt,tt,717.81,mV,layout"]) + "\n")
+    with pytest.raises(DatasheetError, match="row hsnm_tt holds the corners tt, tt_cold, tt_hot, not"):
+        load_values(path, load_rows(LIMITS, load_corners(LIMITS)))
 
 
 def test_missing_report_fails(copy):

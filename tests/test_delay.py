@@ -5,7 +5,9 @@
 import numpy as np
 import pytest
 
+from cutmargin import stimulus
 from cutmargin.measure import MeasureError, crossing_time, write_delay
+from cutmargin.post import main
 
 VDD = 1.8
 TIME = np.linspace(0.0, 10.0, 1001)
@@ -36,6 +38,11 @@ def test_falling_edge_instants():
 def test_falling_edge_is_no_rising_crossing():
     with pytest.raises(MeasureError, match="never rises"):
         crossing_time(TIME, ramp(4.0, 2.0, rising=False), 0.5 * VDD, rising=True)
+
+
+@pytest.mark.parametrize("rising, wave", [(True, [0.0, 1.8, 1.8, 1.8]), (False, [1.8, 0.0, 0.0, 0.0])])
+def test_edge_between_the_first_two_samples(rising, wave):
+    assert crossing_time(np.arange(4.0), np.array(wave), 0.9, rising=rising) == pytest.approx(0.5)
 
 
 def test_crossing_before_start_is_skipped():
@@ -75,3 +82,37 @@ def test_word_line_that_never_rises_fails():
 def test_mismatched_lengths_fail():
     with pytest.raises(MeasureError):
         crossing_time(TIME[:-1], ramp(2.0, 1.0), 0.9, rising=True)
+
+
+# ----------------------------------------------------------------------------
+#  Write-delay post script
+# ----------------------------------------------------------------------------
+
+def wdelay_waves(folder, lengths):
+    """Waveforms of the far cell whose node rises over lengths[bit] ns from the word line's half-supply
+    instant in each write, so that each write's delay is 0.9 of its length."""
+    row = stimulus.WDELAY_ROW
+    time = np.arange(0.0, len(stimulus.WDELAY) * stimulus.SLOT + 0.005, 0.01)
+    word, q = np.zeros(time.size), np.zeros(time.size)
+    for slot, write in enumerate(stimulus.WDELAY):
+        start = slot * stimulus.SLOT
+        rise = start + stimulus.WORD_RISE
+        word += VDD * (np.clip((time - rise) / 0.1, 0.0, 1.0) - np.clip((time - start - stimulus.WORD_FALL) / 0.1, 0.0, 1.0))
+        if slot:
+            step = VDD * np.clip((time - rise - 0.05) / lengths[write.bit], 0.0, 1.0)
+            q += step if write.bit else -step
+    columns = np.column_stack([1e-9 * time, q, VDD - q, word])
+    (folder / "wdelay.txt").write_text(f"time v(x{row}.q) v(x{row}.qb) v(wwl{row})\n" +
+                                       "\n".join(" ".join(f"{value:.9e}" for value in line) for line in columns) + "\n")
+
+
+@pytest.mark.parametrize("lengths", [{1: 0.3, 0: 0.5}, {1: 0.5, 0: 0.3}])
+def test_wdelay_reports_the_slower_write_in_both_orders(tmp_path, monkeypatch, capsys, lengths):
+    wdelay_waves(tmp_path, lengths)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert main(["wdelay"]) == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["delay_1_ps"] == pytest.approx(900.0 * lengths[1], abs=0.1)
+    assert figures["delay_0_ps"] == pytest.approx(900.0 * lengths[0], abs=0.1)
+    assert figures["delay_ps"] == pytest.approx(450.0, abs=0.1)

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.runner import Batch, Job, first_row, run, session_deck, split
+from cutmargin.measure import MeasureError
+from cutmargin.runner import Batch, Job, first_row, run, run_batch, session_deck, split
 
 LIBRARY = f"{os.environ.get('PDK_ROOT', '')}/sky130A/libs.tech/combined/sky130.lib.spice"
 CIRCUIT = f"""\
@@ -127,3 +128,28 @@ def test_repeated_key_refused(tmp_path):
     job = samples(1)[0]
     with pytest.raises(CutmarginError, match="share a key"):
         run([Batch("a", CIRCUIT, (job,)), Batch("b", CIRCUIT, (job,))], tmp_path, workers=1)
+
+
+# ----------------------------------------------------------------------------
+#  A sample whose measurement fails yields no figure
+# ----------------------------------------------------------------------------
+
+def refused(folder, paths):
+    raise MeasureError("the sample's curve is garbled")
+
+
+def empty(folder, paths):
+    return {}
+
+
+def test_sample_whose_measurement_fails_is_failed_and_the_others_kept(tmp_path):
+    jobs = samples(4)
+    jobs = (jobs[0], Job("sample/refused", SWEEP, ("{stem}.txt",), refused, seed=2000),
+            Job("sample/empty", SWEEP, ("{stem}.txt",), empty, seed=2001), jobs[3])
+    outcomes = {outcome.key: outcome for outcome in run_batch(Batch("measured", CIRCUIT, jobs), tmp_path)}
+    assert list(outcomes) == ["sample/0", "sample/refused", "sample/empty", "sample/3"]
+    assert outcomes["sample/refused"].failed and not outcomes["sample/refused"].figures
+    assert outcomes["sample/refused"].error == "the sample's curve is garbled"
+    assert outcomes["sample/empty"].failed and outcomes["sample/empty"].error == "the measurement gave no figure"
+    assert not outcomes["sample/0"].failed and not outcomes["sample/3"].failed
+    assert outcomes["sample/0"].figures and outcomes["sample/3"].figures

@@ -13,7 +13,7 @@ from cutmargin.cli import main
 from cutmargin.kit import load_corners
 from cutmargin.measure import MeasureError
 from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
-from cutmargin.sizer import (GRID, MIN_WIDTH, Predictor, Target, area, expand, groups,
+from cutmargin.sizer import (GRID, MIN_WIDTH, SHORT, Predictor, Target, area, expand, groups,
                              load_spec, size, sizing_text, write_sizing)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,11 +49,8 @@ def test_area_grows_with_width_and_length():
     assert area({"A": (0.43, 0.15)}) > area(base) and area({"A": (0.42, 0.25)}) > area(base)
 
 
-def test_sized_cell_meets_goal_and_is_a_local_minimum():
-    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
-    model = predictor()
-    sizes, worst, _ = size(CM6T, [target], model)
-    assert worst["rsnm_mv"][0] >= 300.0
+def assert_local_minimum(sizes, target, model):
+    """No group one grid step narrower meets the target, unless it is at the minimum width."""
     for role, members in groups(CM6T):
         w, l = sizes[members[0]]
         if w - GRID < MIN_WIDTH - 1e-9:
@@ -61,7 +58,33 @@ def test_sized_cell_meets_goal_and_is_a_local_minimum():
         narrower = dict(sizes)
         for name in members:
             narrower[name] = (round(w - GRID, 2), l)
-        assert model.value("rsnm_mv", narrower, TT[0]) < 300.0 or area(narrower) >= area(sizes), role
+        assert not target.met(model.value(target.figure, narrower, TT[0])), role
+
+
+def test_sized_cell_meets_goal_and_is_a_local_minimum():
+    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
+    model = predictor()
+    sizes, worst, _ = size(CM6T, [target], model)
+    assert worst["rsnm_mv"][0] >= 300.0
+    assert_local_minimum(sizes, target, model)
+
+
+class Ratio(Predictor):
+    """A figure of 1 where the pull-down is 0.45 um wide or more and the pull-up at most 0.10 um
+    narrower than it, else 0. No coarse size with a minimum-width pull-up meets it, and only after
+    the pull-down has shrunk does the minimum width meet it."""
+
+    def value(self, figure, sizes, corner):
+        up, down = sizes["PL"][0], sizes["NL"][0]
+        return 1.0 if down >= 0.45 - 1e-9 and up >= down - 0.10 - 1e-9 else 0.0
+
+
+def test_fine_shrink_reaches_the_minimum_width():
+    target = Target("rsnm_mv", "min", 1.0, 0.0, tuple(TT))
+    model = Ratio(CM6T, tables, lambda device, w, l: 0.01)
+    sizes, _, _ = size(CM6T, [target], model)
+    assert (sizes["PL"], sizes["NL"], sizes["AL"]) == ((0.42, SHORT), (0.45, SHORT), (0.42, SHORT))
+    assert_local_minimum(sizes, target, model)
 
 
 def test_larger_goal_gives_larger_cell():

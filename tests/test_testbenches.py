@@ -2,6 +2,8 @@
 #  test_testbenches.py   line levels of every netlisted testbench
 # ============================================================================
 
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -52,6 +54,34 @@ def test_testbench_fails_in_another_mode(bench, mode):
     text = (BENCHES / f"cm10t_{bench}.spice").read_text()
     with pytest.raises(CutmarginError):
         check_lines(text, CELLS["cm10t"], mode)
+
+
+# ----------------------------------------------------------------------------
+#  Generator
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("generated")
+    subprocess.run([sys.executable, str(ROOT / "tools" / "testbenches.py"), str(folder)], check=True)
+    return folder
+
+
+def test_generator_writes_the_committed_testbenches(generated):
+    written = sorted(path.relative_to(generated) for path in generated.rglob("*") if path.is_file())
+    committed = sorted(path.relative_to(ROOT / "xschem") for folder in ("tb", "periphery")
+                       for path in (ROOT / "xschem" / folder).iterdir())
+    assert set(committed) <= set(written)
+    for name in written:
+        assert (ROOT / "xschem" / name).is_file(), f"{name} is generated but not committed"
+        assert (generated / name).read_text() == (ROOT / "xschem" / name).read_text(), \
+            f"xschem/{name} differs from tools/testbenches.py's output"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_write_trip_testbench_starts_at_q_one(generated, cell):
+    text = (generated / "tb" / f"{cell}_wtrip.sch").read_text()
+    assert ".nodeset v(q)=\\{vdd\\} v(qb)=0" in text
 
 
 # ----------------------------------------------------------------------------

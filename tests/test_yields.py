@@ -52,15 +52,42 @@ def test_too_few_or_not_finite_fails(values):
 def test_sample_file_round_trip(tmp_path):
     path = tmp_path / "samples.csv"
     write_samples(path, "rsnm.rsnm_mv", [(1000, 300.5), (1001, None), (1002, 280.25)])
+    assert path.read_text().splitlines()[:2] == ["samples,3", "seed,rsnm.rsnm_mv"]
     assert read_samples(path, "rsnm.rsnm_mv") == ([300.5, 280.25], 1)
 
 
-@pytest.mark.parametrize("text", ["", "seed,rsnm.rsnm_mv\n", "seed,other\n1000,3\n", "seed,rsnm.rsnm_mv\n1000,abc\n",
-                                  "seed,rsnm.rsnm_mv\n1000,3\n1000,4\n", "seed,rsnm.rsnm_mv\n1000\n"])
+HEAD = "samples,2\nseed,rsnm.rsnm_mv\n"
+
+
+@pytest.mark.parametrize("text", ["", HEAD, "samples,2\nseed,other\n1000,3\n1001,4\n", HEAD + "1000,abc\n1001,4\n",
+                                  HEAD + "1000,3\n1000,4\n", HEAD + "1000\n1001,4\n", "seed,rsnm.rsnm_mv\n1000,3\n",
+                                  "samples,two\nseed,rsnm.rsnm_mv\n1000,3\n1001,4\n"])
 def test_empty_or_garbled_sample_file_fails(tmp_path, text):
     path = tmp_path / "samples.csv"
     path.write_text(text)
-    with pytest.raises(CutmarginError):
+    with pytest.raises(CutmarginError, match="samples.csv"):
+        read_samples(path, "rsnm.rsnm_mv")
+
+
+def written(tmp_path):
+    path = tmp_path / "samples.csv"
+    write_samples(path, "rsnm.rsnm_mv", [(1000, 300.5), (1001, None), (1002, 280.25)])
+    return path, path.read_text()
+
+
+@pytest.mark.parametrize("cut, match", [(-1, "no line end"), (-3, "no line end"), (-6, "no line end"),
+                                        (-12, "2 samples, the file says 3")])
+def test_sample_file_cut_inside_or_before_its_last_row_fails(tmp_path, cut, match):
+    path, text = written(tmp_path)
+    path.write_text(text[:cut])
+    with pytest.raises(CutmarginError, match=f"samples.csv: .*{match}"):
+        read_samples(path, "rsnm.rsnm_mv")
+
+
+def test_sample_file_with_a_row_past_its_count_fails(tmp_path):
+    path, text = written(tmp_path)
+    path.write_text(text + "1003,290\n")
+    with pytest.raises(CutmarginError, match="4 samples, the file says 3"):
         read_samples(path, "rsnm.rsnm_mv")
 
 

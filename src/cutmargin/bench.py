@@ -318,7 +318,7 @@ def check_sweep(path, table, start, stop):
     sweep = table[SWEEP_SCALE]
     for end, found, wanted in (("starts", sweep[0], start), ("ends", sweep[-1], stop)):
         if abs(found - wanted) > LEVEL_LIMIT:
-            raise MeasureError(f"{path}: the sweep {end} at {found:.6g} V, not at {wanted:g} V")
+            raise MeasureError(f"{path}: the sweep {end} at {found:.6f} V, not at {wanted:g} V")
 
 
 def swept_butterfly(forward_path, reverse_path, top, extra=()):

@@ -205,8 +205,8 @@ def load_values(path, rows):
             raise DatasheetError(f"{path}:{number_}: the value is not finite")
         values.setdefault(fields[0], []).append(Value(fields[1], value, fields[3]))
     for row in rows:
-        held = sorted(entry.where.split(",")[0] for entry in values.get(row.name, []))
-        corners = sorted(set(held)) if row.statistic else held
+        held = [entry.where.split(",")[0] for entry in values.get(row.name, [])]
+        corners = sorted(set(held)) if row.statistic else sorted(held)
         if held and row.corners and corners != sorted(row.corners):
             raise DatasheetError(f"{path}: row {row.name} holds the corners {', '.join(dict.fromkeys(held))}, "
                                  f"not {', '.join(row.corners)}; the file is cut or from another run")
