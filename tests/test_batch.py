@@ -115,7 +115,8 @@ def snm_files(tmp_path, forward_threshold=0.85, reverse_threshold=0.95, top=VDD,
     """Forward, reverse and repeated sweeps from 0 to top, the lobes of unequal size."""
     sweep = np.linspace(0.0, top, points)
     paths = []
-    for stem, threshold in (("forward", forward_threshold), ("reverse", reverse_threshold), ("repeat", forward_threshold)):
+    sides = (("forward", forward_threshold), ("reverse", reverse_threshold), ("repeat", forward_threshold))
+    for stem, threshold in sides:
         names = ["v-sweep", "v(qb)", "v(q)"] if stem == "reverse" else ["v-sweep", "v(q)", "v(qb)"]
         paths.append(write_table(tmp_path / f"hsnm_{stem}.txt", names, [sweep, sweep, inverter(sweep, threshold)]))
     return paths
@@ -131,7 +132,8 @@ def test_snm_sample_in_millivolts(tmp_path):
 
 
 # The sweep's ends are held within 1 uV
-@pytest.mark.parametrize("top, match", [(VDD - 2e-6, "ends at 1.799998 V, not at 1.8 V"), (VDD + 2e-6, "ends at 1.800002 V"),
+@pytest.mark.parametrize("top, match", [(VDD - 2e-6, "ends at 1.799998 V, not at 1.8 V"),
+                                        (VDD + 2e-6, "ends at 1.800002 V, not at 1.8 V"),
                                         (VDD - 0.5e-6, None), (VDD + 0.5e-6, None)])
 def test_snm_sweep_that_stops_before_vdd_fails(tmp_path, top, match):
     paths = snm_files(tmp_path, top=top)

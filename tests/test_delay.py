@@ -97,7 +97,8 @@ def wdelay_waves(folder, lengths):
     for slot, write in enumerate(stimulus.WDELAY):
         start = slot * stimulus.SLOT
         rise = start + stimulus.WORD_RISE
-        word += VDD * (np.clip((time - rise) / 0.1, 0.0, 1.0) - np.clip((time - start - stimulus.WORD_FALL) / 0.1, 0.0, 1.0))
+        fall = start + stimulus.WORD_FALL
+        word += VDD * (np.clip((time - rise) / 0.1, 0.0, 1.0) - np.clip((time - fall) / 0.1, 0.0, 1.0))
         if slot:
             step = VDD * np.clip((time - rise - 0.05) / lengths[write.bit], 0.0, 1.0)
             q += step if write.bit else -step
@@ -112,7 +113,8 @@ def test_wdelay_reports_the_slower_write_in_both_orders(tmp_path, monkeypatch, c
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert main(["wdelay"]) == 0
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    lines = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     assert figures["delay_1_ps"] == pytest.approx(900.0 * lengths[1], abs=0.1)
     assert figures["delay_0_ps"] == pytest.approx(900.0 * lengths[0], abs=0.1)
     assert figures["delay_ps"] == pytest.approx(450.0, abs=0.1)
