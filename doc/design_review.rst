@@ -18,6 +18,13 @@ case, its severity, the fix or the reason for none, and the test or run that
 covers it. A cover that does not exist yet is marked as not built, and its
 item stands in signoff/pending.
 
+Rows G1 onward hold the test gaps and silent inputs that a second audit of
+the measurement code found. It planted small changes in scratch copies of
+main one at a time, and these are the changes that passed every test run
+against them, and the garbled inputs that gave a figure instead of failing.
+Each planted change of G1 to G9 was applied again to a copy of the fixed
+tree, and the test named in its row failed on it.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -528,3 +535,114 @@ item stands in signoff/pending.
        0.177 against 0.172).
      - ``cutmargin confirm`` at tt_cold, tt_hot, ss_cold and ff_cold, outside
        the short form.
+   * - G1
+     - measure.crossing_time starting at the second step missed an edge
+       between the first two samples, and every test passed.
+     - medium
+     - A case whose only edge lies between the first two samples, rising
+       and falling.
+     - test_delay.py::test_edge_between_the_first_two_samples.
+   * - G2
+     - The batch N-curve measurement repeated the bench's unit scaling, so
+       SINM scaled by 1e3 instead of 1e6 in batch.py passed, since only the
+       bench's copy was tested.
+     - medium
+     - The batch measurements call the bench's figure functions, so one
+       scaling serves both uses, and the batch measurement is tested against
+       a cubic with SINM and WTI of some 18 and 24 uA.
+     - test_batch.py::test_ncurve_sample_in_millivolts_and_microamps and
+       test_ncurve.py::test_bench_on_cubic.
+   * - G3
+     - The batch write-trip measurement repeated the bench's checks, so
+       dropping its check that the cell starts at Q = 1 passed. It also
+       lacked the bench's check that the sweep starts at VDD.
+     - medium
+     - The batch measurement calls the bench's write-trip function, which
+       holds both checks.
+     - test_batch.py::test_wtrip_sample_not_holding_one_fails and
+       test_wtrip_sample_starting_below_vdd_fails, and
+       test_wtrip.py::test_bench_refuses_cell_not_holding_one.
+   * - G4
+     - characterise could drop a failed mismatch sample without counting
+       it, and its spread then covered fewer samples with no failure shown.
+     - high
+     - One function returns the values of the samples that ran and every
+       failed sample, for characterise and confirm alike, and characterise
+       fails unless the samples that ran and those that failed add up to
+       the count it ran. A test runs characterise on made-up outcomes with
+       two failed samples.
+     - test_batch.py::test_characterise_counts_each_failed_sample and
+       test_sample_figures_return_every_failed_sample.
+   * - G5
+     - The sigma rows of confirm could drop failed mismatch samples before
+       their failure check, and the sigma then came from the rest.
+     - high
+     - The sigma rows take the shared counting function, fail on any failed
+       sample, and fail unless every sample gave both lobes and the margin.
+     - test_confirm.py::test_failed_sample_fails_the_sigma_rows, with the
+       first, the last and two middle samples failed, and
+       test_sigma_rows_take_the_spread_of_every_sample.
+   * - G6
+     - runner.run_batch could keep a sample whose measurement raised as an
+       outcome with no figures and no error, which counted as a sample that
+       ran.
+     - high
+     - A measurement that raises fails its own sample with its message, and
+       one that gives no figure fails too. The other samples of the session
+       keep their figures.
+     - test_runner.py::test_sample_whose_measurement_fails_is_failed_and_the_others_kept.
+   * - G7
+     - tools/testbenches.py starting the write-trip testbench at Q = 0
+       passed, since no test ran the generator.
+     - medium
+     - A test runs the generator into a scratch folder and compares every
+       file it writes with the committed schematics, and checks the
+       write-trip testbench's initial Q = 1 of both cells. The generator's
+       first, dead definition of symbol_pins is removed.
+     - test_testbenches.py::test_generator_writes_the_committed_testbenches
+       and test_write_trip_testbench_starts_at_q_one.
+   * - G8
+     - The wdelay post script reporting the faster of its two writes passed.
+     - high
+     - Waveforms with unequal delays of the write of 0 and of 1, in both
+       orders, through the post script.
+     - test_delay.py::test_wdelay_reports_the_slower_write_in_both_orders.
+   * - G9
+     - A fine shrink that never tried the minimum width passed, because no
+       test reached it through the shrink and the local-minimum test held
+       an area term that never held.
+     - low
+     - The area term is removed, and a model in which the pull-up can reach
+       the minimum width only after the pull-down has shrunk must end at
+       0.42 um.
+     - test_sizer.py::test_fine_shrink_reaches_the_minimum_width and
+       test_sized_cell_meets_goal_and_is_a_local_minimum.
+   * - G10
+     - A yield sample file cut inside its last value or before its last
+       row gave a yield.
+     - medium
+     - The sample file's first row holds its count of samples. The reader
+       fails, naming the file, when the rows differ from the count or the
+       last row has no line end.
+     - test_yields.py::test_sample_file_cut_inside_or_before_its_last_row_fails
+       and test_sample_file_with_a_row_past_its_count_fails.
+   * - G11
+     - A values.csv cut before the last corner of a row gave the worst over
+       the corners left.
+     - medium
+     - Each row of values.csv must hold every corner of its specification
+       row, each once, and the datasheet fails naming the file otherwise.
+       A statistic row gives its corner on two lines and must hold each
+       corner.
+     - test_datasheet.py::test_values_cut_before_the_last_corner_of_a_row_fail
+       and test_values_row_with_a_corner_twice_fails.
+   * - G12
+     - A butterfly sweep that stopped before VDD gave a margin.
+     - medium
+     - The bench and batch butterflies and the DRV scan check that each
+       forward and reverse sweep starts at 0 and ends at its supply within
+       1 uV, and fail naming the file.
+     - test_batch.py::test_snm_sweep_that_stops_before_vdd_fails (1 uV
+       either side of the limit), test_snm_sweep_cut_before_its_last_row_fails,
+       test_snm_sweep_that_starts_above_zero_fails and
+       test_drv_sweep_that_stops_before_its_supply_fails.
