@@ -8,7 +8,6 @@ import math
 import os
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +21,7 @@ from cutmargin.kit import (DEVICES, POLARITY, corner_files, load_corners, mismat
 from cutmargin.measure import read_columns
 from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Params, SizeFit,
                              drain_current, load_corner, save_corner)
+from cutmargin.processes import Pool
 from cutmargin.spice import fill, read_template, run_ngspice
 
 WIDTHS          = (0.42, 0.50, 0.63, 0.84, 1.00, 1.26, 1.68)
@@ -480,7 +480,7 @@ def calibrate_corners(corners, template_path, out=OUTPUT_FOLDER, workers=None, r
             reused.append((corner, cached))
     outcomes, failures = {}, []
     if jobs:
-        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        with Pool(min(workers, len(jobs))) as pool:
             futures = {corner.name: pool.submit(calibrate_corner, corner, template, library,
                                                 out / "run" / corner.name, widths, lengths)
                        for corner in jobs}
@@ -643,7 +643,7 @@ def run_mismatch(template, folder, seed=MISMATCH_SEED, workers=None, widths=WIDT
     """Draws of both device types, one process each, as {device: {(w, l): thresholds}} and seconds."""
     library = model_library()
     workers = workers or os.cpu_count() or 1
-    with ProcessPoolExecutor(max_workers=min(workers, len(DEVICES))) as pool:
+    with Pool(min(workers, len(DEVICES))) as pool:
         futures = [pool.submit(mismatch_device, device, template, library, Path(folder) / device, seed,
                                widths, lengths, count)
                    for device in DEVICES]
@@ -741,7 +741,7 @@ def load_mismatch(path=OUTPUT_FOLDER / MISMATCH_FILE):
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise CutmarginError(f"{path}: no mismatch table; run cutmargin calibrate-mismatch") from None
+        raise CutmarginError(f"{path}: no mismatch table; run make calibrate first") from None
     except json.JSONDecodeError as error:
         raise CutmarginError(f"{path}: garbled mismatch table ({error})") from None
     return MismatchTable(data, path)

@@ -4,11 +4,10 @@
 
 import csv
 import os
-import subprocess
 import time
 from pathlib import Path
 
-from cutmargin import CutmarginError
+from cutmargin import CutmarginError, processes
 from cutmargin.batch import BENCHES, bench_batch, spread
 from cutmargin.cell import read_toml
 from cutmargin.bench import DRV_LOWEST
@@ -25,7 +24,7 @@ def extracted_netlist(cell):
     cells = [entry.get("name") for entry in read_toml(CONFIG).get("cell", [])]
     if cell.name not in cells:
         return None
-    result = subprocess.run(["signoff", "extract", CONFIG, cell.name], capture_output=True, text=True)
+    result = processes.run(["signoff", "extract", CONFIG, cell.name])
     path = Path("build/extracted") / f"{cell.name}.spice"
     if result.returncode != 0 or not path.is_file():
         raise CutmarginError(f"signoff extract of {cell.name} failed: {(result.stdout + result.stderr).strip()}")

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cutmargin import CutmarginError
+from cutmargin import CutmarginError, Interrupted, processes
 from cutmargin.calibrate import add_calibrate_command, load_mismatch
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.kit import load_corners, select_corners
@@ -261,11 +261,16 @@ def main(argv=None):
     add_calibrate_command(sub)
 
     args = parser.parse_args(argv)
+    processes.catch_signals()
     try:
         args.handler(args)
     except CutmarginError as error:
         print(f"cutmargin {args.command}: {error}", file=sys.stderr)
         return 1
+    except Interrupted as stop:
+        print(f"cutmargin {args.command}: stopped by {stop.name}, every worker and ngspice run ended, "
+              "earlier outputs kept", file=sys.stderr)
+        return 128 + stop.number
     return 0
 
 

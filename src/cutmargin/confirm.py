@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cutmargin import CutmarginError
+from cutmargin import CutmarginError, processes
 from cutmargin.kit import model_library
 from cutmargin.spice import WALL_LIMIT
 
@@ -100,7 +100,7 @@ def run_bench(cell_path, netlist, corner, figure, folder):
     arguments = bench_arguments(Path(cell_path).stem, figure)
     command = [sys.executable, "-m", "cutmargin.bench", arguments[0], "--cell", str(cell_path), *arguments[1:]]
     try:
-        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=WALL_LIMIT)
+        result = processes.run(command, env=environment, timeout=WALL_LIMIT)
     except subprocess.TimeoutExpired:
         raise CutmarginError(f"{figure} at {corner.name} still ran after {WALL_LIMIT:g} s") from None
     (folder / "bench.log").write_text(result.stdout + result.stderr)
@@ -168,12 +168,14 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
 def write_table(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    scratch = path.with_name(path.name + ".part")
+    with scratch.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "figure", "predicted", "simulated", "error_pct", "agrees"])
         for row in rows:
             writer.writerow([row.cell, row.corner, row.figure, f"{row.predicted:.3f}",
                              f"{row.simulated:.3f}", f"{100 * row.error:.1f}", "yes" if row.agrees else "no"])
+    scratch.replace(path)
 
 
 # ----------------------------------------------------------------------------

@@ -192,7 +192,7 @@ def load_corner(path):
             tables[name] = DeviceTable(name, entry["temp_c"], fits)
         checks = data["checks"]
     except FileNotFoundError:
-        raise CutmarginError(f"{path}: no calibration; run cutmargin calibrate") from None
+        raise CutmarginError(f"{path}: no calibration; run make calibrate first") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise CutmarginError(f"{path}: garbled calibration ({error})") from None
     for table in tables.values():

@@ -2,17 +2,25 @@
 #  runner.py   batch ngspice sessions over a pool of workers
 # ============================================================================
 
+import multiprocessing
 import os
 import threading
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from cutmargin import CutmarginError
+from cutmargin.processes import Pool
 from cutmargin.spice import run_ngspice
 
 BASE_SEED    = 1000
 SESSION_JOBS = 25
+WATCH        = 0.2
+
+# Queue of a pool worker to the command, which takes the first key of a
+# session each time one more of its jobs has written every output
+_reports = None
 
 
 @dataclass(frozen=True)
@@ -94,6 +102,39 @@ def worker_folder(base, name):
     return Path(base) / f"{name}.{os.getpid()}.{threading.get_ident()}"
 
 
+def _report_to(queue):
+    global _reports
+    _reports = queue
+
+
+@contextmanager
+def reporting(batch, folder):
+    """Report each job of a running session once its outputs exist, where a queue is set."""
+    if _reports is None:
+        yield
+        return
+    names = [[Path(folder) / name.format(stem=stem(job)) for name in job.outputs] for job in batch.jobs]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for path in (path for paths in names for path in paths):
+        path.unlink(missing_ok=True)
+    done = threading.Event()
+
+    def watch():
+        index = 0
+        while index < len(names) and not done.wait(WATCH):
+            while index < len(names) and all(path.is_file() for path in names[index]):
+                _reports.put(batch.jobs[0].key)
+                index += 1
+
+    watcher = threading.Thread(target=watch, daemon=True)
+    watcher.start()
+    try:
+        yield
+    finally:
+        done.set()
+        watcher.join()
+
+
 def run_batch(batch, base):
     """One ngspice session over a batch; any fault in the session fails all its jobs."""
     folder = worker_folder(base, batch.name)
@@ -110,6 +151,12 @@ def run_batch(batch, base):
         except CutmarginError as error:
             outcomes.append(Outcome(job.key, error=str(error)))
     return outcomes
+
+
+def run_reported(batch, base):
+    """run_batch in a pool worker that reports each job as its outputs appear."""
+    with reporting(batch, worker_folder(base, batch.name)):
+        return run_batch(batch, base)
 
 
 # ----------------------------------------------------------------------------
@@ -151,7 +198,8 @@ def run(batches, base, executor=None, workers=None, progress=None):
 
     executor is any object with submit() returning futures, such as a
     concurrent.futures pool or a dask.distributed client. Without one a
-    process pool with one worker per core runs the sessions.
+    process pool with one worker per core runs the sessions, and progress
+    counts each job as its outputs appear rather than when its session ends.
     """
     workers = workers or os.cpu_count() or 1
     sessions = []
@@ -163,22 +211,43 @@ def run(batches, base, executor=None, workers=None, progress=None):
         raise CutmarginError("two jobs of one run share a key")
     Path(base).mkdir(parents=True, exist_ok=True)
     own = executor is None
-    pool = ProcessPoolExecutor(max_workers=workers) if own else check_client(executor)
-    outcomes = {}
+    reports = multiprocessing.SimpleQueue() if own and progress else None
+    pool = Pool(workers, _report_to, (reports,)) if own else check_client(executor)
+    sizes = {session.jobs[0].key: len(session.jobs) for session in sessions}
+    counted = dict.fromkeys(sizes, 0)
+    results = {}
     try:
-        futures = [(session, pool.submit(run_batch, session, str(base))) for session in sessions]
-        for session, future in futures:
-            try:
-                results = future.result()
-            except Exception as error:  # a worker that died yields no figure
-                results = [Outcome(job.key, error=f"session {session.name}: {error}") for job in session.jobs]
-            for outcome in results:
-                outcomes[outcome.key] = outcome
-            if progress:
-                progress(len(session.jobs), sum(outcome.failed for outcome in results))
+        task = run_reported if reports is not None else run_batch
+        pending = {pool.submit(task, session, str(base)): session for session in sessions}
+        while pending:
+            # Futures of another executor, such as dask's, are taken in turn
+            if own:
+                finished, _ = wait(pending, timeout=WATCH, return_when=FIRST_COMPLETED)
+            else:
+                finished = [next(iter(pending))]
+            # Reports are read before the sessions that ended, which sent theirs first
+            while reports is not None and not reports.empty():
+                first = reports.get()
+                if counted[first] < sizes[first]:
+                    counted[first] += 1
+                    progress(1, 0)
+            for future in finished:
+                session = pending.pop(future)
+                try:
+                    found = future.result()
+                except Exception as error:  # a worker that died yields no figure
+                    found = [Outcome(job.key, error=f"session {session.name}: {error}") for job in session.jobs]
+                results[session.jobs[0].key] = found
+                if progress:
+                    first = session.jobs[0].key
+                    progress(sizes[first] - counted[first], sum(outcome.failed for outcome in found))
     finally:
         if own:
-            pool.shutdown()
+            pool.shutdown(cancel_futures=True)
+    outcomes = {}
+    for session in sessions:
+        for outcome in results[session.jobs[0].key]:
+            outcomes[outcome.key] = outcome
     return outcomes
 
 
