@@ -21,6 +21,7 @@ from cutmargin.kit import (DEVICES, POLARITY, corner_files, load_corners, mismat
 from cutmargin.measure import read_columns
 from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Params, SizeFit,
                              drain_current, load_corner, save_corner)
+from cutmargin.preflight import check_run
 from cutmargin.processes import Pool
 from cutmargin.spice import fill, read_template, run_ngspice
 
@@ -809,12 +810,14 @@ def calibrate_command(args):
     corners = load_corners(args.limits)
     if args.corners:
         corners = select_corners(corners, [name.strip() for name in args.corners.split(",") if name.strip()])
+    check_run([_output(args)])
     calibrate_corners(corners, args.deck, out=_output(args), workers=args.workers, reuse=args.reuse,
                       limits_path=args.limits)
     return 0
 
 
 def mismatch_command(args):
+    check_run([_output(args)])
     calibrate_mismatch(args.deck, out=_output(args), workers=args.workers, reuse=args.reuse)
     return 0
 

@@ -6,17 +6,43 @@ import argparse
 import sys
 from pathlib import Path
 
-from cutmargin import CutmarginError, Interrupted, processes
+from cutmargin import CutmarginError, processes
 from cutmargin.calibrate import add_calibrate_command, load_mismatch
-from cutmargin.cell import load_cell, load_sizing
+from cutmargin.cell import load_cell, load_sizing, read_toml
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
+from cutmargin.preflight import check_run, writable
 from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
 
 LIMITS        = Path("signoff/cm10t.limits.toml")
 CROSSINGS     = Path("signoff/cm10t_crossings.toml")
 CALIBRATION   = Path("build/calib")
 SHORT_CORNERS = ("tt", "ss_hot", "ff_hot")
+
+
+# ----------------------------------------------------------------------------
+#  Arguments
+# ----------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose error is one line, without the usage."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def whole(least, other=None):
+    """Type of a whole-number option of least or more, or the single other value."""
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            value = None
+        if value is None or (value < least and value != other):
+            also = f" or {other}" if other is not None else ""
+            raise argparse.ArgumentTypeError(f"needs a whole number of {least} or more{also}, not '{text}'")
+        return value
+    return parse
 
 
 # ----------------------------------------------------------------------------
@@ -36,6 +62,13 @@ class Models:
             self._tables[corner] = load_corner(self.folder / f"{corner}.json")[1]
         return self._tables[corner]
 
+    def check(self, corners, mismatch):
+        """Read every table a run will need, so that a missing calibration stops it before any simulation."""
+        for corner in corners:
+            self.tables(corner.name)
+        if mismatch and self._mismatch is None:
+            self._mismatch = load_mismatch(self.folder / "mismatch.json")
+
     def sigma_vt(self, device, w, l):
         """sigma(Vt) in V; the mismatch table keeps mV."""
         if self._mismatch is None:
@@ -43,9 +76,15 @@ class Models:
         return 1e-3 * self._mismatch.sigma_vt(device, w, l)
 
 
-def predictor(cell, folder=CALIBRATION):
+def predictor(cell, folder=CALIBRATION, corners=(), mismatch=False):
     models = Models(folder)
+    models.check(corners, mismatch)
     return Predictor(cell, models.tables, models.sigma_vt)
+
+
+def laid_out(cell):
+    from cutmargin.characterise import CONFIG
+    return cell.name in [entry.get("name") for entry in read_toml(CONFIG).get("cell", [])]
 
 
 # ----------------------------------------------------------------------------
@@ -57,6 +96,7 @@ def command_size(args):
     spec = Path(args.spec or f"specs/{args.cell}.toml")
     out = Path(args.out or f"sizing/{args.cell}.toml")
     targets = load_spec(spec, cell, load_corners(LIMITS))
+    writable(out.parent)
     sizes, worst, evaluated = size(cell, targets, predictor(cell, args.calibration))
     write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst))
     print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated")
@@ -95,15 +135,16 @@ def command_confirm(args):
     unknown = [figure for figure in figures if figure not in BENCHES]
     if unknown:
         raise CutmarginError(f"no bench gives {unknown[0]}; known are {', '.join(BENCHES)}")
-    model = predictor(cell, args.calibration)
+    typical = select_corners(load_corners(LIMITS), ["tt"])
+    model = predictor(cell, args.calibration, corners + typical, mismatch=args.samples > 0)
+    check_run([Path("build/confirm") / args.cell])
     rows = confirm(cell, cell_path, netlist, sizes, corners, figures, model,
                    Path("build/confirm") / args.cell, args.workers)
     if args.samples:
         from cutmargin.confirm import SIGMA_BENCHES, sigma_rows
         from cutmargin.runner import Progress
-        typical = select_corners(load_corners(LIMITS), ["tt"])[0]
         with Progress(args.samples * len(SIGMA_BENCHES), f"{args.cell} mismatch at tt") as progress:
-            rows += sigma_rows(cell, netlist, sizes, model, typical, args.samples,
+            rows += sigma_rows(cell, netlist, sizes, model, typical[0], args.samples,
                                Path("build/confirm") / args.cell / "mismatch", workers=args.workers,
                                progress=progress)
     table = Path("build/confirm") / f"{args.cell}.csv"
@@ -123,12 +164,13 @@ def command_confirm(args):
 def command_characterise(args):
     from cutmargin.characterise import characterise, extracted_netlist, write_rows
     cell = load_cell(Path("cells") / f"{args.cell}.toml")
-    netlist = extracted_netlist(cell) or Path("build/netlist") / f"{args.cell}.spice"
-    if not netlist.is_file():
-        raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
     corners = load_corners(LIMITS)
     if args.corners:
         corners = select_corners(corners, args.corners.split(","))
+    check_run([Path("build/characterise") / args.cell], ("ngspice", "signoff") if laid_out(cell) else ("ngspice",))
+    netlist = extracted_netlist(cell) or Path("build/netlist") / f"{args.cell}.spice"
+    if not netlist.is_file():
+        raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
     rows = characterise(cell, netlist, corners, Path("build/characterise") / args.cell, args.samples,
                         workers=args.workers)
     table = Path("build/characterise") / f"{args.cell}.csv"
@@ -155,13 +197,12 @@ def command_yield(args):
     from cutmargin.batch import bench_batch
     from cutmargin.bench import DRV_LOWEST
     from cutmargin.characterise import drv_window, extracted_netlist
-    from cutmargin.cell import read_toml
     from cutmargin.runner import Progress, run
     from cutmargin.yields import window_edges, write_samples, yield_figures
     cell = load_cell(Path("cells") / "cm10t.toml")
     rows = {row["name"]: row for row in read_toml(LIMITS).get("spec", [])}
     if args.row not in rows:
-        raise CutmarginError(f"{LIMITS}: no row {args.row}")
+        raise CutmarginError(f"{LIMITS}: no row {args.row}; the rows are {', '.join(rows)}")
     row = rows[args.row]
     if row["figure"] not in YIELD_FIGURES:
         raise CutmarginError(f"row {args.row} has figure {row['figure']}, which no yield run measures")
@@ -169,8 +210,9 @@ def command_yield(args):
     bound = "min" if "min" in row else "max"
     corners = load_corners(LIMITS) + load_corners(CROSSINGS)
     corner = select_corners(corners, [args.corner])[0]
-    netlist = extracted_netlist(cell)
     folder = Path("build/yield") / f"{args.row}_{corner.name}"
+    check_run([folder], ("ngspice", "signoff"))
+    netlist = extracted_netlist(cell)
     seeds = [args.seed + k for k in range(args.samples)]
     window = None
     if bench == "drv":
@@ -210,7 +252,7 @@ def command_yield(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cutmargin")
+    parser = Parser(prog="cutmargin")
     parser.add_argument("--calibration", default=str(CALIBRATION), help="folder of the calibration")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -230,18 +272,18 @@ def main(argv=None):
     confirming.add_argument("cell")
     confirming.add_argument("--corners", default="",
                             help="corners to run, every corner of the specification by default")
-    confirming.add_argument("--samples", type=int, default=200,
+    confirming.add_argument("--samples", type=whole(2, 0), default=200,
                             help="mismatch samples of the sigma comparison at tt, 0 for none")
     confirming.add_argument("--figures", default="hsnm_mv,rsnm_mv,drv_mv,wti_ua")
     confirming.add_argument("--pending", help="check the misses against this pending list")
-    confirming.add_argument("--workers", type=int, help="benches run at once, default the core count")
+    confirming.add_argument("--workers", type=whole(1), help="benches run at once, default the core count")
     confirming.set_defaults(handler=command_confirm)
 
     characterising = sub.add_parser("characterise", help="every bench at every corner with mismatch samples")
     characterising.add_argument("cell")
     characterising.add_argument("--corners", default="", help="corners to run, all by default")
-    characterising.add_argument("--samples", type=int, default=40, help="mismatch samples at each corner")
-    characterising.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
+    characterising.add_argument("--samples", type=whole(2), default=40, help="mismatch samples at each corner")
+    characterising.add_argument("--workers", type=whole(1), help="ngspice sessions at once, default the core count")
     characterising.set_defaults(handler=command_characterise)
 
     sheet = sub.add_parser("datasheet", help="doc/datasheet.rst and its plots from the sign-off and confirm runs")
@@ -253,25 +295,15 @@ def main(argv=None):
     yielding = sub.add_parser("yield", help="mismatch yield of a specification row at one corner")
     yielding.add_argument("row", help="row of the specification, such as rsnm_worst")
     yielding.add_argument("--corner", required=True, help="a corner of the specification or of the crossings")
-    yielding.add_argument("--samples", type=int, default=1000)
+    yielding.add_argument("--samples", type=whole(2), default=1000)
     yielding.add_argument("--seed", type=int, default=1000, help="seed of the first sample")
-    yielding.add_argument("--workers", type=int, help="ngspice sessions at once, default the core count")
+    yielding.add_argument("--workers", type=whole(1), help="ngspice sessions at once, default the core count")
     yielding.set_defaults(handler=command_yield)
 
     add_calibrate_command(sub)
 
     args = parser.parse_args(argv)
-    processes.catch_signals()
-    try:
-        args.handler(args)
-    except CutmarginError as error:
-        print(f"cutmargin {args.command}: {error}", file=sys.stderr)
-        return 1
-    except Interrupted as stop:
-        print(f"cutmargin {args.command}: stopped by {stop.name}, every worker and ngspice run ended, "
-              "earlier outputs kept", file=sys.stderr)
-        return 128 + stop.number
-    return 0
+    return processes.command(f"cutmargin {args.command}", lambda: args.handler(args))
 
 
 if __name__ == "__main__":

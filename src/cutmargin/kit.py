@@ -88,6 +88,19 @@ def pdk_root():
     return Path(root)
 
 
+def check_kit(name):
+    """A kit named by an input file must be on this machine and be the one cutmargin runs on."""
+    if not isinstance(name, str) or not re.fullmatch(r"[\w.-]+", name) or name in (".", ".."):
+        raise CutmarginError(f"kit {name!r} is no kit name")
+    root = pdk_root()
+    if name != PDK:
+        if (root / name).is_dir():
+            raise CutmarginError(f"kit {name} is on this machine, but cutmargin runs on {PDK} alone")
+        present = sorted(entry.name for entry in root.iterdir() if entry.is_dir())
+        raise CutmarginError(f"kit {name} is not on this machine; PDK_ROOT {root} holds {', '.join(present)}")
+    return name
+
+
 def _kit_file(relative, root=None):
     path = (root or pdk_root()) / PDK / relative
     if not path.is_file():

@@ -6,6 +6,7 @@ import multiprocessing.context
 import os
 import signal
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -31,9 +32,20 @@ _spawning  = False
 # ----------------------------------------------------------------------------
 
 def catch_signals():
-    """SIGINT and SIGTERM end every group and raise Interrupted in the main thread."""
-    for number in SIGNALS:
-        signal.signal(number, _on_signal)
+    """SIGINT and SIGTERM end every group and raise Interrupted in the main thread.
+
+    Returns the handlers they had, for release_signals.
+    """
+    return {number: signal.signal(number, _on_signal) for number in SIGNALS}
+
+
+def release_signals(handlers):
+    """Put back the handlers and forget a stop, so that a later command starts afresh."""
+    global _stopping, _deferred
+    for number, handler in handlers.items():
+        signal.signal(number, handler)
+    with _lock:
+        _stopping, _deferred = None, None
 
 
 def _on_signal(number, frame):
@@ -110,6 +122,31 @@ def _started(start):
 def _finished(group):
     with _lock:
         _groups.discard(group)
+
+
+def command(name, action):
+    """Run action() as the command name and return its exit status.
+
+    A CutmarginError, an I/O error or a stop by signal ends the command with
+    one line on stderr and a non-zero status, the signal's being 128 plus
+    its number as a shell gives it.
+    """
+    handlers = catch_signals()
+    try:
+        action()
+    except CutmarginError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    except Interrupted as stopped:
+        print(f"{name}: stopped by {stopped.name}, every worker and ngspice run ended, earlier outputs kept",
+              file=sys.stderr)
+        return 128 + stopped.number
+    finally:
+        release_signals(handlers)
+    return 0
 
 
 # ----------------------------------------------------------------------------

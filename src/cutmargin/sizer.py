@@ -11,7 +11,7 @@ from pathlib import Path
 from cutmargin import CutmarginError
 from cutmargin import equations
 from cutmargin.cell import read_toml
-from cutmargin.kit import select_corners
+from cutmargin.kit import check_kit, select_corners
 from cutmargin.measure import MeasureError
 
 GROUPS         = ("pull_up", "pull_down", "read_access", "write_access")
@@ -44,9 +44,21 @@ class Target:
 #  Specification
 # ----------------------------------------------------------------------------
 
+SPEC_KEYS   = ("cell", "kit", "targets")
+TARGET_KEYS = ("min", "max", "guard", "corners")
+
+
 def load_spec(path, cell, corners):
     path = Path(path)
     data = read_toml(path, "spec")
+    unknown = [key for key in data if key not in SPEC_KEYS]
+    if unknown:
+        raise CutmarginError(f"{path}: unknown key '{unknown[0]}'; known are {', '.join(SPEC_KEYS)}")
+    if "kit" in data:
+        try:
+            check_kit(data["kit"])
+        except CutmarginError as error:
+            raise CutmarginError(f"{path}: {error}") from None
     if data.get("cell") != cell.name:
         raise CutmarginError(f"{path}: the spec is for '{data.get('cell')}', not {cell.name}")
     entries = data.get("targets")
@@ -56,6 +68,12 @@ def load_spec(path, cell, corners):
     for figure, entry in entries.items():
         if figure not in FIGURES:
             raise CutmarginError(f"{path}: unknown figure '{figure}'; known are {', '.join(FIGURES)}")
+        if not isinstance(entry, dict):
+            raise CutmarginError(f"{path}: target {figure} is no table")
+        unknown = [key for key in entry if key not in TARGET_KEYS]
+        if unknown:
+            raise CutmarginError(f"{path}: target {figure} has an unknown key '{unknown[0]}'; "
+                                 f"known are {', '.join(TARGET_KEYS)}")
         bounds = [key for key in ("min", "max") if key in entry]
         if len(bounds) != 1:
             raise CutmarginError(f"{path}: target {figure} needs one of min or max")
@@ -63,6 +81,8 @@ def load_spec(path, cell, corners):
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (limit, guard)) \
                 or guard < 0:
             raise CutmarginError(f"{path}: target {figure} needs a number and a guard of 0 or more")
+        if limit <= 0:
+            raise CutmarginError(f"{path}: target {figure} is {limit:g}, and a margin target must be above 0")
         names = entry.get("corners", [corner.name for corner in corners])
         try:
             chosen = tuple(select_corners(corners, names))
