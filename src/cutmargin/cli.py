@@ -82,6 +82,15 @@ def predictor(cell, folder=CALIBRATION, corners=(), mismatch=False):
     return Predictor(cell, models.tables, models.sigma_vt)
 
 
+def check_copy():
+    """Refuse to run from the project's root with a copy of cutmargin other than the clone's own."""
+    own = Path(__file__).resolve().parent
+    clone = Path("src") / "cutmargin"
+    if (clone / "cli.py").is_file() and clone.resolve() != own:
+        raise CutmarginError(f"this cutmargin is the copy in {own}, not the clone's {clone}; "
+                             "run make install and use .venv/bin/cutmargin")
+
+
 def laid_out(cell):
     from cutmargin.characterise import CONFIG
     return cell.name in [entry.get("name") for entry in read_toml(CONFIG).get("cell", [])]
@@ -303,7 +312,10 @@ def main(argv=None):
     add_calibrate_command(sub)
 
     args = parser.parse_args(argv)
-    return processes.command(f"cutmargin {args.command}", lambda: args.handler(args))
+    def action():
+        check_copy()
+        args.handler(args)
+    return processes.command(f"cutmargin {args.command}", action)
 
 
 if __name__ == "__main__":
