@@ -2,7 +2,6 @@
 #  benchmark.py   batched sessions against one process a sample
 # ============================================================================
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -30,7 +29,7 @@ def timed(batches, folder, workers):
 
 
 def measure():
-    workers = os.cpu_count() or 1
+    workers = processes.cores()
     cell = load_cell(ROOT / "cells" / "cm10t.toml")
     folder = ROOT / "build" / "benchmark"
     netlist = ROOT / "build/netlist/cm10t.spice"

@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import time
 from dataclasses import dataclass
@@ -22,7 +21,7 @@ from cutmargin.measure import read_columns
 from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Params, SizeFit,
                              drain_current, load_corner, save_corner)
 from cutmargin.preflight import check_run
-from cutmargin.processes import Pool
+from cutmargin.processes import Pool, cores
 from cutmargin.spice import fill, read_template, run_ngspice
 
 WIDTHS          = (0.42, 0.50, 0.63, 0.84, 1.00, 1.26, 1.68)
@@ -468,7 +467,7 @@ def calibrate_corners(corners, template_path, out=OUTPUT_FOLDER, workers=None, r
     out = Path(out)
     template = read_template(template_path)
     library = model_library()
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     start = time.perf_counter()
     jobs, reused = [], []
     for corner in corners:
@@ -643,7 +642,7 @@ def run_mismatch(template, folder, seed=MISMATCH_SEED, workers=None, widths=WIDT
                  count=MISMATCH_COUNT):
     """Draws of both device types, one process each, as {device: {(w, l): thresholds}} and seconds."""
     library = model_library()
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with Pool(min(workers, len(DEVICES))) as pool:
         futures = [pool.submit(mismatch_device, device, template, library, Path(folder) / device, seed,
                                widths, lengths, count)

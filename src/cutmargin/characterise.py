@@ -3,11 +3,11 @@
 # ============================================================================
 
 import csv
-import os
 import time
 from pathlib import Path
 
 from cutmargin import CutmarginError, processes
+from cutmargin.processes import cores
 from cutmargin.batch import BENCHES, bench_batch, spread
 from cutmargin.cell import read_toml
 from cutmargin.bench import DRV_LOWEST
@@ -73,7 +73,7 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
     total = sum(len(batch.jobs) for batch in batches)
     with Progress(total, f"{cell.name} characterise") as progress:
         sampled = run(batches, folder / "run", executor=executor, workers=workers, progress=progress)
-    workers_used = workers or os.cpu_count() or 1
+    workers_used = workers or cores()
     processes = len(nominal) + sum(len(split(batch.jobs, workers_used)) for batch in batches)
     rows = []
     for corner in corners:

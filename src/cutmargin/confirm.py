@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cutmargin import CutmarginError, processes
+from cutmargin.processes import cores
 from cutmargin.kit import model_library
 from cutmargin.spice import WALL_LIMIT
 
@@ -115,7 +116,7 @@ def run_bench(cell_path, netlist, corner, figure, folder):
 def confirm(cell, cell_path, netlist, sizes, corners, figures, predictor, folder, workers=None):
     """Predicted and simulated value of each figure at each corner."""
     jobs = [(corner, figure) for corner in corners for figure in figures]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         simulated = list(pool.map(
             lambda job: run_bench(cell_path, netlist, job[0], job[1],

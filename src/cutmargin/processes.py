@@ -27,6 +27,11 @@ _deferred  = None
 _spawning  = False
 
 
+def cores():
+    """Cores this process may run on, which taskset limits."""
+    return len(os.sched_getaffinity(0))
+
+
 # ----------------------------------------------------------------------------
 #  Signals
 # ----------------------------------------------------------------------------

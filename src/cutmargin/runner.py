@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cutmargin import CutmarginError
-from cutmargin.processes import Pool
+from cutmargin.processes import Pool, cores
 from cutmargin.spice import run_ngspice
 
 BASE_SEED    = 1000
@@ -201,7 +201,7 @@ def run(batches, base, executor=None, workers=None, progress=None):
     process pool with one worker per core runs the sessions, and progress
     counts each job as its outputs appear rather than when its session ends.
     """
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     sessions = []
     for batch in batches:
         for index, chunk in enumerate(split(batch.jobs, workers)):
