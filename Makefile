@@ -3,8 +3,11 @@
 # ============================================================================
 
 PYTHON    ?= python3
+VENV      ?= .venv
+TOOL       = $(VENV)/bin/python
 PDK       ?= sky130A
-CUTMARGIN  = PYTHONPATH=src $(PYTHON) -m cutmargin.cli
+CUTMARGIN  = $(VENV)/bin/cutmargin
+JOBS      ?= $(shell nproc)
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
@@ -24,11 +27,20 @@ check-env:
 #  Package
 # ----------------------------------------------------------------------------
 
-install: build/installed.stamp
+# The package goes into a virtual environment of the clone as an editable
+# install, so that its cutmargin always runs this clone's source. The
+# environment sees the packages of the interpreter it is made from, and pip
+# fetches from the package registry only what those lack.
+install: $(VENV)/installed.stamp
 
-build/installed.stamp: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
-	@mkdir -p build && touch $@
+$(VENV)/installed.stamp: pyproject.toml
+	test -x $(TOOL) || $(PYTHON) -m venv --system-site-packages $(VENV)
+	$(TOOL) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
+	@touch $@
+
+# signoff runs the benches with the python3 first on PATH, which must be the
+# environment's.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # ----------------------------------------------------------------------------
 #  Views
@@ -68,8 +80,8 @@ benches: $(BENCH_DECKS) $(CELL_BENCH_DECKS)
 
 .SECONDARY: build/xschem/cm10t.sizes.tcl build/xschem/cm6t.sizes.tcl
 
-build/xschem/%.sizes.tcl: sizing/%.toml tools/sizes_tcl.py
-	$(PYTHON) tools/sizes_tcl.py $< $@
+build/xschem/%.sizes.tcl: sizing/%.toml tools/sizes_tcl.py | install
+	$(TOOL) tools/sizes_tcl.py $< $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/%.sizes.tcl | check-env
 	@mkdir -p $(@D) build/xschem $(HOME)/.xschem
@@ -85,8 +97,8 @@ build/gds/cm10t.gds build/lef/cm10t.lef &: layout/cm10t.tcl sizing/cm10t.toml | 
 	@mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cm10t.tcl
 
-$(ARRAY_GENERATED) &: tools/array_netlist.py xschem/cm10t.sym
-	$(PYTHON) tools/array_netlist.py build/xschem/arrays xschem/cm10t.sym
+$(ARRAY_GENERATED) &: tools/array_netlist.py xschem/cm10t.sym | install
+	$(TOOL) tools/array_netlist.py build/xschem/arrays xschem/cm10t.sym
 
 # The arrays take the cm10t subcircuit from xschem/, so that folder joins the
 # symbol path after the kit's rcfile has set it.
@@ -103,8 +115,8 @@ $(ARRAY_NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/cm10t
 
 $(BENCH_GENERATED) &: tools/testbenches.py src/cutmargin/stimulus.py src/cutmargin/pattern.py \
                       xschem/cm10t.sch xschem/cm10t.sym $(ARRAYS:%=xschem/%.sym) \
-                      $(ARRAYS:%=benches/patterns/%.pattern)
-	$(PYTHON) tools/testbenches.py build/xschem/generated
+                      $(ARRAYS:%=benches/patterns/%.pattern) | install
+	$(TOOL) tools/testbenches.py build/xschem/generated
 
 $(BENCH_GENERATED): src/cutmargin/bench.py cells/cm10t.toml cells/cm6t.toml xschem/cm6t.sch xschem/cm6t.sym
 
@@ -174,7 +186,7 @@ confirm: build/calib/calibrated.stamp netlist benches
 # Wall times of 200 mismatch samples batched in sessions and run one process
 # a sample, on the same cores; a measurement, never a test.
 benchmark: install netlist benches
-	$(PYTHON) tools/benchmark.py
+	$(TOOL) tools/benchmark.py
 
 confirm-full: build/calib/calibrated.stamp netlist benches
 	$(CUTMARGIN) confirm cm6t --samples 200 --pending signoff/pending
@@ -184,8 +196,9 @@ confirm-full: build/calib/calibrated.stamp netlist benches
 #  Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# nproc counts the cores that taskset leaves to make, so signoff uses no more.
 signoff: install views
-	signoff run signoff/cm10t.toml
+	signoff run -j $(JOBS) signoff/cm10t.toml
 
 # The full array's pattern run takes about half an hour a corner, so it runs
 # outside CI; doc/reports/pattern16.rst records it. signoff sim empties its
@@ -202,8 +215,8 @@ characterise-all: build/calib/calibrated.stamp views
 # The shortest bench of each block at the crossing corners, outside CI, and
 # doc/reports/crossings.rst from those runs.
 crossings: install views
-	$(PYTHON) tools/crossings.py run
-	$(PYTHON) tools/crossings.py report $$(git rev-parse --short HEAD)
+	$(TOOL) tools/crossings.py run
+	$(TOOL) tools/crossings.py report $$(git rev-parse --short HEAD)
 
 # Mismatch yields at the worst corner of each row, the skewed corners
 # included, and their histograms; outside CI, recorded in doc/reports/yield.rst.
@@ -211,7 +224,7 @@ yield: install views
 	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --samples 1000
 	$(CUTMARGIN) yield wti_worst --corner sf_cold --samples 1000
 	$(CUTMARGIN) yield drv_ss_hot --corner ss_hot --samples 200
-	$(PYTHON) tools/yield_plots.py
+	$(TOOL) tools/yield_plots.py
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.
@@ -228,8 +241,9 @@ datasheet: install
 datasheet-check: install
 	$(CUTMARGIN) datasheet --check
 
-test: install benches
-	$(PYTHON) -m pytest -q tests
+# The signal and input tests run the commands on the built views.
+test: install views
+	$(TOOL) -m pytest -q tests
 
 clean:
 	rm -rf build
