@@ -9,11 +9,19 @@ A fresh machine needs two commands, run from the project's root.
     make
     make test
 
-`make` installs the Python package, builds every netlist, layout and LEF from source, and runs the sign-off of cm10t. `make test` runs the project's own tests with pytest. `make characterise` prints the write-trip and N-curve figures of the extracted cell at every corner, which no specification row gates.
+`make` first makes a virtual environment in .venv and installs the `cutmargin` package into it as an editable install, so that the environment's `cutmargin` always runs this clone's source. The environment takes the Python packages that the interpreter already has and fetches the rest (numpy, scipy, matplotlib, rich, tomli-w, pytest and dask) from the Python package registry, so the first `make` needs access to that registry. Run `. .venv/bin/activate` to put the environment first on PATH before typing `cutmargin` by hand. A `cutmargin` started in the project's root stops with a one-line error when it is any other copy, such as an older one installed for the whole machine.
+
+`make` then builds every netlist, layout and LEF from source and runs `signoff run signoff/cm10t.toml` on every core that it may use. The times of whole `make` runs on a fresh clone on 2 and on 8 cores, each with the run that measured it, are listed below.
+
+CI_TIMES
+
+`taskset -c 0,1 make` keeps make and everything it starts on cores 0 and 1. signoff then takes its core count from nproc, which counts only those cores, and each `cutmargin` command starts one worker for each of those cores unless its --workers option sets another count.
+
+`make test` builds the views and runs the project's own tests with pytest. `make characterise` prints the write-trip and N-curve figures of the extracted cell at every corner, which no specification row gates.
 
 ## 2 Tools
 
-The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the folder that holds sky130A.
+The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the folder that holds sky130A. `signoff` is not part of this project. It comes with the machine, installed in /opt/signoff with its command in /usr/local/bin, and `signoff help` describes it.
 
 | tool | used for |
 |---|---|
@@ -24,7 +32,7 @@ The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the
 | ngspice | every simulation |
 | klayout | DRC, called by signoff |
 | iverilog, vvp | Icarus Verilog, for the tests of the behavioural model |
-| python3 | Python 3.11 with pip, for the `cutmargin` package |
+| python3 | Python 3.11 with pip and venv, for the `cutmargin` package |
 
 ## 3 Sign-off
 
@@ -32,7 +40,7 @@ The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the
 
 ## 4 Sizing tool
 
-The `cutmargin` commands are listed below. Each runs from the project's root, and the Makefile targets in the last column run them for both cells.
+The `cutmargin` commands are listed below. Each runs from the project's root, and the Makefile targets in the last column run them for both cells. `cutmargin size`, `predict` and `confirm` read the calibration in build/calib, so `make calibrate` must run first. Their Makefile targets run it themselves, and without it these commands stop with a one-line error that names the missing file.
 
 | command | action | target |
 |---|---|---|
@@ -45,6 +53,8 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin yield ROW --corner C | mismatch yield of one specification row at one corner, into build/yield | make yield |
 | cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
 | cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
+
+A command that simulates checks its input, the kit under `PDK_ROOT`, the tools it needs on PATH and its output folder before the first simulation, and stops with a one-line error where any of them is wrong. A specification may name its kit with the key kit, which must be sky130A. On SIGINT (Ctrl-C) or SIGTERM, calibrate, calibrate-mismatch, confirm, characterise, yield and `make benchmark` end every worker and ngspice run that they started, keep the outputs of earlier runs, and exit with 128 plus the signal's number after a one-line message.
 
 ## 5 Folders
 
