@@ -528,3 +528,121 @@ item stands in signoff/pending.
        0.177 against 0.172).
      - ``cutmargin confirm`` at tt_cold, tt_hot, ss_cold and ff_cold, outside
        the short form.
+   * - I1
+     - SIGTERM to a ``cutmargin yield`` run of 200 samples on 2 workers
+       ended the main process with exit 143, while both pool workers,
+       adopted by init, went on starting ngspice sessions at full load.
+     - high
+     - Each pool worker and each tool that a command starts leads a process
+       group of its own, which its ngspice runs join. On SIGINT or SIGTERM
+       calibrate, calibrate-mismatch, confirm, characterise, yield and the
+       benchmark kill every such group, wait until none of its processes
+       runs, keep the earlier outputs and exit with 128 plus the signal's
+       number after a one-line message.
+     - test_interrupts.py::test_signal_ends_every_child, which signals each
+       of the six commands once ngspice runs and finds no process of the
+       command's session left and the earlier output unchanged.
+   * - I2
+     - SIGINT did not stop a yield run. The pool waited for all 200 queued
+       samples, then the run ended in a bare KeyboardInterrupt traceback and
+       wrote nothing.
+     - high
+     - SIGINT takes the same path as SIGTERM, and the sessions still queued
+       are cancelled.
+     - test_interrupts.py::test_signal_ends_every_child with SIGINT.
+   * - I3
+     - The progress bar of a yield run stayed at 0/200 until a whole
+       session of 25 samples returned.
+     - low
+     - Each pool worker reports a sample as soon as its outputs exist, and
+       the bar counts samples.
+     - test_interrupts.py::test_progress_counts_samples_as_they_end.
+   * - I4
+     - With ``signoff`` missing from PATH, characterise ended in a Python
+       traceback.
+     - medium
+     - characterise and yield check before any run that ngspice is on
+       PATH, and signoff too where the cell is laid out, and stop with a
+       one-line error that names the tool.
+     - test_inputs.py::test_characterise_without_signoff_fails_before_any_run,
+       test_cell_without_layout_needs_no_signoff and
+       test_missing_ngspice_fails.
+   * - I5
+     - With PDK_ROOT at a folder without sky130A, characterise sent the user
+       to a Magic log.
+     - medium
+     - Every command that simulates checks for sky130A under PDK_ROOT before
+       any run.
+     - test_inputs.py::test_kit_root_without_the_kit_fails_before_any_run
+       (characterise, yield and calibrate).
+   * - I6
+     - The message of an unknown row of ``cutmargin yield`` did not say
+       which rows exist.
+     - low
+     - The message lists the rows of the specification.
+     - test_inputs.py::test_unknown_row_lists_the_rows.
+   * - I7
+     - A spec that named its kit as nokit was read with the key ignored, and
+       a sizing file was written.
+     - medium
+     - An unknown key of a spec or of a target is an error. A named kit must
+       be a folder under PDK_ROOT and be sky130A, the kit that cutmargin is
+       calibrated on.
+     - test_inputs.py::test_spec_of_a_made_up_kit_writes_nothing,
+       test_kit_on_the_machine_but_not_in_use_fails,
+       test_kit_that_is_no_name_fails, test_unknown_key_of_a_spec_fails,
+       test_unknown_key_of_a_target_fails and
+       test_spec_of_the_kit_in_use_is_read.
+   * - I8
+     - A margin target of zero or less was accepted.
+     - medium
+     - A target must be above 0.
+     - test_inputs.py::test_target_of_zero_or_less_fails,
+       test_target_just_above_zero_is_read and
+       test_size_with_a_zero_target_writes_nothing.
+   * - I9
+     - ``cutmargin yield --samples 0`` or ``-5`` overwrote the previous
+       yield table with a file that held only its header.
+     - high
+     - The argument parser refuses, in one line, a sample count below 2 for
+       yield and characterise, below 2 and above 0 for confirm, and a
+       worker count below 1.
+     - test_inputs.py::test_yield_refuses_a_sample_count,
+       test_counts_just_past_each_limit and
+       test_commands_refuse_no_workers.
+   * - I10
+     - ``cutmargin characterise --samples -5`` simulated for 71 s before it
+       failed.
+     - medium
+     - The fix of I9.
+     - test_inputs.py::test_characterise_refuses_a_negative_sample_count.
+   * - I11
+     - An output folder that could not be written ended the command in a
+       traceback.
+     - medium
+     - Each command makes its output folder and writes a scratch file in it
+       before any run, and an I/O error later in a run ends the command with
+       one line.
+     - test_inputs.py::test_folder_at_or_below_a_file_fails,
+       test_writable_folder_is_made,
+       test_size_into_an_unwritable_folder_fails,
+       test_calibrate_into_an_unwritable_folder_fails and
+       test_yield_into_an_unwritable_folder_fails.
+   * - I12
+     - ``cutmargin confirm`` ran every bench before it read the calibration,
+       so a missing calibration failed only at the end of the run.
+     - low
+     - confirm reads the tables of each corner, and the mismatch table where
+       it draws samples, before the first bench.
+     - test_inputs.py::test_confirm_without_calibration_fails_before_any_run
+       and test_confirm_sigma_rows_need_the_mismatch_table.
+   * - I13
+     - ``make install`` put a copy of the package into the interpreter, and
+       a ``cutmargin`` typed later ran that copy silently after the clone
+       had changed.
+     - medium
+     - ``make install`` makes .venv with an editable install of the clone,
+       and a ``cutmargin`` started in a clone's root stops with a one-line
+       error when it is another copy.
+     - test_inputs.py::test_copy_other_than_the_clone_s_fails and
+       test_copy_of_the_clone_runs.
