@@ -45,19 +45,20 @@ def catch_signals():
 
 
 def release_signals(handlers):
-    """Put back the handlers and forget a stop, so that a later command starts afresh."""
+    """Put back the handlers and forget a stop and its groups, so that a later command starts afresh."""
     global _stopping, _deferred
     for number, handler in handlers.items():
         signal.signal(number, handler)
     with _lock:
         _stopping, _deferred = None, None
+        _groups.clear()
 
 
 def _on_signal(number, frame):
     global _deferred
-    # The main thread is between starting a process and recording its group,
-    # so the stop waits until the group is recorded.
     if _spawning:
+        # The main thread is between starting a process and recording its
+        # group, so the stop waits until the group is recorded.
         _deferred = number
         return
     stop(number)
