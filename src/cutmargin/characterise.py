@@ -3,12 +3,11 @@
 # ============================================================================
 
 import csv
-import os
-import subprocess
 import time
 from pathlib import Path
 
-from cutmargin import CutmarginError
+from cutmargin import CutmarginError, processes
+from cutmargin.processes import cores
 from cutmargin.batch import BENCHES, bench_batch, sample_figures, spread
 from cutmargin.cell import read_toml
 from cutmargin.bench import DRV_LOWEST
@@ -25,7 +24,7 @@ def extracted_netlist(cell):
     cells = [entry.get("name") for entry in read_toml(CONFIG).get("cell", [])]
     if cell.name not in cells:
         return None
-    result = subprocess.run(["signoff", "extract", CONFIG, cell.name], capture_output=True, text=True)
+    result = processes.run(["signoff", "extract", CONFIG, cell.name])
     path = Path("build/extracted") / f"{cell.name}.spice"
     if result.returncode != 0 or not path.is_file():
         raise CutmarginError(f"signoff extract of {cell.name} failed: {(result.stdout + result.stderr).strip()}")
@@ -60,7 +59,7 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
     total = sum(len(batch.jobs) for batch in batches)
     with Progress(total, f"{cell.name} characterise") as progress:
         sampled = run(batches, folder / "run", executor=executor, workers=workers, progress=progress)
-    workers_used = workers or os.cpu_count() or 1
+    workers_used = workers or cores()
     processes = len(nominal) + sum(len(split(batch.jobs, workers_used)) for batch in batches)
     rows = []
     for corner in corners:
