@@ -175,15 +175,41 @@ def cubic(v):
     return 2e-4 * (v - 0.2) * (v - 0.8) * (v - 1.5)
 
 
+def ncurve_files(tmp_path, q_scale=1.0, qb_scale=1.0):
+    sweep = np.linspace(0.0, VDD, 1801)
+    q = write_table(tmp_path / "ncurve.txt", ["v-sweep", "v(q)", "iq", "v(qb)"],
+                    [sweep, sweep, q_scale * cubic(sweep), VDD - sweep])
+    qb = write_table(tmp_path / "ncurve_qb.txt", ["v-sweep", "v(qb)", "iqb", "v(q)"],
+                     [sweep, sweep, qb_scale * cubic(sweep), VDD - sweep])
+    return [q, qb]
+
+
 def test_ncurve_sample_in_millivolts_and_microamps(tmp_path):
     sweep = np.linspace(0.0, VDD, 1801)
-    path = write_table(tmp_path / "ncurve.txt", ["v-sweep", "v(q)", "iq", "v(qb)"],
-                       [sweep, sweep, cubic(sweep), VDD - sweep])
     result = ncurve(sweep, cubic(sweep))
-    assert measure_ncurve(tmp_path, [path]) == pytest.approx(
-        {"svnm_mv": 600.0, "sinm_ua": 1e6 * result.sinm, "wtv_mv": 700.0, "wti_ua": 1e6 * result.wti})
+    wti = 1e6 * result.wti
+    assert measure_ncurve(tmp_path, ncurve_files(tmp_path)) == pytest.approx(
+        {"svnm_mv": 600.0, "sinm_ua": 1e6 * result.sinm, "wtv_mv": 700.0, "wti_ua": wti,
+         "wti_q_ua": wti, "wti_qb_ua": wti})
     # SINM and WTI of this cubic are some 18 and 24 uA, so a scale slip of 1e3 shows
     assert 18.0 < 1e6 * result.sinm < 19.0 and 23.5 < 1e6 * result.wti < 24.5
+
+
+@pytest.mark.parametrize("q_scale, qb_scale", [(1.0, 0.5), (0.5, 1.0)])
+def test_ncurve_sample_takes_the_weaker_side(tmp_path, q_scale, qb_scale):
+    sweep = np.linspace(0.0, VDD, 1801)
+    wti = 1e6 * ncurve(sweep, cubic(sweep)).wti
+    figures = measure_ncurve(tmp_path, ncurve_files(tmp_path, q_scale, qb_scale))
+    assert figures["wti_q_ua"] == pytest.approx(q_scale * wti)
+    assert figures["wti_qb_ua"] == pytest.approx(qb_scale * wti)
+    assert figures["wti_ua"] == pytest.approx(0.5 * wti)
+
+
+def test_ncurve_sample_without_qb_sweep_fails(tmp_path):
+    paths = ncurve_files(tmp_path)
+    paths[1].unlink()
+    with pytest.raises(CutmarginError, match="ncurve_qb.txt"):
+        measure_ncurve(tmp_path, paths)
 
 
 def wtrip_file(tmp_path, q, qb, top=VDD):

@@ -144,16 +144,17 @@ def test_repeated_voltage_fails():
 TESTBENCH = ROOT / "build" / "benches" / "cm6t_ncurve.spice"
 
 
-def cubic_netlist(k):
+def cubic_netlist(k, k_qb=None):
+    k_qb = k if k_qb is None else k_qb
     return (".subckt cm6t BL BLB WL VDD VSS\n"
             f"Bcell q VSS I = {k}*(v(q,VSS)-{A})*(v(q,VSS)-{B})*(v(q,VSS)-{C})\n"
-            "Rhold qb VSS 1meg\n"
+            f"Bmirror qb VSS I = {k_qb}*(v(qb,VSS)-{A})*(v(qb,VSS)-{B})*(v(qb,VSS)-{C})\n"
             ".ends\n")
 
 
-def run_bench(tmp_path, monkeypatch, capsys, k):
+def run_bench(tmp_path, monkeypatch, capsys, k, k_qb=None):
     assert TESTBENCH.is_file(), "build/benches/cm6t_ncurve.spice is missing; run make benches"
-    bench_folder(monkeypatch, tmp_path, cubic_netlist(k), vdd=VDD)
+    bench_folder(monkeypatch, tmp_path, cubic_netlist(k, k_qb), vdd=VDD)
     code = main(["ncurve", "--cell", str(ROOT / "cells" / "cm6t.toml"), "--testbench", str(TESTBENCH)])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
@@ -163,11 +164,20 @@ def run_bench(tmp_path, monkeypatch, capsys, k):
 def test_bench_on_cubic(tmp_path, monkeypatch, capsys):
     code, figures, _ = run_bench(tmp_path, monkeypatch, capsys, K)
     assert code == 0
-    assert set(figures) == {"svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
+    assert set(figures) == {"svnm_mv", "sinm_ua", "wtv_mv", "wti_q_ua", "wti_qb_ua", "wti_ua"}
     assert figures["svnm_mv"] == pytest.approx(1e3 * (B - A), abs=0.01)
     assert figures["wtv_mv"] == pytest.approx(1e3 * (C - B), abs=0.01)
     assert figures["wti_ua"] == pytest.approx(1e6 * WTI, abs=0.01)
     assert figures["sinm_ua"] == pytest.approx(1e6 * SINM, abs=0.01)
+
+
+@pytest.mark.parametrize("k_q, k_qb", [(K, K / 2), (K / 2, K)])
+def test_bench_takes_the_weaker_side(tmp_path, monkeypatch, capsys, k_q, k_qb):
+    code, figures, _ = run_bench(tmp_path, monkeypatch, capsys, k_q, k_qb)
+    assert code == 0
+    assert figures["wti_q_ua"] == pytest.approx(1e6 * WTI * k_q / K, abs=0.01)
+    assert figures["wti_qb_ua"] == pytest.approx(1e6 * WTI * k_qb / K, abs=0.01)
+    assert figures["wti_ua"] == pytest.approx(1e6 * WTI / 2, abs=0.01)
 
 
 def test_bench_on_reversed_cubic_fails(tmp_path, monkeypatch, capsys):

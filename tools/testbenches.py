@@ -461,13 +461,16 @@ def snm_bench(folder, cell, mode):
 
 
 def ncurve_bench(folder, cell):
-    sheet = cell_sheet(cell, "ncurve", "N-curve, write port open, Q forced and swept")
+    sheet = cell_sheet(cell, "ncurve", "N-curve, write port open, Q and then QB forced and swept")
     sheet.text("ngspice counts a source's current from its positive node through the\n"
-               "source, so the current driven into Q is -i(VFQ).", 0, -300)
+               "source, so the current driven into Q is -i(VFQ) and into QB -i(VFQB).", 0, -300)
     mode_lines(sheet, cell, "write", -200, 400)
-    sheet.source("VFQ", "q", "0", "0", 400, 0)
+    forcing(sheet, 400, 0)
     steps = [f"let top = {supply_vector(cell)}", f"let step = top / {bench.SWEEP_POINTS}",
-             "dc VFQ 0 $&top $&step", "let iq = -i(VFQ)", "wrdata ncurve.txt v(q) iq v(qb)"]
+             "alter RFQ 1", "alter RFQB 1e12",
+             "dc VFQ 0 $&top $&step", "let iq = -i(VFQ)", "wrdata ncurve.txt v(q) iq v(qb)",
+             "alter RFQ 1e12", "alter RFQB 1",
+             "dc VFQB 0 $&top $&step", "let iqb = -i(VFQB)", "wrdata ncurve_qb.txt v(qb) iqb v(q)"]
     finish(sheet, folder, cell, "ncurve", steps)
 
 

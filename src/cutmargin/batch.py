@@ -22,7 +22,7 @@ from cutmargin.spice import logical_lines
 BENCHES = {
     "hsnm":   ("hsnm", "hold", ("hsnm_forward.txt", "hsnm_reverse.txt", "hsnm_repeat.txt")),
     "rsnm":   ("rsnm", "read", ("rsnm_forward.txt", "rsnm_reverse.txt", "rsnm_repeat.txt")),
-    "ncurve": ("ncurve", "write", ("ncurve.txt",)),
+    "ncurve": ("ncurve", "write", ("ncurve.txt", "ncurve_qb.txt")),
     "wtrip":  ("wtrip", "write", ("wtrip.txt",)),
     "drv":    ("drv", "hold", None),
 }
@@ -41,7 +41,7 @@ def measure_snm(folder, paths, vdd):
 
 
 def measure_ncurve(folder, paths):
-    return ncurve_figures(paths[0])
+    return ncurve_figures(*paths)
 
 
 def measure_wtrip(folder, paths, swept, vdd):

@@ -353,21 +353,34 @@ def snm(cell, testbench, mode, figure):
 #  N-curve bench
 # ----------------------------------------------------------------------------
 
-def ncurve_figures(path):
-    """Noise margins of an N-curve in mV and uA."""
-    table = read_columns(path, ["v(q)", "iq"])
-    result = ncurve(table["v(q)"], table["iq"])
+NCURVE_SIDES = {"q": ("ncurve.txt", "v(q)", "iq"), "qb": ("ncurve_qb.txt", "v(qb)", "iqb")}
+
+
+def ncurve_side(path, node="v(q)", current="iq"):
+    """Noise margins of one forced node's N-curve in mV and uA."""
+    table = read_columns(path, [node, current])
+    result = ncurve(table[node], table[current])
     return {"svnm_mv": 1e3 * result.svnm, "sinm_ua": 1e6 * result.sinm,
             "wtv_mv": 1e3 * result.wtv, "wti_ua": 1e6 * result.wti}
 
 
+def ncurve_figures(q_path, qb_path):
+    """Figures of the Q sweep, each side's WTI, and the smaller WTI as the cell's."""
+    q = ncurve_side(q_path, *NCURVE_SIDES["q"][1:])
+    qb = ncurve_side(qb_path, *NCURVE_SIDES["qb"][1:])
+    return {**q, "wti_q_ua": q["wti_ua"], "wti_qb_ua": qb["wti_ua"], "wti_ua": min(q["wti_ua"], qb["wti_ua"])}
+
+
 def ncurve_bench(cell, testbench):
     folder, _, _, _ = signoff_inputs()
-    run_testbench(cell, testbench, "write", folder, ["ncurve.txt"], analyses=1)
-    figures = ncurve_figures(folder / "ncurve.txt")
+    outputs = [name for name, _, _ in NCURVE_SIDES.values()]
+    run_testbench(cell, testbench, "write", folder, outputs, analyses=2)
+    figures = ncurve_figures(*(folder / name for name in outputs))
     print(f"svnm_mv = {figures['svnm_mv']:.2f}")
     print(f"sinm_ua = {figures['sinm_ua']:.3f}")
     print(f"wtv_mv = {figures['wtv_mv']:.2f}")
+    print(f"wti_q_ua = {figures['wti_q_ua']:.3f}")
+    print(f"wti_qb_ua = {figures['wti_qb_ua']:.3f}")
     print(f"wti_ua = {figures['wti_ua']:.3f}")
 
 
