@@ -13,7 +13,9 @@ from cutmargin.cli import main
 from cutmargin.kit import load_corners
 from cutmargin.measure import MeasureError
 from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
-from cutmargin.sizer import (GRID, MIN_WIDTH, Predictor, Target, area, expand, groups,
+from cutmargin import equations
+from cutmargin.spread import correlation
+from cutmargin.sizer import (GRID, MIN_WIDTH, Predictor, Search, Target, area, expand, group_options, groups,
                              load_spec, size, sizing_text, write_sizing)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,6 +92,62 @@ def test_figure_the_model_cannot_give_is_not_met():
 def test_unreachable_target_fails():
     with pytest.raises(CutmarginError, match="no allowed size"):
         size(CM6T, [Target("rsnm_mv", "min", 1500.0, 0.0, tuple(TT))], predictor())
+
+
+# ----------------------------------------------------------------------------
+#  Figures under mismatch
+# ----------------------------------------------------------------------------
+
+MINIMUM = {name: (0.42, 0.15) for name in CM6T.devices}
+
+
+def test_mismatch_target_just_met_and_just_missed():
+    model = predictor()
+    quantile = 1e3 * model.spread("rsnm_mc_mv", MINIMUM, TT[0]).quantile
+    search = Search([], model)
+    inside = Target("rsnm_mc_mv", "min", quantile - 50.0 - 0.01, 50.0, tuple(TT))
+    past = Target("rsnm_mc_mv", "min", quantile - 50.0 + 0.01, 50.0, tuple(TT))
+    assert search.met(inside, MINIMUM, TT[0]) and not search.met(past, MINIMUM, TT[0])
+
+
+def test_mismatch_quantile_lies_under_the_nominal_figure():
+    model = predictor()
+    spread = model.spread("rsnm_mc_mv", MINIMUM, TT[0])
+    nominal = model.value("rsnm_mv", MINIMUM, TT[0])
+    assert 1e3 * spread.nominal == pytest.approx(nominal, abs=0.01)
+    assert spread.shift < 0.0 and 1e3 * spread.quantile < nominal - 3.0 * 1e3 * spread.sigma
+
+
+def test_mirror_lobes_of_a_symmetric_cell_are_anticorrelated():
+    first, second = predictor().spread("rsnm_mc_mv", MINIMUM, TT[0]).parts
+    assert first.nominal == pytest.approx(second.nominal, rel=1e-3)
+    assert correlation(first, second) < -0.5
+
+
+def test_shifted_pull_downs_give_unequal_sides_in_both_orders():
+    circuit = predictor().circuit(MINIMUM, TT[0])
+    left = equations.write_currents(circuit.shifted("NL", 0.05), TT[0].vdd)
+    right = equations.write_currents(circuit.shifted("NR", 0.05), TT[0].vdd)
+    assert abs(left[0] - left[1]) > 0.02 * max(left)
+    assert left == pytest.approx(right[::-1], rel=1e-6)
+
+
+@pytest.mark.parametrize("sides", [(12e-6, 20e-6), (20e-6, 12e-6)])
+def test_wti_is_the_weaker_written_side_in_both_orders(sides, monkeypatch):
+    monkeypatch.setattr(equations, "write_currents", lambda circuit, vdd: sides)
+    assert predictor().value("wti_ua", MINIMUM, TT[0]) == pytest.approx(12.0)
+
+
+def test_mismatch_target_needs_a_larger_cell_than_the_nominal_one():
+    nominal, _, _ = size(CM6T, [Target("rsnm_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
+    mismatch, _, _ = size(CM6T, [Target("rsnm_mc_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
+    assert area(mismatch) > area(nominal)
+
+
+def test_read_access_may_grow_in_length_to_half_a_micron():
+    lengths = {l for _, l in group_options("read_access")}
+    assert min(lengths) == 0.15 and max(lengths) == 0.50 and len(lengths) == 8
+    assert {l for _, l in group_options("pull_down")} == {0.15, 0.25}
 
 
 # ----------------------------------------------------------------------------

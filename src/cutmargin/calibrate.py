@@ -25,7 +25,7 @@ from cutmargin.model import (HIGH_LIMIT, LOW_LIMIT, PARAMETERS, DeviceTable, Par
 from cutmargin.spice import fill, read_template, run_ngspice
 
 WIDTHS          = (0.42, 0.50, 0.63, 0.84, 1.00, 1.26, 1.68)
-LENGTHS         = (0.15, 0.25)
+LENGTHS         = (0.15, 0.25, 0.35, 0.50)
 SWEEP_POINTS    = 90
 LOW_DRAIN       = 0.05
 DRAIN_GATES     = (0.0, 0.6, 0.9, 1.2)

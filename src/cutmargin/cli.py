@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from cutmargin import CutmarginError
@@ -57,9 +58,11 @@ def command_size(args):
     spec = Path(args.spec or f"specs/{args.cell}.toml")
     out = Path(args.out or f"sizing/{args.cell}.toml")
     targets = load_spec(spec, cell, load_corners(LIMITS))
+    started = time.perf_counter()
     sizes, worst, evaluated = size(cell, targets, predictor(cell, args.calibration))
     write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst))
-    print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated")
+    print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated "
+          f"in {time.perf_counter() - started:.1f} s")
     for target in targets:
         value, corner = worst[target.figure]
         print(f"  {target.figure:<11} {value:9.1f} at {corner:<8} ({target.bound} {target.limit:g}, "

@@ -9,6 +9,7 @@ import numpy as np
 
 from cutmargin import CutmarginError
 from cutmargin.measure import MeasureError, butterfly, ncurve
+from cutmargin.spread import Part
 
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
@@ -238,6 +239,38 @@ def sigma_snm(circuit, mode, vdd, sigmas):
     return combine(terms[0]), combine(terms[1])
 
 
+def lobe_parts(circuit, mode, vdd, sigmas):
+    """Each butterfly lobe as a part: nominal value and deviation per device at one sigma.
+
+    Central differences are taken at one sigma, because the lobes bend over
+    that range and a forward difference doubles their slope.
+    """
+    nominal = snm(circuit, mode, vdd)
+    if nominal.closed:
+        raise ModelLimit(f"the model's {mode} butterfly has no two lobes")
+    upper, lower = [], []
+    for name in sorted(sigmas):
+        high = snm(circuit.shifted(name, sigmas[name]), mode, vdd)
+        low = snm(circuit.shifted(name, -sigmas[name]), mode, vdd)
+        if high.closed or low.closed:
+            raise ModelLimit(f"a lobe closes with {name} shifted by {1e3 * sigmas[name]:.1f} mV")
+        upper.append((high.upper_left - low.upper_left) / 2.0)
+        lower.append((high.lower_right - low.lower_right) / 2.0)
+    return Part(nominal.upper_left, tuple(upper)), Part(nominal.lower_right, tuple(lower))
+
+
+def write_parts(circuit, vdd, sigmas):
+    """Each written side's WTI as a part, as lobe_parts does for the lobes."""
+    nominal = write_currents(circuit, vdd)
+    deviations = ([], [])
+    for name in sorted(sigmas):
+        high = write_currents(circuit.shifted(name, sigmas[name]), vdd)
+        low = write_currents(circuit.shifted(name, -sigmas[name]), vdd)
+        for side in range(2):
+            deviations[side].append((high[side] - low[side]) / 2.0)
+    return tuple(Part(value, tuple(part)) for value, part in zip(nominal, deviations))
+
+
 def combine(deviations):
     """Root sum of squares of independent one-sigma deviations."""
     return math.sqrt(sum(value * value for value in deviations))
@@ -322,13 +355,26 @@ def write_level(circuit, node, vdd):
 #  Write-trip current and retention
 # ----------------------------------------------------------------------------
 
-def write_current(circuit, vdd, points=VTC_POINTS):
-    """Model N-curve with the write port open: WTI, WTV and SINM."""
-    q_node, qb_node = circuit.cell.roles["storage"]
+def write_current(circuit, vdd, points=VTC_POINTS, side=None):
+    """Model N-curve with the write port open: WTI, WTV and SINM.
+
+    side names the forced storage node, Q if absent; the other node follows
+    its inverter.
+    """
+    storage = circuit.cell.roles["storage"]
+    forced = storage[0] if side is None else side
+    if forced not in storage:
+        raise CutmarginError(f"{forced} is no storage node of {circuit.cell.name}")
+    other = storage[1] if forced == storage[0] else storage[0]
     levels = mode_levels(circuit.cell, "write", vdd)
-    q, qb = vtc(circuit, qb_node, "write", vdd, points)
-    current = -node_current(circuit, q_node, q, qb, levels, vdd)
-    return ncurve(q, current)
+    v_forced, v_other = vtc(circuit, other, "write", vdd, points)
+    current = -node_current(circuit, forced, v_forced, v_other, levels, vdd)
+    return ncurve(v_forced, current)
+
+
+def write_currents(circuit, vdd, points=VTC_POINTS):
+    """WTI of each written side, in the order of the storage nodes."""
+    return tuple(write_current(circuit, vdd, points, side).wti for side in circuit.cell.roles["storage"])
 
 
 def drv(circuit, vdd):

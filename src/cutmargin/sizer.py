@@ -13,16 +13,23 @@ from cutmargin import equations
 from cutmargin.cell import read_toml
 from cutmargin.kit import select_corners
 from cutmargin.measure import MeasureError
+from cutmargin.spread import minimum_spread
 
 GROUPS         = ("pull_up", "pull_down", "read_access", "write_access")
 COARSE_WIDTHS  = (0.42, 0.63, 0.84, 1.26, 1.68)
 SHORT          = 0.15
 LONG           = 0.25
+ACCESS_LENGTHS = (0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 GRID           = 0.01
 MIN_WIDTH      = 0.42
 DIFF_SPACING   = 0.27
 GATE_SPACING   = 0.28
-FIGURES        = ("hsnm_mv", "rsnm_mv", "hsnm_mc_mv", "wti_ua", "drv_mv")
+FIGURES        = ("hsnm_mv", "rsnm_mv", "hsnm_mc_mv", "rsnm_mc_mv", "wti_ua", "wti_mc_ua", "drv_mv")
+
+# figure under mismatch: mode of its parts, scale from SI units
+MISMATCH_FIGURES = {"hsnm_mc_mv": ("hold",  1e3),
+                    "rsnm_mc_mv": ("read",  1e3),
+                    "wti_mc_ua":  ("write", 1e6)}
 
 
 @dataclass(frozen=True)
@@ -101,24 +108,31 @@ class Predictor:
         if figure == "rsnm_mv":
             return 1e3 * equations.snm(circuit, "read", corner.vdd).snm
         if figure == "wti_ua":
-            return 1e6 * equations.write_current(circuit, corner.vdd).wti
+            return 1e6 * min(equations.write_currents(circuit, corner.vdd))
         if figure == "drv_mv":
             return 1e3 * equations.drv(circuit, corner.vdd)
-        if figure == "hsnm_mc_mv":
-            mean = equations.snm(circuit, "hold", corner.vdd)
-            if mean.closed:
-                return 0.0
-            sigmas = {name: self.sigma_vt(device["type"], *sizes[name])
-                      for name, device in self.cell.devices.items()}
-            upper, lower = equations.sigma_snm(circuit, "hold", corner.vdd, sigmas)
-            return 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+        if figure in MISMATCH_FIGURES:
+            return MISMATCH_FIGURES[figure][1] * self.spread(figure, sizes, corner).quantile
         raise CutmarginError(f"no prediction of {figure}")
 
+    def sigmas(self, sizes):
+        return {name: self.sigma_vt(device["type"], *sizes[name]) for name, device in self.cell.devices.items()}
+
+    def spread(self, figure, sizes, corner):
+        """Mismatch spread of a figure in SI units, its 40-sample statistic's 1% quantile with it."""
+        key = ("spread", figure, corner.name, tuple(sorted(sizes.items())))
+        if key not in self._memory:
+            circuit = self.circuit(sizes, corner)
+            mode = MISMATCH_FIGURES[figure][0]
+            if mode == "write":
+                parts = equations.write_parts(circuit, corner.vdd, self.sigmas(sizes))
+            else:
+                parts = equations.lobe_parts(circuit, mode, corner.vdd, self.sigmas(sizes))
+            self._memory[key] = minimum_spread(*parts)
+        return self._memory[key]
+
     def sigma_hsnm(self, sizes, corner):
-        circuit = self.circuit(sizes, corner)
-        sigmas = {name: self.sigma_vt(device["type"], *sizes[name])
-                  for name, device in self.cell.devices.items()}
-        return 1e3 * max(equations.sigma_snm(circuit, "hold", corner.vdd, sigmas))
+        return 1e3 * self.spread("hsnm_mc_mv", sizes, corner).sigma
 
 
 # ----------------------------------------------------------------------------
@@ -152,7 +166,9 @@ class Search:
     def __init__(self, targets, predictor):
         self.targets = targets
         self.predictor = predictor
-        self.order = [(target, corner) for target in targets for corner in target.corners]
+        pairs = [(target, corner) for target in targets for corner in target.corners]
+        self.orders = ([pair for pair in pairs if pair[0].figure not in MISMATCH_FIGURES],
+                       [pair for pair in pairs if pair[0].figure in MISMATCH_FIGURES])
         self.evaluated = 0
 
     def met(self, target, sizes, corner):
@@ -164,12 +180,17 @@ class Search:
             return False
 
     def feasible(self, sizes):
-        """All targets met; the pair that failed last is tried first next time."""
+        """All targets met; the pair that failed last is tried first next time.
+
+        A figure under mismatch costs twenty model butterflies, so the nominal
+        figures are always tried first.
+        """
         self.evaluated += 1
-        for index, (target, corner) in enumerate(self.order):
-            if not self.met(target, sizes, corner):
-                self.order.insert(0, self.order.pop(index))
-                return False
+        for order in self.orders:
+            for index, (target, corner) in enumerate(order):
+                if not self.met(target, sizes, corner):
+                    order.insert(0, order.pop(index))
+                    return False
         return True
 
     def worst(self, sizes):
@@ -181,44 +202,72 @@ class Search:
         return result
 
 
-def size(cell, targets, predictor):
-    """Smallest-area coarse choice that meets every target, then shrunk on the fine grid.
-
-    The coarse widths are the calibrated ones at the shortest length, and a
-    minimum-width device at the long length stands for a weakened one.
-    """
-    grouping = groups(cell)
+def group_options(role):
+    """Coarse sizes of a group: the calibrated widths at the shortest length,
+    and a minimum-width device at the long length standing for a weakened one.
+    A read access may also grow in length, which raises the cell ratio of a
+    cell whose read port only reads."""
     options = [(w, SHORT) for w in COARSE_WIDTHS] + [(MIN_WIDTH, LONG)]
+    if role == "read_access":
+        options += [(MIN_WIDTH, l) for l in ACCESS_LENGTHS if l not in (SHORT, LONG)]
+    return options
+
+
+def _shrink(search, grouping, current, index, axis):
+    """Smallest width (axis 0) or length (axis 1) on the fine grid that keeps every target."""
+    size = current[index]
+    floor = MIN_WIDTH if axis == 0 else SHORT
+    low, high = 0, int(round((size[axis] - floor) / GRID))
+    while low < high:
+        middle = (low + high) // 2
+        trial = list(current)
+        changed = list(size)
+        changed[axis] = round(floor + middle * GRID, 2)
+        trial[index] = tuple(changed)
+        if search.feasible(expand(grouping, trial)):
+            high = middle
+        else:
+            low = middle + 1
+    return round(floor + low * GRID, 2)
+
+
+def reached(search, target, sizes, corner):
+    try:
+        return f"{search.predictor.value(target.figure, sizes, corner):.1f}"
+    except (MeasureError, equations.ModelLimit) as error:
+        return f"no figure, {error}"
+
+
+def size(cell, targets, predictor):
+    """Smallest-area coarse choice that meets every target, then shrunk on the fine grid."""
+    grouping = groups(cell)
     search = Search(targets, predictor)
-    choices = sorted(itertools.product(options, repeat=len(grouping)),
+    choices = sorted(itertools.product(*(group_options(role) for role, _ in grouping)),
                      key=lambda choice: (area(expand(grouping, choice)), choice))
     start = next((choice for choice in choices if search.feasible(expand(grouping, choice))), None)
     if start is None:
         largest = expand(grouping, choices[-1])
-        missed = sorted({f"{target.figure} at {corner.name} (needs {target.bound} {target.goal():g})"
+        missed = sorted({f"{target.figure} at {corner.name} (needs {target.bound} {target.goal():g}, "
+                         f"reaches {reached(search, target, largest, corner)})"
                          for target in targets for corner in target.corners
                          if not search.met(target, largest, corner)})
         raise CutmarginError("no allowed size meets every target; at the largest: " + "; ".join(missed))
 
-    # Shrink each group's width on the fine grid while every target holds
+    # Shrink widths, then read access lengths
     current = list(start)
     changed = True
     while changed:
         changed = False
         for index, (w, l) in enumerate(current):
-            low, high = 0, int(round((w - MIN_WIDTH) / GRID))
-            while low < high:
-                middle = (low + high) // 2
-                trial = list(current)
-                trial[index] = (round(MIN_WIDTH + middle * GRID, 2), l)
-                if search.feasible(expand(grouping, trial)):
-                    high = middle
-                else:
-                    low = middle + 1
-            narrowest = round(MIN_WIDTH + low * GRID, 2)
+            narrowest = _shrink(search, grouping, current, index, 0)
             if narrowest < w - 1e-9:
                 current[index] = (narrowest, l)
                 changed = True
+            if grouping[index][0] == "read_access" and l > SHORT + 1e-9:
+                shortest = _shrink(search, grouping, current, index, 1)
+                if shortest < l - 1e-9:
+                    current[index] = (current[index][0], shortest)
+                    changed = True
     sizes = expand(grouping, current)
     if not search.feasible(sizes):
         raise CutmarginError("the shrunk sizes lost a target; the search is inconsistent")
