@@ -145,7 +145,7 @@ $(ARRAY_LAYOUTS) &: layout/cm10t_array.tcl build/gds/cm10t.gds | check-env
 # The weak pull-down patch follows the sizing file, so it is generated here
 # and the committed patch must equal it (signoff's rebuilt check). It stays
 # out of views, because each fault's build rebuilds views on the patched copy.
-FAULT_PATCHES = build/faults/cm10t_weak_pulldown.patch
+FAULT_PATCHES = build/faults/cm10t_weak_pulldown.patch build/faults/cm10t_weak_pulldown_mc.patch
 
 faults: $(FAULT_PATCHES)
 

@@ -12,7 +12,7 @@ from cutmargin.calibrate import add_calibrate_command, load_mismatch
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
-from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
+from cutmargin.sizer import MISMATCH_FIGURES, Predictor, load_spec, size, sizing_text, write_sizing
 
 LIMITS        = Path("signoff/cm10t.limits.toml")
 CROSSINGS     = Path("signoff/cm10t_crossings.toml")
@@ -81,6 +81,14 @@ def command_predict(args):
         sigma = model.sigma_hsnm(sizes, corner)
         wti = model.value("wti_ua", sizes, corner)
         print(f"{corner.name:<8} {values[0]:9.1f} {values[1]:9.1f} {values[2]:9.0f} {sigma:14.2f} {wti:9.2f}")
+    print()
+    print(f"{'corner':<8} {'figure':<11} {'nominal':>9} {'mean':>9} {'sigma':>9} {'mean-3sd':>9} {'1% of 40':>9}")
+    for corner in corners:
+        for figure, (_, scale) in MISMATCH_FIGURES.items():
+            spread = model.spread(figure, sizes, corner)
+            row = [scale * value for value in (spread.nominal, spread.mean, spread.sigma,
+                                               spread.mean - 3.0 * spread.sigma, spread.quantile)]
+            print(f"{corner.name:<8} {figure:<11} " + " ".join(f"{value:9.2f}" for value in row))
 
 
 def command_confirm(args):
