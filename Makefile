@@ -174,6 +174,7 @@ sizes: build/calib/calibrated.stamp
 	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
 	cmp sizing/cm6t.toml build/sizing/cm6t.toml
 	cmp sizing/cm10t.toml build/sizing/cm10t.toml
+	PYTHONPATH=src $(PYTHON) tools/fault_patches.py check build/calib
 
 # CI runs the short form: three corners, and the sigma comparison on 40
 # samples in the sampling band of that count.

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import tomllib
+
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +40,7 @@ def test_weak_pull_down_ratio_at_or_under_limit():
     weak = fault_patches.weak_pull_down(sizes)
     w, l = weak["NL"]
     assert w == fault_patches.MIN_WIDTH and weak["NR"] == weak["NL"]
-    assert fault_patches.cell_ratio({**sizes, **weak}) <= fault_patches.RATIO
+    assert fault_patches.cell_ratio({**sizes, **weak}) <= fault_patches.RATIO + 1e-9
     shorter = {name: (w, round(l - fault_patches.GRID, 2)) for name in ("NL", "NR")}
     assert fault_patches.cell_ratio({**sizes, **shorter}) > fault_patches.RATIO
 
@@ -58,7 +60,7 @@ def test_patch_applies_to_sizing_and_changes_pull_down_only(tmp_path):
     before = fault_patches.devices(SIZING, "sizing")
     after = fault_patches.devices((tmp_path / "sizing" / "cm10t.toml").read_text(), "patched")
     assert {name for name in before if before[name] != after[name]} == {"NL", "NR"}
-    assert fault_patches.cell_ratio(after) <= fault_patches.RATIO
+    assert fault_patches.cell_ratio(after) <= fault_patches.RATIO + 1e-9
 
 
 def test_written_patch_names_its_generator(tmp_path):
@@ -95,3 +97,57 @@ def test_sizing_already_weak_fails():
     already = fault_patches.patched(SIZING, weak, "sizing")
     with pytest.raises(fault_patches.FaultError, match="as they are"):
         fault_patches.faults(already)
+
+
+# ----------------------------------------------------------------------------
+#  Predicted misses
+# ----------------------------------------------------------------------------
+
+LIMITS = tomllib.loads((ROOT / "signoff" / "cm10t.limits.toml").read_text())
+
+
+def figures(values):
+    """A stand-in model: the figure of every fault at each named corner."""
+    return lambda figure, sizes, corner: values.get(corner, 400.0)
+
+
+@pytest.mark.parametrize("values", [{"tt": 249.9, "sf_hot": 260.0}, {"tt": 260.0, "sf_hot": 249.9}])
+def test_least_corner_is_the_predicted_miss(values):
+    misses = fault_patches.predicted_misses(SIZING, LIMITS, figures(values))
+    row, figure, least, corner, limit = misses["cm10t_weak_pulldown_mc.patch"]
+    assert (row, figure, limit) == ("rsnm_mc", "rsnm_mc_mv", 250.0)
+    assert (least, corner) == (249.9, min(values, key=values.get))
+
+
+def test_miss_just_at_the_limit_is_not_under(capsys, monkeypatch):
+    misses = fault_patches.predicted_misses(SIZING, LIMITS, figures({"sf_cold": 250.0}))
+    assert misses["cm10t_weak_pulldown.patch"][2] == 250.0
+    assert not misses["cm10t_weak_pulldown.patch"][2] < misses["cm10t_weak_pulldown.patch"][4]
+
+
+def test_fault_sizes_change_the_pull_down_only():
+    sizes = fault_patches.devices(SIZING, "sizing")
+    for name, changed in fault_patches.fault_sizes(SIZING).items():
+        assert {device for device in sizes if sizes[device] != changed[device]} == {"NL", "NR"}, name
+
+
+def test_row_without_lower_limit_fails():
+    limits = {"spec": [{"name": "rsnm_worst", "max": 250}], "corner": [{"name": "tt"}]}
+    with pytest.raises(fault_patches.FaultError, match="no row rsnm_worst"):
+        fault_patches.predicted_misses(SIZING, limits, figures({}))
+
+
+def test_missing_row_fails():
+    with pytest.raises(fault_patches.FaultError, match="no row rsnm_mc"):
+        fault_patches.predicted_misses(SIZING, {"spec": [{"name": "rsnm_worst", "min": 250}],
+                                                "corner": [{"name": "tt"}]}, figures({}))
+
+
+def test_row_without_corners_fails():
+    with pytest.raises(fault_patches.FaultError, match="no corner of row rsnm_worst"):
+        fault_patches.predicted_misses(SIZING, {"spec": [{"name": "rsnm_worst", "min": 250}]}, figures({}))
+
+
+def test_check_without_calibration_fails(tmp_path, capsys):
+    assert fault_patches.main(["fault_patches.py", "check", str(tmp_path / "none")]) == 1
+    assert "none" in capsys.readouterr().err

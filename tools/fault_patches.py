@@ -9,13 +9,19 @@ import sys
 import tomllib
 from pathlib import Path
 
+from cutmargin import CutmarginError
+
 ROOT          = Path(__file__).resolve().parents[1]
 SIZING        = "sizing/cm10t.toml"
+LIMITS        = "signoff/cm10t.limits.toml"
 RATIO         = 0.8
 GRID          = 0.01
 MIN_WIDTH     = 0.42
 PULL_DOWN     = ("NL", "NR")
 READ_ACCESS   = ("AL", "AR")
+# patch: the row it must fail and the sizer's figure of that row
+MISSES        = {"cm10t_weak_pulldown.patch":    ("rsnm_worst", "rsnm_mv"),
+                 "cm10t_weak_pulldown_mc.patch": ("rsnm_mc",    "rsnm_mc_mv")}
 SIZE_LINE     = re.compile(r"^(?P<name>\w+)(?P<gap>\s*)= \{ w = (?P<w>[0-9.]+), l = (?P<l>[0-9.]+) \}$")
 
 
@@ -113,9 +119,75 @@ def faults(text, source=SIZING):
     }
 
 
+# ----------------------------------------------------------------------------
+#  Predicted misses
+# ----------------------------------------------------------------------------
+
+def row_limit(limits, name, source=LIMITS):
+    rows = [row for row in limits.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise FaultError(f"{source}: no row {name} with a lower limit")
+    names = [corner["name"] for corner in limits.get("corner", [])]
+    corners = rows[0].get("corners", names)
+    if not corners:
+        raise FaultError(f"{source}: no corner of row {name}")
+    return float(rows[0]["min"]), corners
+
+
+def fault_sizes(text, source=SIZING):
+    sizes = devices(text, source)
+    return {"cm10t_weak_pulldown.patch":    {**sizes, **weak_pull_down(sizes)},
+            "cm10t_weak_pulldown_mc.patch": {**sizes, **narrow_pull_down(sizes)}}
+
+
+def predicted_misses(text, limits, value):
+    """Least predicted figure of each fault over its row's corners; value(figure, sizes, corner_name)."""
+    misses = {}
+    for name, sizes in fault_sizes(text).items():
+        row, figure = MISSES[name]
+        limit, corners = row_limit(limits, row)
+        least, corner = min((value(figure, sizes, corner), corner) for corner in corners)
+        misses[name] = (row, figure, least, corner, limit)
+    return misses
+
+
+def expected(model, figure, sizes, corner):
+    """A row under mismatch is judged on mean minus 3 sigma; the sizer's own
+    figure of it is a low quantile, which would call a fault caught too early."""
+    from cutmargin.sizer import MISMATCH_FIGURES
+    if figure not in MISMATCH_FIGURES:
+        return model.value(figure, sizes, corner)
+    spread = model.spread(figure, sizes, corner)
+    return MISMATCH_FIGURES[figure][1] * (spread.mean - 3.0 * spread.sigma)
+
+
+def check(calibration):
+    from cutmargin.cell import load_cell
+    from cutmargin.cli import predictor
+    from cutmargin.kit import load_corners
+    cell = load_cell(ROOT / "cells" / "cm10t.toml")
+    corners = {corner.name: corner for corner in load_corners(ROOT / LIMITS)}
+    model = predictor(cell, Path(calibration))
+    limits = tomllib.loads((ROOT / LIMITS).read_text())
+    misses = predicted_misses((ROOT / SIZING).read_text(), limits,
+                              lambda figure, sizes, corner: expected(model, figure, sizes, corners[corner]))
+    caught = True
+    for name, (row, figure, least, corner, limit) in misses.items():
+        verdict = "under" if least < limit else "NOT under"
+        print(f"{name:<30} {figure:<11} {least:7.1f} at {corner:<8} {verdict} the {row} limit {limit:g}")
+        caught = caught and least < limit
+    return caught
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "check":
+        try:
+            return 0 if check(argv[2]) else 1
+        except (OSError, FaultError, CutmarginError) as error:
+            print(f"fault_patches: {error}", file=sys.stderr)
+            return 1
     if len(argv) != 2:
-        print("usage: fault_patches.py FOLDER", file=sys.stderr)
+        print("usage: fault_patches.py FOLDER | check CALIBRATION", file=sys.stderr)
         return 2
     try:
         text = (ROOT / SIZING).read_text()
