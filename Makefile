@@ -157,12 +157,12 @@ $(ARRAY_LAYOUTS) &: layout/cm10t_array.tcl build/gds/cm10t.gds | check-env
 # The weak pull-down patch follows the sizing file, so it is generated here
 # and the committed patch must equal it (signoff's rebuilt check). It stays
 # out of views, because each fault's build rebuilds views on the patched copy.
-FAULT_PATCHES = build/faults/cm10t_weak_pulldown.patch
+FAULT_PATCHES = build/faults/cm10t_weak_pulldown.patch build/faults/cm10t_weak_pulldown_mc.patch
 
 faults: $(FAULT_PATCHES)
 
-$(FAULT_PATCHES) &: tools/fault_patches.py sizing/cm10t.toml
-	$(PYTHON) tools/fault_patches.py build/faults
+$(FAULT_PATCHES) &: tools/fault_patches.py sizing/cm10t.toml | install
+	$(TOOL) tools/fault_patches.py build/faults
 
 # ----------------------------------------------------------------------------
 #  Sizing tool
@@ -186,6 +186,7 @@ sizes: build/calib/calibrated.stamp
 	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
 	cmp sizing/cm6t.toml build/sizing/cm6t.toml
 	cmp sizing/cm10t.toml build/sizing/cm10t.toml
+	$(TOOL) tools/fault_patches.py check build/calib
 
 # CI runs the short form: three corners, and the sigma comparison on 40
 # samples in the sampling band of that count.

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from cutmargin import CutmarginError, processes
@@ -12,7 +13,7 @@ from cutmargin.cell import load_cell, load_sizing, read_toml
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
 from cutmargin.preflight import check_run, writable
-from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
+from cutmargin.sizer import MISMATCH_FIGURES, Predictor, load_spec, size, sizing_text, write_sizing
 
 LIMITS        = Path("signoff/cm10t.limits.toml")
 CROSSINGS     = Path("signoff/cm10t_crossings.toml")
@@ -106,9 +107,11 @@ def command_size(args):
     out = Path(args.out or f"sizing/{args.cell}.toml")
     targets = load_spec(spec, cell, load_corners(LIMITS))
     writable(out.parent)
+    started = time.perf_counter()
     sizes, worst, evaluated = size(cell, targets, predictor(cell, args.calibration))
     write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst))
-    print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated")
+    print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated "
+          f"in {time.perf_counter() - started:.1f} s")
     for target in targets:
         value, corner = worst[target.figure]
         print(f"  {target.figure:<11} {value:9.1f} at {corner:<8} ({target.bound} {target.limit:g}, "
@@ -127,6 +130,14 @@ def command_predict(args):
         sigma = model.sigma_hsnm(sizes, corner)
         wti = model.value("wti_ua", sizes, corner)
         print(f"{corner.name:<8} {values[0]:9.1f} {values[1]:9.1f} {values[2]:9.0f} {sigma:14.2f} {wti:9.2f}")
+    print()
+    print(f"{'corner':<8} {'figure':<11} {'nominal':>9} {'mean':>9} {'sigma':>9} {'mean-3sd':>9} {'1% of 40':>9}")
+    for corner in corners:
+        for figure, (_, scale) in MISMATCH_FIGURES.items():
+            spread = model.spread(figure, sizes, corner)
+            row = [scale * value for value in (spread.nominal, spread.mean, spread.sigma,
+                                               spread.mean - 3.0 * spread.sigma, spread.quantile)]
+            print(f"{corner.name:<8} {figure:<11} " + " ".join(f"{value:9.2f}" for value in row))
 
 
 def command_confirm(args):
