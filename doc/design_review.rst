@@ -25,6 +25,11 @@ against them, and the garbled inputs that gave a figure instead of failing.
 Each planted change of G1 to G9 was applied again to a copy of the fixed
 tree, and the test named in its row failed on it.
 
+Rows C1 onward hold the checks that failed when CI ran on a second kind of
+x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
+a first-use trial. Rows R15 to R19 hold the findings of the third design
+round, on sizing under mismatch at the skewed corners.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -764,3 +769,69 @@ tree, and the test named in its row failed on it.
        error when it is another copy.
      - test_inputs.py::test_copy_other_than_the_clone_s_fails and
        test_copy_of_the_clone_runs.
+   * - R15
+     - RSNM under mismatch is the smaller of two lobes, so a single
+       sensitivity vector cannot give its mean or its sigma. At sf_hot the
+       earlier sizes had a measured mean 32 mV under nominal, and forward
+       and central differences gave sigmas of 41.9 and 10.2 mV against the
+       26.5 mV measured.
+     - high
+     - Each lobe of RSNM and each written side of WTI is a normal part with
+       its own sensitivity to each device's threshold, taken by central
+       differences at one sigma. The two parts are combined as the minimum
+       of two correlated normal figures with Clark's formulas, and the skew
+       and kurtosis of that minimum come from Gauss-Hermite quadrature. At
+       the sizes of sizing/cm10t.toml the sizer predicts rsnm_mc at sf_hot as
+       a mean of 371.5 mV and a sigma of 17.1 mV, a mean minus 3 sigma of
+       320.2 mV, and signoff's 40 samples after extraction give 320.7 mV.
+     - test_spread.py::test_two_equal_independent_lobes_follow_the_closed_form,
+       test_mirror_lobes_give_the_folded_normal and
+       test_moments_agree_with_a_fixed_seed_draw. The confirmation of the
+       mean shift and sigma on 200 samples at sf_hot and sf_cold is not
+       built, and cutmargin:agreement:* stands in signoff/pending.
+   * - R16
+     - An area-minimising sizer lands rsnm_mc on its limit, where the
+       40-sample statistic alone decides the verdict. That statistic spreads
+       by about 0.46 sigma for the RSNM shape.
+     - high
+     - The sizer holds the 1% lower quantile of the 40-sample mean minus
+       3 sigma to the limit plus guard, about mean minus 4.1 sigma for the
+       RSNM shape. The search also tries read-access lengths from 0.15 to
+       0.50 um, which raise the cell ratio of cm10t without any cost to its
+       write port.
+     - test_spread.py::test_quantile_of_the_40_sample_statistic_agrees_with_a_fixed_seed_draw
+       and test_rsnm_shape_sits_about_four_sigma_under_the_mean;
+       test_sizer.py::test_mismatch_target_just_met_and_just_missed and
+       test_read_access_may_grow_in_length_to_half_a_micron.
+   * - R17
+     - A fixed weak pull-down patch stops meaning a cell ratio under 1 once
+       the access grows, and no fault tested the mismatch rows.
+     - medium
+     - tools/fault_patches.py writes both pull-down patches from
+       sizing/cm10t.toml. weak_pulldown sets the pull-down to the minimum
+       width and the shortest length that gives a cell ratio of 0.8 or less
+       to the read access. weak_pulldown_mc narrows the pull-down to the
+       minimum width at its sized length. ``make sizes`` fails unless the
+       sizer predicts each patched cell under its row's limit.
+     - test_fault_patches.py, the rebuilt check of both patches, and the
+       faults weak_pulldown (spec:rsnm_worst) and weak_pulldown_mc
+       (spec:rsnm_mc) of ``signoff run``.
+   * - R18
+     - The ncurve bench forced and swept Q only, so a cell whose QB side
+       writes harder reported the stronger side's WTI.
+     - medium
+     - The ncurve testbench sweeps Q and then QB, each through its own
+       forcing source with the other released behind 1 Tohm, and the bench
+       prints wti_q_ua, wti_qb_ua and the smaller as wti_ua.
+     - test_ncurve.py::test_bench_takes_the_weaker_side and
+       test_batch.py::test_ncurve_sample_takes_the_weaker_side, each with
+       unequal sides in both orders. Importance sampling with one failure
+       point per lobe and side is not built, and cutmargin:study:high_sigma
+       stands in signoff/pending.
+   * - R19
+     - The new corners, rows and faults add runs to a CI that must end
+       within 60 minutes on two cores.
+     - high
+     - Every CI stage is timed pinned to two cores and on all cores, and
+       the times stand in the README.
+     - The CI runs named in the README, section 1.
