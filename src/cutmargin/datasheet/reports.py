@@ -1,0 +1,122 @@
+# ============================================================================
+#  reports.py   committed reports of the full-array and yield runs
+# ============================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from cutmargin.datasheet.common import DatasheetError
+
+
+@dataclass(frozen=True)
+class FullArray:
+    commit:  str
+    date:    str
+    command: str
+    corners: dict
+
+
+def read_list_table(lines):
+    """Rows of the first list-table among lines, each a list of cell texts."""
+    rows, inside = [], False
+    for line in lines:
+        if line.startswith(".. list-table::"):
+            inside = True
+            continue
+        if not inside:
+            continue
+        text = line.strip()
+        if text.startswith("* - "):
+            rows.append([text[4:].strip()])
+        elif text.startswith("- ") and rows:
+            rows[-1].append(text[2:].strip())
+        elif text and not text.startswith(":") and rows:
+            break
+    return rows
+
+
+def report_run(path, target):
+    """Text of a committed report, with the one commit, date and make target it names."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    commit = re.findall(r"\bcommit\s+([0-9a-f]{7,40})\b", text)
+    date = re.findall(r"\b(\d{4}-\d{2}-\d{2})\b", text)
+    command = re.findall(rf"``(make {target})``", text)
+    if len(set(commit)) != 1 or len(set(date)) != 1 or not command:
+        raise DatasheetError(f"{path}: the report names no single commit, date and make {target} run")
+    return text, commit[0], date[0], command[0]
+
+
+def load_full_array(path, corners):
+    path = Path(path)
+    text, commit, date, command = report_run(path, "pattern16")
+    table = read_list_table(text.splitlines())
+    if not table or table[0] != ["Corner", "errors", "read_split_min_mv", "halfselected"]:
+        raise DatasheetError(f"{path}: no results table of corner, errors, read_split_min_mv, halfselected")
+    found = {}
+    for cells in table[1:]:
+        try:
+            corner, errors, split, half = cells
+            found[corner] = (int(errors), float(split), int(half))
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled results row {cells}") from None
+    missing = [corner for corner in corners if corner not in found]
+    if missing or len(found) != len(corners):
+        raise DatasheetError(f"{path}: the results table does not hold every corner once "
+                             f"({', '.join(missing) or 'extra rows'})")
+    return FullArray(commit, date, command, {corner: found[corner] for corner in corners})
+
+
+YIELD_HEADER = ["Row", "Corner", "Limit", "Samples", "Failed runs", "Failing samples", "Mean", "Sigma",
+                "Least", "Greatest", "Distance", "Normal tail", "Counted"]
+YIELD_ROWS   = ("rsnm_worst", "wti_worst", "drv_ss_hot")
+
+
+@dataclass(frozen=True)
+class YieldStudy:
+    commit:  str
+    date:    str
+    command: str
+    rows:    dict
+    plots:   list
+
+
+def list_tables(lines):
+    """Rows of every list-table among lines."""
+    tables, start = [], 0
+    while True:
+        found = next((index for index in range(start, len(lines))
+                      if lines[index].startswith(".. list-table::")), None)
+        if found is None:
+            return tables
+        tables.append(read_list_table(lines[found:]))
+        start = found + 1
+
+
+def load_yields(path):
+    path = Path(path)
+    text, commit, date, command = report_run(path, "yield")
+    tables = [table for table in list_tables(text.splitlines()) if table and table[0] == YIELD_HEADER]
+    if len(tables) != 1:
+        raise DatasheetError(f"{path}: {len(tables)} results tables of {', '.join(YIELD_HEADER)}, expected 1")
+    rows = {}
+    for cells in tables[0][1:]:
+        if len(cells) != len(YIELD_HEADER) or cells[0] in rows:
+            raise DatasheetError(f"{path}: garbled results row {cells}")
+        try:
+            int(cells[3]), int(cells[4]), int(cells[5]), float(cells[10])
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled results row {cells}") from None
+        rows[cells[0]] = dict(zip(YIELD_HEADER, cells))
+    if sorted(rows) != sorted(YIELD_ROWS):
+        raise DatasheetError(f"{path}: the results table holds {', '.join(rows) or 'no row'}, "
+                             f"not {', '.join(YIELD_ROWS)}")
+    plots = re.findall(r"^\.\. figure:: (yield_[\w.]+\.png)\s*$", text, re.M)
+    missing = [name for name in plots if not (path.parent / name).is_file()]
+    if len(plots) != len(YIELD_ROWS) or missing:
+        raise DatasheetError(f"{path}: {len(plots)} histograms, {len(missing)} of them missing")
+    return YieldStudy(commit, date, command, rows, plots)

@@ -1,0 +1,248 @@
+# ============================================================================
+#  sheet.py   everything the datasheet states, read and checked
+# ============================================================================
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from cutmargin.cell import load_cell, load_sizing
+from cutmargin.confirm import pending_rows
+from cutmargin.datasheet.common import (ARRAYS, CELL, CELLS, CONFIRM, GDS, LEF, LIMITS, MAKEFILE, MODEL,
+                                        PATTERN, PATTERN16, PENDING, REFERENCE, REPORT, SIGNOFF_COMMAND,
+                                        SIZING, VALUES, VIEWS_COMMAND, WRITE_ROUNDING, YIELD,
+                                        DatasheetError, number, with_unit)
+from cutmargin.datasheet.confirm_tables import confirm_commands, load_confirm
+from cutmargin.datasheet.reports import FullArray, YieldStudy, load_full_array, load_yields
+from cutmargin.datasheet.runs import (HalfSelectData, NCurveData, ReadData, Samples, WriteData,
+                                      butterfly_curves, drv_data, halfsel_data, ncurve_data, pattern_data,
+                                      sample_data, wdelay_data)
+from cutmargin.datasheet.signoff_report import (Row, check_inputs, items_of, load_report, load_rows,
+                                                load_values, pending_reason)
+from cutmargin.datasheet.views import load_lef, model_defines
+from cutmargin.kit import load_corners
+
+
+@dataclass
+class Result:
+    row:       Row
+    worst:     float = None
+    where:     str = None
+    typical:   str = ""
+    reference: str = ""
+    status:    str = ""
+
+
+@dataclass
+class Run:
+    title:   str
+    command: str
+    commit:  str
+    date:    str
+    gives:   str
+    note:    str = ""
+
+
+@dataclass
+class Sheet:
+    corners:    list
+    rows:       list
+    results:    list
+    report:     dict
+    pending:    list
+    cell:       object
+    sizes:      dict
+    agreements: dict
+    macros:     dict
+    runs:       dict
+    full:       FullArray
+    yields:     YieldStudy
+    hold:       list
+    read:       list
+    ncurve:     NCurveData
+    drv:        tuple
+    samples:    Samples
+    write:      WriteData
+    halfsel:    HalfSelectData
+    pattern:    ReadData
+    model:      dict
+    boxes:      dict = field(default_factory=dict)
+
+
+def file_date(path):
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, tz=timezone.utc).date().isoformat()
+
+
+def head_commit(root):
+    try:
+        result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"],
+                                capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DatasheetError(f"git cannot name the commit of {root}: {error}") from None
+    if result.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", result.stdout.strip()):
+        raise DatasheetError(f"git cannot name the commit of {root}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def worst_corner(values, row):
+    chosen = [entry for entry in values if entry.where in row.corners]
+    worst = row.worst_of([entry.value for entry in chosen])
+    return next(entry.where for entry in chosen if entry.value == worst)
+
+
+def row_results(rows, report, values, pending, agreements, samples):
+    name = report["name"]
+    figures = report["figures"]
+    binding = items_of(report, "spec")
+    notes = [note for note in report["checks"]["spec"].get("notes", []) if isinstance(note, str)]
+    results = []
+    for row in rows:
+        result = Result(row)
+        reason = pending_reason(pending, [f"{name}:spec:{row.name}", f"{name}:spec",
+                                          f"cutmargin:bench:{row.bench}"])
+        found = values.get(row.name)
+        if f"spec.{row.name}" not in figures or not found:
+            if reason is None:
+                missing = "report.json" if f"spec.{row.name}" not in figures else "values.csv"
+                raise DatasheetError(f"the specification row {row.name} is missing from the run's {missing}, "
+                                     "and no pending row covers it")
+            result.status = f"not measured, pending: {reason}"
+            result.typical = result.reference = "not measured"
+            results.append(result)
+            continue
+        result.worst = row.worst_of([entry.value for entry in found])
+        result.where = next(entry.where for entry in found if entry.value == result.worst)
+        if abs(result.worst - figures[f"spec.{row.name}"]) > 1e-9 * max(1.0, abs(result.worst)):
+            raise DatasheetError(f"row {row.name}: report.json gives {figures[f'spec.{row.name}']:g}, "
+                                 f"the worst of values.csv is {result.worst:g}")
+        met = row.meets(result.worst)
+        if row.stretch:
+            said = [note for note in notes if note.startswith(f"stretch row {row.name},")]
+            if len(said) != 1:
+                raise DatasheetError(f"report.json has {len(said)} notes of the stretch row {row.name}, "
+                                     "expected 1")
+            agrees = said[0].startswith(f"stretch row {row.name}, met:") == met
+        else:
+            item = binding.get(row.name)
+            if item is None or item.get("status") not in ("pass", "fail"):
+                raise DatasheetError(f"report.json has no verdict of the row {row.name}")
+            agrees = (item["status"] == "pass") == met
+        if not agrees:
+            raise DatasheetError(f"row {row.name}: report.json and the worst value {result.worst:g} "
+                                 "disagree on whether the row is met")
+        if met:
+            result.status = "met, stretch row" if row.stretch else "met"
+        else:
+            result.status = f"unmet, pending: {reason}" if reason else "unmet"
+        if row.statistic:
+            result.typical = "mean " + with_unit(f"{samples.mean:.2f}", row.unit)
+        elif not row.corners:
+            result.typical = with_unit(number(result.worst), row.unit)
+        else:
+            typical = [entry.value for entry in found if entry.where == "tt"]
+            result.typical = with_unit(number(typical[0]), row.unit) if typical else "not run at tt"
+        result.reference = reference_text(row, agreements[REFERENCE])
+        results.append(result)
+    return results
+
+
+def reference_text(row, agreements):
+    bench, _, figure = row.figure.partition(".")
+    if row.statistic == "3sigma":
+        figure = f"mc_{bench}_mv"
+    chosen = [entry for entry in agreements if entry.figure == figure
+              and (not row.corners or entry.corner in row.corners)]
+    if not chosen:
+        return "not measured"
+    worst = row.worst_of([entry.simulated for entry in chosen])
+    corner = next(entry.corner for entry in chosen if entry.simulated == worst)
+    return with_unit(number(worst), row.unit) + f" at {corner}"
+
+
+def collect(root=Path("."), commit=None):
+    """Everything the datasheet states, read and checked from the runs."""
+    root = Path(root)
+    corners = load_corners(root / LIMITS)
+    names = [corner.name for corner in corners]
+    vdd = {corner.name: corner.vdd for corner in corners}
+    if "tt" not in names:
+        raise DatasheetError(f"{LIMITS}: no tt corner")
+    rows = load_rows(root / LIMITS, corners)
+    report = load_report(root / REPORT)
+    if report["name"] != CELL:
+        raise DatasheetError(f"{REPORT}: a report of {report['name']}, not of {CELL}")
+    check_inputs(root, report)
+    values = load_values(root / VALUES)
+    pending = pending_rows(root / PENDING)
+    agreements = {cell: load_confirm(root / CONFIRM / f"{cell}.csv", cell, names) for cell in (CELL, REFERENCE)}
+    commands = confirm_commands(root / MAKEFILE)
+    cell = load_cell(root / CELLS / f"{CELL}.toml")
+    sizes = load_sizing(root / SIZING / f"{CELL}.toml", cell)
+    macros = {name: load_lef(root / LEF / f"{name}.lef", name) for name in (CELL, *ARRAYS)}
+    if [pin for pin, _, _ in macros[CELL].pins] != list(cell.ports):
+        raise DatasheetError(f"{LEF / (CELL + '.lef')}: pins {[pin for pin, _, _ in macros[CELL].pins]} "
+                             f"differ from the ports of {CELLS / (CELL + '.toml')}")
+    for name in (CELL, *ARRAYS):
+        if not isinstance(report["figures"].get(f"{name}.area_um2"), (int, float)):
+            raise DatasheetError(f"{REPORT}: no area figure of {name}")
+    full = load_full_array(root / PATTERN16, names)
+    yields = load_yields(root / YIELD)
+    for name in (CELL, *ARRAYS):
+        if not (root / GDS / f"{name}.gds").is_file():
+            raise DatasheetError(f"{GDS / (name + '.gds')}: no such file; run {VIEWS_COMMAND}")
+
+    by_row = {row.name: row for row in rows}
+    mc = by_row["hsnm_mc"]
+    samples = sample_data(root, mc.corners[0] if mc.corners else "tt", mc.samples)
+    results = row_results(rows, report, values, pending, agreements, samples)
+    for wanted in ("hsnm_tt", "rsnm_worst", "hsnm_mc", "wdelay_ss", "drv_ss_hot", "halfselect", "pattern"):
+        if wanted not in by_row or not values.get(wanted):
+            raise DatasheetError(f"the run has no values of the row {wanted}, which the plots need")
+    hold = [butterfly_curves(root, "hsnm", corner)
+            for corner in dict.fromkeys(["tt", worst_corner(values["hsnm_tt"], by_row["hsnm_tt"])])]
+    read = [butterfly_curves(root, "rsnm", corner)
+            for corner in dict.fromkeys(["tt", worst_corner(values["rsnm_worst"], by_row["rsnm_worst"])])]
+    drv_corner = by_row["drv_ss_hot"].corners[0]
+    write_corner = worst_corner(values["wdelay_ss"], by_row["wdelay_ss"])
+    sheet = Sheet(
+        corners=corners, rows=rows, results=results,
+        report=report, pending=pending, cell=cell, sizes=sizes, agreements=agreements, macros=macros,
+        runs={}, full=full, yields=yields, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
+        drv=(drv_corner, *drv_data(root, drv_corner)), samples=samples,
+        write=wdelay_data(root, write_corner, vdd[write_corner]),
+        halfsel=halfsel_data(root, list(by_row["halfselect"].corners)),
+        pattern=pattern_data(root, "tt", vdd["tt"], root / PATTERN), model={})
+
+    worst_write = next(result.worst for result in sheet.results if result.row.name == "wdelay_ss")
+    sheet.model = {
+        "CM10T_WRITE_DELAY_PS": int(math.ceil(worst_write / WRITE_ROUNDING - 1e-9) * WRITE_ROUNDING),
+        "CM10T_READ_SPLIT_PS":  int(round(sheet.pattern.sense)),
+    }
+    defined = model_defines(root / MODEL)
+    for name, value in sheet.model.items():
+        if defined[name] != value:
+            raise DatasheetError(f"{MODEL} defines {name} as {defined[name]}, the datasheet's figure is "
+                                 f"{value}; set it and run the Verilog test")
+
+    commit = commit or head_commit(root)
+    sheet.runs = {
+        "signoff": Run("Sign-off run", SIGNOFF_COMMAND, commit, file_date(root / REPORT),
+                       "the specification table, the layout areas and every plot of sections 7 to 9"),
+        CELL: Run(f"Confirm run of {CELL}", commands[CELL], commit,
+                  file_date(root / CONFIRM / f"{CELL}.csv"), f"the predictions of {CELL} in section 5"),
+        REFERENCE: Run(f"Confirm run of {REFERENCE}", commands[REFERENCE], commit,
+                       file_date(root / CONFIRM / f"{REFERENCE}.csv"),
+                       f"the {REFERENCE} column of section 4 and the predictions of {REFERENCE} in section 5"),
+        "views": Run("Layout views", VIEWS_COMMAND, commit, file_date(root / GDS / f"{CELL}.gds"),
+                     "the layout pictures and drawn boxes of section 6"),
+        "pattern16": Run("Full-array pattern run", full.command, full.commit, full.date,
+                         "the full-array table of section 9",
+                         "outside CI, recorded in the report Pattern test of cm10t_array16"),
+        "yield": Run("Yield runs", yields.command, yields.commit, yields.date,
+                     "the yield table and histograms of section 7.6",
+                     "outside CI, recorded in the report Mismatch yield of cm10t"),
+    }
+    return sheet
