@@ -157,13 +157,14 @@ build/calib/calibrated.stamp: $(CALIBRATION_INPUTS) | install check-env
 	@touch $@
 
 # The sizer writes into build/, and the committed sizes of both cells must
-# equal its output.
+# equal its output. The fit differs in its last bits from one CPU to another,
+# so a predicted margin may differ by one unit of its last printed digit.
 sizes: build/calib/calibrated.stamp
 	@mkdir -p build/sizing
 	$(CUTMARGIN) size cm6t --out build/sizing/cm6t.toml
 	$(CUTMARGIN) size cm10t --out build/sizing/cm10t.toml
-	cmp sizing/cm6t.toml build/sizing/cm6t.toml
-	cmp sizing/cm10t.toml build/sizing/cm10t.toml
+	$(CUTMARGIN) compare sizing/cm6t.toml build/sizing/cm6t.toml
+	$(CUTMARGIN) compare sizing/cm10t.toml build/sizing/cm10t.toml
 
 # CI runs the short form: three corners, and the sigma comparison on 40
 # samples in the sampling band of that count.
@@ -221,7 +222,8 @@ characterise: install views
 
 # The datasheet is written from the sign-off run and the confirm tables, and
 # the check regenerates it into build/datasheet and fails where the committed
-# one differs beyond the commit and date of a run.
+# one differs beyond the commit and date of a run, or beyond one unit of the
+# last digit of a figure that the fitted model predicts.
 datasheet: install
 	$(CUTMARGIN) datasheet
 

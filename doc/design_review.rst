@@ -13,7 +13,8 @@ R10), the cases of the second review of the plan (S1 onward), the faults
 found while building the benches (B1 onward) and the cases of the review of
 the measurement code and its tests (M1 to M9), in which small changes were
 planted in a copy of the product and ``make test`` was run on each, and the
-causes of the sizer's prediction misses (A1 onward). Each row gives the failing
+causes of the sizer's prediction misses (A1 onward), and the checks that
+failed on a second kind of machine (C1 onward). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. A cover that does not exist yet is marked as not built, and its
 item stands in signoff/pending.
@@ -528,3 +529,36 @@ item stands in signoff/pending.
        0.177 against 0.172).
      - ``cutmargin confirm`` at tt_cold, tt_hot, ss_cold and ff_cold, outside
        the short form.
+   * - C1
+     - On a second kind of x86 machine, ``make sizes`` fails because the
+       sizer's cm6t file gives a predicted RSNM of 309.1 mV against the
+       committed 309.0 mV, with the same W and L. The fit of the device model
+       differs in its last bits from one CPU to another, and the check
+       compared its rounded output byte for byte.
+     - medium
+     - ``cutmargin compare`` replaces cmp. Every line must match exactly,
+       except the predicted value of each margin, which may differ by one
+       unit of its last printed digit with the same decimals. On a machine
+       with AVX-512, the fit with numpy's AVX-512 paths disabled moves the
+       cm6t RSNM at ff_cold from 309.020 to 309.033 mV, and both fits give
+       the committed sizing files at the seven corners they were sized at.
+     - test_compare.py, with a predicted value one digit off passing and two
+       digits off, a changed W or L and a changed corner, limit or guard
+       failing, in both directions. test_last_bits.py moves every fitted
+       parameter one unit in the last place, up and down, and sizes both
+       cells again.
+   * - C2
+     - On the same machine, ``make datasheet-check`` fails on a predicted
+       HSNM of 642.58 mV against the committed 642.59 mV.
+     - medium
+     - The check takes the Predicted and Error columns of the confirm tables
+       of section 5 within one unit of their last digit, and every other
+       line, the simulated figures and verdicts among them, exactly. On a
+       machine with AVX-512, the fit with those paths disabled gives all 36
+       predictions of section 5 as committed, and the fit with them enabled
+       gives the WTI of cm10t at ff_hot as 42.53 uA against the committed
+       42.52 uA.
+     - test_compare.py, with a prediction or error one digit off passing and
+       two digits off, a simulated figure one digit off and a changed verdict
+       failing. test_last_bits.py renders section 5 from the calibration
+       moved one unit in the last place, up and down.

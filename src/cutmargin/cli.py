@@ -9,6 +9,7 @@ from pathlib import Path
 from cutmargin import CutmarginError
 from cutmargin.calibrate import add_calibrate_command, load_mismatch
 from cutmargin.cell import load_cell, load_sizing
+from cutmargin.compare import add_compare_command
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
 from cutmargin.sizer import Predictor, load_spec, size, sizing_text, write_sizing
@@ -259,6 +260,7 @@ def main(argv=None):
     yielding.set_defaults(handler=command_yield)
 
     add_calibrate_command(sub)
+    add_compare_command(sub)
 
     args = parser.parse_args(argv)
     try:

@@ -135,7 +135,6 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
                progress=None):
     """Each lobe's predicted sigma against the spread of count mismatch samples in ngspice,
     and the predicted mean minus 3 sigma of the smaller lobe against the samples' own."""
-    from cutmargin import equations
     from cutmargin.batch import bench_batch, spread
     from cutmargin.calibrate import sampling_band
     from cutmargin.runner import BASE_SEED, run
@@ -143,26 +142,36 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
     batches = [bench_batch(cell, bench, netlist, corner, Path(folder) / bench, seeds) for bench in SIGMA_BENCHES]
     outcomes = run(batches, Path(folder) / "run", executor=executor, workers=workers, progress=progress)
     band = sampling_band(count)
-    circuit = predictor.circuit(sizes, corner)
-    sigmas = {name: predictor.sigma_vt(device["type"], *sizes[name]) for name, device in cell.devices.items()}
+    predicted = sigma_predictions(cell, sizes, predictor, corner)
     rows = []
-    for bench, mode in SIGMA_BENCHES.items():
+    for bench in SIGMA_BENCHES:
         found = [outcome for key, outcome in outcomes.items() if key.startswith(f"{bench}/")]
         failed = [outcome for outcome in found if outcome.failed]
         if failed:
             raise CutmarginError(f"{len(failed)} of {count} {bench} samples at {corner.name} failed: {failed[0].error}")
         lobes = {name: spread([outcome.figures[name] for outcome in found])
                  for name in ("upper_left_mv", "lower_right_mv", "snm_mv")}
-        mean = equations.snm(circuit, mode, corner.vdd)
-        upper, lower = equations.sigma_snm(circuit, mode, corner.vdd, sigmas)
-        rows.append(Row(cell.name, corner.name, f"sigma_{bench}_upper_left_mv", 1e3 * upper,
-                        lobes["upper_left_mv"].sigma, band))
-        rows.append(Row(cell.name, corner.name, f"sigma_{bench}_lower_right_mv", 1e3 * lower,
-                        lobes["lower_right_mv"].sigma, band))
-        predicted = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
-        rows.append(Row(cell.name, corner.name, f"mc_{bench}_mv", predicted,
+        for lobe in ("upper_left_mv", "lower_right_mv"):
+            figure = f"sigma_{bench}_{lobe}"
+            rows.append(Row(cell.name, corner.name, figure, predicted[figure], lobes[lobe].sigma, band))
+        rows.append(Row(cell.name, corner.name, f"mc_{bench}_mv", predicted[f"mc_{bench}_mv"],
                         lobes["snm_mv"].mean - 3.0 * lobes["snm_mv"].sigma))
     return rows
+
+
+def sigma_predictions(cell, sizes, predictor, corner):
+    """Predicted sigma of each lobe, and mean minus 3 sigma of the smaller lobe, of each bench in mV."""
+    from cutmargin import equations
+    circuit = predictor.circuit(sizes, corner)
+    sigmas = {name: predictor.sigma_vt(device["type"], *sizes[name]) for name, device in cell.devices.items()}
+    predicted = {}
+    for bench, mode in SIGMA_BENCHES.items():
+        mean = equations.snm(circuit, mode, corner.vdd)
+        upper, lower = equations.sigma_snm(circuit, mode, corner.vdd, sigmas)
+        predicted[f"sigma_{bench}_upper_left_mv"] = 1e3 * upper
+        predicted[f"sigma_{bench}_lower_right_mv"] = 1e3 * lower
+        predicted[f"mc_{bench}_mv"] = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+    return predicted
 
 
 def write_table(path, rows):

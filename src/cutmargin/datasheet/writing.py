@@ -2,12 +2,12 @@
 #  writing.py   datasheet written and checked against the committed one
 # ============================================================================
 
-import difflib
 import re
 import shutil
 import tempfile
 from pathlib import Path
 
+from cutmargin import compare
 from cutmargin.datasheet.common import CHECK_OUT, OUTPUT, PLOTS, DatasheetError
 from cutmargin.datasheet.plots import draw_plots
 from cutmargin.datasheet.sheet import collect
@@ -46,9 +46,10 @@ def masked(text):
 
 def differences(committed_text, fresh_text, committed_plots, fresh_plots,
                 committed_name=str(OUTPUT), fresh_name=str(CHECK_OUT / OUTPUT.name)):
-    """Diff lines of the text beyond commit and date, and the plots that differ."""
-    found = list(difflib.unified_diff(masked(committed_text), masked(fresh_text), committed_name, fresh_name,
-                                      lineterm=""))
+    """Diff lines of the text beyond commit, date and the last digit of a model figure, and the
+    plots that differ."""
+    found, _ = compare.differences(masked(committed_text), masked(fresh_text), compare.datasheet_figures,
+                                   committed_name, fresh_name)
     committed_plots, fresh_plots = Path(committed_plots), Path(fresh_plots)
     old = {path.name for path in committed_plots.glob("*.png")} if committed_plots.is_dir() else set()
     new = {path.name for path in fresh_plots.glob("*.png")}
@@ -73,6 +74,6 @@ def check(root, commit=None, report=print):
     for line in found:
         report(line)
     if found:
-        raise DatasheetError(f"{OUTPUT} and its plots differ from the run beyond its commit and date; "
-                             "run make datasheet and commit the result")
+        raise DatasheetError(f"{OUTPUT} and its plots differ from the run beyond its commit, its date and "
+                             "the last digit of a model figure; run make datasheet and commit the result")
     return found

@@ -39,6 +39,7 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin calibrate | fit the device model at every corner of the specification | make calibrate |
 | cutmargin calibrate-mismatch | sigma(Vt) of every calibrated size from 200 instances | make calibrate |
 | cutmargin size CELL | write the smallest sizes that meet specs/CELL.toml | make sizes |
+| cutmargin compare COMMITTED FRESH | a sizing file or datasheet against its committed copy, exact but for a predicted figure, which may differ by one unit of its last digit | make sizes |
 | cutmargin predict CELL | predicted HSNM, RSNM, DRV, sigma(HSNM) and WTI at tt, ss_hot and ff_hot | |
 | cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
 | cutmargin characterise CELL | every bench at every corner with 40 mismatch samples, into build/characterise | make characterise-all |
