@@ -557,7 +557,9 @@ item stands in signoff/pending.
        machine with AVX-512, the fit with those paths disabled gives all 36
        predictions of section 5 as committed, and the fit with them enabled
        gives the WTI of cm10t at ff_hot as 42.53 uA against the committed
-       42.52 uA.
+       42.52 uA. A sign-off and confirm run with the enabled fit, under the
+       lock of commit 804c6d7, fails the former byte comparison on that line
+       alone and passes this check.
      - test_compare.py, with a prediction or error one digit off passing and
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
