@@ -10,6 +10,7 @@ from pathlib import Path
 from cutmargin import CutmarginError, processes
 from cutmargin.calibrate import add_calibrate_command, load_mismatch
 from cutmargin.cell import load_cell, load_sizing, read_toml
+from cutmargin.compare import add_compare_command
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
 from cutmargin.preflight import check_run, writable
@@ -321,6 +322,7 @@ def main(argv=None):
     yielding.set_defaults(handler=command_yield)
 
     add_calibrate_command(sub)
+    add_compare_command(sub)
 
     args = parser.parse_args(argv)
     def action():
