@@ -70,6 +70,21 @@ def write_butterfly(folder, stem, forward_threshold, reverse_threshold, floor=0.
     (folder / "command.log").write_text(f"{stem}_mv = {1e3 * result.snm:.2f}\n")
 
 
+def write_ncurves(folder, scale_q, scale_qb, printed=None):
+    """N-curves of Q and QB, and the figures a bench prints of them."""
+    sweep = np.linspace(0.0, VDD, 181)
+    found = {}
+    for name, node, current, other, scale in (("ncurve.txt", "v(q)", "iq", "v(qb)", scale_q),
+                                              ("ncurve_qb.txt", "v(qb)", "iqb", "v(q)", scale_qb)):
+        curve = scale * (sweep - 0.2) * (sweep - 0.9) * (sweep - 1.6)
+        write_table(folder / name, ["v-sweep", node, current, other], [sweep, sweep, curve, VDD - sweep])
+        found[current] = 1e6 * ncurve(sweep, curve).wti
+    smaller = min(found.values()) if printed is None else printed
+    (folder / "command.log").write_text(f"wti_q_ua = {found['iq']:.3f}\nwti_qb_ua = {found['iqb']:.3f}\n"
+                                        f"wti_ua = {smaller:.3f}\n")
+    return found
+
+
 def write_scan(folder, supplies):
     results = []
     for index, supply in enumerate(supplies):
@@ -197,11 +212,7 @@ def build_run(root):
         write_butterfly(runs / "hsnm" / f"tt_sample_{k}", "hsnm", 0.90 + 0.03 * math.sin(k), 0.90 - 0.02 * math.cos(k))
     write_butterfly(runs / "rsnm" / "tt", "rsnm", 0.90, 0.90, floor=0.25)
     write_butterfly(runs / "rsnm" / "ff_hot", "rsnm", 0.88, 0.90, floor=0.30)
-    sweep = np.linspace(0.0, VDD, 181)
-    write_table(runs / "ncurve" / "tt" / "ncurve.txt", ["v-sweep", "v(q)", "iq", "v(qb)"],
-                [sweep, sweep, 1e-4 * (sweep - 0.2) * (sweep - 0.9) * (sweep - 1.6), VDD - sweep])
-    found = ncurve(sweep, 1e-4 * (sweep - 0.2) * (sweep - 0.9) * (sweep - 1.6))
-    (runs / "ncurve" / "tt" / "command.log").write_text(f"wti_ua = {1e6 * found.wti:.3f}\n")
+    write_ncurves(runs / "ncurve" / "tt", 1e-4, 0.8e-4)
     write_scan(runs / "drv" / "ss_hot" / "coarse", [round(1.8 - 0.1 * k, 6) for k in range(17)])
     fine = [round(0.3 - 0.01 * k, 6) for k in range(11)]
     drv, _ = lowest_bistable(fine, write_scan(runs / "drv" / "ss_hot" / "fine", fine))
@@ -406,6 +417,29 @@ def test_missing_sample_fails(copy):
 def test_waveform_against_printed_figure_fails(copy):
     (copy / RUNS / "hsnm" / "tt" / "command.log").write_text("hsnm_mv = 100.00\n")
     with pytest.raises(DatasheetError, match="its waveforms give"):
+        collect(copy, COMMIT)
+
+
+@pytest.mark.parametrize("scales", [(1e-4, 0.8e-4), (0.8e-4, 1e-4)])
+def test_ncurve_takes_the_weaker_side_in_both_orders(copy, scales):
+    found = write_ncurves(copy / RUNS / "ncurve" / "tt", *scales)
+    data = collect(copy, COMMIT).ncurve
+    assert 1e6 * data.wti == pytest.approx(min(found.values()), abs=1e-3)
+    assert 1e6 * data.figures.wti == pytest.approx(found["iq"], abs=1e-3)
+    assert 1e6 * data.figures_qb.wti == pytest.approx(found["iqb"], abs=1e-3)
+
+
+@pytest.mark.parametrize("scales", [(1e-4, 0.8e-4), (0.8e-4, 1e-4)])
+def test_ncurve_printing_the_stronger_side_fails(copy, scales):
+    found = write_ncurves(copy / RUNS / "ncurve" / "tt", *scales, printed=None)
+    write_ncurves(copy / RUNS / "ncurve" / "tt", *scales, printed=max(found.values()))
+    with pytest.raises(DatasheetError, match="wti_ua"):
+        collect(copy, COMMIT)
+
+
+def test_ncurve_without_qb_sweep_fails(copy):
+    (copy / RUNS / "ncurve" / "tt" / "ncurve_qb.txt").unlink()
+    with pytest.raises(DatasheetError, match="ncurve_qb.txt"):
         collect(copy, COMMIT)
 
 

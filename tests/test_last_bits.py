@@ -96,8 +96,12 @@ def sizing_lines(cell_name, folder):
 
 @pytest.fixture(scope="module")
 def sized(calibrations):
-    return {(cell, direction): sizing_lines(cell, folder) for cell in CELLS
-            for direction, folder in calibrations.items()}
+    """Sizes from each moved calibration; the committed sizing files stand for the unmoved one,
+    since make sizes holds them to the sizer's output on the calibration copied here."""
+    found = {(cell, 0): (ROOT / "sizing" / f"{cell}.toml").read_text().splitlines() for cell in CELLS}
+    found.update({(cell, direction): sizing_lines(cell, calibrations[direction]) for cell in CELLS
+                  for direction in (1, -1)})
+    return found
 
 
 @pytest.mark.parametrize("direction", [1, -1])

@@ -48,18 +48,21 @@ def butterfly_plot(path, panels, stem, vdd):
 
 
 def ncurve_plot(path, data):
-    result = data.figures
     plot = new_figure(6.4, 4.2)
     axes = plot.add_subplot(1, 1, 1)
-    axes.plot(data.voltage, 1e6 * data.current, color="tab:blue")
     axes.axhline(0.0, color="black", linewidth=0.6)
-    crossings = [result.stable_low, result.unstable, result.stable_high]
-    axes.plot(crossings, [0.0] * 3, "o", color="tab:red", label="zero crossings")
-    lobe = (data.voltage >= result.unstable) & (data.voltage <= result.stable_high)
-    at = data.voltage[lobe][int(np.argmin(data.current[lobe]))]
-    axes.plot([at], [-1e6 * result.wti], "v", color="tab:green", label=f"WTI {1e6 * result.wti:.3f} uA")
-    axes.set_xlabel("V(Q) (V)")
-    axes.set_ylabel("current into Q (uA)")
+    sides = (("Q", data.voltage, data.current, data.figures, "tab:blue", "v"),
+             ("QB", data.voltage_qb, data.current_qb, data.figures_qb, "tab:orange", "^"))
+    for node, voltage, current, result, colour, marker in sides:
+        axes.plot(voltage, 1e6 * current, color=colour, label=f"{node} forced")
+        crossings = [result.stable_low, result.unstable, result.stable_high]
+        axes.plot(crossings, [0.0] * 3, "o", color=colour, markersize=4)
+        lobe = (voltage >= result.unstable) & (voltage <= result.stable_high)
+        at = voltage[lobe][int(np.argmin(current[lobe]))]
+        axes.plot([at], [-1e6 * result.wti], marker, color="tab:green",
+                  label=f"WTI of {node} {1e6 * result.wti:.3f} uA")
+    axes.set_xlabel("forced node (V)")
+    axes.set_ylabel("current into the forced node (uA)")
     axes.set_title("tt: N-curve")
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)

@@ -92,17 +92,30 @@ def butterfly_curves(root, bench, corner):
 
 @dataclass
 class NCurveData:
-    voltage:  np.ndarray
-    current:  np.ndarray
-    figures:  object
+    voltage:     np.ndarray
+    current:     np.ndarray
+    figures:     object
+    voltage_qb:  np.ndarray
+    current_qb:  np.ndarray
+    figures_qb:  object
+
+    @property
+    def wti(self):
+        return min(self.figures.wti, self.figures_qb.wti)
 
 
 def ncurve_data(root, corner):
     folder = run_folder(root, "ncurve", corner)
-    table = read_columns(folder / "ncurve.txt", ["v(q)", "iq"])
-    result = ncurve(table["v(q)"], table["iq"])
-    agree_printed(1e6 * result.wti, folder / "command.log", "wti_ua")
-    return NCurveData(table["v(q)"], table["iq"], result)
+    sides = []
+    for name, node, current, printed_name in (("ncurve.txt", "v(q)", "iq", "wti_q_ua"),
+                                              ("ncurve_qb.txt", "v(qb)", "iqb", "wti_qb_ua")):
+        table = read_columns(folder / name, [node, current])
+        result = ncurve(table[node], table[current])
+        agree_printed(1e6 * result.wti, folder / "command.log", printed_name)
+        sides += [table[node], table[current], result]
+    data = NCurveData(*sides)
+    agree_printed(1e6 * data.wti, folder / "command.log", "wti_ua")
+    return data
 
 
 @dataclass

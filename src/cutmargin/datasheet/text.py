@@ -241,11 +241,15 @@ def margin_lines(sheet):
                     "Read butterflies with WL at VDD and both bit lines held at VDD, at tt and at the worst "
                     f"corner of the rsnm_worst row, from the rsnm bench of {signoff}. The RSNM is {read}.")
     lines += title("7.3 N-curve", "~")
+    other = sheet.ncurve.figures_qb
     lines += figure("ncurve.png",
-                    "N-curve at tt with the write port open and both bit lines at VDD, the current driven "
-                    f"into Q while Q is swept, from the ncurve bench of {signoff}. The curve crosses zero at "
-                    f"{result.stable_low:.3f} V, {result.unstable:.3f} V and {result.stable_high:.3f} V, and "
-                    f"the write-trip current WTI is {1e6 * result.wti:.3f} uA.")
+                    "N-curves at tt with the write port open and both bit lines at VDD, the current driven "
+                    "into Q while Q is swept and into QB while QB is swept, from the ncurve bench of "
+                    f"{signoff}. The Q curve crosses zero at {result.stable_low:.3f} V, {result.unstable:.3f} V "
+                    f"and {result.stable_high:.3f} V, and the QB curve at {other.stable_low:.3f} V, "
+                    f"{other.unstable:.3f} V and {other.stable_high:.3f} V. The write-trip current WTI is "
+                    f"{1e6 * result.wti:.3f} uA on the Q side and {1e6 * other.wti:.3f} uA on the QB side, "
+                    f"and the cell's WTI is the smaller, {1e6 * sheet.ncurve.wti:.3f} uA.")
     lines += title("7.4 Data retention", "~")
     lines += figure("drv.png",
                     f"Hold margin against supply at {corner}, from the coarse and fine scans of the drv bench "
