@@ -506,7 +506,7 @@ def test_interpolation_between_sizes(mismatch):
     assert low < table.sigma_vt("nfet_01v8", 0.72, 0.15) < high
 
 
-@pytest.mark.parametrize("w, l", [(0.40, 0.15), (1.70, 0.15), (0.84, 0.14), (0.84, 0.30)])
+@pytest.mark.parametrize("w, l", [(0.40, 0.15), (1.70, 0.15), (0.84, 0.14), (0.84, 0.51)])
 def test_interpolation_refuses_outside_grid(mismatch, w, l):
     table, _ = mismatch
     with pytest.raises(CutmarginError, match="outside the calibrated"):

@@ -262,11 +262,16 @@ def test_mismatch_statistic_is_least_lobe_less_three_sigma(side):
     mean = equations.snm(circuit, "hold", VDD)
     upper, lower = equations.sigma_snm(circuit, "hold", VDD,
                                        {name: SIGMA_VT[d.kind] for name, d in circuit.devices.items()})
-    expected = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
+    lower_lobe = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
     other = 1e3 * max(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
     assert abs(mean.upper_left - mean.lower_right) > 0.05
-    assert other - expected > 40.0
-    assert predictor.value("hsnm_mc_mv", sizes, corner) == pytest.approx(expected, abs=1e-6)
+    assert other - lower_lobe > 40.0
+    # With the lobes this far apart the minimum is the lower lobe, and the
+    # 1% quantile of the 40-sample statistic lies some 0.85 sigma under its mean minus 3 sigma.
+    found = predictor.spread("hsnm_mc_mv", sizes, corner)
+    assert 1e3 * (found.mean - 3.0 * found.sigma) == pytest.approx(lower_lobe, abs=2.0)
+    assert predictor.value("hsnm_mc_mv", sizes, corner) == pytest.approx(1e3 * found.quantile, abs=1e-6)
+    assert 0.7 < (lower_lobe - 1e3 * found.quantile) / (1e3 * found.sigma) < 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -303,7 +308,10 @@ def test_write_current_matches_ngspice_of_model_devices(tmp_path, monkeypatch, c
     figures = model_bench(tmp_path, monkeypatch, capsys, circuit,
                           ["ncurve", "--testbench", str(BENCHES / "cm10t_ncurve.spice")])
     predicted = equations.write_current(circuit, VDD, points=1201)
-    assert figures["wti_ua"] == pytest.approx(1e6 * predicted.wti, rel=0.02)
+    other = equations.write_current(circuit, VDD, points=1201, side=circuit.cell.roles["storage"][1])
+    assert figures["wti_q_ua"] == pytest.approx(1e6 * predicted.wti, rel=0.02)
+    assert figures["wti_qb_ua"] == pytest.approx(1e6 * other.wti, rel=0.02)
+    assert figures["wti_ua"] == pytest.approx(1e6 * min(predicted.wti, other.wti), rel=0.02)
     from cutmargin.kit import Corner
     from cutmargin.sizer import Predictor
     sizes = {name: (device.w, device.l) for name, device in circuit.devices.items()}

@@ -13,7 +13,7 @@ from cutmargin.cli import main
 from cutmargin.kit import load_corners
 from cutmargin.measure import MeasureError
 from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
-from cutmargin.sizer import (GRID, MIN_WIDTH, SHORT, Predictor, Search, Target, area, expand,
+from cutmargin.sizer import (GRID, MISMATCH_FIGURES, MIN_WIDTH, SHORT, Predictor, Search, Target, area, expand,
                              group_options, groups, load_spec, size, sizing_text, write_sizing)
 from cutmargin.spread import correlation
 
@@ -292,7 +292,7 @@ def test_size_writes_file(project, capsys):
 # ----------------------------------------------------------------------------
 
 def mismatch_table(folder, a_vt_mv_um=6.0):
-    sizes = [{"w": w, "l": l, "a_vt_mv_um": a_vt_mv_um} for w in (0.42, 1.68) for l in (0.15, 0.25)]
+    sizes = [{"w": w, "l": l, "a_vt_mv_um": a_vt_mv_um} for w in (0.42, 1.68) for l in (0.15, 0.50)]
     data = {"devices": {device: {"sizes": sizes} for device in ("nfet_01v8", "pfet_01v8")}}
     (folder / "mismatch.json").write_text(__import__("json").dumps(data))
 
@@ -302,13 +302,23 @@ def test_predict_prints_three_corners(project, capsys):
     mismatch_table(folder / "calib")
     shutil.copy(ROOT / "sizing" / "cm6t.toml", folder / "sizing" / "cm6t.toml")
     assert main(["--calibration", "calib", "predict", "cm6t"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[0].split() == ["corner", "hsnm_mv", "rsnm_mv", "drv_mv", "sigma_hsnm_mv", "wti_ua"]
-    rows = {line.split()[0]: [float(value) for value in line.split()[1:]] for line in lines[1:]}
+    output = capsys.readouterr().out
+    nominal, spread = (part.splitlines() for part in output.split("\n\n"))
+    assert nominal[0].split() == ["corner", "hsnm_mv", "rsnm_mv", "drv_mv", "sigma_hsnm_mv", "wti_ua"]
+    rows = {line.split()[0]: [float(value) for value in line.split()[1:]] for line in nominal[1:]}
     assert list(rows) == ["tt", "ss_hot", "ff_hot"]
     from cutmargin.cli import predictor as make_predictor
     model = make_predictor(CM6T, folder / "calib")
     sizes = load_sizing(folder / "sizing" / "cm6t.toml", CM6T)
+    assert spread[0].split() == ["corner", "figure", "nominal", "mean", "sigma", "mean-3sd", "1%", "of", "40"]
+    named = {corner.name: corner for corner in CORNERS}
+    assert len(spread) == 1 + 3 * len(MISMATCH_FIGURES)
+    for line in spread[1:]:
+        corner, figure, *values = line.split()
+        found = model.spread(figure, sizes, named[corner])
+        scale = MISMATCH_FIGURES[figure][1]
+        wanted = [found.nominal, found.mean, found.sigma, found.mean - 3.0 * found.sigma, found.quantile]
+        assert [float(value) for value in values] == pytest.approx([scale * value for value in wanted], abs=0.005)
     for corner in CORNERS:
         if corner.name not in rows:
             continue
