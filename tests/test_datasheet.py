@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cutmargin import stimulus
+from cutmargin import CutmarginError, stimulus
 from cutmargin.bench import lowest_bistable, read_butterfly
 from cutmargin.datasheet import DatasheetError, check, differences, generate
 from cutmargin.datasheet.common import OUTPUT, PLOTS, REPORT, RUNS, VALUES
@@ -218,7 +218,7 @@ def build_run(root):
     drv, _ = lowest_bistable(fine, write_scan(runs / "drv" / "ss_hot" / "fine", fine))
     (runs / "drv" / "ss_hot" / "command.log").write_text(f"drv_mv = {1e3 * drv:.0f}\n")
     write_wdelay(runs / "wdelay" / "ss_hot")
-    for corner in ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+    for corner in (corner.name for corner in load_corners(ROOT / "signoff" / "cm10t.limits.toml")):
         (runs / "halfsel" / corner).mkdir(parents=True, exist_ok=True)
         (runs / "halfsel" / corner / "post.log").write_text("disturbed = 0\nhs_min_mv = 1790.00\n")
     write_halfsel(runs / "halfsel" / "ss_cold")
@@ -439,7 +439,7 @@ def test_ncurve_printing_the_stronger_side_fails(copy, scales):
 
 def test_ncurve_without_qb_sweep_fails(copy):
     (copy / RUNS / "ncurve" / "tt" / "ncurve_qb.txt").unlink()
-    with pytest.raises(DatasheetError, match="ncurve_qb.txt"):
+    with pytest.raises(CutmarginError, match="ncurve_qb.txt"):
         collect(copy, COMMIT)
 
 
