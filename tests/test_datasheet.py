@@ -15,7 +15,6 @@ from cutmargin.bench import lowest_bistable, read_butterfly
 from cutmargin.datasheet import DatasheetError, check, differences, generate
 from cutmargin.datasheet.common import OUTPUT, PLOTS, REPORT, RUNS, VALUES
 from cutmargin.datasheet.confirm_tables import Agreement
-from cutmargin.datasheet.runs import Samples
 from cutmargin.datasheet.sheet import collect, reference_text, row_results
 from cutmargin.datasheet.signoff_report import Row, Value, load_rows, load_values
 from cutmargin.datasheet.views import klayout_python
@@ -499,19 +498,46 @@ def minimal_report(status, figure):
             "checks": {"spec": {"items": [{"name": "hsnm_tt", "status": status}], "notes": []}}}
 
 
+def statistic_case(name, bounds):
+    row = next(row for row in load_rows(LIMITS, load_corners(LIMITS)) if row.name == name)
+    values = {name: [Value(f"{corner}, 3sigma of 40 samples", value, row.unit)
+                     for corner, pair in bounds.items() for value in pair]}
+    worst = min(value for pair in bounds.values() for value in pair)
+    report = {"name": "cm10t", "figures": {f"spec.{name}": worst},
+              "checks": {"spec": {"items": [{"name": name, "status": "pass"}], "notes": []}}}
+    return row, values, report
+
+
+@pytest.mark.parametrize("name, unit", [("rsnm_mc", "mV"), ("wti_mc", "uA")])
+def test_statistic_row_gives_its_own_mean_at_tt(name, unit):
+    row, values, report = statistic_case(name, {"tt": (300.0, 420.0), row_corner(name): (260.0, 380.0)})
+    results = row_results([row], report, values, [], {"cm6t": []})
+    assert results[0].typical == f"mean 360.00 {unit}"
+
+
+def test_statistic_row_with_three_values_at_tt_fails():
+    row, values, report = statistic_case("rsnm_mc", {"tt": (300.0, 420.0), "sf_hot": (260.0, 380.0)})
+    values["rsnm_mc"].append(Value("tt, 3sigma of 40 samples", 360.0, "mV"))
+    with pytest.raises(DatasheetError, match="3 values at tt"):
+        row_results([row], report, values, [], {"cm6t": []})
+
+
+def row_corner(name):
+    return {"rsnm_mc": "sf_hot", "wti_mc": "sf_cold"}[name]
+
+
 def test_report_verdict_against_worst_value():
     values = {"hsnm_tt": [Value("tt", 500.0, "mV"), Value("tt_hot", 449.0, "mV")]}
-    samples = Samples([1.0, 2.0], 1.5, 0.5)
     agreements = {"cm6t": []}
-    results = row_results([floor_row()], minimal_report("fail", 449.0), values, [], agreements, samples)
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, [], agreements)
     assert results[0].status == "unmet" and results[0].where == "tt_hot"
     pending = [("cm10t:spec:hsnm_tt", "a reason")]
-    results = row_results([floor_row()], minimal_report("fail", 449.0), values, pending, agreements, samples)
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, pending, agreements)
     assert results[0].status == "unmet, pending: a reason"
     with pytest.raises(DatasheetError, match="disagree"):
-        row_results([floor_row()], minimal_report("pass", 449.0), values, [], agreements, samples)
+        row_results([floor_row()], minimal_report("pass", 449.0), values, [], agreements)
     with pytest.raises(DatasheetError, match="report.json gives"):
-        row_results([floor_row()], minimal_report("fail", 448.0), values, [], agreements, samples)
+        row_results([floor_row()], minimal_report("fail", 448.0), values, [], agreements)
 
 
 # ----------------------------------------------------------------------------

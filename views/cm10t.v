@@ -16,8 +16,8 @@
 // Both values are set from the cm10t datasheet (section 10, behavioural
 // model), which fails to generate while they differ from its figures.
 
-`define CM10T_WRITE_DELAY_PS  270   // worst write delay into a 16-cell bit line, rounded up
-`define CM10T_READ_SPLIT_PS   139   // WL at half supply to the pattern bench's sense instant, tt
+`define CM10T_WRITE_DELAY_PS  310   // worst write delay into a 16-cell bit line, rounded up
+`define CM10T_READ_SPLIT_PS   136   // WL at half supply to the pattern bench's sense instant, tt
 
 // ----------------------------------------------------------------------------
 //  Cell

@@ -93,7 +93,7 @@ def worst_corner(values, row):
     return next(entry.where for entry in chosen if entry.value == worst)
 
 
-def row_results(rows, report, values, pending, agreements, samples):
+def row_results(rows, report, values, pending, agreements):
     name = report["name"]
     figures = report["figures"]
     binding = items_of(report, "spec")
@@ -138,7 +138,11 @@ def row_results(rows, report, values, pending, agreements, samples):
         else:
             result.status = f"unmet, pending: {reason}" if reason else "unmet"
         if row.statistic:
-            result.typical = "mean " + with_unit(f"{samples.mean:.2f}", row.unit)
+            # values.csv gives the mean minus and plus 3 sigma of each corner
+            bounds = [entry.value for entry in found if entry.where.split(",")[0] == "tt"]
+            if len(bounds) not in (0, 2):
+                raise DatasheetError(f"row {row.name}: values.csv gives {len(bounds)} values at tt, expected 2")
+            result.typical = ("mean " + with_unit(f"{sum(bounds) / 2:.2f}", row.unit)) if bounds else "not run at tt"
         elif not row.corners:
             result.typical = with_unit(number(result.worst), row.unit)
         else:
@@ -197,7 +201,7 @@ def collect(root=Path("."), commit=None):
     by_row = {row.name: row for row in rows}
     mc = by_row["hsnm_mc"]
     samples = sample_data(root, mc.corners[0] if mc.corners else "tt", mc.samples)
-    results = row_results(rows, report, values, pending, agreements, samples)
+    results = row_results(rows, report, values, pending, agreements)
     for wanted in ("hsnm_tt", "rsnm_worst", "hsnm_mc", "wdelay_ss", "drv_ss_hot", "halfselect", "pattern"):
         if wanted not in by_row or not values.get(wanted):
             raise DatasheetError(f"the run has no values of the row {wanted}, which the plots need")
