@@ -375,9 +375,9 @@ def test_values_with_every_corner_of_each_row_load(tmp_path):
     assert [entry.where for entry in values["hsnm_drift"]] == ["tt", "ss_hot", "ff_hot"]
 
 
-# A statistic row gives two lines a corner, which go together
+# A statistic row gives two lines a corner; losing one of them or both fails
 @pytest.mark.parametrize("name, cut", [("hsnm_tt", 1), ("rsnm_worst", 1), ("pattern", 1), ("wdelay_ss", 1),
-                                       ("hsnm_drift", 1), ("rsnm_mc", 2)])
+                                       ("hsnm_drift", 1), ("rsnm_mc", 2), ("rsnm_mc", 1), ("wti_mc", 1)])
 def test_values_cut_before_the_last_corner_of_a_row_fail(tmp_path, name, cut):
     lines = values_lines()
     last = max(index for index, line in enumerate(lines) if line.startswith(f"{name},"))
@@ -439,6 +439,15 @@ def test_ncurve_printing_the_stronger_side_fails(copy, scales):
 def test_ncurve_without_qb_sweep_fails(copy):
     (copy / RUNS / "ncurve" / "tt" / "ncurve_qb.txt").unlink()
     with pytest.raises(CutmarginError, match="ncurve_qb.txt"):
+        collect(copy, COMMIT)
+
+
+@pytest.mark.parametrize("name", ["hsnm/tt/hsnm_forward.txt", "rsnm/tt/rsnm_reverse.txt",
+                                  "hsnm/tt_sample_7/hsnm_forward.txt", "drv/ss_hot/fine/drv_reverse_3.txt"])
+def test_butterfly_cut_before_its_supply_fails(copy, name):
+    path = copy / RUNS / name
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(CutmarginError, match=f"{path.name}: the sweep ends"):
         collect(copy, COMMIT)
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from cutmargin import CutmarginError, stimulus
-from cutmargin.bench import lowest_bistable, read_butterfly
+from cutmargin.bench import SWEEP_SCALE, check_sweep, lowest_bistable, read_butterfly, swept_butterfly
 from cutmargin.datasheet.common import RUNS, DatasheetError
 from cutmargin.measure import (crossing_time, decode_reads, ncurve, read_columns, read_transient,
                                write_delay)
@@ -79,9 +79,9 @@ def squares(forward, reverse):
     return found
 
 
-def butterfly_curves(root, bench, corner):
+def butterfly_curves(root, bench, corner, top):
     folder = run_folder(root, bench, corner)
-    result, forward, reverse = read_butterfly(folder / f"{bench}_forward.txt", folder / f"{bench}_reverse.txt")
+    result, forward, reverse = swept_butterfly(folder / f"{bench}_forward.txt", folder / f"{bench}_reverse.txt", top)
     agree_printed(1e3 * result.snm, folder / "command.log", f"{bench}_mv")
     pair = (forward["v(q)"], forward["v(qb)"]), (reverse["v(qb)"], reverse["v(q)"])
     found = squares(*pair)
@@ -133,8 +133,10 @@ def scan_data(folder, supply="v(vdd)"):
         raise DatasheetError(f"{folder}: no scan files")
     scan, results = Scan([], [], []), []
     for index in range(len(names)):
-        result, forward, _ = read_butterfly(folder / f"drv_forward_{index}.txt",
-                                            folder / f"drv_reverse_{index}.txt", extra=(supply,))
+        paths = folder / f"drv_forward_{index}.txt", folder / f"drv_reverse_{index}.txt"
+        result, forward, reverse = read_butterfly(*paths, extra=(SWEEP_SCALE, supply))
+        for path, table in zip(paths, (forward, reverse)):
+            check_sweep(path, table, 0.0, float(forward[supply][0]))
         scan.supplies.append(float(forward[supply][0]))
         scan.margins.append(1e3 * result.snm)
         scan.closed.append(result.closed)
@@ -169,7 +171,7 @@ class Samples:
         return self.mean - 3.0 * self.sigma
 
 
-def sample_data(root, corner, count):
+def sample_data(root, corner, count, top):
     """Hold margins of the row's mismatch samples, taken from their butterflies."""
     found = sorted(path.name for path in (root / RUNS / "hsnm").glob(f"{corner}_sample_*"))
     wanted = sorted(f"{corner}_sample_{k}" for k in range(1, count + 1))
@@ -180,7 +182,7 @@ def sample_data(root, corner, count):
     margins = []
     for k in range(1, count + 1):
         folder = root / RUNS / "hsnm" / f"{corner}_sample_{k}"
-        result, _, _ = read_butterfly(folder / "hsnm_forward.txt", folder / "hsnm_reverse.txt")
+        result, _, _ = swept_butterfly(folder / "hsnm_forward.txt", folder / "hsnm_reverse.txt", top)
         margins.append(agree_printed(1e3 * result.snm, folder / "command.log", "hsnm_mv"))
     values = np.array(margins)
     return Samples(margins, float(values.mean()), float(values.std(ddof=1)))

@@ -200,14 +200,15 @@ def collect(root=Path("."), commit=None):
 
     by_row = {row.name: row for row in rows}
     mc = by_row["hsnm_mc"]
-    samples = sample_data(root, mc.corners[0] if mc.corners else "tt", mc.samples)
+    sampled = mc.corners[0] if mc.corners else "tt"
+    samples = sample_data(root, sampled, mc.samples, vdd[sampled])
     results = row_results(rows, report, values, pending, agreements)
     for wanted in ("hsnm_tt", "rsnm_worst", "hsnm_mc", "wdelay_ss", "drv_ss_hot", "halfselect", "pattern"):
         if wanted not in by_row or not values.get(wanted):
             raise DatasheetError(f"the run has no values of the row {wanted}, which the plots need")
-    hold = [butterfly_curves(root, "hsnm", corner)
+    hold = [butterfly_curves(root, "hsnm", corner, vdd[corner])
             for corner in dict.fromkeys(["tt", worst_corner(values["hsnm_tt"], by_row["hsnm_tt"])])]
-    read = [butterfly_curves(root, "rsnm", corner)
+    read = [butterfly_curves(root, "rsnm", corner, vdd[corner])
             for corner in dict.fromkeys(["tt", worst_corner(values["rsnm_worst"], by_row["rsnm_worst"])])]
     drv_corner = by_row["drv_ss_hot"].corners[0]
     write_corner = worst_corner(values["wdelay_ss"], by_row["wdelay_ss"])

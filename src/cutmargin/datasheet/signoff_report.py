@@ -152,7 +152,10 @@ def load_values(path, rows):
         values.setdefault(fields[0], []).append(Value(fields[1], value, fields[3]))
     for row in rows:
         held = [entry.where.split(",")[0] for entry in values.get(row.name, [])]
-        corners = sorted(set(held)) if row.statistic else sorted(held)
+        corners = sorted(held)
+        if row.statistic:
+            # a statistic row gives its mean minus and plus 3 sigma at each corner
+            corners = sorted(set(held)) if all(held.count(corner) == 2 for corner in held) else held
         if held and row.corners and corners != sorted(row.corners):
             raise DatasheetError(f"{path}: row {row.name} holds the corners {', '.join(dict.fromkeys(held))}, "
                                  f"not {', '.join(row.corners)}; the file is cut or from another run")
