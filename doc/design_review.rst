@@ -638,20 +638,23 @@ round, on sizing under mismatch at the skewed corners.
      - medium
      - Each row of values.csv must hold every corner of its specification
        row, each once, and the datasheet fails naming the file otherwise.
-       A statistic row gives its corner on two lines and must hold each
-       corner.
-     - test_datasheet.py::test_values_cut_before_the_last_corner_of_a_row_fail
-       and test_values_row_with_a_corner_twice_fails.
+       A statistic row gives its corner on two lines, the mean minus and
+       plus 3 sigma, and must hold both lines of each corner.
+     - test_datasheet.py::test_values_cut_before_the_last_corner_of_a_row_fail,
+       with one and both lines of a statistic row's corner cut, and
+       test_values_row_with_a_corner_twice_fails.
    * - G12
      - A butterfly sweep that stopped before VDD gave a margin.
      - medium
-     - The bench and batch butterflies and the DRV scan check that each
-       forward and reverse sweep starts at 0 and ends at its supply within
-       1 uV, and fail naming the file.
+     - The bench and batch butterflies, the DRV scan and the datasheet's
+       reading of the sign-off run's butterflies, samples and scans check
+       that each forward and reverse sweep starts at 0 and ends at its
+       supply within 1 uV, and fail naming the file.
      - test_batch.py::test_snm_sweep_that_stops_before_vdd_fails (1 uV
        either side of the limit), test_snm_sweep_cut_before_its_last_row_fails,
-       test_snm_sweep_that_starts_above_zero_fails and
-       test_drv_sweep_that_stops_before_its_supply_fails.
+       test_snm_sweep_that_starts_above_zero_fails,
+       test_drv_sweep_that_stops_before_its_supply_fails and
+       test_datasheet.py::test_butterfly_cut_before_its_supply_fails.
    * - I1
      - SIGTERM to a ``cutmargin yield`` run of 200 samples on 2 workers
        ended the main process with exit 143, while both pool workers,
