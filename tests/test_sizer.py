@@ -2,6 +2,7 @@
 #  test_sizer.py   sizing search, spec files and the size command
 # ============================================================================
 
+import itertools
 import shutil
 from pathlib import Path
 
@@ -111,9 +112,15 @@ def test_figure_the_model_cannot_give_is_not_met():
         size(CM6T, [target], Failing(CM6T, tables, lambda device, w, l: 0.01))
 
 
-def test_unreachable_target_fails():
-    with pytest.raises(CutmarginError, match="no allowed size"):
-        size(CM6T, [Target("rsnm_mv", "min", 1500.0, 0.0, tuple(TT))], predictor())
+def test_unreachable_target_fails_with_what_the_largest_size_reaches():
+    model = predictor()
+    grouping = groups(CM6T)
+    largest = expand(grouping, max(itertools.product(*(group_options(role) for role, _ in grouping)),
+                                   key=lambda choice: (area(expand(grouping, choice)), choice)))
+    reaches = model.value("rsnm_mv", largest, TT[0])
+    with pytest.raises(CutmarginError, match=rf"no allowed size.*rsnm_mv at tt \(needs min 1500, "
+                                             rf"reaches {reaches:.1f}\)"):
+        size(CM6T, [Target("rsnm_mv", "min", 1500.0, 0.0, tuple(TT))], model)
 
 
 # ----------------------------------------------------------------------------
@@ -263,7 +270,8 @@ def test_size_unreachable_target(project, capsys):
         'cell = "cm6t"\n[targets]\nrsnm_mv = { min = 1500, guard = 0, corners = ["tt"] }\n')
     assert run("cm6t", "--spec", "specs/hard.toml") == 1
     error = capsys.readouterr().err
-    assert "no allowed size" in error and "rsnm_mv" in error
+    assert "no allowed size" in error and "rsnm_mv at tt (needs min 1500, reaches " in error
+    assert len(error.strip().splitlines()) == 1
     assert (folder / "sizing" / "cm6t.toml").read_text() == previous
 
 
