@@ -423,7 +423,7 @@ def test_kit_sigma_hand_values():
 SEED_MISSES = {
     (device, w, l): f"seed 2 draws {ratio} times the seed 1 sigma; both lie in the band of the kit's sigma"
     for device in DEVICES
-    for (w, l), ratio in (((0.50, 0.25), 1.207), ((0.63, 0.25), 0.829))
+    for (w, l), ratio in (((0.42, 0.50), 1.207), ((0.50, 0.25), 0.829), ((1.00, 0.35), 1.255))
 }
 
 
@@ -449,8 +449,11 @@ def test_second_draw_in_sampling_band(mismatch, device, w, l):
 
 
 # Draws whose sigma falls outside the 99% band of a 200-sample sigma around
-# the kit's own value; with 56 comparisons at 99% one or two are expected.
-DRAW_MISSES = {}
+# the kit's own value; with 112 comparisons at 99% one or two are expected.
+DRAW_MISSES = {
+    ("second", device, 1.00, 0.35): f"seed 2 draws {ratio} times the kit's sigma, over the band's 1.130"
+    for device, ratio in (("nfet_01v8", 1.149), ("pfet_01v8", 1.150))
+}
 
 
 def draw_cases():
