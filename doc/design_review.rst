@@ -837,8 +837,12 @@ round, on sizing under mismatch at the skewed corners.
        within 60 minutes on two cores.
      - high
      - Every CI stage is timed pinned to two cores and on all cores, and
-       the times stand in the README.
-     - The CI runs named in the README, section 1.
+       the times stand in the README. No check was dropped. Pinned to two
+       cores .ci/run took 2435 s, of which tests 723 s, calibrate 701 s and
+       signoff 693 s, and on all eight cores 1468 s. The calibrate stage
+       grew with the two added lengths, whose mismatch deck of 5,600
+       instances a device type runs far longer than that of 2,800.
+     - The two CI runs of commit e2e453e named in the README, section 1.
    * - C1
      - On a second kind of x86 machine, ``make sizes`` fails because the
        sizer's cm6t file gives a predicted RSNM of 309.1 mV against the
