@@ -840,8 +840,9 @@ round, on sizing under mismatch at the skewed corners.
        the times stand in the README. No check was dropped. Pinned to two
        cores .ci/run took 2435 s, of which tests 723 s, calibrate 701 s and
        signoff 693 s, and on all eight cores 1468 s. The calibrate stage
-       grew with the two added lengths, whose mismatch deck of 5,600
-       instances a device type runs far longer than that of 2,800.
+       grew with the two added lengths. On two workers its corner fits took
+       645 s against 176 s with two lengths, and its mismatch draws 54 s
+       against 15 s.
      - The two CI runs of commit e2e453e named in the README, section 1.
    * - C1
      - On a second kind of x86 machine, ``make sizes`` fails because the
