@@ -524,6 +524,11 @@ def test_statistic_row_gives_its_own_mean_at_tt(name, unit):
     assert results[0].typical == f"mean 360.00 {unit}"
 
 
+def test_statistic_row_without_tt_says_so():
+    row, values, report = statistic_case("wti_mc", {"sf_cold": (12.0, 30.0)})
+    assert row_results([row], report, values, [], {"cm6t": []})[0].typical == "not run at tt"
+
+
 def test_statistic_row_with_three_values_at_tt_fails():
     row, values, report = statistic_case("rsnm_mc", {"tt": (300.0, 420.0), "sf_hot": (260.0, 380.0)})
     values["rsnm_mc"].append(Value("tt, 3sigma of 40 samples", 360.0, "mV"))

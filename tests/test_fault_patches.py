@@ -5,11 +5,13 @@
 import importlib.util
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
-import tomllib
-
 import pytest
+
+from cutmargin.datasheet.signoff_report import load_rows
+from cutmargin.kit import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -103,7 +105,8 @@ def test_sizing_already_weak_fails():
 #  Predicted misses
 # ----------------------------------------------------------------------------
 
-LIMITS = tomllib.loads((ROOT / "signoff" / "cm10t.limits.toml").read_text())
+LIMITS = ROOT / "signoff" / "cm10t.limits.toml"
+ROWS = load_rows(LIMITS, load_corners(LIMITS))
 
 
 def figures(values):
@@ -111,18 +114,24 @@ def figures(values):
     return lambda figure, sizes, corner: values.get(corner, 400.0)
 
 
+def row(name, **changed):
+    return replace(next(entry for entry in ROWS if entry.name == name), **changed)
+
+
 @pytest.mark.parametrize("values", [{"tt": 249.9, "sf_hot": 260.0}, {"tt": 260.0, "sf_hot": 249.9}])
 def test_least_corner_is_the_predicted_miss(values):
-    misses = fault_patches.predicted_misses(SIZING, LIMITS, figures(values))
-    row, figure, least, corner, limit = misses["cm10t_weak_pulldown_mc.patch"]
-    assert (row, figure, limit) == ("rsnm_mc", "rsnm_mc_mv", 250.0)
+    misses = fault_patches.predicted_misses(SIZING, ROWS, figures(values))
+    name, figure, least, corner, limit = misses["cm10t_weak_pulldown_mc.patch"]
+    assert (name, figure, limit) == ("rsnm_mc", "rsnm_mc_mv", 250.0)
     assert (least, corner) == (249.9, min(values, key=values.get))
 
 
-def test_miss_just_at_the_limit_is_not_under(capsys, monkeypatch):
-    misses = fault_patches.predicted_misses(SIZING, LIMITS, figures({"sf_cold": 250.0}))
-    assert misses["cm10t_weak_pulldown.patch"][2] == 250.0
-    assert not misses["cm10t_weak_pulldown.patch"][2] < misses["cm10t_weak_pulldown.patch"][4]
+@pytest.mark.parametrize("value, missed", [(249.9, []), (250.0, ["cm10t_weak_pulldown.patch"])])
+def test_fault_just_under_the_limit_is_caught_and_at_it_is_not(value, missed):
+    def value_of(figure, sizes, corner):
+        return 200.0 if figure == "rsnm_mc_mv" else (value if corner == "sf_cold" else 400.0)
+    misses = fault_patches.predicted_misses(SIZING, ROWS, value_of)
+    assert fault_patches.uncaught(misses) == missed
 
 
 def test_fault_sizes_change_the_pull_down_only():
@@ -131,21 +140,22 @@ def test_fault_sizes_change_the_pull_down_only():
         assert {device for device in sizes if sizes[device] != changed[device]} == {"NL", "NR"}, name
 
 
-def test_row_without_lower_limit_fails():
-    limits = {"spec": [{"name": "rsnm_worst", "max": 250}], "corner": [{"name": "tt"}]}
+def test_row_with_an_upper_limit_fails():
+    rows = [row("rsnm_worst", bound="max")] + [entry for entry in ROWS if entry.name != "rsnm_worst"]
     with pytest.raises(fault_patches.FaultError, match="no row rsnm_worst"):
-        fault_patches.predicted_misses(SIZING, limits, figures({}))
+        fault_patches.predicted_misses(SIZING, rows, figures({}))
 
 
 def test_missing_row_fails():
+    rows = [entry for entry in ROWS if entry.name != "rsnm_mc"]
     with pytest.raises(fault_patches.FaultError, match="no row rsnm_mc"):
-        fault_patches.predicted_misses(SIZING, {"spec": [{"name": "rsnm_worst", "min": 250}],
-                                                "corner": [{"name": "tt"}]}, figures({}))
+        fault_patches.predicted_misses(SIZING, rows, figures({}))
 
 
 def test_row_without_corners_fails():
+    rows = [row("rsnm_worst", corners=())] + [entry for entry in ROWS if entry.name != "rsnm_worst"]
     with pytest.raises(fault_patches.FaultError, match="no corner of row rsnm_worst"):
-        fault_patches.predicted_misses(SIZING, {"spec": [{"name": "rsnm_worst", "min": 250}]}, figures({}))
+        fault_patches.predicted_misses(SIZING, rows, figures({}))
 
 
 def test_check_without_calibration_fails(tmp_path, capsys):

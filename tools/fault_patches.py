@@ -123,15 +123,13 @@ def faults(text, source=SIZING):
 #  Predicted misses
 # ----------------------------------------------------------------------------
 
-def row_limit(limits, name, source=LIMITS):
-    rows = [row for row in limits.get("spec", []) if row.get("name") == name]
-    if len(rows) != 1 or "min" not in rows[0]:
+def row_limit(rows, name, source=LIMITS):
+    found = [row for row in rows if row.name == name]
+    if len(found) != 1 or found[0].bound != "min":
         raise FaultError(f"{source}: no row {name} with a lower limit")
-    names = [corner["name"] for corner in limits.get("corner", [])]
-    corners = rows[0].get("corners", names)
-    if not corners:
+    if not found[0].corners:
         raise FaultError(f"{source}: no corner of row {name}")
-    return float(rows[0]["min"]), corners
+    return found[0].limit, found[0].corners
 
 
 def fault_sizes(text, source=SIZING):
@@ -140,12 +138,12 @@ def fault_sizes(text, source=SIZING):
             "cm10t_weak_pulldown_mc.patch": {**sizes, **narrow_pull_down(sizes)}}
 
 
-def predicted_misses(text, limits, value):
+def predicted_misses(text, rows, value):
     """Least predicted figure of each fault over its row's corners; value(figure, sizes, corner_name)."""
     misses = {}
     for name, sizes in fault_sizes(text).items():
         row, figure = MISSES[name]
-        limit, corners = row_limit(limits, row)
+        limit, corners = row_limit(rows, row)
         least, corner = min((value(figure, sizes, corner), corner) for corner in corners)
         misses[name] = (row, figure, least, corner, limit)
     return misses
@@ -161,22 +159,27 @@ def expected(model, figure, sizes, corner):
     return MISMATCH_FIGURES[figure][1] * (spread.mean - 3.0 * spread.sigma)
 
 
+def uncaught(misses):
+    """Faults whose least predicted figure is not under their row's limit."""
+    return [name for name, (_, _, least, _, limit) in misses.items() if not least < limit]
+
+
 def check(calibration):
     from cutmargin.cell import load_cell
     from cutmargin.cli import predictor
+    from cutmargin.datasheet.signoff_report import load_rows
     from cutmargin.kit import load_corners
     cell = load_cell(ROOT / "cells" / "cm10t.toml")
     corners = {corner.name: corner for corner in load_corners(ROOT / LIMITS)}
     model = predictor(cell, Path(calibration))
-    limits = tomllib.loads((ROOT / LIMITS).read_text())
-    misses = predicted_misses((ROOT / SIZING).read_text(), limits,
+    rows = load_rows(ROOT / LIMITS, list(corners.values()))
+    misses = predicted_misses((ROOT / SIZING).read_text(), rows,
                               lambda figure, sizes, corner: expected(model, figure, sizes, corners[corner]))
-    caught = True
+    missed = uncaught(misses)
     for name, (row, figure, least, corner, limit) in misses.items():
-        verdict = "under" if least < limit else "NOT under"
+        verdict = "NOT under" if name in missed else "under"
         print(f"{name:<30} {figure:<11} {least:7.1f} at {corner:<8} {verdict} the {row} limit {limit:g}")
-        caught = caught and least < limit
-    return caught
+    return not missed
 
 
 def main(argv):

@@ -33,7 +33,7 @@ A fresh machine needs two commands, run from the project's root.
 
 ## 2 Tools
 
-The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the folder that holds sky130A. `signoff` is not part of this project. It comes with the machine, installed in /opt/signoff with its command in /usr/local/bin, and `signoff help` describes it.
+The project needs the tools in the next table on PATH, and `PDK_ROOT` set to the folder that holds sky130A. `signoff` is not part of this project. It comes installed with the machine as a command on PATH, and `signoff help` describes it.
 
 | tool | used for |
 |---|---|
