@@ -61,7 +61,7 @@ BENCH_GENERATED = $(BENCHES:%=build/xschem/generated/tb/%.sch) \
 
 # Every DC bench of each cell has its own testbench, drawn with the cell's
 # node-pin symbol and its lines taken from cells/CELL.toml.
-CELL_BENCHES        = $(foreach cell,cm10t cm6t,$(foreach bench,hsnm rsnm ncurve wtrip drv retention,$(cell)_$(bench)))
+CELL_BENCHES        = $(foreach cell,cm10t cm6t,$(foreach bench,hsnm rsnm ncurve wtrip drv retention iread leak,$(cell)_$(bench)))
 CELL_BENCH_DECKS    = $(CELL_BENCHES:%=build/benches/%.spice)
 BENCH_GENERATED    += $(CELL_BENCHES:%=build/xschem/generated/tb/%.sch) \
                       build/xschem/generated/cm6t_nodes.sch build/xschem/generated/cm6t_nodes.sym
@@ -238,11 +238,15 @@ yield: install views
 	$(CUTMARGIN) yield drv_ss_hot --corner ss_hot --samples 200
 	$(TOOL) tools/yield_plots.py
 
-# The write-trip sweep has no row of its own, so signoff run skips it; these
-# runs print its figure and the N-curve's at every corner, after extraction.
+# The write-trip sweep, the read current and the hold leakage have no row of
+# their own, so signoff run skips them; these runs print their figures and the
+# N-curve's at every corner, after extraction. The datasheet reads the read
+# current and the leakage from here.
 characterise: install views
 	signoff sim signoff/cm10t.toml wtrip --out build/signoff/sim/wtrip
 	signoff sim signoff/cm10t.toml ncurve --out build/signoff/sim/ncurve
+	signoff sim signoff/cm10t.toml iread --out build/signoff/sim/iread
+	signoff sim signoff/cm10t.toml leak --out build/signoff/sim/leak
 
 # The datasheet is written from the sign-off run and the confirm tables, and
 # the check regenerates it into build/datasheet and fails where the committed

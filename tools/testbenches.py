@@ -538,6 +538,47 @@ def retention_bench(folder, cell):
     finish(sheet, folder, cell, "retention", steps, [".param vhold=0.3"])
 
 
+def current_steps(cell, stem):
+    """Operating point, the storage nodes and the current drawn from each bit line and the supply."""
+    lines = [*cell.roles["bit_lines"], cell.supply]
+    nodes = " ".join(f"v({node.lower()})" for node in cell.roles["storage"])
+    currents = " ".join(bench.current_name(line) for line in lines)
+    return ["op", *[f"let {bench.current_name(line)} = -i(V{line})" for line in lines],
+            f"wrdata {stem}.txt {nodes} {currents}"]
+
+
+def held_nodeset(cell):
+    low, high = (node.lower() for node in cell.roles["storage"])
+    return f".nodeset v({low})=0 v({high})={{vdd}}"
+
+
+HELD_NOTE = ("The nodeset starts the operating point with {low} at 0 and {high} at VDD and\n"
+             "is then released, so a cell that cannot hold that state settles elsewhere\n"
+             "and the bench fails. The current drawn from a line is -i(V...), since\n"
+             "ngspice counts a source's current from its positive node through it.")
+
+
+def iread_bench(folder, cell):
+    low, high = cell.roles["storage"]
+    line = bench.read_sides(cell)[0][1]
+    sheet = cell_sheet(cell, "iread", f"read current, cell holding {low} = 0, read port open, "
+                                      f"drawn from {line}")
+    sheet.text(HELD_NOTE.format(low=low, high=high), 0, -340)
+    mode_lines(sheet, cell, "read", -200, 400)
+    finish(sheet, folder, cell, "iread", current_steps(cell, "iread"), [held_nodeset(cell)])
+
+
+def leak_bench(folder, cell):
+    low, high = cell.roles["storage"]
+    sheet = cell_sheet(cell, "leak", f"hold leakage, cell holding {low} = 0, supply and bit-line currents apart")
+    sheet.text(HELD_NOTE.format(low=low, high=high), 0, -340)
+    sheet.text("ngspice puts GMIN across every junction, 1.8 pA at VDD with its default\n"
+               f"of 1e-12 S and most of the cold leakage, so this bench sets {bench.LEAK_GMIN:g} S.", 0, -440)
+    mode_lines(sheet, cell, "hold", -200, 400)
+    finish(sheet, folder, cell, "leak", current_steps(cell, "leak"),
+           [held_nodeset(cell), f".option gmin={bench.LEAK_GMIN:g}"])
+
+
 def cell_benches(folder, cell):
     for mode in bench.SNM_STEMS:
         snm_bench(folder, cell, mode)
@@ -545,6 +586,8 @@ def cell_benches(folder, cell):
     wtrip_bench(folder, cell)
     drv_bench(folder, cell)
     retention_bench(folder, cell)
+    iread_bench(folder, cell)
+    leak_bench(folder, cell)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import numpy as np
 
 from cutmargin import CutmarginError
 from cutmargin.cell import load_cell
-from cutmargin.measure import MeasureError, butterfly, crossing, drift_pct, ncurve, read_columns
+from cutmargin.measure import MeasureError, butterfly, crossing, drift_pct, ncurve, read_columns, read_point
 from cutmargin.spice import expose_nodes, logical_lines, run_ngspice
 
 SWEEP_POINTS  = 1800
@@ -29,11 +29,13 @@ EDGE_NS       = 0.1
 TRAN_MAX_NS   = 20.0
 STEP_CEILING  = 8
 SWEEP_SCALE   = "v-sweep"
+HELD_SHARE    = 0.5
+LEAK_GMIN     = 1e-15
 
 # Mode of the lines in each testbench. The retention testbench starts in
 # hold and opens the write port for its writes.
 MODES = {"hsnm": "hold", "rsnm": "read", "ncurve": "write", "wtrip": "write", "drv": "hold",
-         "retention": "retention", "drift": "hold"}
+         "retention": "retention", "drift": "hold", "iread": "read", "leak": "hold"}
 SNM_STEMS = {"hold": "hsnm", "read": "rsnm"}
 
 # Levels a line source may take, in units of the supply; the held supply of
@@ -407,6 +409,80 @@ def wtrip_bench(cell, testbench):
 
 
 # ----------------------------------------------------------------------------
+#  Read current and hold leakage benches
+# ----------------------------------------------------------------------------
+
+def read_sides(cell):
+    """Each storage node with the bit line that its read access device joins it to."""
+    storage, lines = cell.roles["storage"], cell.roles["bit_lines"]
+    joined = {}
+    for name in cell.roles["read_access"]:
+        device = cell.devices[name]
+        ends = (device["d"], device["s"])
+        nodes = [end for end in ends if end in storage]
+        found = [end for end in ends if end in lines]
+        if len(nodes) != 1 or len(found) != 1 or nodes[0] in joined:
+            raise CutmarginError(f"{cell.path}: read access {name} does not join one storage node to one bit line")
+        joined[nodes[0]] = found[0]
+    if sorted(joined) != sorted(storage):
+        raise CutmarginError(f"{cell.path}: the read access devices reach {', '.join(sorted(joined)) or 'no node'}, "
+                             f"not every storage node")
+    return [(node, joined[node]) for node in storage]
+
+
+def current_name(line):
+    return f"{line.lower()}_current"
+
+
+def held_point(path, sides, supply, vdd):
+    """Voltages and line currents of an operating point of the cell holding 0 on its first storage node.
+
+    A cell whose nodes lie less than HELD_SHARE of the supply apart, or the
+    wrong way round, has flipped or never settled, and fails.
+    """
+    names = [f"v({node.lower()})" for node, _ in sides]
+    point = read_point(path, names + [current_name(line) for line in [*(line for _, line in sides), supply]])
+    (low, _), (high, _) = sides
+    v_low, v_high = point[names[0]], point[names[1]]
+    if v_high - v_low < HELD_SHARE * vdd:
+        raise MeasureError(f"{path}: {low} is at {v_low:.3f} V and {high} at {v_high:.3f} V, so the cell no longer "
+                           f"holds {low} = 0, and no figure is taken from it")
+    return point
+
+
+def iread_figures(path, sides, supply, vdd):
+    """Current drawn from each bit line in uA, and as the read current that of the side holding 0."""
+    point = held_point(path, sides, supply, vdd)
+    figures = {f"iread_{line.lower()}_ua": 1e6 * point[current_name(line)] for _, line in sides}
+    line = sides[0][1]
+    figures["iread_ua"] = figures[f"iread_{line.lower()}_ua"]
+    if not figures["iread_ua"] > 0.0:
+        raise MeasureError(f"{path}: {line} gives {figures['iread_ua']:.4g} uA, no read current into the cell")
+    return figures
+
+
+def leak_figures(path, sides, supply, vdd):
+    """Current from the supply into the held cell in pA, and from each bit line apart from it."""
+    point = held_point(path, sides, supply, vdd)
+    figures = {"leak_pa": 1e12 * point[current_name(supply)]}
+    figures.update({f"leak_{line.lower()}_pa": 1e12 * point[current_name(line)] for _, line in sides})
+    if not figures["leak_pa"] > 0.0:
+        raise MeasureError(f"{path}: {supply} gives {figures['leak_pa']:.4g} pA, no current into the held cell")
+    return figures
+
+
+POINT_BENCHES = {"iread": iread_figures, "leak": leak_figures}
+
+
+def point_bench(cell, testbench, name):
+    folder, _, _, vdd = signoff_inputs()
+    run_testbench(cell, testbench, MODES[name], folder, [f"{name}.txt"], analyses=1)
+    figures = POINT_BENCHES[name](folder / f"{name}.txt", read_sides(cell), cell.supply, vdd)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.3f}")
+
+
+# ----------------------------------------------------------------------------
 #  Data retention bench
 # ----------------------------------------------------------------------------
 
@@ -586,7 +662,9 @@ def main(argv=None):
     parsers = [butterfly_parser, drv_parser]
     for name, text in (("ncurve", "N-curve with the write port open"),
                        ("wtrip", "bit-line write-trip point"),
-                       ("drift", "hold butterfly at -40 and 125 C")):
+                       ("drift", "hold butterfly at -40 and 125 C"),
+                       ("iread", "read current, cell holding Q = 0"),
+                       ("leak", "supply and bit-line leakage, cell holding Q = 0")):
         parsers.append(sub.add_parser(name, help=text))
     for each in parsers:
         each.add_argument("--cell", required=True, help="cell description")
@@ -602,6 +680,8 @@ def main(argv=None):
             wtrip_bench(cell, args.testbench)
         elif args.bench == "drift":
             drift_bench(cell, args.testbench)
+        elif args.bench in POINT_BENCHES:
+            point_bench(cell, args.testbench, args.bench)
         else:
             drv_bench(cell, args.testbench, args.retention)
     except CutmarginError as error:

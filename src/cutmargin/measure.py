@@ -19,8 +19,8 @@ class MeasureError(CutmarginError):
 #  Simulator output
 # ----------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def _read_table(path, names):
+    """Header and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -40,12 +40,26 @@ def read_columns(path, names):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: {len(rows)} data rows, a sweep needs at least 3")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
+    return header, table
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file of a sweep."""
+    header, table = _read_table(path, names)
+    if len(table) < 3:
+        raise MeasureError(f"{path}: {len(table)} data rows, a sweep needs at least 3")
     return {name: table[:, header.index(name)] for name in names}
+
+
+def read_point(path, names):
+    """Values of an ngspice wrdata file of one operating point."""
+    header, table = _read_table(path, names)
+    if len(table) != 1:
+        raise MeasureError(f"{path}: {len(table)} data rows, an operating point has 1")
+    return {name: float(table[0, header.index(name)]) for name in names}
 
 
 # ----------------------------------------------------------------------------
