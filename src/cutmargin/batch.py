@@ -13,6 +13,7 @@ import numpy as np
 from cutmargin import CutmarginError
 from cutmargin.bench import (DRV_LOWEST, DRV_STEP, deck_from_testbench, lowest_bistable, ncurve_figures,
                              scan_butterflies, scan_outputs, snm_figures, supplies, wtrip_figures)
+from cutmargin.bench import POINT_BENCHES, read_sides
 from cutmargin.kit import model_library
 from cutmargin.measure import MeasureError
 from cutmargin.runner import BASE_SEED, Batch, Job
@@ -25,6 +26,8 @@ BENCHES = {
     "ncurve": ("ncurve", "write", ("ncurve.txt", "ncurve_qb.txt")),
     "wtrip":  ("wtrip", "write", ("wtrip.txt",)),
     "drv":    ("drv", "hold", None),
+    "iread":  ("iread", "read", ("iread.txt",)),
+    "leak":   ("leak", "hold", ("leak.txt",)),
 }
 
 
@@ -46,6 +49,10 @@ def measure_ncurve(folder, paths):
 
 def measure_wtrip(folder, paths, swept, vdd):
     return wtrip_figures(paths[0], swept, vdd)
+
+
+def measure_point(folder, paths, bench, sides, supply, vdd):
+    return POINT_BENCHES[bench](paths[0], sides, supply, vdd)
 
 
 def measure_drv(folder, paths, levels, supply):
@@ -116,7 +123,11 @@ def bench_batch(cell, bench, netlist, corner, folder, seeds, testbenches="build/
                "rsnm":   functools.partial(measure_snm, vdd=corner.vdd),
                "ncurve": measure_ncurve,
                "wtrip":  functools.partial(measure_wtrip, swept=cell.roles["bit_lines"][0].lower(),
-                                           vdd=corner.vdd)}.get(bench)
+                                           vdd=corner.vdd),
+               "iread":  functools.partial(measure_point, bench="iread", sides=read_sides(cell),
+                                           supply=cell.supply, vdd=corner.vdd),
+               "leak":   functools.partial(measure_point, bench="leak", sides=read_sides(cell),
+                                           supply=cell.supply, vdd=corner.vdd)}.get(bench)
     if bench == "drv":
         top, lowest = window or (corner.vdd, DRV_LOWEST)
         levels = supplies(top, DRV_STEP, lowest)

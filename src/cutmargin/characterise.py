@@ -36,20 +36,30 @@ def drv_window(corner, drv):
     return round(min(corner.vdd, drv + DRV_WINDOW), 6), round(max(DRV_LOWEST, drv - DRV_WINDOW), 6)
 
 
-def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, executor=None, report=print):
+def select_benches(names):
+    """Benches named in a comma-separated list, every bench when it is empty."""
+    chosen = [name for name in names.split(",") if name] if names else list(BENCHES)
+    unknown = [name for name in chosen if name not in BENCHES]
+    if unknown or not chosen:
+        raise CutmarginError(f"no bench {unknown[0] if unknown else 'named'}; known are {', '.join(BENCHES)}")
+    return tuple(dict.fromkeys(chosen))
+
+
+def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, executor=None, report=print,
+                 benches=tuple(BENCHES)):
     """Nominal value, mean, sigma, least and greatest of each figure, bench and corner."""
     folder = Path(folder)
     seeds = [BASE_SEED + k for k in range(samples)]
     start = time.perf_counter()
     nominal = [bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "nominal", None)
-               for corner in corners for bench in BENCHES]
+               for corner in corners for bench in benches]
     found = run(nominal, folder / "run", executor=executor, workers=workers)
     failed = [outcome for outcome in found.values() if outcome.failed]
     if failed:
         raise CutmarginError(f"a nominal run failed: {failed[0].error}")
     batches = []
     for corner in corners:
-        for bench in BENCHES:
+        for bench in benches:
             window = None
             if bench == "drv":
                 drv = found[f"drv/{corner.name}/nominal"].figures["drv_mv"] / 1e3
@@ -63,7 +73,7 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
     processes = len(nominal) + sum(len(split(batch.jobs, workers_used)) for batch in batches)
     rows = []
     for corner in corners:
-        for bench in BENCHES:
+        for bench in benches:
             base = found[f"{bench}/{corner.name}/nominal"].figures
             try:
                 values, lost = sample_figures(sampled, f"{bench}/{corner.name}/sample")
@@ -81,7 +91,7 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
                              "nominal": base[name], "mean": result.mean, "sigma": result.sigma,
                              "least": result.least, "greatest": result.most, "samples": result.count,
                              "failed": result.failed, "seeds": f"{seeds[0]}-{seeds[-1]}"})
-    report(f"{cell.name}: {len(corners)} corners, {len(BENCHES)} benches, {samples} samples, "
+    report(f"{cell.name}: {len(corners)} corners, {len(benches)} benches, {samples} samples, "
            f"{time.perf_counter() - start:.0f} s, {processes} ngspice processes")
     return rows
 

@@ -183,8 +183,9 @@ def command_confirm(args):
 
 
 def command_characterise(args):
-    from cutmargin.characterise import characterise, extracted_netlist, write_rows
+    from cutmargin.characterise import characterise, extracted_netlist, select_benches, write_rows
     cell = load_cell(Path("cells") / f"{args.cell}.toml")
+    benches = select_benches(args.benches)
     corners = load_corners(LIMITS)
     if args.corners:
         corners = select_corners(corners, args.corners.split(","))
@@ -193,7 +194,7 @@ def command_characterise(args):
     if not netlist.is_file():
         raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
     rows = characterise(cell, netlist, corners, Path("build/characterise") / args.cell, args.samples,
-                        workers=args.workers)
+                        workers=args.workers, benches=benches)
     table = Path("build/characterise") / f"{args.cell}.csv"
     write_rows(table, rows)
     print(f"{netlist} characterised, written to {table}")
@@ -304,6 +305,7 @@ def main(argv=None):
     characterising.add_argument("cell")
     characterising.add_argument("--corners", default="", help="corners to run, all by default")
     characterising.add_argument("--samples", type=whole(2), default=40, help="mismatch samples at each corner")
+    characterising.add_argument("--benches", default="", help="benches to run, all by default")
     characterising.add_argument("--workers", type=whole(1), help="ngspice sessions at once, default the core count")
     characterising.set_defaults(handler=command_characterise)
 
