@@ -11,7 +11,9 @@ FIGURES = {"hsnm":   ("upper_left_mv", "lower_right_mv", "snm_mv"),
            "rsnm":   ("upper_left_mv", "lower_right_mv", "snm_mv"),
            "ncurve": ("svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"),
            "wtrip":  ("wtp_mv",),
-           "drv":    ("drv_mv", "drv_snm_mv")}
+           "drv":    ("drv_mv", "drv_snm_mv"),
+           "iread":  ("iread_bl_ua", "iread_blb_ua", "iread_ua"),
+           "leak":   ("leak_pa", "leak_bl_pa", "leak_blb_pa")}
 
 
 def figures(key, seed):

@@ -288,3 +288,17 @@ def test_characterise_counts_each_failed_sample(tmp_path, monkeypatch):
     assert all((row["samples"], row["failed"]) == (4, 2) for row in rows)
     snm = next(row for row in rows if row["bench"] == "hsnm" and row["figure"] == "snm_mv")
     assert (snm["least"], snm["greatest"]) == (302.0, 323.0)
+
+
+def test_characterise_runs_the_benches_it_is_given(tmp_path, monkeypatch):
+    from cutmargin.characterise import characterise
+    from cutmargin.kit import Corner
+    monkeypatch.chdir(ROOT)
+    assert (ROOT / "build" / "benches" / "cm10t_iread.spice").is_file(), "run make benches"
+    cell = load_cell(ROOT / "cells" / "cm10t.toml")
+    netlist = tmp_path / "cm10t.spice"
+    netlist.write_text(typed_netlist(cell, load_sizing(ROOT / "sizing" / "cm10t.toml", cell)))
+    rows = characterise(cell, netlist, [Corner("tt", "tt", VDD, 27.0)], tmp_path / "run", samples=3, workers=1,
+                        executor=Canned(), report=lambda text: None, benches=("iread", "leak"))
+    assert {row["bench"] for row in rows} == {"iread", "leak"}
+    assert {row["figure"] for row in rows} == set(FIGURES["iread"] + FIGURES["leak"])
