@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from cutmargin import CutmarginError, stimulus
-from cutmargin.bench import lowest_bistable, read_butterfly
+from cutmargin.bench import iread_figures, leak_figures, lowest_bistable, read_butterfly, read_sides
 from cutmargin.datasheet import DatasheetError, check, differences, generate
-from cutmargin.datasheet.common import OUTPUT, PLOTS, REPORT, RUNS, VALUES
+from cutmargin.cell import load_cell
+from cutmargin.datasheet.common import EXTRACTED, OUTPUT, PLOTS, READ_LEAK, REPORT, RUNS, SIM, VALUES
 from cutmargin.datasheet.confirm_tables import Agreement
 from cutmargin.datasheet.sheet import collect, reference_text, row_results
 from cutmargin.datasheet.signoff_report import Row, Value, load_rows, load_values
@@ -30,7 +31,7 @@ COMMIT = "0123abc"
 # Project files the datasheet reads, taken as they stand
 PROJECT = ["signoff/cm10t.limits.toml", "cells/cm10t.toml", "sizing/cm10t.toml", "views/lef/cm10t.lef",
            "views/lef/cm10t_array16x4.lef", "views/lef/cm10t_array16.lef", "doc/reports/pattern16.rst",
-           "doc/reports/yield.rst", "doc/reports/yield_rsnm_worst_sf_hot.png",
+           "doc/reports/yield.rst", "doc/reports/read_leak.rst", "doc/reports/yield_rsnm_worst_sf_hot.png",
            "doc/reports/yield_wti_worst_sf_cold.png", "doc/reports/yield_drv_ss_hot_ss_hot.png", "Makefile"]
 
 # Case files and where the datasheet looks for them
@@ -180,6 +181,32 @@ def write_pattern(folder, pattern_path, word_delay=0.15):
     return 1e3 * min(read.sense - (read.sense - stimulus.SENSE + word_delay) for read in reads)
 
 
+POINT_HEADER = " qb v(q) v(qb) bl_current blb_current vdd_current"
+SIDES        = read_sides(load_cell(ROOT / "cells" / "cm10t.toml"))
+
+
+def write_point(root, bench, corner, bl, blb=1e-12, supply=15e-12, q=0.1, qb=VDD):
+    """Table and printed figures of a read-current or leakage run at one corner."""
+    folder = root / SIM / bench / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{bench}.txt").write_text(f"{POINT_HEADER}\n {qb: .8e} {q: .8e} {qb: .8e} {bl: .8e} {blb: .8e} "
+                                         f"{supply: .8e}\n")
+    measure = iread_figures if bench == "iread" else leak_figures
+    figures = measure(folder / f"{bench}.txt", SIDES, "VDD", VDD)
+    (folder / "command.log").write_text("".join(f"{name} = {value:.3f}\n" for name, value in figures.items()))
+    return figures
+
+
+def write_points(root):
+    netlist = "* cm10t, extracted by Magic\n.subckt cm10t BL BLB WL WWL WCS VDD VSS\n.ends\n"
+    for path in (root / EXTRACTED, *(root / SIM / bench / "netlists" / "cm10t.spice" for bench in ("iread", "leak"))):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist)
+    for index, corner in enumerate(corner.name for corner in load_corners(ROOT / "signoff" / "cm10t.limits.toml")):
+        write_point(root, "iread", corner, (80.0 + index) * 1e-6, blb=1e-12)
+        write_point(root, "leak", corner, (0.2 + 0.1 * index) * 1e-12, blb=0.03e-12, supply=(15.0 + index) * 1e-12)
+
+
 def write_gds(root):
     script = "import sys, klayout.db as db\n"
     for name, box in BOXES.items():
@@ -222,6 +249,7 @@ def build_run(root):
         (runs / "halfsel" / corner / "post.log").write_text("disturbed = 0\nhs_min_mv = 1790.00\n")
     write_halfsel(runs / "halfsel" / "ss_cold")
     sense = write_pattern(runs / "pattern" / "tt", root / PLACED["short.pattern"])
+    write_points(root)
     write_gds(root)
     write_model(root, 300, round(sense))
     return root
@@ -567,7 +595,7 @@ def test_yield_table_and_histograms_reach_the_sheet(run, written):
     section = text.split("7.6 Yield")[1].split("8 Write")[0]
     assert "   * - rsnm_worst\n     - sf_hot" in section
     assert section.count(".. figure:: reports/yield_") == 3
-    assert "Yield runs" in text.split("11 Runs")[1]
+    assert "Yield runs" in text.split("12 Runs")[1]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -596,3 +624,89 @@ def test_missing_yield_report_fails(copy):
     with pytest.raises(DatasheetError, match="yield.rst: no such file"):
         generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
 
+
+
+# ----------------------------------------------------------------------------
+#  Read current and leakage
+# ----------------------------------------------------------------------------
+
+def current_text(root):
+    from cutmargin.datasheet.text import current_lines
+    return " ".join("\n".join(current_lines(collect(root, COMMIT))).split())
+
+
+def test_read_current_and_leakage_reach_the_sheet(written):
+    text, _ = written
+    section = text.split("10 Read current and leakage")[1].split("11 Behavioural model")[0]
+    assert section.count("   * - ") == 12
+    assert "   * - ss_hot\n     - 84.000\n     - 19.000\n     - 0.600\n     - 0.030\n" in section
+    said = " ".join(section.split())
+    assert "At ss_hot the read current is 84.000 uA at these sizes, against 66.468 uA at the previous sizes" in said
+    assert "113.04 mV at these sizes and was 165.33 mV" in said
+    assert "Read current and leakage runs" in text.split("12 Runs")[1]
+
+
+@pytest.mark.parametrize("low, high", [("tt_cold", "ff_hot"), ("ff_hot", "tt_cold")])
+def test_least_read_current_and_greatest_leakage_in_both_orders(copy, low, high):
+    write_point(copy, "iread", low, 60e-6)
+    write_point(copy, "iread", high, 61e-6)
+    write_point(copy, "leak", high, 0.2e-12, blb=0.03e-12, supply=900e-12)
+    write_point(copy, "leak", low, 0.2e-12, blb=0.03e-12, supply=899e-12)
+    text = current_text(copy)
+    assert f"The least read current is 60.000 uA at {low}" in text
+    assert f"the greatest supply leakage is 900.000 pA at {high}" in text
+
+
+def point_path(root, bench, corner, name):
+    return root / SIM / bench / "spec" / bench / corner / name
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda root: shutil.rmtree(point_path(root, "leak", "fs_hot", "")), r"not at each corner .* \(fs_hot\)"),
+    (lambda root: shutil.copytree(point_path(root, "iread", "tt", ""), point_path(root, "iread", "tt_warm", "")),
+     r"not at each corner .* \(tt_warm\)"),
+    (lambda root: shutil.rmtree(root / SIM / "iread"), "no signoff sim run of the iread bench"),
+    (lambda root: point_path(root, "iread", "ss_hot", "iread.txt").unlink(), "iread.txt: no such file"),
+    (lambda root: point_path(root, "leak", "tt", "leak.txt").write_text("garbled\n"), "no column v\\(q\\)"),
+    (lambda root: point_path(root, "leak", "tt", "command.log").write_text("leak_pa = 15.000\n"),
+     "0 lines of leak_bl_pa"),
+    (lambda root: point_path(root, "iread", "tt", "command.log").write_text(
+        "iread_bl_ua = 80.000\niread_blb_ua = 0.000\niread_ua = 81.000\n"), "its waveforms give"),
+    (lambda root: (root / SIM / "leak" / "netlists" / "cm10t.spice").write_text("* other\n"),
+     "differs from the sign-off run's"),
+    (lambda root: (root / EXTRACTED).unlink(), "cm10t.spice: no such file"),
+])
+def test_bad_read_current_or_leakage_run_fails(copy, change, message):
+    change(copy)
+    with pytest.raises(CutmarginError, match=message):
+        collect(copy, COMMIT)
+
+
+@pytest.mark.parametrize("bench", ["iread", "leak"])
+def test_run_of_a_flipped_cell_fails(copy, bench):
+    path = point_path(copy, bench, "tt", f"{bench}.txt")
+    path.write_text(f"{POINT_HEADER}\n 0.0 1.8 0.0 8e-05 1e-12 1.5e-11\n")
+    with pytest.raises(CutmarginError, match="no longer holds Q = 0"):
+        collect(copy, COMMIT)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("   * - previous\n", "   * - earlier\n"), "not present, previous"),
+    (lambda text: text.replace("     - 66.468\n", "     - many\n"), "garbled sizes row"),
+    (lambda text: text.replace("     - 0.42/0.40\n", "     - 0.42/0.33\n"), "present sizes of AL and AR are 0.42/0.33"),
+    (lambda text: text.replace("     - 113.04\n", "     - 112.04\n"), "112.04 mV, the full-array report's 113.04"),
+    (lambda text: text.replace("   * - Sizes\n", "   * - Size\n"), "0 tables of Sizes"),
+])
+def test_garbled_sizes_table_of_the_report_fails(copy, change, message):
+    path = copy / READ_LEAK
+    text = path.read_text()
+    assert change(text) != text
+    path.write_text(change(text))
+    with pytest.raises(DatasheetError, match=message):
+        collect(copy, COMMIT)
+
+
+def test_missing_read_current_report_fails(copy):
+    (copy / READ_LEAK).unlink()
+    with pytest.raises(DatasheetError, match="read_leak.rst: no such file"):
+        collect(copy, COMMIT)

@@ -182,7 +182,8 @@ def needs_kit():
 
 def test_hand_checks_at_tt(tmp_path):
     needs_kit()
-    rows = {figure: (bench, hand) for figure, bench, hand in hand_checks.checks("cm10t", tmp_path)}
+    found, _, _ = hand_checks.checks("cm10t", tmp_path)
+    rows = {figure: (bench, hand) for figure, bench, hand in found}
     bench, hand = rows["iread_ua"]
     assert abs(hand - bench) <= READ_LIMIT * bench
     for figure in ("leak_pa", "leak_bl_pa", "leak_blb_pa"):

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -14,8 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from cutmargin import CutmarginError  # noqa: E402
-from cutmargin.bench import LEAK_GMIN, current_name, deck_from_testbench, leak_figures  # noqa: E402
-from cutmargin.bench import iread_figures, read_sides  # noqa: E402
+from cutmargin.bench import LEAK_GMIN, deck_from_testbench, iread_figures, leak_figures, read_sides  # noqa: E402
 from cutmargin.cell import load_cell, load_sizing  # noqa: E402
 from cutmargin.equations import NMOS, Circuit, bisect  # noqa: E402
 from cutmargin.kit import model_library  # noqa: E402
@@ -43,13 +41,12 @@ def cell_netlist(cell, sizes):
     return "\n".join(rows + [".ends"]) + "\n"
 
 
-def held_levels(cell, vdd, mode):
-    """Net voltages of the cell holding 0 on its first storage node, the stacked nodes left out."""
+def held_levels(cell, vdd):
+    """Net voltages of the cell holding 0 on its first storage node in hold, the stacked nodes left out."""
     low, high = cell.roles["storage"]
-    opened = cell.roles["read_port"] if mode == "read" else ()
     levels = {low: 0.0, high: vdd, cell.supply: vdd, cell.ground: 0.0}
     levels.update({line: vdd for line in cell.roles["bit_lines"]})
-    levels.update({line: vdd if line in opened else 0.0 for line in cell.roles["word_lines"]})
+    levels.update({line: 0.0 for line in cell.roles["word_lines"]})
     return levels
 
 
@@ -126,7 +123,7 @@ def single_device_deck(cell, sizes, levels, vdd):
 
 def off_currents(cell, sizes, folder, vdd=VDD):
     """Current in A from the supply side, and from each bit line, into the off devices of the held cell."""
-    levels = held_levels(cell, vdd, "hold")
+    levels = held_levels(cell, vdd)
     deck, names = single_device_deck(cell, sizes, levels, vdd)
     run_ngspice(deck, folder, ["single.txt"])
     table = read_columns(Path(folder) / "single.txt", ["v(stack)", *names])
@@ -142,7 +139,7 @@ def off_currents(cell, sizes, folder, vdd=VDD):
         at[node] = float(sweep[index - 1] + share * (sweep[index] - sweep[index - 1]))
     high = cell.roles["storage"][1]
     feeds = {"supply": {cell.supply, high}, **{line: {line} for line in cell.roles["bit_lines"]}}
-    found = {key: 0.0 for key in feeds}
+    devices = {}
     for name, device in cell.devices.items():
         stacked = [device[terminal] for terminal in TERMINALS if device[terminal] in at]
         point = at[stacked[0]] if stacked else sweep[0]
@@ -152,8 +149,10 @@ def off_currents(cell, sizes, folder, vdd=VDD):
                 continue
             for key, nets in feeds.items():
                 if device[terminal] in nets:
-                    found[key] += float(np.interp(point, sweep, table[column]))
-    return found, at
+                    share = devices.setdefault(name, {part: 0.0 for part in feeds})
+                    share[key] += float(np.interp(point, sweep, table[column]))
+    found = {key: sum(share[key] for share in devices.values()) for key in feeds}
+    return found, at, devices
 
 
 # ----------------------------------------------------------------------------
@@ -183,20 +182,28 @@ def checks(cell_name="cm10t", folder=None):
     read = bench_point(cell, netlist, "iread", folder / "iread")
     leak = bench_point(cell, netlist, "leak", folder / "leak")
     model, _ = model_read_current(cell, sizes, ROOT / "build" / "calib" / "tt.json")
-    single, _ = off_currents(cell, sizes, folder / "single")
+    single, stacked, devices = off_currents(cell, sizes, folder / "single")
     rows = [("iread_ua", read["iread_ua"], 1e6 * model), ("leak_pa", leak["leak_pa"], 1e12 * single["supply"])]
     rows += [(f"leak_{line.lower()}_pa", leak[f"leak_{line.lower()}_pa"], 1e12 * single[line])
              for line in cell.roles["bit_lines"]]
-    return rows
+    return rows, stacked, devices
 
 
 def main(argv):
     if not os.environ.get("PDK_ROOT"):
         raise SystemExit("PDK_ROOT is not set")
     cell_name = argv[1] if len(argv) > 1 else "cm10t"
+    rows, stacked, devices = checks(cell_name)
     print(f"{'figure':<14} {'bench':>12} {'hand':>12} {'error':>8}")
-    for figure, bench, hand in checks(cell_name):
+    for figure, bench, hand in rows:
         print(f"{figure:<14} {bench:12.3f} {hand:12.3f} {100 * (hand - bench) / bench:+7.1f}%")
+    print()
+    parts = list(next(iter(devices.values())))
+    print(f"{'device':<8} " + " ".join(f"{part + ' (pA)':>14}" for part in parts))
+    for name, share in devices.items():
+        print(f"{name:<8} " + " ".join(f"{1e12 * share[part]:14.3f}" for part in parts))
+    for node, level in stacked.items():
+        print(f"{node} held at {level:.3f} V")
 
 
 if __name__ == "__main__":

@@ -24,12 +24,16 @@ MAKEFILE   = Path("Makefile")
 PATTERN    = Path("benches/patterns/cm10t_array16x4.pattern")
 PATTERN16  = Path("doc/reports/pattern16.rst")
 YIELD      = Path("doc/reports/yield.rst")
+READ_LEAK  = Path("doc/reports/read_leak.rst")
+SIM        = Path("build/signoff/sim")
+EXTRACTED  = Path("build/signoff/cm10t/netlists/cm10t.spice")
 OUTPUT     = Path("doc/datasheet.rst")
 PLOTS      = Path("doc/plots")
 CHECK_OUT  = Path("build/datasheet")
 
 SIGNOFF_COMMAND = "signoff run signoff/cm10t.toml"
 VIEWS_COMMAND   = "make views"
+SIM_COMMAND     = "make characterise"
 WRITE_ROUNDING  = 10.0
 
 

@@ -120,3 +120,53 @@ def load_yields(path):
     if len(plots) != len(YIELD_ROWS) or missing:
         raise DatasheetError(f"{path}: {len(plots)} histograms, {len(missing)} of them missing")
     return YieldStudy(commit, date, command, rows, plots)
+
+
+SIZES_HEADER = ["Sizes", "NL, NR (um)", "AL, AR (um)", "Read current at ss_hot (uA)",
+                "Least read split at ss_hot (mV)"]
+SIZES_ROWS   = ("present", "previous")
+
+
+@dataclass(frozen=True)
+class SizedRead:
+    pull_down: str
+    access:    str
+    current:   float
+    split:     float
+
+
+def size_text(size):
+    return f"{size[0]:.2f}/{size[1]:.2f}"
+
+
+def load_sized_reads(path, sizes):
+    """Read current and least read split at ss_hot of the present and the previous sizes.
+
+    The present row must name the committed sizes, each pair of devices alike.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    tables = [table for table in list_tables(text.splitlines()) if table and table[0] == SIZES_HEADER]
+    if len(tables) != 1:
+        raise DatasheetError(f"{path}: {len(tables)} tables of {', '.join(SIZES_HEADER)}, expected 1")
+    rows = {}
+    for cells in tables[0][1:]:
+        if len(cells) != len(SIZES_HEADER) or cells[0] in rows:
+            raise DatasheetError(f"{path}: garbled sizes row {cells}")
+        try:
+            rows[cells[0]] = SizedRead(cells[1], cells[2], float(cells[3]), float(cells[4]))
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled sizes row {cells}") from None
+    if sorted(rows) != sorted(SIZES_ROWS):
+        raise DatasheetError(f"{path}: the sizes table holds {', '.join(rows) or 'no row'}, "
+                             f"not {', '.join(SIZES_ROWS)}")
+    present = rows["present"]
+    for pair, given in ((("NL", "NR"), present.pull_down), (("AL", "AR"), present.access)):
+        wanted = {size_text(sizes[name]) for name in pair}
+        if wanted != {given}:
+            raise DatasheetError(f"{path}: the present sizes of {' and '.join(pair)} are {given}, the committed "
+                                 f"ones {' and '.join(sorted(wanted))}; run the report again")
+    return rows

@@ -10,13 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from cutmargin import CutmarginError, stimulus
-from cutmargin.bench import SWEEP_SCALE, check_sweep, lowest_bistable, read_butterfly, swept_butterfly
-from cutmargin.datasheet.common import RUNS, DatasheetError
+from cutmargin.bench import (POINT_BENCHES, SWEEP_SCALE, check_sweep, lowest_bistable, read_butterfly,
+                             read_sides, swept_butterfly)
+from cutmargin.datasheet.common import EXTRACTED, RUNS, SIM, SIM_COMMAND, DatasheetError
 from cutmargin.measure import (crossing_time, decode_reads, ncurve, read_columns, read_transient,
                                write_delay)
 from cutmargin.pattern import expected_readback, read_pattern
 
-PRINTED_LIMIT = {"mv": 0.006, "ua": 0.0006, "ps": 0.06}
+PRINTED_LIMIT = {"mv": 0.006, "ua": 0.0006, "pa": 0.0006, "ps": 0.06}
 
 
 def printed(path, name):
@@ -302,3 +303,36 @@ def pattern_data(root, corner, vdd, pattern_path):
                                            after=read.sense - stimulus.SENSE - stimulus.EDGE)
                 for read in reads)
     return ReadData(corner, len(reads), columns, 1e3 * directed, 1e3 * result.least, result.errors, 1e3 * sense)
+
+
+def point_runs(root, bench, corners, vdd, cell):
+    """Figures of a one-point bench at every corner, from its signoff sim folder.
+
+    Each figure is taken again from the bench's table and held to the one it
+    printed. The runs must hold every corner and nothing else, on the cell
+    that the sign-off run extracted.
+    """
+    spec = root / SIM / bench / "spec" / bench
+    if not spec.is_dir():
+        raise DatasheetError(f"{SIM / bench}: no signoff sim run of the {bench} bench; run {SIM_COMMAND}")
+    found = sorted(path.name for path in spec.iterdir() if path.is_dir())
+    if found != sorted(corners):
+        odd = sorted(set(corners) - set(found)) or sorted(set(found) - set(corners))
+        raise DatasheetError(f"{SIM / bench}: the runs are at {', '.join(found) or 'no corner'}, not at each "
+                             f"corner of the specification once ({odd[0]})")
+    extracted = root / SIM / bench / "netlists" / f"{cell.name}.spice"
+    for path in (extracted, root / EXTRACTED):
+        if not path.is_file():
+            raise DatasheetError(f"{path.relative_to(root)}: no such file")
+    if extracted.read_bytes() != (root / EXTRACTED).read_bytes():
+        raise DatasheetError(f"{SIM / bench}: its extracted {cell.name} differs from the sign-off run's; "
+                             f"run {SIM_COMMAND} on the tree of the sign-off run")
+    sides = read_sides(cell)
+    figures = {}
+    for corner in corners:
+        folder = spec / corner
+        taken = POINT_BENCHES[bench](folder / f"{bench}.txt", sides, cell.supply, vdd[corner])
+        for name, value in taken.items():
+            agree_printed(value, folder / "command.log", name)
+        figures[corner] = taken
+    return figures

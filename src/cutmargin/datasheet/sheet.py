@@ -12,14 +12,14 @@ from pathlib import Path
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.confirm import pending_rows
 from cutmargin.datasheet.common import (ARRAYS, CELL, CELLS, CONFIRM, GDS, LEF, LIMITS, MAKEFILE, MODEL,
-                                        PATTERN, PATTERN16, PENDING, REFERENCE, REPORT, SIGNOFF_COMMAND,
-                                        SIZING, VALUES, VIEWS_COMMAND, WRITE_ROUNDING, YIELD,
-                                        DatasheetError, number, with_unit)
+                                        PATTERN, PATTERN16, PENDING, READ_LEAK, REFERENCE, REPORT,
+                                        SIGNOFF_COMMAND, SIM, SIM_COMMAND, SIZING, VALUES, VIEWS_COMMAND,
+                                        WRITE_ROUNDING, YIELD, DatasheetError, number, with_unit)
 from cutmargin.datasheet.confirm_tables import confirm_commands, load_confirm
-from cutmargin.datasheet.reports import FullArray, YieldStudy, load_full_array, load_yields
+from cutmargin.datasheet.reports import FullArray, YieldStudy, load_full_array, load_sized_reads, load_yields
 from cutmargin.datasheet.runs import (HalfSelectData, NCurveData, ReadData, Samples, WriteData,
                                       butterfly_curves, drv_data, halfsel_data, ncurve_data, pattern_data,
-                                      sample_data, wdelay_data)
+                                      point_runs, sample_data, wdelay_data)
 from cutmargin.datasheet.signoff_report import (Row, check_inputs, items_of, load_report, load_rows,
                                                 load_values, pending_reason)
 from cutmargin.datasheet.views import load_lef, model_defines
@@ -69,6 +69,8 @@ class Sheet:
     halfsel:    HalfSelectData
     pattern:    ReadData
     model:      dict
+    currents:   dict = field(default_factory=dict)
+    sized:      dict = field(default_factory=dict)
     boxes:      dict = field(default_factory=dict)
 
 
@@ -222,6 +224,13 @@ def collect(root=Path("."), commit=None):
         pattern=pattern_data(root, "tt", vdd["tt"], root / PATTERN), model={})
 
     worst_write = next(result.worst for result in sheet.results if result.row.name == "wdelay_ss")
+    sheet.currents = {bench: point_runs(root, bench, names, vdd, cell) for bench in ("iread", "leak")}
+    sheet.sized = load_sized_reads(root / READ_LEAK, sizes)
+    split = full.corners["ss_hot"][1]
+    if abs(sheet.sized["present"].split - split) > 0.005:
+        raise DatasheetError(f"{READ_LEAK}: the present least read split at ss_hot is "
+                             f"{sheet.sized['present'].split:.2f} mV, the full-array report's {split:.2f} mV")
+
     sheet.model = {
         "CM10T_WRITE_DELAY_PS": int(math.ceil(worst_write / WRITE_ROUNDING - 1e-9) * WRITE_ROUNDING),
         "CM10T_READ_SPLIT_PS":  int(round(sheet.pattern.sense)),
@@ -249,5 +258,8 @@ def collect(root=Path("."), commit=None):
         "yield": Run("Yield runs", yields.command, yields.commit, yields.date,
                      "the yield table and histograms of section 7.6",
                      "outside CI, recorded in the report Mismatch yield of cm10t"),
+        "characterise": Run("Read current and leakage runs", SIM_COMMAND, commit,
+                            file_date(root / SIM / "iread" / "spec" / "iread" / "tt" / "command.log"),
+                            "the read current and leakage table of section 10"),
     }
     return sheet
