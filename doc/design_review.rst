@@ -29,7 +29,8 @@ tree, and the test named in its row failed on it.
 Rows C1 onward hold the checks that failed when CI ran on a second kind of
 x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
 a first-use trial. Rows R15 to R19 hold the findings of the third design
-round, on sizing under mismatch at the skewed corners.
+round, on sizing under mismatch at the skewed corners. Rows L1 onward hold
+the cases met while adding the read-current and leakage benches.
 
 .. list-table::
    :header-rows: 1
@@ -879,3 +880,39 @@ round, on sizing under mismatch at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - L1
+     - With ngspice's default GMIN of 1e-12 S across every junction, each
+       diffusion that VDD reverse-biases adds 1.8 pA, which raises the
+       supply leakage of the schematic cm10t at tt_cold from 1.2 pA to
+       8.4 pA.
+     - medium
+     - The leakage testbench sets GMIN to 1e-15 S, and the hand check runs
+       its single devices with the same GMIN.
+     - test_read_leak.py, test_leak_testbench_lowers_gmin and
+       test_hand_checks_at_tt.
+   * - L2
+     - A cell that flips when its read port opens still gives a current,
+       that of the wrong side, and a leakage figure would be that of the
+       other state.
+     - high
+     - Both benches fail without a figure unless Q lies at least half the
+       supply below QB at the operating point.
+     - test_read_leak.py, a lopsided cell that flips on read in ngspice, and
+       synthetic points on each side of the limit.
+   * - L3
+     - cm10t is symmetric, so a swapped state gives the same supply leakage
+       and its hand check alone cannot catch it.
+     - low
+     - The hand check also sums the bit-line currents of the off devices,
+       and BL and BLB lie six times apart at tt.
+     - test_read_leak.py, test_hand_checks_at_tt.
+   * - L4
+     - signoff sim leaves no figure of a bench without a specification row in
+       its values.csv, and a sim folder left from earlier views would still
+       hold readable figures.
+     - medium
+     - The datasheet reads each corner's table and printed figures, takes
+       each figure again, and fails on a missing or extra corner or an
+       extracted cell that differs from the sign-off run's.
+     - test_datasheet.py, test_bad_read_current_or_leakage_run_fails and
+       test_run_of_a_flipped_cell_fails.

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.bench import HELD_SHARE, iread_figures, leak_figures, main, read_sides
+from cutmargin.bench import HELD_SHARE, LEAK_GMIN, iread_figures, leak_figures, main, read_sides
 from cutmargin.batch import BENCHES, bench_batch
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.characterise import select_benches
@@ -169,6 +169,14 @@ def test_batch_job_measures_its_point(tmp_path, bench):
     path = point_file(tmp_path / f"{bench}.txt", q=0.0)
     figures = job.measure(tmp_path, [path])
     assert ("iread_ua" if bench == "iread" else "leak_pa") in figures
+
+
+@pytest.mark.parametrize("cell", ["cm10t", "cm6t"])
+def test_leak_testbench_lowers_gmin(cell):
+    text = (ROOT / "build" / "benches" / f"{cell}_leak.spice").read_text()
+    assert f".option gmin={LEAK_GMIN:g}" in text.splitlines()
+    assert LEAK_GMIN <= 1e-15
+    assert ".option gmin" not in (ROOT / "build" / "benches" / f"{cell}_iread.spice").read_text()
 
 
 # ----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ A fresh machine needs two commands, run from the project's root.
 
 `taskset -c 0,1 make` keeps make and everything it starts on cores 0 and 1. signoff then takes its core count from nproc, which counts only those cores, and each `cutmargin` command starts one worker for each of those cores unless its --workers option sets another count.
 
-`make test` builds the views and runs the project's own tests with pytest. `make characterise` prints the write-trip and N-curve figures of the extracted cell at every corner, which no specification row gates.
+`make test` builds the views and runs the project's own tests with pytest. `make characterise` prints the write-trip, N-curve, read-current and leakage figures of the extracted cell at every corner, which no specification row gates, and the datasheet reads the read current and the leakage from its runs.
 
 ## 2 Tools
 
@@ -62,7 +62,7 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin compare COMMITTED FRESH | a sizing file or datasheet against its committed copy, exact but for a predicted figure, which may differ by one unit of its last digit | make sizes |
 | cutmargin predict CELL | predicted HSNM, RSNM, DRV, sigma(HSNM) and WTI at tt, ss_hot and ff_hot | |
 | cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
-| cutmargin characterise CELL | every bench at every corner with 40 mismatch samples, into build/characterise | make characterise-all |
+| cutmargin characterise CELL | every bench at every corner with 40 mismatch samples, into build/characterise; `--benches` names fewer | make characterise-all |
 | cutmargin yield ROW --corner C | mismatch yield of one specification row at one corner, into build/yield | make yield |
 | cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
 | cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
@@ -100,8 +100,10 @@ Every bench is an xschem testbench under xschem/tb, written by tools/testbenches
 | CELL_wtrip | cell holding Q = 1, write port open, BL swept from VDD down | wtp_mv |
 | CELL_drv | hold butterflies from drv_top down in steps of drv_step | drv_snm_mv, drv_mv |
 | CELL_retention | write, hold at vhold, restore and read of 1 and of 0 | retention_lost |
+| CELL_iread | cell holding Q = 0, read port open, bit lines held at VDD, current drawn from each bit line | iread_bl_ua, iread_blb_ua, iread_ua |
+| CELL_leak | cell holding Q = 0, every word line at VSS, bit lines at VDD, GMIN at 1e-15 S | leak_pa, leak_bl_pa, leak_blb_pa |
 
-The drv bench runs CELL_drv twice, in 100 mV steps from VDD and then in 10 mV steps below the last supply with two open lobes, and runs CELL_retention at the DRV it found. The testbenches of cm10t alone are listed below.
+The iread and leak benches fail without a figure when the cell no longer holds Q = 0 at its operating point. leak_pa is the current from VDD into the cell and leaves out the bit-line currents, which leak_bl_pa and leak_blb_pa give. The drv bench runs CELL_drv twice, in 100 mV steps from VDD and then in 10 mV steps below the last supply with two open lobes, and runs CELL_retention at the DRV it found. The testbenches of cm10t alone are listed below.
 
 | testbench | circuit | figures |
 |---|---|---|
@@ -122,4 +124,5 @@ The runs below take too long for CI. Each writes a committed report under doc/re
 | make crossings | the shortest bench of each block at every corner of signoff/cm10t_crossings.toml | doc/reports/crossings.rst |
 | make yield | 1,000-sample yields of RSNM and WTI and a 200-sample yield of DRV | doc/reports/yield.rst |
 | make characterise-all | `cutmargin characterise` of both cells | none, the table stays in build/characterise |
+| none | the read current and leakage of both cells, their hand checks by `python3 tools/hand_checks.py`, and the read current of the previous sizes | doc/reports/read_leak.rst |
 | make benchmark | 200 mismatch samples batched in sessions and run one process a sample | none, the times are printed |
