@@ -572,8 +572,9 @@ def leak_bench(folder, cell):
     low, high = cell.roles["storage"]
     sheet = cell_sheet(cell, "leak", f"hold leakage, cell holding {low} = 0, supply and bit-line currents apart")
     sheet.text(HELD_NOTE.format(low=low, high=high), 0, -340)
-    sheet.text("ngspice puts GMIN across every junction, 1.8 pA at VDD with its default\n"
-               f"of 1e-12 S and most of the cold leakage, so this bench sets {bench.LEAK_GMIN:g} S.", 0, -440)
+    sheet.text("ngspice puts GMIN across every junction. Its default of 1e-12 S passes\n"
+               "1.8 pA at VDD, most of the leakage at -40 C, so this bench sets\n"
+               f"{bench.LEAK_GMIN:g} S.", 0, -460)
     mode_lines(sheet, cell, "hold", -200, 400)
     finish(sheet, folder, cell, "leak", current_steps(cell, "leak"),
            [held_nodeset(cell), f".option gmin={bench.LEAK_GMIN:g}"])
