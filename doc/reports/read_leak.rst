@@ -46,7 +46,7 @@ to 1e-15 S.
 2 Runs
 ------
 
-Every run was made on the tree of commit COMMIT on 2026-12-25, each pinned
+Every run was made on the tree of commit c02348b on 2026-12-25, each pinned
 to one core. The runs and what each gives are listed in the next table.
 
 .. list-table::
@@ -79,16 +79,104 @@ table, as the iread and leak benches printed them, beside the standard
 deviation of the read current and the mean supply leakage over 40 mismatch
 samples.
 
-CM10T_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 16 16 15 15
 
-The least read current is LEAST_READ at LEAST_CORNER. The supply leakage
-grows from about 1 pA at -40 C to 20 nA at fs_hot, and nearly all of it at
-125 C is the subthreshold current of the off pull-up PR, whose kit model
-leaks most at the fs corner. The mean leakage over the mismatch samples
-lies above the nominal figure at every hot corner, since the subthreshold
-current grows exponentially with the threshold shift. The BLB leakage at
-125 C flows through the write stack WOR and WIR into the junctions of SQB,
-which settles a few tens of millivolts above VSS.
+   * - Corner
+     - Read current (uA)
+     - Read current sigma (uA)
+     - Supply leakage (pA)
+     - Supply leakage mean (pA)
+     - BL leakage (pA)
+     - BLB leakage (pA)
+   * - tt
+     - 86.718
+     - 2.547
+     - 14.632
+     - 18.266
+     - 0.163
+     - 0.005
+   * - tt_cold
+     - 104.022
+     - 3.023
+     - 1.175
+     - 1.183
+     - 0.004
+     - 0.004
+   * - tt_hot
+     - 69.728
+     - 2.017
+     - 2841.515
+     - 3182.869
+     - 36.560
+     - 14.807
+   * - ss_cold
+     - 87.477
+     - 2.643
+     - 2.302
+     - 2.303
+     - 0.004
+     - 0.004
+   * - ss_hot
+     - 57.425
+     - 1.719
+     - 504.792
+     - 584.091
+     - 25.526
+     - 13.661
+   * - ff_cold
+     - 122.362
+     - 3.408
+     - 1.287
+     - 1.555
+     - 0.005
+     - 0.004
+   * - ff_hot
+     - 83.437
+     - 2.325
+     - 13556.180
+     - 14797.746
+     - 58.968
+     - 15.114
+   * - sf_cold
+     - 115.314
+     - 3.110
+     - 1.162
+     - 1.169
+     - 0.008
+     - 0.004
+   * - sf_hot
+     - 77.333
+     - 2.104
+     - 350.286
+     - 441.426
+     - 95.097
+     - 15.129
+   * - fs_cold
+     - 93.007
+     - 2.923
+     - 3.828
+     - 4.706
+     - 0.004
+     - 0.004
+   * - fs_hot
+     - 62.415
+     - 1.925
+     - 20058.268
+     - 21753.216
+     - 20.063
+     - 13.922
+
+The least read current is 57.425 uA at ss_hot, and its standard deviation
+under mismatch lies between 1.7 and 3.4 uA at every corner. The supply
+leakage grows from 1.162 pA at sf_cold to 20058 pA at fs_hot. At tt the off
+pull-up PR gives 14.525 pA of it (section 5). The mean supply leakage over
+the mismatch samples lies 8% to 26% above the nominal figure at each corner
+at 125 C, since the off current grows exponentially with a shift of the
+threshold. BLB leaks 13.7 to 15.1 pA at 125 C, against 0.012 pA in cm6t,
+whose BLB meets only its access device. The difference flows through the
+outer write device WOR into the stacked node SQB.
 
 4 cm6t
 ------
@@ -98,13 +186,101 @@ sizing/cm6t.toml (NL and NR 0.42/0.15 um, AL and AR 0.42/0.33 um), are
 listed in the next table. They are the nominal runs of the characterise
 command, beside its spread over 40 mismatch samples.
 
-CM6T_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 16 16 15 15
 
-cm6t reads with about the current of cm10t at every corner, since its
-shorter access device offsets its narrower pull-down. Its supply leakage is
-that of cm10t within a few percent, both being set by the same pull-up. Its
-BLB leakage stays at about 0.012 pA at every corner, since it has no write
-stack on BLB.
+   * - Corner
+     - Read current (uA)
+     - Read current sigma (uA)
+     - Supply leakage (pA)
+     - Supply leakage mean (pA)
+     - BL leakage (pA)
+     - BLB leakage (pA)
+   * - tt
+     - 87.079
+     - 3.145
+     - 14.584
+     - 16.473
+     - 0.216
+     - 0.012
+   * - tt_cold
+     - 102.225
+     - 3.656
+     - 1.203
+     - 1.208
+     - 0.013
+     - 0.012
+   * - tt_hot
+     - 72.074
+     - 2.558
+     - 2806.547
+     - 2929.285
+     - 26.084
+     - 0.012
+   * - ss_cold
+     - 83.985
+     - 3.301
+     - 2.330
+     - 2.330
+     - 0.012
+     - 0.012
+   * - ss_hot
+     - 57.761
+     - 2.228
+     - 472.930
+     - 503.250
+     - 13.491
+     - 0.012
+   * - ff_cold
+     - 121.581
+     - 4.018
+     - 1.315
+     - 1.472
+     - 0.014
+     - 0.012
+   * - ff_hot
+     - 87.164
+     - 2.901
+     - 13519.715
+     - 13925.557
+     - 54.040
+     - 0.012
+   * - sf_cold
+     - 115.833
+     - 3.661
+     - 1.189
+     - 1.210
+     - 0.019
+     - 0.012
+   * - sf_hot
+     - 81.706
+     - 2.624
+     - 307.649
+     - 463.497
+     - 97.285
+     - 0.012
+   * - fs_cold
+     - 88.827
+     - 3.685
+     - 3.856
+     - 4.324
+     - 0.012
+     - 0.012
+   * - fs_hot
+     - 62.787
+     - 2.502
+     - 20032.933
+     - 20479.004
+     - 6.930
+     - 0.012
+
+cm6t reads within 6% of the current of cm10t at every corner, its shorter
+access device offsetting its narrower pull-down. Its supply leakage lies
+within 13% of that of cm10t, since the same pull-up sets most of it, and
+furthest below it at sf_hot, where the wider off pull-down NL of cm10t adds
+most. Its BLB leakage stays at 0.012 pA at every corner, since BLB meets
+only the access device AR, whose drain and source both sit at VDD.
 
 5 Hand checks
 -------------
@@ -115,13 +291,36 @@ same checks run in tests/test_read_leak.py, which fails when the read
 current lies more than 20% or a leakage figure more than 10% from its hand
 check.
 
-HAND_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - Bench
+     - Hand check
+     - Error
+   * - iread_ua
+     - 86.718
+     - 77.618
+     - -10.5%
+   * - leak_pa
+     - 14.677
+     - 14.677
+     - 0.0%
+   * - leak_bl_pa
+     - 0.192
+     - 0.192
+     - 0.0%
+   * - leak_blb_pa
+     - 0.031
+     - 0.031
+     - 0.0%
 
 The hand check of the read current solves the series stack of AL and NR
-with the project's calibrated model of nfet_01v8 at tt. Q settles at 0.158 V
-in the model, and the model's current lies 10.5% under ngspice's, within
-the fitted model's error at these drives. Twice or half the current would
-fail the check.
+with the project's calibrated model of nfet_01v8 at tt, in which Q settles
+at 0.158 V. The model's current lies 10.5% under ngspice's. Its fit is
+checked at full drive, while NR here works in its linear region with less
+than 0.16 V across it. Twice or half the current would fail the check.
 
 The hand check of the leakage places every device that is off in the held
 state alone on ideal sources at its held-state terminal voltages, with the
@@ -132,7 +331,42 @@ and from QB, which the on pull-up PL feeds, and the current of each bit
 line is the sum of the currents that they draw from it. The share of each
 device is listed in the next table.
 
-DEVICE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Device
+     - From VDD and QB (pA)
+     - From BL (pA)
+     - From BLB (pA)
+   * - NL
+     - 0.121
+     - 0.000
+     - 0.000
+   * - PR
+     - 14.525
+     - 0.000
+     - 0.000
+   * - AL
+     - 0.000
+     - 0.167
+     - 0.000
+   * - AR
+     - 0.012
+     - 0.000
+     - 0.012
+   * - WOL
+     - 0.000
+     - 0.025
+     - 0.000
+   * - WOR
+     - 0.000
+     - 0.000
+     - 0.019
+   * - WIR
+     - 0.019
+     - 0.000
+     - 0.000
 
 The sums match the bench to the printed digit. A swapped state would give
 the same supply current, since the cell is symmetric, but would exchange
@@ -143,13 +377,13 @@ the two bit-line figures, which lie six times apart, so the BL check fails.
 
 The sizes before the sizing under mismatch, those of commit 804c6d7, had
 NL and NR at 0.42/0.15 um and AL and AR at 0.42/0.25 um, with the other
-devices as now. A scratch copy of the tree of commit COMMIT took those
+devices as now. A scratch copy of the tree of commit c02348b took those
 four sizes into sizing/cm10t.toml, rebuilt its layout, netlist and
-testbenches with ``make build/gds/cm10t.gds build/netlist/cm10t.spice
-build/benches/cm10t_iread.spice``, and ran the iread bench at ss_hot after
-extraction. The read current at ss_hot of both sizes is given in the next
-table, beside the full array's least read split at ss_hot from the report
-Pattern test of cm10t_array16, section 3.
+testbenches with ``make build/gds/cm10t.gds build/lef/cm10t.lef
+build/netlist/cm10t.spice build/benches/cm10t_iread.spice``, and ran the
+iread bench at ss_hot after extraction. The read current at ss_hot of both
+sizes is given in the next table, beside the full array's least read split
+at ss_hot from the report Pattern test of cm10t_array16, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +405,7 @@ Pattern test of cm10t_array16, section 3.
      - 66.468
      - 165.33
 
-The present sizes read with 13.6% less current at ss_hot. The least read
-split of the full array falls by 31.6%, more than the current, because the
-split at the sense instant also follows the slower rise of the word line
-through the longer access devices.
+The present sizes read with 13.6% less current at ss_hot, and the full
+array's least read split at ss_hot is 31.6% smaller. The split at the sense
+instant also depends on the rise of the word line and on the load of the
+bit line, which the DC read current leaves out.
