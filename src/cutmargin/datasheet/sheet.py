@@ -223,7 +223,6 @@ def collect(root=Path("."), commit=None):
         halfsel=halfsel_data(root, list(by_row["halfselect"].corners)),
         pattern=pattern_data(root, "tt", vdd["tt"], root / PATTERN), model={})
 
-    worst_write = next(result.worst for result in sheet.results if result.row.name == "wdelay_ss")
     sheet.currents = {bench: point_runs(root, bench, names, vdd, cell) for bench in ("iread", "leak")}
     sheet.sized = load_sized_reads(root / READ_LEAK, sizes)
     split = full.corners["ss_hot"][1]
@@ -231,6 +230,7 @@ def collect(root=Path("."), commit=None):
         raise DatasheetError(f"{READ_LEAK}: the present least read split at ss_hot is "
                              f"{sheet.sized['present'].split:.2f} mV, the full-array report's {split:.2f} mV")
 
+    worst_write = next(result.worst for result in sheet.results if result.row.name == "wdelay_ss")
     sheet.model = {
         "CM10T_WRITE_DELAY_PS": int(math.ceil(worst_write / WRITE_ROUNDING - 1e-9) * WRITE_ROUNDING),
         "CM10T_READ_SPLIT_PS":  int(round(sheet.pattern.sense)),
