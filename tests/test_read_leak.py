@@ -28,8 +28,8 @@ spec = importlib.util.spec_from_file_location("hand_checks", ROOT / "tools" / "h
 hand_checks = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(hand_checks)
 
-# Largest error of each hand check: the fitted model is within 5% of the kit
-# at full drive, and single devices on ideal sources add up to the cell
+# Largest error of each hand check. The fitted model meets the kit within 5%
+# at full drive, and single devices on ideal sources add up to the cell.
 READ_LIMIT = 0.20
 LEAK_LIMIT = 0.10
 
