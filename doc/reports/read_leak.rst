@@ -170,7 +170,7 @@ samples.
 
 The least read current is 57.425 uA at ss_hot, and its standard deviation
 under mismatch lies between 1.7 and 3.4 uA at every corner. The supply
-leakage grows from 1.162 pA at sf_cold to 20058 pA at fs_hot. At tt the off
+leakage ranges from 1.162 pA at sf_cold to 20058 pA at fs_hot. At tt the off
 pull-up PR gives 14.525 pA of it (section 5). The mean supply leakage over
 the mismatch samples lies 8% to 26% above the nominal figure at each corner
 at 125 C, since the off current grows exponentially with a shift of the
