@@ -256,3 +256,31 @@ def test_command_exit_status(tmp_path, capsys):
     assert main(["compare", str(committed), str(fresh)]) == 1
     fresh.unlink()
     assert main(["compare", str(committed), str(fresh)]) == 1
+
+
+# ----------------------------------------------------------------------------
+#  Sizing file of the nearest size
+# ----------------------------------------------------------------------------
+
+def nearest_lines():
+    lines = sizing_lines()
+    return lines + ["", "[misses]", 'wti_ua     = { value = 13.2, corner = "ss_cold", goal = 20, corners = ["ss_cold"] }']
+
+
+@pytest.mark.parametrize("units", [1, -1])
+def test_miss_one_digit_off_passes(tmp_path, units):
+    lines = nearest_lines()
+    changed = lines[:-1] + [lines[-1].replace("13.2", shifted("13.2", units))]
+    found, count = compare_files(*write_pair(tmp_path, lines, changed, ".toml"))
+    assert found == [] and count == 1
+
+
+@pytest.mark.parametrize("change", [lambda line: line.replace("13.2", "13.4"),
+                                    lambda line: line.replace("goal = 20", "goal = 21"),
+                                    lambda line: line.replace('corners = ["ss_cold"]', 'corners = ["ss_hot"]')])
+def test_miss_changed_beyond_its_value_fails(tmp_path, change):
+    lines = nearest_lines()
+    changed = lines[:-1] + [change(lines[-1])]
+    assert changed != lines
+    found, _ = compare_files(*write_pair(tmp_path, lines, changed, ".toml"))
+    assert found

@@ -92,7 +92,7 @@ def test_kit_that_is_no_name_fails(name):
 
 def test_unknown_key_of_a_spec_fails(tmp_path):
     path = spec(tmp_path, 'cell = "cm6t"\npdk = "sky130A"\n' + TARGETS)
-    with pytest.raises(CutmarginError, match="unknown key 'pdk'; known are cell, kit, targets"):
+    with pytest.raises(CutmarginError, match="unknown key 'pdk'; known are cell, kit, nearest, targets"):
         load_spec(path, CM6T, CORNERS)
 
 

@@ -19,7 +19,7 @@ from cutmargin.datasheet.sheet import Run
 from cutmargin.datasheet.text import agreement_lines
 from cutmargin.kit import load_corners
 from cutmargin.model import PARAMETERS
-from cutmargin.sizer import load_spec, size, sizing_text
+from cutmargin.sizer import load_spec, nearest_mode, size, sizing_text
 
 ROOT        = Path(__file__).resolve().parents[1]
 CALIBRATION = Path(__file__).parent / "cases" / "calibration"
@@ -90,8 +90,8 @@ def sizing_lines(cell_name, folder):
     cell = load_cell(ROOT / "cells" / f"{cell_name}.toml")
     spec = f"specs/{cell_name}.toml"
     targets = load_spec(ROOT / spec, cell, list(corners().values()))
-    sizes, worst, _ = size(cell, targets, predictor(cell, folder))
-    return sizing_text(cell, sizes, spec, targets, worst).splitlines()
+    sizes, worst, _, misses = size(cell, targets, predictor(cell, folder), nearest_mode(ROOT / spec))
+    return sizing_text(cell, sizes, spec, targets, worst, misses).splitlines()
 
 
 @pytest.fixture(scope="module")

@@ -9,13 +9,13 @@ from pathlib import Path
 import pytest
 
 from cutmargin import CutmarginError, equations
-from cutmargin.cell import load_cell, load_sizing
+from cutmargin.cell import Miss, load_cell, load_margins, load_sizing
 from cutmargin.cli import main
 from cutmargin.kit import load_corners
 from cutmargin.measure import MeasureError
 from cutmargin.model import DeviceTable, Params, SizeFit, save_corner
 from cutmargin.sizer import (GRID, MISMATCH_FIGURES, MIN_WIDTH, SHORT, Predictor, Search, Target, area, expand,
-                             group_options, groups, load_spec, size, sizing_text, write_sizing)
+                             group_options, groups, load_spec, nearest_mode, size, sizing_text, write_sizing)
 from cutmargin.spread import correlation
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +66,7 @@ def assert_local_minimum(sizes, target, model):
 def test_sized_cell_meets_goal_and_is_a_local_minimum():
     target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
     model = predictor()
-    sizes, worst, _ = size(CM6T, [target], model)
+    sizes, worst, _, _ = size(CM6T, [target], model)
     assert worst["rsnm_mv"][0] >= 300.0
     assert_local_minimum(sizes, target, model)
 
@@ -84,14 +84,14 @@ class Ratio(Predictor):
 def test_fine_shrink_reaches_the_minimum_width():
     target = Target("rsnm_mv", "min", 1.0, 0.0, tuple(TT))
     model = Ratio(CM6T, tables, lambda device, w, l: 0.01)
-    sizes, _, _ = size(CM6T, [target], model)
+    sizes, _, _, _ = size(CM6T, [target], model)
     assert (sizes["PL"], sizes["NL"], sizes["AL"]) == ((0.42, SHORT), (0.45, SHORT), (0.42, SHORT))
     assert_local_minimum(sizes, target, model)
 
 
 def test_larger_goal_gives_larger_cell():
-    small, _, _ = size(CM6T, [Target("rsnm_mv", "min", 300.0, 0.0, tuple(TT))], predictor())
-    large, _, _ = size(CM6T, [Target("rsnm_mv", "min", 400.0, 0.0, tuple(TT))], predictor())
+    small, _, _, _ = size(CM6T, [Target("rsnm_mv", "min", 300.0, 0.0, tuple(TT))], predictor())
+    large, _, _, _ = size(CM6T, [Target("rsnm_mv", "min", 400.0, 0.0, tuple(TT))], predictor())
     assert area(large) > area(small)
 
 
@@ -121,6 +121,79 @@ def test_unreachable_target_fails_with_what_the_largest_size_reaches():
     with pytest.raises(CutmarginError, match=rf"no allowed size.*rsnm_mv at tt \(needs min 1500, "
                                              rf"reaches {reaches:.1f}\)"):
         size(CM6T, [Target("rsnm_mv", "min", 1500.0, 0.0, tuple(TT))], model)
+
+
+# ----------------------------------------------------------------------------
+#  Nearest size
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bound, limit, guard, inside, past", [("min", 250.0, 50.0, 300.0, 299.99),
+                                                               ("max", 700.0, 140.0, 560.0, 560.01)])
+def test_shortfall_just_at_and_just_past_the_goal(bound, limit, guard, inside, past):
+    target = Target("rsnm_mv", bound, limit, guard, tuple(TT))
+    assert target.shortfall(inside) == 0.0
+    assert target.shortfall(past) == pytest.approx(0.01 / limit)
+
+
+class ByPullDown(Predictor):
+    """Figures looked up by the pull-down size, far short of every goal at any other; the pull-up and
+    access change nothing, so the smallest of them wins each tie."""
+
+    def __init__(self, values):
+        super().__init__(CM6T, tables, lambda device, w, l: 0.01)
+        self.values = values
+
+    def value(self, figure, sizes, corner):
+        return self.values.get(sizes["NL"], {}).get(figure, 0.0)
+
+
+NEAREST_TARGETS = [Target("rsnm_mv", "min", 250.0, 0.0, tuple(TT)), Target("wti_ua", "min", 5.0, 0.0, tuple(TT))]
+NARROW, WIDE = (0.63, SHORT), (0.84, SHORT)
+
+
+def nearest_of(values):
+    sizes, worst, _, misses = size(CM6T, NEAREST_TARGETS, ByPullDown(values), nearest_size=True)
+    assert (sizes["PL"], sizes["AL"]) == ((MIN_WIDTH, SHORT), (MIN_WIDTH, SHORT))
+    return sizes["NL"], worst, misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_takes_the_less_short_in_both_orders(order):
+    short = [{"rsnm_mv": 240.0, "wti_ua": 6.0}, {"rsnm_mv": 260.0, "wti_ua": 4.9}][::order]
+    pull_down, worst, misses = nearest_of({NARROW: short[0], WIDE: short[1]})
+    assert pull_down == (WIDE if order == 1 else NARROW)
+    assert misses == [Miss("wti_ua", 4.9, "tt", 5.0, ("tt",))]
+    assert worst == {"rsnm_mv": (260.0, "tt"), "wti_ua": (4.9, "tt")}
+
+
+@pytest.mark.parametrize("wti, chosen", [(4.799, NARROW), (4.801, WIDE)])
+def test_nearest_changes_just_past_an_equal_shortfall(wti, chosen):
+    # 10 mV short of 250 mV is the share 0.04, as is 0.2 uA short of 5 uA
+    pull_down, _, misses = nearest_of({NARROW: {"rsnm_mv": 240.0, "wti_ua": 6.0},
+                                       WIDE:   {"rsnm_mv": 260.0, "wti_ua": wti}})
+    assert pull_down == chosen
+    assert [miss.figure for miss in misses] == (["rsnm_mv"] if chosen == NARROW else ["wti_ua"])
+
+
+def test_nearest_of_equal_shortfalls_is_the_smaller():
+    same = {"rsnm_mv": 240.0, "wti_ua": 6.0}
+    assert nearest_of({NARROW: same, WIDE: same})[0] == NARROW
+
+
+def test_nearest_of_a_met_spec_is_the_smallest_that_meets_it():
+    target = Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT))
+    sizes, _, _, misses = size(CM6T, [target], predictor(), nearest_size=True)
+    assert misses == [] and sizes == size(CM6T, [target], predictor())[0]
+
+
+def test_nearest_without_any_figure_fails():
+    class Failing(Predictor):
+        def value(self, figure, sizes, corner):
+            raise MeasureError("no N-curve")
+
+    with pytest.raises(CutmarginError, match="no allowed size.*wti_ua at tt"):
+        size(CM6T, [Target("wti_ua", "min", 5.0, 1.0, tuple(TT))], Failing(CM6T, tables, lambda device, w, l: 0.01),
+             nearest_size=True)
 
 
 # ----------------------------------------------------------------------------
@@ -168,8 +241,8 @@ def test_wti_is_the_weaker_written_side_in_both_orders(sides, monkeypatch):
 
 
 def test_mismatch_target_needs_a_larger_cell_than_the_nominal_one():
-    nominal, _, _ = size(CM6T, [Target("rsnm_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
-    mismatch, _, _ = size(CM6T, [Target("rsnm_mc_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
+    nominal, _, _, _ = size(CM6T, [Target("rsnm_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
+    mismatch, _, _, _ = size(CM6T, [Target("rsnm_mc_mv", "min", 250.0, 0.0, tuple(TT))], predictor())
     assert area(mismatch) > area(nominal)
 
 
@@ -188,6 +261,18 @@ def test_spec_read():
     figures = {target.figure: target for target in targets}
     assert figures["rsnm_mv"].goal() == 300.0 and figures["rsnm_mv"].corners == tuple(CORNERS)
     assert figures["drv_mv"].goal() == 560.0 and [c.name for c in figures["drv_mv"].corners] == ["ss_hot"]
+
+
+def test_spec_of_the_reference_asks_for_the_nearest_size():
+    assert nearest_mode(ROOT / "specs" / "cm6t.toml") and not nearest_mode(ROOT / "specs" / "cm10t.toml")
+
+
+@pytest.mark.parametrize("value", ['"yes"', "1"])
+def test_spec_with_a_nearest_that_is_no_truth_value_fails(tmp_path, value):
+    path = tmp_path / "spec.toml"
+    path.write_text(f'cell = "cm6t"\nnearest = {value}\n[targets]\nrsnm_mv = {{ min = 250, guard = 50 }}\n')
+    with pytest.raises(CutmarginError, match="nearest is .*, not true or false"):
+        load_spec(path, CM6T, CORNERS)
 
 
 @pytest.mark.parametrize("name", ["spec_garbled.toml", "spec_unknown_figure.toml", "spec_both_bounds.toml",
@@ -209,6 +294,67 @@ def test_sizing_file_round_trip(tmp_path):
     assert load_sizing(out, CM6T) == sizes
     assert 'generator = "cutmargin size"' in out.read_text()
     assert not (tmp_path / "cm6t.toml.part").exists()
+
+
+NEAREST_SIZES = {name: (0.84 if name.startswith("N") else 0.42, 0.15) for name in CM6T.devices}
+NEAREST_SPEC  = [Target("rsnm_mv", "min", 250.0, 50.0, tuple(TT)), Target("wti_ua", "min", 5.0, 1.0, tuple(TT))]
+NEAREST_WORST = {"rsnm_mv": (412.3, "tt"), "wti_ua": (4.2, "tt")}
+
+
+def nearest_file(tmp_path, misses=(Miss("wti_ua", 4.2, "tt", 6.0, ("tt",)),)):
+    path = tmp_path / "cm6t.toml"
+    write_sizing(path, sizing_text(CM6T, NEAREST_SIZES, "specs/cm6t.toml", NEAREST_SPEC, NEAREST_WORST,
+                                   list(misses)))
+    return path
+
+
+def test_nearest_sizing_file_round_trip(tmp_path):
+    path = nearest_file(tmp_path)
+    assert load_sizing(path, CM6T) == NEAREST_SIZES
+    margins, misses = load_margins(path, CM6T)
+    assert margins["rsnm_mv"].met() and not margins["wti_ua"].met()
+    assert misses == {"wti_ua": Miss("wti_ua", 4.2, "tt", 6.0, ("tt",))}
+    assert 'wti_ua  = { value = 4.2, corner = "tt", goal = 6, corners = ["tt"] }' in path.read_text()
+
+
+def test_sizing_file_meeting_every_target_has_no_misses(tmp_path):
+    out = tmp_path / "cm6t.toml"
+    write_sizing(out, sizing_text(CM6T, NEAREST_SIZES, "specs/cm6t.toml", NEAREST_SPEC[:1], NEAREST_WORST))
+    assert load_margins(out, CM6T)[1] is None and "[misses]" not in out.read_text()
+    nearest = nearest_file(tmp_path, misses=())
+    with pytest.raises(CutmarginError, match="wti_ua misses its goal of 6, and no \\[misses\\] entry names it"):
+        load_margins(nearest, CM6T)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.partition("[misses]")[0], "no \\[misses\\] table"),
+    (lambda text: text.replace("nearest   = true\n", ""), "a \\[misses\\] table in sizes that are not the nearest"),
+    (lambda text: text.replace("nearest   = true", 'nearest   = "yes"'), "nearest is 'yes'"),
+    (lambda text: text.replace("value = 4.2, corner", 'value = "low", corner'), "garbled miss wti_ua"),
+    (lambda text: text.replace('corners = ["tt"]', 'corners = ["ss_hot"]'), "garbled miss wti_ua"),
+    (lambda text: text.replace(", goal = 6", ""), "garbled miss wti_ua"),
+])
+def test_garbled_misses_table_fails_to_load(tmp_path, change, message):
+    path = nearest_file(tmp_path)
+    changed = change(path.read_text())
+    assert changed != path.read_text()
+    path.write_text(changed)
+    with pytest.raises(CutmarginError, match=message):
+        load_sizing(path, CM6T)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("value = 4.2, corner = \"tt\", goal", "value = 4.3, corner = \"tt\", goal"),
+    lambda text: text.replace("goal = 6", "goal = 7"),
+    lambda text: text.replace("wti_ua  = { value = 4.2, corner = \"tt\", goal", "rsnm_mv = { value = 4.2, corner = \"tt\", goal"),
+])
+def test_miss_that_differs_from_its_prediction_fails(tmp_path, change):
+    path = nearest_file(tmp_path)
+    changed = change(path.read_text())
+    assert changed != path.read_text()
+    path.write_text(changed)
+    with pytest.raises(CutmarginError):
+        load_margins(path, CM6T)
 
 
 # ----------------------------------------------------------------------------
@@ -273,6 +419,19 @@ def test_size_unreachable_target(project, capsys):
     assert "no allowed size" in error and "rsnm_mv at tt (needs min 1500, reaches " in error
     assert len(error.strip().splitlines()) == 1
     assert (folder / "sizing" / "cm6t.toml").read_text() == previous
+
+
+def test_size_nearest_names_the_miss_and_writes_it(project, capsys):
+    folder, _ = project
+    (folder / "specs" / "near.toml").write_text(
+        'cell = "cm6t"\nnearest = true\n[targets]\nrsnm_mv = { min = 1500, guard = 0, corners = ["tt"] }\n')
+    assert run("cm6t", "--spec", "specs/near.toml") == 0
+    output = capsys.readouterr().out
+    margins, misses = load_margins(folder / "sizing" / "cm6t.toml", CM6T)
+    reached = margins["rsnm_mv"].value
+    assert list(misses) == ["rsnm_mv"] and misses["rsnm_mv"].goal == 1500.0 and misses["rsnm_mv"].value == reached
+    assert "the nearest size misses 1:" in output
+    assert f"  rsnm_mv {reached:.1f} at tt, goal min 1500, missed at tt" in output.splitlines()
 
 
 def test_size_missing_calibration(project, capsys):

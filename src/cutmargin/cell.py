@@ -2,6 +2,7 @@
 #  cell.py   cell descriptions and sizing files
 # ============================================================================
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,31 @@ class Cell:
     devices: dict
     roles:   dict
     path:    Path
+
+
+@dataclass(frozen=True)
+class Margin:
+    figure: str
+    value:  float
+    corner: str
+    bound:  str
+    limit:  float
+    guard:  float
+
+    def goal(self):
+        return self.limit + self.guard if self.bound == "min" else self.limit - self.guard
+
+    def met(self):
+        return self.value >= self.goal() if self.bound == "min" else self.value <= self.goal()
+
+
+@dataclass(frozen=True)
+class Miss:
+    figure:  str
+    value:   float
+    corner:  str
+    goal:    float
+    corners: tuple
 
 
 def read_toml(path, kind="file"):
@@ -85,4 +111,71 @@ def load_sizing(path, cell):
     extra = set(sizes) - set(cell.devices)
     if extra:
         raise CutmarginError(f"{path}: devices not in the cell: {', '.join(sorted(extra))}")
+    sizing_misses(path, data)
     return {device: (float(sizes[device]["w"]), float(sizes[device]["l"])) for device in cell.devices}
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def sizing_misses(path, data):
+    """Targets missed at the nearest size, or None where the sizes meet every target.
+
+    A file of the nearest size holds a [misses] table, empty where nothing
+    is missed, and any other file holds none.
+    """
+    nearest = data.get("nearest", False)
+    if not isinstance(nearest, bool):
+        raise CutmarginError(f"{path}: nearest is {nearest!r}, not true or false")
+    table = data.get("misses")
+    if not nearest:
+        if table is not None:
+            raise CutmarginError(f"{path}: a [misses] table in sizes that are not the nearest size")
+        return None
+    if not isinstance(table, dict):
+        raise CutmarginError(f"{path}: no [misses] table, which the nearest size must have")
+    misses = {}
+    for figure, entry in table.items():
+        if not isinstance(entry, dict) or set(entry) != {"value", "corner", "goal", "corners"} \
+                or not finite(entry["value"]) or not finite(entry["goal"]) or not isinstance(entry["corner"], str) \
+                or not isinstance(entry["corners"], list) or entry["corner"] not in entry["corners"] \
+                or not all(isinstance(name, str) for name in entry["corners"]):
+            raise CutmarginError(f"{path}: garbled miss {figure}; a miss has a value, its corner, the goal "
+                                 "and every corner missed")
+        misses[figure] = Miss(figure, float(entry["value"]), entry["corner"], float(entry["goal"]),
+                              tuple(entry["corners"]))
+    return misses
+
+
+def load_margins(path, cell):
+    """Predicted margins of a sizing file, and its misses, which must agree with them.
+
+    The misses are None where the file is not of the nearest size.
+    """
+    path = Path(path)
+    load_sizing(path, cell)
+    data = read_toml(path)
+    table = data.get("predicted")
+    if not isinstance(table, dict) or not table:
+        raise CutmarginError(f"{path}: no [predicted] table")
+    margins = {}
+    for figure, entry in table.items():
+        bounds = [key for key in ("min", "max") if isinstance(entry, dict) and key in entry]
+        if len(bounds) != 1 or set(entry) != {"value", "corner", bounds[0], "guard"} \
+                or not all(finite(entry[key]) for key in ("value", bounds[0], "guard")) \
+                or not isinstance(entry["corner"], str):
+            raise CutmarginError(f"{path}: garbled prediction {figure}")
+        margins[figure] = Margin(figure, float(entry["value"]), entry["corner"], bounds[0],
+                                 float(entry[bounds[0]]), float(entry["guard"]))
+    misses = sizing_misses(path, data)
+    for margin in margins.values():
+        if not margin.met() and margin.figure not in (misses or {}):
+            raise CutmarginError(f"{path}: {margin.figure} misses its goal of {margin.goal():g}, "
+                                 "and no [misses] entry names it")
+    for miss in (misses or {}).values():
+        margin = margins.get(miss.figure)
+        if margin is None or margin.met() or (miss.value, miss.corner) != (margin.value, margin.corner) \
+                or not math.isclose(miss.goal, margin.goal(), rel_tol=1e-9):
+            raise CutmarginError(f"{path}: the miss of {miss.figure} differs from its prediction")
+    return margins, misses

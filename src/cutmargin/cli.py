@@ -14,7 +14,8 @@ from cutmargin.compare import add_compare_command
 from cutmargin.kit import load_corners, select_corners
 from cutmargin.model import load_corner
 from cutmargin.preflight import check_run, writable
-from cutmargin.sizer import MISMATCH_FIGURES, Predictor, load_spec, size, sizing_text, write_sizing
+from cutmargin.sizer import (MISMATCH_FIGURES, Predictor, load_spec, nearest_mode, size, sizing_text,
+                             write_sizing)
 
 LIMITS        = Path("signoff/cm10t.limits.toml")
 CROSSINGS     = Path("signoff/cm10t_crossings.toml")
@@ -109,14 +110,22 @@ def command_size(args):
     targets = load_spec(spec, cell, load_corners(LIMITS))
     writable(out.parent)
     started = time.perf_counter()
-    sizes, worst, evaluated = size(cell, targets, predictor(cell, args.calibration))
-    write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst))
+    sizes, worst, evaluated, misses = size(cell, targets, predictor(cell, args.calibration), nearest_mode(spec))
+    write_sizing(out, sizing_text(cell, sizes, spec.as_posix(), targets, worst, misses))
     print(f"{out}: {len(sizes)} devices sized from {spec}, {evaluated} candidates evaluated "
           f"in {time.perf_counter() - started:.1f} s")
+    missed = {miss.figure: miss for miss in misses or []}
     for target in targets:
         value, corner = worst[target.figure]
+        mark = "  missed" if target.figure in missed else ""
         print(f"  {target.figure:<11} {value:9.1f} at {corner:<8} ({target.bound} {target.limit:g}, "
-              f"guard {target.guard:g})")
+              f"guard {target.guard:g}){mark}")
+    if missed:
+        print(f"no allowed size meets every target; the nearest size misses {len(missed)}:")
+        for miss in missed.values():
+            target = next(target for target in targets if target.figure == miss.figure)
+            print(f"  {miss.figure} {miss.value:.1f} at {miss.corner}, goal {target.bound} {miss.goal:g}, "
+                  f"missed at {', '.join(miss.corners)}")
 
 
 def command_predict(args):

@@ -36,14 +36,14 @@ def within_last_digit(committed, fresh):
 # ----------------------------------------------------------------------------
 
 def sizing_figures(lines):
-    """The value of each line of the [predicted] table of a sizing file."""
+    """The value of each line of the [predicted] and [misses] tables of a sizing file."""
     found, table = [], None
     for line in lines:
         header = re.fullmatch(r"\s*\[([\w.]+)\]\s*", line)
         if header:
             table = header.group(1)
         indices = frozenset()
-        if table == "predicted" and not header:
+        if table in ("predicted", "misses") and not header:
             texts, numbers = split(line)
             indices = frozenset(index for index in range(len(numbers)) if texts[index].endswith("{ value = "))
         found.append(indices)

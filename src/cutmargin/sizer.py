@@ -10,7 +10,7 @@ from pathlib import Path
 
 from cutmargin import CutmarginError
 from cutmargin import equations
-from cutmargin.cell import read_toml
+from cutmargin.cell import Miss, read_toml
 from cutmargin.kit import check_kit, select_corners
 from cutmargin.measure import MeasureError
 from cutmargin.spread import minimum_spread
@@ -46,13 +46,27 @@ class Target:
     def met(self, value):
         return value >= self.goal() if self.bound == "min" else value <= self.goal()
 
+    def shortfall(self, value):
+        """Distance of a value past the goal as a share of the limit, 0 where the goal is met."""
+        gap = self.goal() - value if self.bound == "min" else value - self.goal()
+        return max(0.0, gap) / self.limit
+
 
 # ----------------------------------------------------------------------------
 #  Specification
 # ----------------------------------------------------------------------------
 
-SPEC_KEYS   = ("cell", "kit", "targets")
+SPEC_KEYS   = ("cell", "kit", "nearest", "targets")
 TARGET_KEYS = ("min", "max", "guard", "corners")
+
+
+def nearest_mode(path):
+    """Whether the spec asks for the nearest size when no allowed size meets every target."""
+    path = Path(path)
+    nearest = read_toml(path, "spec").get("nearest", False)
+    if not isinstance(nearest, bool):
+        raise CutmarginError(f"{path}: nearest is {nearest!r}, not true or false")
+    return nearest
 
 
 def load_spec(path, cell, corners):
@@ -61,6 +75,7 @@ def load_spec(path, cell, corners):
     unknown = [key for key in data if key not in SPEC_KEYS]
     if unknown:
         raise CutmarginError(f"{path}: unknown key '{unknown[0]}'; known are {', '.join(SPEC_KEYS)}")
+    nearest_mode(path)
     if "kit" in data:
         try:
             check_kit(data["kit"])
@@ -213,9 +228,42 @@ class Search:
                     return False
         return True
 
-    def worst(self, sizes):
-        result = {}
+    def shortfall(self, target, sizes, corner):
+        try:
+            return target.shortfall(self.predictor.value(target.figure, sizes, corner))
+        except (MeasureError, equations.ModelLimit):
+            return math.inf
+
+    def worst_shortfall(self, sizes, beaten=math.inf):
+        """Greatest shortfall of a candidate, or the first that reaches beaten.
+
+        A candidate stops at the first shortfall that reaches beaten, since
+        it can no longer be nearer than the one that set it; that pair is
+        tried first next time.
+        """
+        self.evaluated += 1
+        greatest = 0.0
+        for order in self.orders:
+            for index, (target, corner) in enumerate(order):
+                greatest = max(greatest, self.shortfall(target, sizes, corner))
+                if greatest >= beaten:
+                    order.insert(0, order.pop(index))
+                    return greatest
+        return greatest
+
+    def misses(self, sizes):
+        """Targets not met at the sizes, each at its worst corner with every corner it misses."""
+        found = []
         for target in self.targets:
+            corners = tuple(corner.name for corner in target.corners if not self.met(target, sizes, corner))
+            if corners:
+                value, corner = self.worst(sizes, [target])[target.figure]
+                found.append(Miss(target.figure, value, corner, target.goal(), corners))
+        return found
+
+    def worst(self, sizes, targets=None):
+        result = {}
+        for target in self.targets if targets is None else targets:
             values = [(self.predictor.value(target.figure, sizes, corner), corner.name)
                       for corner in target.corners]
             result[target.figure] = min(values) if target.bound == "min" else max(values)
@@ -225,8 +273,9 @@ class Search:
 def group_options(role):
     """Coarse sizes of a group: the calibrated widths at the shortest length,
     and a minimum-width device at the long length standing for a weakened one.
-    A read access may also grow in length, which raises the cell ratio of a
-    cell whose read port only reads."""
+    A read access may also grow in length, which raises the cell ratio. In a
+    6T cell the same access writes, so there the longer access also costs
+    write-ability."""
     options = [(w, SHORT) for w in COARSE_WIDTHS] + [(MIN_WIDTH, LONG)]
     if role == "read_access":
         options += [(MIN_WIDTH, l) for l in ACCESS_LENGTHS if l not in (SHORT, LONG)]
@@ -258,20 +307,45 @@ def reached(search, target, sizes, corner):
         return f"no figure, {error}"
 
 
-def size(cell, targets, predictor):
-    """Smallest-area coarse choice that meets every target, then shrunk on the fine grid."""
+def unreachable(search, targets, largest):
+    missed = sorted({f"{target.figure} at {corner.name} (needs {target.bound} {target.goal():g}, "
+                     f"reaches {reached(search, target, largest, corner)})"
+                     for target in targets for corner in target.corners
+                     if not search.met(target, largest, corner)})
+    return CutmarginError("no allowed size meets every target; at the largest: " + "; ".join(missed))
+
+
+def nearest(search, grouping, choices):
+    """The nearest size is the candidate whose greatest shortfall past a goal,
+    divided by that target's limit, is least; of equals the first in area order wins."""
+    best, least = None, math.inf
+    for choice in choices:
+        shortfall = search.worst_shortfall(expand(grouping, choice), least)
+        if shortfall < least:
+            best, least = choice, shortfall
+    return best, least
+
+
+def size(cell, targets, predictor, nearest_size=False):
+    """Smallest-area coarse choice that meets every target, then shrunk on the fine grid.
+
+    Where no choice meets every target and the spec asks for the nearest
+    size, the nearest coarse choice is returned unshrunk, with the targets
+    it misses. The misses are None where the spec does not ask.
+    """
     grouping = groups(cell)
     search = Search(targets, predictor)
     choices = sorted(itertools.product(*(group_options(role) for role, _ in grouping)),
                      key=lambda choice: (area(expand(grouping, choice)), choice))
     start = next((choice for choice in choices if search.feasible(expand(grouping, choice))), None)
     if start is None:
-        largest = expand(grouping, choices[-1])
-        missed = sorted({f"{target.figure} at {corner.name} (needs {target.bound} {target.goal():g}, "
-                         f"reaches {reached(search, target, largest, corner)})"
-                         for target in targets for corner in target.corners
-                         if not search.met(target, largest, corner)})
-        raise CutmarginError("no allowed size meets every target; at the largest: " + "; ".join(missed))
+        if not nearest_size:
+            raise unreachable(search, targets, expand(grouping, choices[-1]))
+        choice, shortfall = nearest(search, grouping, choices)
+        if not math.isfinite(shortfall):
+            raise unreachable(search, targets, expand(grouping, choices[-1]))
+        sizes = expand(grouping, choice)
+        return sizes, search.worst(sizes), search.evaluated, search.misses(sizes)
 
     # Shrink widths, then read access lengths
     current = list(start)
@@ -291,7 +365,7 @@ def size(cell, targets, predictor):
     sizes = expand(grouping, current)
     if not search.feasible(sizes):
         raise CutmarginError("the shrunk sizes lost a target; the search is inconsistent")
-    return sizes, search.worst(sizes), search.evaluated
+    return sizes, search.worst(sizes), search.evaluated, [] if nearest_size else None
 
 
 # ----------------------------------------------------------------------------
@@ -302,7 +376,7 @@ RULE = "# " + "=" * 76
 SECTION = "# " + "-" * 76
 
 
-def sizing_text(cell, sizes, spec_path, targets, worst):
+def sizing_text(cell, sizes, spec_path, targets, worst, misses=None):
     width = max(len(name) for name in cell.devices)
     lines = [RULE, f"#  {cell.name}.toml   device sizes of the {cell.name} bit cell", RULE, "",
              f"# Written by cutmargin size from {spec_path}. Change the spec and run",
@@ -310,8 +384,10 @@ def sizing_text(cell, sizes, spec_path, targets, worst):
              f'cell      = "{cell.name}"',
              'generator = "cutmargin size"',
              f'spec      = "{spec_path}"',
-             'unit      = "um"', "",
-             SECTION, "#  Devices", SECTION, "", "[devices]"]
+             'unit      = "um"']
+    if misses is not None:
+        lines.append("nearest   = true")
+    lines += ["", SECTION, "#  Devices", SECTION, "", "[devices]"]
     for name in cell.devices:
         w, l = sizes[name]
         lines.append(f"{name:<{width}} = {{ w = {w:.2f}, l = {l:.2f} }}")
@@ -321,6 +397,14 @@ def sizing_text(cell, sizes, spec_path, targets, worst):
         value, corner = worst[target.figure]
         lines.append(f'{target.figure:<{figure_width}} = {{ value = {value:.1f}, corner = "{corner}", '
                      f'{target.bound} = {target.limit:g}, guard = {target.guard:g} }}')
+    if misses is not None:
+        lines += ["", SECTION, "#  Targets missed", SECTION, "", "[misses]"]
+        if not misses:
+            lines.append("# Every target is met at these sizes.")
+        for miss in misses:
+            corners = ", ".join(f'"{name}"' for name in miss.corners)
+            lines.append(f'{miss.figure:<{figure_width}} = {{ value = {miss.value:.1f}, corner = "{miss.corner}", '
+                         f'goal = {miss.goal:g}, corners = [{corners}] }}')
     return "\n".join(lines) + "\n"
 
 
