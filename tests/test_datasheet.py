@@ -14,8 +14,7 @@ from cutmargin import CutmarginError, stimulus
 from cutmargin.bench import lowest_bistable, read_butterfly
 from cutmargin.datasheet import DatasheetError, check, differences, generate
 from cutmargin.datasheet.common import OUTPUT, PLOTS, REPORT, RUNS, VALUES
-from cutmargin.datasheet.confirm_tables import Agreement
-from cutmargin.datasheet.sheet import collect, reference_text, row_results
+from cutmargin.datasheet.sheet import collect, row_results
 from cutmargin.datasheet.signoff_report import Row, Value, load_rows, load_values
 from cutmargin.datasheet.views import klayout_python
 from cutmargin.kit import load_corners
@@ -28,7 +27,8 @@ VDD    = 1.8
 COMMIT = "0123abc"
 
 # Project files the datasheet reads, taken as they stand
-PROJECT = ["signoff/cm10t.limits.toml", "cells/cm10t.toml", "sizing/cm10t.toml", "views/lef/cm10t.lef",
+PROJECT = ["signoff/cm10t.limits.toml", "cells/cm10t.toml", "sizing/cm10t.toml", "specs/cm10t.toml",
+           "cells/cm6t.toml", "sizing/cm6t.toml", "specs/cm6t.toml", "views/lef/cm10t.lef",
            "views/lef/cm10t_array16x4.lef", "views/lef/cm10t_array16.lef", "doc/reports/pattern16.rst",
            "doc/reports/yield.rst", "doc/reports/yield_rsnm_worst_sf_hot.png",
            "doc/reports/yield_wti_worst_sf_cold.png", "doc/reports/yield_drv_ss_hot_ss_hot.png", "Makefile"]
@@ -272,6 +272,86 @@ def test_statuses_said_plainly(written):
     assert "     - no, pending" in text.splitlines()
 
 
+def comparison(text):
+    return text.split("4.2 Comparison with cm6t")[1].split("5 Predicted against simulated")[0]
+
+
+def test_comparison_gives_both_cells_at_the_same_targets(written):
+    section = comparison(written[0])
+    lines = section.splitlines()
+    for name in ("PL", "NL", "PR", "NR", "AL", "AR", "WOL", "WIL", "WOR", "WIR"):
+        assert f"   * - {name}" in lines
+    assert lines.count("     - none") == 8
+    assert "   * - cm6t\n     - 6\n" in section and "     - not laid out" in lines
+    assert "   * - cm10t\n     - 10\n" in section and "     - 10.4615" in lines
+    for figure in ("hsnm_mv", "rsnm_mv", "hsnm_mc_mv", "rsnm_mc_mv", "wti_ua", "wti_mc_ua", "drv_mv"):
+        assert f"   * - {figure}" in lines
+    assert "cm6t meets every target" in section and ", missed" not in section
+    assert "4 devices more" in " ".join(section.split())
+
+
+RULE = "# " + "-" * 76
+
+
+def sizing_of_cm6t(root, change):
+    path = root / "sizing/cm6t.toml"
+    text = change(path.read_text())
+    assert text != path.read_text()
+    path.write_text(text)
+
+
+def with_wti_miss(text, value="4.0"):
+    text = text.replace('wti_mc_ua  = { value = 15.0, corner = "sf_cold"', f'wti_mc_ua  = {{ value = {value}, corner = "sf_cold"')
+    return text.replace("# Every target is met at these sizes.",
+                        f'wti_mc_ua = {{ value = {value}, corner = "sf_cold", goal = 6, corners = ["sf_cold"] }}')
+
+
+def test_miss_of_cm6t_is_marked(copy):
+    sizing_of_cm6t(copy, with_wti_miss)
+    text, _ = generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+    section = " ".join(comparison(text).split())
+    assert "- 15.0 uA at sf_cold - 4.0 uA at sf_cold, missed" in section
+    assert "No allowed size of cm6t meets every target" in section
+    assert "meets wti_mc_ua (4.0 uA at sf_cold against a goal of 6 uA), which cm6t misses" in section
+
+
+@pytest.mark.parametrize("value", ["25.0", "18.0"])
+def test_decoupling_gives_each_moved_value_in_both_orders(copy, value):
+    sizing_of_cm6t(copy, lambda text: text.replace("value = 20.5,", f"value = {value},"))
+    text, _ = generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+    assert f"wti_ua from {value} uA at sf_cold to 21.1 uA at sf_cold" in " ".join(comparison(text).split())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: with_wti_miss(text).partition("[misses]")[0], "no \\[misses\\] table"),
+    (lambda text: with_wti_miss(text).replace(', goal = 6, corners = ["sf_cold"]', ""), "garbled miss wti_mc_ua"),
+    (lambda text: with_wti_miss(text).replace("value = 4.0, corner = \"sf_cold\", goal", "value = 4.1, corner = \"sf_cold\", goal"),
+     "miss of wti_mc_ua differs from its prediction"),
+    (lambda text: with_wti_miss(text).replace('wti_mc_ua = { value = 4.0, corner = "sf_cold", goal = 6, corners = ["sf_cold"] }', ""),
+     "wti_mc_ua misses its goal of 6, and no \\[misses\\] entry names it"),
+    (lambda text: text.replace("nearest   = true\n", "").partition("\n\n" + RULE + "\n#  Targets missed")[0] + "\n",
+     "the sizes are not the nearest size, against the nearest key"),
+])
+def test_garbled_or_missing_misses_of_cm6t_fail(copy, change, message):
+    sizing_of_cm6t(copy, change)
+    with pytest.raises(CutmarginError, match=message):
+        collect(copy, COMMIT)
+
+
+def test_specs_with_other_targets_fail(copy):
+    spec = copy / "specs/cm6t.toml"
+    spec.write_text(spec.read_text().replace('corners = ["tt", "sf_cold"]', 'corners = ["tt"]'))
+    with pytest.raises(DatasheetError, match="specs of cm10t and cm6t differ in the target wti_mc_ua"):
+        collect(copy, COMMIT)
+
+
+def test_sizes_of_another_spec_fail(copy):
+    spec = copy / "specs/cm6t.toml"
+    spec.write_text(spec.read_text().replace("wti_ua     = { min = 5,   guard = 1 }", "wti_ua     = { min = 5,   guard = 2 }"))
+    with pytest.raises(DatasheetError, match="sizing/cm6t.toml: its predictions are not of the targets"):
+        collect(copy, COMMIT)
+
+
 # ----------------------------------------------------------------------------
 #  Check
 # ----------------------------------------------------------------------------
@@ -493,15 +573,6 @@ def test_worst_of_a_floor_and_of_a_ceiling(values):
     assert floor_row(bound="max").worst_of(values) == 600.0
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_reference_takes_the_worst_corner_in_both_orders(order):
-    entries = [Agreement("tt", "hsnm_mv", 700.0, 710.0, 0.0, True),
-               Agreement("tt_hot", "hsnm_mv", 650.0, 660.0, 0.0, True),
-               Agreement("ss_hot", "hsnm_mv", 600.0, 610.0, 0.0, True)][::order]
-    assert reference_text(floor_row(), entries) == "660 mV at tt_hot"
-    assert reference_text(floor_row(bound="max"), entries) == "710 mV at tt"
-
-
 def minimal_report(status, figure):
     return {"name": "cm10t", "figures": {"spec.hsnm_tt": figure},
             "checks": {"spec": {"items": [{"name": "hsnm_tt", "status": status}], "notes": []}}}
@@ -520,20 +591,20 @@ def statistic_case(name, bounds):
 @pytest.mark.parametrize("name, unit", [("rsnm_mc", "mV"), ("wti_mc", "uA")])
 def test_statistic_row_gives_its_own_mean_at_tt(name, unit):
     row, values, report = statistic_case(name, {"tt": (300.0, 420.0), row_corner(name): (260.0, 380.0)})
-    results = row_results([row], report, values, [], {"cm6t": []})
+    results = row_results([row], report, values, [])
     assert results[0].typical == f"mean 360.00 {unit}"
 
 
 def test_statistic_row_without_tt_says_so():
     row, values, report = statistic_case("wti_mc", {"sf_cold": (12.0, 30.0)})
-    assert row_results([row], report, values, [], {"cm6t": []})[0].typical == "not run at tt"
+    assert row_results([row], report, values, [])[0].typical == "not run at tt"
 
 
 def test_statistic_row_with_three_values_at_tt_fails():
     row, values, report = statistic_case("rsnm_mc", {"tt": (300.0, 420.0), "sf_hot": (260.0, 380.0)})
     values["rsnm_mc"].append(Value("tt, 3sigma of 40 samples", 360.0, "mV"))
     with pytest.raises(DatasheetError, match="3 values at tt"):
-        row_results([row], report, values, [], {"cm6t": []})
+        row_results([row], report, values, [])
 
 
 def row_corner(name):
@@ -542,16 +613,15 @@ def row_corner(name):
 
 def test_report_verdict_against_worst_value():
     values = {"hsnm_tt": [Value("tt", 500.0, "mV"), Value("tt_hot", 449.0, "mV")]}
-    agreements = {"cm6t": []}
-    results = row_results([floor_row()], minimal_report("fail", 449.0), values, [], agreements)
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, [])
     assert results[0].status == "unmet" and results[0].where == "tt_hot"
     pending = [("cm10t:spec:hsnm_tt", "a reason")]
-    results = row_results([floor_row()], minimal_report("fail", 449.0), values, pending, agreements)
+    results = row_results([floor_row()], minimal_report("fail", 449.0), values, pending)
     assert results[0].status == "unmet, pending: a reason"
     with pytest.raises(DatasheetError, match="disagree"):
-        row_results([floor_row()], minimal_report("pass", 449.0), values, [], agreements)
+        row_results([floor_row()], minimal_report("pass", 449.0), values, [])
     with pytest.raises(DatasheetError, match="report.json gives"):
-        row_results([floor_row()], minimal_report("fail", 448.0), values, [], agreements)
+        row_results([floor_row()], minimal_report("fail", 448.0), values, [])
 
 
 # ----------------------------------------------------------------------------

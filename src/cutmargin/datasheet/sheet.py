@@ -9,11 +9,11 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-from cutmargin.cell import load_cell, load_sizing
+from cutmargin.cell import load_cell, load_margins, load_sizing
 from cutmargin.confirm import pending_rows
 from cutmargin.datasheet.common import (ARRAYS, CELL, CELLS, CONFIRM, GDS, LEF, LIMITS, MAKEFILE, MODEL,
                                         PATTERN, PATTERN16, PENDING, REFERENCE, REPORT, SIGNOFF_COMMAND,
-                                        SIZING, VALUES, VIEWS_COMMAND, WRITE_ROUNDING, YIELD,
+                                        SIZING, SPECS, VALUES, VIEWS_COMMAND, WRITE_ROUNDING, YIELD,
                                         DatasheetError, number, with_unit)
 from cutmargin.datasheet.confirm_tables import confirm_commands, load_confirm
 from cutmargin.datasheet.reports import FullArray, YieldStudy, load_full_array, load_yields
@@ -24,6 +24,7 @@ from cutmargin.datasheet.signoff_report import (Row, check_inputs, items_of, loa
                                                 load_values, pending_reason)
 from cutmargin.datasheet.views import load_lef, model_defines
 from cutmargin.kit import load_corners
+from cutmargin.sizer import area, load_spec, nearest_mode
 
 
 @dataclass
@@ -32,8 +33,18 @@ class Result:
     worst:     float = None
     where:     str = None
     typical:   str = ""
-    reference: str = ""
     status:    str = ""
+
+
+@dataclass
+class Sized:
+    cell:    object
+    sizes:   dict
+    margins: dict
+    misses:  dict
+    area:    float
+    active:  float
+    layout:  float = None
 
 
 @dataclass
@@ -69,6 +80,8 @@ class Sheet:
     halfsel:    HalfSelectData
     pattern:    ReadData
     model:      dict
+    compared:   dict = field(default_factory=dict)
+    targets:    list = field(default_factory=list)
     boxes:      dict = field(default_factory=dict)
 
 
@@ -93,7 +106,7 @@ def worst_corner(values, row):
     return next(entry.where for entry in chosen if entry.value == worst)
 
 
-def row_results(rows, report, values, pending, agreements):
+def row_results(rows, report, values, pending):
     name = report["name"]
     figures = report["figures"]
     binding = items_of(report, "spec")
@@ -110,7 +123,7 @@ def row_results(rows, report, values, pending, agreements):
                 raise DatasheetError(f"the specification row {row.name} is missing from the run's {missing}, "
                                      "and no pending row covers it")
             result.status = f"not measured, pending: {reason}"
-            result.typical = result.reference = "not measured"
+            result.typical = "not measured"
             results.append(result)
             continue
         result.worst = row.worst_of([entry.value for entry in found])
@@ -148,22 +161,52 @@ def row_results(rows, report, values, pending, agreements):
         else:
             typical = [entry.value for entry in found if entry.where == "tt"]
             result.typical = with_unit(number(typical[0]), row.unit) if typical else "not run at tt"
-        result.reference = reference_text(row, agreements[REFERENCE])
         results.append(result)
     return results
 
 
-def reference_text(row, agreements):
-    bench, _, figure = row.figure.partition(".")
-    if row.statistic == "3sigma":
-        figure = f"mc_{bench}_mv"
-    chosen = [entry for entry in agreements if entry.figure == figure
-              and (not row.corners or entry.corner in row.corners)]
-    if not chosen:
-        return "not measured"
-    worst = row.worst_of([entry.simulated for entry in chosen])
-    corner = next(entry.corner for entry in chosen if entry.simulated == worst)
-    return with_unit(number(worst), row.unit) + f" at {corner}"
+# ----------------------------------------------------------------------------
+#  Both cells at the same targets
+# ----------------------------------------------------------------------------
+
+def target_key(target):
+    return (target.figure, target.bound, target.limit, target.guard, tuple(corner.name for corner in target.corners))
+
+
+def sized_cell(root, name, corners):
+    """A cell's sizes and predicted margins, checked against its spec."""
+    cell = load_cell(root / CELLS / f"{name}.toml")
+    spec = root / SPECS / f"{name}.toml"
+    targets = load_spec(spec, cell, corners)
+    path = root / SIZING / f"{name}.toml"
+    sizes = load_sizing(path, cell)
+    margins, misses = load_margins(path, cell)
+    if (misses is not None) != nearest_mode(spec):
+        said = "are" if misses is not None else "are not"
+        raise DatasheetError(f"{SIZING / (name + '.toml')}: the sizes {said} the nearest size, against the "
+                             f"nearest key of {SPECS / (name + '.toml')}; run make sizes")
+    written = {figure: (margin.bound, margin.limit, margin.guard) for figure, margin in margins.items()}
+    if written != {target.figure: (target.bound, target.limit, target.guard) for target in targets}:
+        raise DatasheetError(f"{SIZING / (name + '.toml')}: its predictions are not of the targets of "
+                             f"{SPECS / (name + '.toml')}; run make sizes")
+    active = sum(w * l for w, l in sizes.values())
+    return Sized(cell, sizes, margins, misses or {}, area(sizes), active), targets
+
+
+def compared_cells(root, corners, report):
+    """Both cells sized to one set of targets, cm10t with its layout area."""
+    compared, targets = {}, {}
+    for name in (CELL, REFERENCE):
+        compared[name], targets[name] = sized_cell(root, name, corners)
+    if compared[CELL].misses:
+        raise DatasheetError(f"{SIZING / (CELL + '.toml')}: {CELL} misses a target")
+    keys = [sorted(target_key(target) for target in targets[name]) for name in (CELL, REFERENCE)]
+    if keys[0] != keys[1]:
+        differing = sorted(set(keys[0]) ^ set(keys[1]))[0][0]
+        raise DatasheetError(f"the specs of {CELL} and {REFERENCE} differ in the target {differing}, "
+                             "so the cells cannot be compared")
+    compared[CELL].layout = report["figures"][f"{CELL}.area_um2"]
+    return compared, targets[CELL]
 
 
 def collect(root=Path("."), commit=None):
@@ -202,7 +245,7 @@ def collect(root=Path("."), commit=None):
     mc = by_row["hsnm_mc"]
     sampled = mc.corners[0] if mc.corners else "tt"
     samples = sample_data(root, sampled, mc.samples, vdd[sampled])
-    results = row_results(rows, report, values, pending, agreements)
+    results = row_results(rows, report, values, pending)
     for wanted in ("hsnm_tt", "rsnm_worst", "hsnm_mc", "wdelay_ss", "drv_ss_hot", "halfselect", "pattern"):
         if wanted not in by_row or not values.get(wanted):
             raise DatasheetError(f"the run has no values of the row {wanted}, which the plots need")
@@ -220,6 +263,7 @@ def collect(root=Path("."), commit=None):
         write=wdelay_data(root, write_corner, vdd[write_corner]),
         halfsel=halfsel_data(root, list(by_row["halfselect"].corners)),
         pattern=pattern_data(root, "tt", vdd["tt"], root / PATTERN), model={})
+    sheet.compared, sheet.targets = compared_cells(root, corners, report)
 
     worst_write = next(result.worst for result in sheet.results if result.row.name == "wdelay_ss")
     sheet.model = {
@@ -240,7 +284,7 @@ def collect(root=Path("."), commit=None):
                   file_date(root / CONFIRM / f"{CELL}.csv"), f"the predictions of {CELL} in section 5"),
         REFERENCE: Run(f"Confirm run of {REFERENCE}", commands[REFERENCE], commit,
                        file_date(root / CONFIRM / f"{REFERENCE}.csv"),
-                       f"the {REFERENCE} column of section 4 and the predictions of {REFERENCE} in section 5"),
+                       f"the predictions of {REFERENCE} in section 5"),
         "views": Run("Layout views", VIEWS_COMMAND, commit, file_date(root / GDS / f"{CELL}.gds"),
                      "the layout pictures and drawn boxes of section 6"),
         "pattern16": Run("Full-array pattern run", full.command, full.commit, full.date,
