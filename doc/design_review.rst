@@ -29,7 +29,8 @@ tree, and the test named in its row failed on it.
 Rows C1 onward hold the checks that failed when CI ran on a second kind of
 x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
 a first-use trial. Rows R15 to R19 hold the findings of the third design
-round, on sizing under mismatch at the skewed corners.
+round, on sizing under mismatch at the skewed corners. Rows P1 onward hold
+the findings of sizing the reference cell cm6t to the targets of cm10t.
 
 .. list-table::
    :header-rows: 1
@@ -879,3 +880,58 @@ round, on sizing under mismatch at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - P1
+     - The spec of cm6t held the targets of the first cm10t spec, without
+       the read margin and write-trip current under mismatch, so the
+       reference was sized to looser targets than cm10t (NL 0.42/0.15, AL
+       0.42/0.33) and the datasheet set figures of unequal targets side by
+       side.
+     - medium
+     - The spec of cm6t holds the targets of cm10t with the same corners
+       and guards. Sized to them, cm6t takes NL 0.60/0.15 and AL 0.42/0.40.
+     - test_sizer.py::test_reference_is_sized_to_the_targets_of_cm10t, and
+       the datasheet fails where the two specs differ in a target
+       (test_datasheet.py::test_specs_with_other_targets_fail).
+   * - P2
+     - A target that no allowed size meets ended ``cutmargin size`` with an
+       error, so a reference cell that cannot meet the targets of cm10t had
+       no sizes to compare.
+     - medium
+     - A spec with nearest set to true gets the nearest size, the candidate
+       of the coarse search whose greatest shortfall past a goal, divided
+       by that target's limit, is least, with the smaller area winning a
+       tie. The size command names each target missed there with its value,
+       corner and goal, and writes them into a [misses] table of the sizing
+       file. The cm10t spec does not set it and still fails on a target
+       that no size meets.
+     - test_sizer.py, with a shortfall just past each goal, the nearest
+       size changing just past equal shortfalls, unequal shortfalls in both
+       orders, the miss named in the message and the file, and a garbled or
+       missing [misses] table failing to load.
+   * - P3
+     - The cm6t column of the specification table gave the worst simulated
+       figure of cm6t over the three corners of the confirm short form
+       beside the worst of cm10t over every corner of the row, and with the
+       core sizes now shared it would give the hold and read figures of
+       cm10t without saying why.
+     - low
+     - The column is dropped. Section 4.2 of the datasheet compares the W/L
+       of every device, the area figures and each target's predicted worst
+       value and corner of both cells, marks the misses of cm6t, and says
+       which sizes the two cells share.
+     - test_datasheet.py, with the comparison section of the synthetic run,
+       a miss of cm6t marked, and a garbled or missing [misses] table, sizes
+       of another spec and specs of other targets failing.
+   * - P4
+     - At the targets of cm10t the sizer predicts that cm6t meets every
+       target at the sizes of the six devices it shares with cm10t, so the
+       decoupling buys 0.6 uA of worst write-trip current (21.1 against
+       20.5 uA at sf_cold) and no other margin, for four devices more and
+       3.47 against 2.28 um2 of the sizer's area estimate.
+     - medium
+     - No change to the targets, which are the specification's. With the
+       write-trip goals raised to 30 uA in scratch specs, cm6t still meets
+       every target, at 2.51 against 3.57 um2 of the sizer's area estimate.
+       The confirm run of cm6t at tt, ss_hot and ff_hot with 40 samples
+       agrees on all 18 figures.
+     - Section 4.2 of the datasheet and ``make sizes``.

@@ -263,6 +263,14 @@ def test_spec_read():
     assert figures["drv_mv"].goal() == 560.0 and [c.name for c in figures["drv_mv"].corners] == ["ss_hot"]
 
 
+def test_reference_is_sized_to_the_targets_of_cm10t():
+    cm10t = load_cell(ROOT / "cells" / "cm10t.toml")
+    keys = [sorted((target.figure, target.bound, target.limit, target.guard, target.corners)
+                   for target in load_spec(ROOT / "specs" / f"{cell.name}.toml", cell, CORNERS))
+            for cell in (CM6T, cm10t)]
+    assert keys[0] == keys[1]
+
+
 def test_spec_of_the_reference_asks_for_the_nearest_size():
     assert nearest_mode(ROOT / "specs" / "cm6t.toml") and not nearest_mode(ROOT / "specs" / "cm10t.toml")
 
