@@ -67,7 +67,7 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
 | cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
 
-A command that simulates checks its input, the kit under `PDK_ROOT`, the tools it needs on PATH and its output folder before the first simulation, and stops with a one-line error where any of them is wrong. A specification may name its kit with the key kit, which must be sky130A. On SIGINT (Ctrl-C) or SIGTERM, calibrate, calibrate-mismatch, confirm, characterise, yield and `make benchmark` end every worker and ngspice run that they started, keep the outputs of earlier runs, and exit with 128 plus the signal's number after a one-line message.
+A command that simulates checks its input, the kit under `PDK_ROOT`, the tools it needs on PATH and its output folder before the first simulation, and stops with a one-line error where any of them is wrong. A specification may name its kit with the key kit, which must be sky130A. Where no allowed size meets every target, `cutmargin size` stops with an error that names what the largest size reaches. A specification that sets the key nearest to true, as that of cm6t does, gets instead the nearest size, the candidate whose greatest shortfall past a goal, divided by that target's limit, is least, and its sizing file names each target missed there in a [misses] table. On SIGINT (Ctrl-C) or SIGTERM, calibrate, calibrate-mismatch, confirm, characterise, yield and `make benchmark` end every worker and ngspice run that they started, keep the outputs of earlier runs, and exit with 128 plus the signal's number after a one-line message.
 
 ## 5 Folders
 
