@@ -320,9 +320,22 @@ def test_nearest_sizing_file_round_trip(tmp_path):
     path = nearest_file(tmp_path)
     assert load_sizing(path, CM6T) == NEAREST_SIZES
     margins, misses = load_margins(path, CM6T)
-    assert margins["rsnm_mv"].met() and not margins["wti_ua"].met()
+    assert margins["rsnm_mv"].past() < 0.0 < margins["wti_ua"].past()
     assert misses == {"wti_ua": Miss("wti_ua", 4.2, "tt", 6.0, ("tt",))}
     assert 'wti_ua  = { value = 4.2, corner = "tt", goal = 6, corners = ["tt"] }' in path.read_text()
+
+
+@pytest.mark.parametrize("value, loads", [(5.95, True), (6.04, True), (6.06, False)])
+def test_miss_printed_on_its_goal_loads(tmp_path, value, loads):
+    worst = dict(NEAREST_WORST, wti_ua=(value, "tt"))
+    path = tmp_path / "cm6t.toml"
+    write_sizing(path, sizing_text(CM6T, NEAREST_SIZES, "specs/cm6t.toml", NEAREST_SPEC, worst,
+                                   [Miss("wti_ua", value, "tt", 6.0, ("tt",))]))
+    if loads:
+        assert list(load_margins(path, CM6T)[1]) == ["wti_ua"]
+    else:
+        with pytest.raises(CutmarginError, match="the miss of wti_ua differs from its prediction"):
+            load_margins(path, CM6T)
 
 
 def test_sizing_file_meeting_every_target_has_no_misses(tmp_path):

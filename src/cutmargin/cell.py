@@ -12,6 +12,9 @@ from cutmargin import CutmarginError
 ROLES = ("storage", "bit_lines", "read_port", "write_port", "word_lines")
 DEVICE_TYPES = ("nfet_01v8", "pfet_01v8")
 
+# A sizing file prints each prediction to 0.1, so a miss may print on its goal.
+PRINTED = 0.05
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -36,8 +39,9 @@ class Margin:
     def goal(self):
         return self.limit + self.guard if self.bound == "min" else self.limit - self.guard
 
-    def met(self):
-        return self.value >= self.goal() if self.bound == "min" else self.value <= self.goal()
+    def past(self):
+        """How far the value lies past the goal, negative where the goal is met."""
+        return self.goal() - self.value if self.bound == "min" else self.value - self.goal()
 
 
 @dataclass(frozen=True)
@@ -170,12 +174,12 @@ def load_margins(path, cell):
                                  float(entry[bounds[0]]), float(entry["guard"]))
     misses = sizing_misses(path, data)
     for margin in margins.values():
-        if not margin.met() and margin.figure not in (misses or {}):
+        if margin.past() > PRINTED and margin.figure not in (misses or {}):
             raise CutmarginError(f"{path}: {margin.figure} misses its goal of {margin.goal():g}, "
                                  "and no [misses] entry names it")
     for miss in (misses or {}).values():
         margin = margins.get(miss.figure)
-        if margin is None or margin.met() or (miss.value, miss.corner) != (margin.value, margin.corner) \
+        if margin is None or margin.past() < -PRINTED or (miss.value, miss.corner) != (margin.value, margin.corner) \
                 or not math.isclose(miss.goal, margin.goal(), rel_tol=1e-9):
             raise CutmarginError(f"{path}: the miss of {miss.figure} differs from its prediction")
     return margins, misses
