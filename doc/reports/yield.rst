@@ -9,84 +9,67 @@ Mismatch yield of cm10t
 ------
 
 Each study ran ``cutmargin yield ROW --corner CORNER --samples N`` on the
-extracted cm10t, and ``make yield`` runs the three studies and the
-histograms. The cell and its extraction were those of the tree of commit
-af1aaf0, and the runs were made on 2026-12-24 with ngspice-45. The seeds
-run from the default 1000 upward, one a sample. The changes made in the
-tree while the studies ran touched none of the cells, testbenches, layouts
-or specification tables that the yield command reads.
+extracted cm10t at its sizes under mismatch (NL and NR 0.60/0.15, AL and AR
+0.42/0.40), and ``make yield`` runs the three studies and the histograms.
+The cell and its extraction were those of the tree of commit f3d2b29, and
+the runs were made on 2026-12-25 with ngspice-45. The seeds run from the
+default 1000 upward, one a sample.
 
 The yield command deals the samples of a call into ngspice sessions of one
-thread each, one a worker and at most 25 samples a session. A DRV call first
-runs one nominal session alone, from whose DRV of 320 mV at ss_hot the
-command sets the supply scan of the samples to 470 mV down to 170 mV in
-10 mV steps, and a sample whose scan ends at an edge of that window is run
-again from 1.8 V down. The RSNM and WTI studies ran with two workers before
-the cap of 25 samples a session was set, each in two sessions of 500
-samples. The machine has 8 cores and ran other ngspice jobs during the RSNM
-and WTI studies, with a load average between 6 and 19, so their wall times
-are those of a shared machine.
+thread each, at most 25 samples a session, on as many workers as the cores
+that taskset leaves it. The three calls ran under ``taskset -c 0-3``, so on
+four workers, while other ngspice jobs ran on the other four cores of the
+machine, with a load average between 10 and 13. Their wall times are those
+of a shared machine, and the core time is the user and system time of the
+call and its ngspice processes, both from GNU time.
 
-The calls, in the order they ran, are listed below with their wall times
-from GNU time.
+The calls, in the order they ran, are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 16 12 12 14
+   :widths: 40 16 10 12 12 10
 
    * - Call
      - Seeds
      - Samples
      - Wall time
-     - Outcome
-   * - ``yield rsnm_worst --corner sf_hot --samples 20 --workers 2``
-     - 1000 to 1019
-     - 20
-     - 27.9 s
-     - timing probe
-   * - ``yield rsnm_worst --corner sf_hot --samples 1000 --workers 2``
+     - Core time
+     - Sessions
+   * - ``yield rsnm_worst --corner sf_hot --samples 1000``
      - 1000 to 1999
      - 1000
-     - 1291.4 s
-     - ran
-   * - ``yield wti_worst --corner sf_cold --samples 1000 --workers 2``
+     - 480.0 s
+     - 1886.9 s
+     - 40
+   * - ``yield wti_worst --corner sf_cold --samples 1000``
      - 1000 to 1999
      - 1000
-     - 325.6 s
-     - ran
-   * - ``yield drv_ss_hot --corner ss_hot --samples 200 --workers 8``
+     - 263.0 s
+     - 1011.6 s
+     - 40
+   * - ``yield drv_ss_hot --corner ss_hot --samples 200``
      - 1000 to 1199
      - 200
-     - 509.6 s
-     - ran, 10 ngspice processes
+     - 684.7 s
+     - 2308.7 s
+     - 9
 
-The timing probe drew the first 20 samples of the 1000-sample RSNM run, and
-that run replaced its sample file. Each RSNM and WTI call started two
-ngspice processes. The DRV call started ten, the nominal session, eight
-sessions of 25 samples and one session for the sample whose scan ended at
-the top of its window.
+A sample of RSNM took 1.89 s of core time, one of WTI 1.01 s and one of DRV
+11.5 s. The DRV call first ran one nominal session alone, from whose DRV of
+230 mV at ss_hot the command set the supply scan of the samples to 380 mV
+down to 80 mV in 10 mV steps. No sample's scan ended at an edge of that
+window, so none was run again from 1.8 V.
 
-An earlier DRV call of 200 samples on two workers dealt 100 samples into
-each of two sessions, both of which reached the 1800 s wall limit of one
-ngspice run with about 75 samples done, so that every sample counted as a
-failed run and the command stopped with "0 samples ran, a yield needs at
-least 2". The runner now caps a session at 25 samples, and the call above
-replaced that one. It ran with the session cap and the second scan of
-window edges in the tool, as the tree that carries this report has them.
-
-The study of each row ran at the lowest nominal value among the corners of
-the specification and the skewed corners. The nominal values compared are
-listed below. Those at the specification corners come from the last
-sign-off run. The others come from ``signoff sim signoff/cm10t_crossings.toml
-rsnm -j 2 --corner fs_hot,sf_hot,ff_hot_low,ff_hot --out build/yield_probe/rsnm``
-and ``signoff sim signoff/cm10t_crossings.toml ncurve -j 2 --corner
-sf_cold,fs_cold,ss_cold_low,ss_cold --out build/yield_probe/ncurve``, which
-took 6.2 s and 3.1 s. These runs gave 298.56 mV at ff_hot and 20.887 uA at
-ss_cold, the same values as the sign-off run.
+Each study ran at the corner of the specification where the sign-off run
+gives the row its lowest nominal value, and the skewed corners are corners
+of the specification. The nominal values of the sign-off run of the same
+tree (``signoff run -j 4 signoff/cm10t.toml``) at the two lowest corners of
+each row are listed below. Its spec check passed, and its rebuilt check failed
+on the two fault patches, which that tree had not built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 18 12 12 12 14 14
+   :widths: 18 18 12 12 12 14
 
    * - Row
      - Corner
@@ -94,82 +77,48 @@ ss_cold, the same values as the sign-off run.
      - Temperature
      - Supply
      - Nominal
-     - Run
-   * - rsnm_worst
-     - ff_hot
-     - ff
-     - 125 C
-     - 1.8 V
-     - 298.56 mV
-     - sign-off
-   * - rsnm_worst
-     - fs_hot
-     - fs
-     - 125 C
-     - 1.8 V
-     - 372.49 mV
-     - signoff sim
    * - rsnm_worst
      - sf_hot
      - sf
      - 125 C
      - 1.8 V
-     - 255.00 mV
-     - signoff sim
+     - 392.39 mV
    * - rsnm_worst
-     - ff_hot_low
-     - ff
-     - 125 C
-     - 1.62 V
-     - 294.48 mV
-     - signoff sim
-   * - wti_worst
-     - ss_cold
-     - ss
+     - sf_cold
+     - sf
      - -40 C
      - 1.8 V
-     - 20.887 uA
-     - sign-off
+     - 401.04 mV
    * - wti_worst
      - sf_cold
      - sf
      - -40 C
      - 1.8 V
-     - 17.310 uA
-     - signoff sim
+     - 20.875 uA
    * - wti_worst
-     - fs_cold
-     - fs
-     - -40 C
-     - 1.8 V
-     - 34.424 uA
-     - signoff sim
-   * - wti_worst
-     - ss_cold_low
+     - ss_cold
      - ss
      - -40 C
-     - 1.62 V
-     - 13.584 uA
-     - signoff sim
-
-RSNM is lowest at sf_hot, 43.56 mV under the lowest specification corner,
-ff_hot, and 5.00 mV over the limit. WTI at the specification supply is
-lowest at sf_cold, 3.577 uA under ss_cold, and the WTI study ran there.
-The low-supply crossing ss_cold_low gives a lower WTI of 13.584 uA. It is
-neither a specification corner nor a skewed process, and no yield study ran
-there. The DRV study ran at ss_hot, the one corner of its row.
+     - 1.8 V
+     - 25.718 uA
+   * - drv_ss_hot
+     - ss_hot
+     - ss
+     - 125 C
+     - 1.8 V
+     - 230 mV
 
 2 Results
 ---------
 
 The figures of each study are listed below, as the yield command printed
-them. Samples is the count drawn,
-failed runs the samples whose run gave no value, and failing samples those
-whose value misses the limit. Mean, sigma, least and greatest are
-over the samples that ran. The distance is that of the mean from the limit
-in sigma, positive on the passing side. The tail is the normal estimate of
-the failure probability at that distance, and the counted fraction takes
-failed runs and failing samples together over all samples drawn.
+them. Samples is the count drawn, failed runs the samples whose run gave no
+value, and failing samples those whose value misses the limit. Mean, sigma,
+least and greatest are over the samples that ran. The distance is that of
+the mean from the limit in sigma, positive on the passing side. The tail is
+the normal estimate of the failure probability at that distance, and the
+counted fraction takes failed runs and failing samples together over all
+samples drawn.
 
 .. list-table::
    :header-rows: 1
@@ -193,26 +142,26 @@ failed runs and failing samples together over all samples drawn.
      - at least 250 mV
      - 1000
      - 0
-     - 862
-     - 222.57 mV
-     - 26.52 mV
-     - 114.95 mV
-     - 280.95 mV
-     - -1.03
-     - 0.850
-     - 0.862
+     - 0
+     - 373.42 mV
+     - 16.77 mV
+     - 302.83 mV
+     - 410.59 mV
+     - 7.36
+     - 9.2e-14
+     - 0
    * - wti_worst
      - sf_cold
      - at least 5 uA
      - 1000
      - 0
      - 0
-     - 17.393 uA
-     - 2.235 uA
-     - 11.245 uA
-     - 39.263 uA
-     - 5.55
-     - 1.5e-8
+     - 19.879 uA
+     - 1.357 uA
+     - 15.224 uA
+     - 23.906 uA
+     - 10.97
+     - 2.7e-28
      - 0
    * - drv_ss_hot
      - ss_hot
@@ -220,73 +169,121 @@ failed runs and failing samples together over all samples drawn.
      - 200
      - 0
      - 0
-     - 363.95 mV
-     - 45.48 mV
-     - 230 mV
-     - 520 mV
-     - 7.39
-     - 7.4e-14
+     - 262.05 mV
+     - 32.32 mV
+     - 170 mV
+     - 360 mV
+     - 13.55
+     - 3.9e-42
      - 0
 
-3 Discussion
+No sample of RSNM at sf_hot fails the 250 mV limit, against 862 of 1000 in
+the study of the first sizes (NL and NR 0.42/0.15, AL and AR 0.42/0.25),
+whose mean was 222.57 mV and sigma 26.52 mV. No sample of WTI or DRV fails
+either.
+
+3 The 40-sample statistic
+-------------------------
+
+The rows rsnm_mc and wti_mc judge the mean minus 3 sigma of 40 samples,
+which signoff draws with its own seeds. The table below sets the value that
+the sign-off run judged beside the same statistic of the 1000 samples, the
+least, mean and greatest of that statistic over the 25 runs of 40
+consecutive seeds of the study, and the sizer's prediction
+(``cutmargin predict cm10t --corners tt,sf_hot,sf_cold``). The block
+figures come from ``tools/yield_summary.py`` on the sample files of the
+study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 9 11 11 10 10 10 10 10
+
+   * - Row
+     - Corner
+     - Limit
+     - Sign-off, 40 samples
+     - Study, 1000 samples
+     - Least of 25 blocks
+     - Mean of 25 blocks
+     - Greatest of 25 blocks
+     - Predicted
+     - Predicted 1% of 40
+   * - rsnm_mc
+     - sf_hot
+     - 250 mV
+     - 320.68 mV
+     - 323.11 mV
+     - 301.89 mV
+     - 323.68 mV
+     - 339.29 mV
+     - 320.24 mV
+     - 303.17 mV
+   * - wti_mc
+     - sf_cold
+     - 5 uA
+     - 15.154 uA
+     - 15.81 uA
+     - 14.62 uA
+     - 15.82 uA
+     - 16.72 uA
+     - 16.18 uA
+     - 14.99 uA
+
+The sign-off value of each row lies within the spread of the 25 blocks, and
+the least block stays 51.89 mV over the RSNM limit and 9.62 uA over the WTI
+limit. The statistic of 40 samples spreads by 8.90 mV for RSNM and 0.495 uA
+for WTI from one block to the next, which is 0.53 and 0.36 of the figure's
+sigma. The sizer held the 1% lower quantile of the statistic to the limit
+plus its guard band, and the least of the 25 blocks lies 1.28 mV under that
+quantile for RSNM and 0.37 uA under it for WTI, one block in 25 where the
+quantile expects one in 100.
+
+The sizer predicts a mean of 371.49 mV and a sigma of 17.08 mV for RSNM at
+sf_hot, against 373.42 mV and 16.77 mV over the study, and a mean of
+20.20 uA and a sigma of 1.34 uA for WTI at sf_cold, against 19.879 uA and
+1.357 uA.
+
+4 Discussion
 ------------
 
-3.1 RSNM at sf_hot
+4.1 RSNM at sf_hot
 ~~~~~~~~~~~~~~~~~~
 
-The cell misses the RSNM limit at sf_hot. Of 1000 samples, 862 fail, and
-the counted fraction of 0.862 agrees with the normal tail estimate of
-0.850, since the difference of 0.012 is about one standard error of a
-1000-sample count, 0.011. The nominal cell passes there by 5.00 mV, but
-the mean of the samples lies 32.4 mV below the nominal value. The figure is
-the lesser of the two lobes of the butterfly, and mismatch widens one lobe
-while it narrows the other. Read again from the butterfly tables of the same
-run, the upper-left lobe has a mean of 253.5 mV and a sigma of 41.6 mV, the
-lower-right lobe 254.4 mV and 40.1 mV, and the two lobes correlate at
--0.82. The distribution is skewed to the failing side, with a skewness of
--0.74, and 7 samples lie more than 3 sigma below the mean where a normal
-distribution would put 1.3. sf_hot is not a corner of the specification,
-so the sign-off of rsnm_worst does not see this loss.
+The mean of the samples lies 18.97 mV under the nominal 392.39 mV, because
+the figure is the lesser of the two lobes of the butterfly and mismatch
+widens one lobe while it narrows the other. The distribution is skewed to
+the failing side, with a skewness of -0.662. On the failing side 34 samples
+lie more than 2 sigma from the mean where a normal distribution would put
+22.8, 16 more than 2.5 sigma where it would put 6.2, and 6 more than 3 sigma
+where it would put 1.3. The normal tail of 9.2e-14 at 7.36 sigma therefore
+overstates the margin, and the least sample, seed 1084 at 302.83 mV, lies
+4.2 sigma under the mean.
 
-3.2 WTI at sf_cold
+4.2 WTI at sf_cold
 ~~~~~~~~~~~~~~~~~~
 
-No sample of 1000 fails the WTI limit. With 0 failing samples the counted
-fraction only bounds the failure probability below about 3/1000, or 0.003,
-at 95% confidence, and it can neither confirm nor refute the normal tail
-estimate of 1.5e-8 at 5.55 sigma. The least sample, 11.245 uA, lies 2.75
-sigma below the mean. The low side is thinner than a normal one, with 13
-samples more than 2 sigma below the mean where a normal distribution would
-put 22.8, and 1 more than 2.5 sigma below where it would put 6.2. The
-greatest sample, seed 1481 at 39.263 uA, lies 9.8 sigma above the mean. Its
-N-curve dips to about 39 uA just after the flip near 0.55 V and has a
-valley of about 24.6 uA further on, where the other samples have their
-minimum. The sample is kept, and it raises the sigma from 2.126 uA to
-2.235 uA and lowers the distance from 5.82 to 5.55.
+The figure is the lesser write-trip current of the two written sides, and
+its distribution is near normal, with a skewness of -0.082 and 25, 8 and 2
+samples beyond 2, 2.5 and 3 sigma on the failing side where a normal one
+would put 22.8, 6.2 and 1.3. The least sample, seed 1897 at 15.224 uA, lies
+3.4 sigma under the mean.
 
-3.3 DRV at ss_hot
+4.3 DRV at ss_hot
 ~~~~~~~~~~~~~~~~~
 
-No sample of 200 has a DRV over 700 mV. With 0 failing samples the counted
-fraction only bounds the failure probability below about 3/200, or 0.015,
-at 95% confidence. Seed 1099 was already closed at 470 mV, the top of the
-scan window, and its scan from 1.8 V gave a DRV of 520 mV, the greatest of
-the study, 3.4 sigma above the mean. Three more samples have a DRV of
-470 mV. The mean lies 44 mV above the nominal 320 mV because the scan stops
+The greatest DRV of 200 samples is 360 mV, seed 1060, 340 mV under the
+limit. The mean lies 32 mV above the nominal 230 mV because the scan stops
 at the first supply at which one lobe closes, and mismatch narrows one of
-the two lobes.
+the two lobes. The figure steps by the 10 mV of the scan, so its sigma
+carries a rounding of about 3 mV.
 
-3.4 Distance against array size
+4.4 Distance against array size
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A 16x16 array holds 256 cells. At a distance of 6 sigma the normal tail is
-9.9e-10 a cell, so 2.5e-7 of 256-cell arrays and 1.0e-3 of 1-Mbit memories
-of 1,048,576 cells would hold a failing cell. For 1 array in 1000 to hold a
-failing cell, a 256-cell array needs 4.47 sigma and a 1-Mbit memory 6.01
-sigma.
-
-The distance of each study against these needs is listed below. The cells
-expected to fail are 256 or 1,048,576 times the normal tail.
+A 16x16 array holds 256 cells. For 90% of such arrays to hold no failing
+cell each cell must hold at 3.34 sigma, and for 999 in 1000 at 4.47 sigma.
+A memory of 1,048,576 cells needs 5.20 and 6.01 sigma. The distance of each
+study and the failing cells that the normal tail gives are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -297,42 +294,38 @@ expected to fail are 256 or 1,048,576 times the normal tail.
      - Distance
      - Failing cells in 256
      - Failing cells in 1 Mbit
-     - Reaches 6 sigma
+     - Reaches 6.01 sigma
    * - rsnm_worst
      - sf_hot
-     - -1.03
-     - 217
-     - about 890,000
-     - no
+     - 7.36
+     - 2.4e-11
+     - 9.7e-8
+     - yes, by the normal tail
    * - wti_worst
      - sf_cold
-     - 5.55
-     - 3.8e-6
-     - 0.015
-     - no, 0.45 sigma short
+     - 10.97
+     - 6.9e-26
+     - 2.8e-22
+     - yes, by the normal tail
    * - drv_ss_hot
      - ss_hot
-     - 7.39
-     - 1.9e-11
-     - 7.7e-8
-     - yes
+     - 13.55
+     - 1.0e-39
+     - 4.2e-36
+     - yes, by the normal tail
 
-RSNM at sf_hot reaches neither the 4.47 sigma of a 16x16 array nor the 6
-sigma of a larger memory, and about 221 of the 256 cells of a 16x16 array
-would fail by the count. WTI at sf_cold reaches the need of a 16x16 array
-but stays 0.45 sigma short of 6 sigma, and about 1.5% of 1-Mbit memories
-would hold a failing cell by the normal estimate. DRV at ss_hot lies 7.39
-sigma from its limit, a normal estimate that 200 samples cannot test in
-the tail.
+Each distance is a normal estimate that 1000 samples cannot test in the
+tail, and for RSNM the skew of section 4.1 makes it optimistic. With no
+failing sample the counted fraction only bounds the failure probability
+below about 3/1000, or 0.003, at 95% confidence, which is 2.75 sigma.
 
-3.5 Not run
+4.5 Not run
 ~~~~~~~~~~~
 
-No yield study ran at ss_cold_low, where WTI is lowest, nor at the
-specification corners ff_hot and ss_cold. No HSNM yield study ran. The
-cell and its limits are unchanged by this study.
+No yield study ran at the specification's other corners, and no HSNM yield
+study ran. The cell and its limits are unchanged by this study.
 
-4 Histograms
+5 Histograms
 ------------
 
 The histograms below are generated by tools/yield_plots.py from the sample
