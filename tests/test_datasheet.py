@@ -671,9 +671,9 @@ def test_yield_table_and_histograms_reach_the_sheet(run, written):
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("   * - wti_worst\n", "   * - wti_best\n"), "not rsnm_worst, wti_worst"),
     (lambda text: text.replace("``make yield``", "``make yields``"), "no single commit, date and make yield"),
-    (lambda text: text.replace("af1aaf0", "af1aaf0 and commit 1234567", 1), "no single commit"),
+    (lambda text: text.replace("f3d2b29", "f3d2b29 and commit 1234567", 1), "no single commit"),
     (lambda text: text.replace("     - Normal tail\n", "     - Tail\n"), "0 results tables"),
-    (lambda text: text.replace("     - 862\n", "     - many\n"), "garbled results row"),
+    (lambda text: text.replace("     - 7.36\n", "     - far\n", 1), "garbled results row"),
     (lambda text: text.replace(".. figure:: yield_wti_worst_sf_cold.png", "see above"), "2 histograms"),
 ])
 def test_garbled_yield_report_fails(copy, change, message):
