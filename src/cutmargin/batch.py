@@ -11,12 +11,17 @@ from pathlib import Path
 import numpy as np
 
 from cutmargin import CutmarginError
+from cutmargin.bank import bank, checked_count, output_name, restore_header
 from cutmargin.bench import (DRV_LOWEST, DRV_STEP, deck_from_testbench, lowest_bistable, ncurve_figures,
                              scan_butterflies, scan_outputs, snm_figures, supplies, wtrip_figures)
 from cutmargin.kit import model_library
 from cutmargin.measure import MeasureError
 from cutmargin.runner import BASE_SEED, Batch, Job
-from cutmargin.spice import logical_lines
+from cutmargin.spice import BANK_SPICEINIT, logical_lines
+
+# Most cell instances of one bank; a bank of 50 cm10t cells takes some
+# 0.3 GB and 20 s of one core.
+BANK_MOST = 50
 
 # bench: testbench stem, mode, output names
 BENCHES = {
@@ -53,6 +58,15 @@ def measure_drv(folder, paths, levels, supply):
     butterflies = scan_butterflies(paths, levels, supply)
     drv, at_drv = lowest_bistable(levels[:len(butterflies)], butterflies)
     return {"drv_mv": 1e3 * drv, "drv_snm_mv": 1e3 * at_drv.snm}
+
+
+def measure_instance(folder, paths, instance, columns, measure):
+    """Figures of one instance of a bank, from its own outputs under the single deck's column names."""
+    count = len(paths) // len(columns)
+    own = paths[instance * count:(instance + 1) * count]
+    for path in own:
+        restore_header(path, columns[instance])
+    return measure(folder, own)
 
 
 # ----------------------------------------------------------------------------
@@ -97,8 +111,29 @@ def header_text(corner, mismatch):
     return f".lib {library} {section}\n.temp {corner.temp:g}\n"
 
 
-def bench_batch(cell, bench, netlist, corner, folder, seeds, testbenches="build/benches", window=None):
+def bank_size(samples, most=BANK_MOST):
+    """Instances of each bank of a run of samples: the largest count up to most that divides
+    the samples into whole banks, so that it follows from the count of samples alone."""
+    if samples < 1:
+        raise CutmarginError(f"a run of {samples} samples has no bank")
+    return next(size for size in range(min(samples, most), 0, -1) if samples % size == 0)
+
+
+def bank_seeds(samples, instances, base=BASE_SEED):
+    """Seeds of the banks that hold samples, each bank of instances cells."""
+    checked_count(instances)
+    if samples < 1 or samples % instances:
+        raise CutmarginError(f"{samples} samples do not fill banks of {instances} instances")
+    return [base + k for k in range(samples // instances)]
+
+
+def bench_batch(cell, bench, netlist, corner, folder, seeds, testbenches="build/benches", window=None,
+                instances=None):
     """One batch of a bench at one corner: a nominal run when seeds is None, else one job a seed.
+
+    With instances, each seed's job is a bank of that many cells, which all
+    draw their mismatch at the seed's one reset, so that sample (seed,
+    instance, instances) is the same cell in every run.
 
     The DRV scan steps down by 10 mV from window[0] to window[1] in volts,
     by default from VDD to the lowest supply the bench scans. A sample whose
@@ -126,6 +161,14 @@ def bench_batch(cell, bench, netlist, corner, folder, seeds, testbenches="build/
     deck = deck_from_testbench(Path(testbenches) / f"{cell.name}_{stem}.spice", cell, folder, header,
                                Path(netlist).read_text(), f"{corner.vdd:g}", mode=mode, params=params)
     circuit, control = split_deck(deck)
+    if seeds is not None and instances is not None:
+        banked = bank(circuit, control, checked_count(instances))
+        names = tuple("{stem}_" + output_name(name, instance) for instance in range(instances) for name in outputs)
+        measure = functools.partial(measure_instance, columns=banked.columns, measure=measure)
+        commands = job_commands(banked.control)
+        jobs = tuple(Job(f"{bench}/{corner.name}/sample{seed - BASE_SEED}", commands, names, measure, seed=seed,
+                         instances=instances) for seed in seeds)
+        return Batch(f"{cell.name}.{bench}.{corner.name}", banked.circuit, jobs, BANK_SPICEINIT)
     commands = job_commands(control)
     names = tuple("{stem}_" + name for name in outputs)
     if seeds is None:

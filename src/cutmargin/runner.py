@@ -12,7 +12,7 @@ from pathlib import Path
 
 from cutmargin import CutmarginError
 from cutmargin.processes import Pool, cores
-from cutmargin.spice import run_ngspice
+from cutmargin.spice import SPICEINIT, run_ngspice
 
 BASE_SEED    = 1000
 SESSION_JOBS = 25
@@ -25,33 +25,48 @@ _reports = None
 
 @dataclass(frozen=True)
 class Job:
-    """One run of a session: a nominal run (seed None) or mismatch sample k.
+    """One run of a session: a nominal run (seed None), mismatch sample k,
+    or a bank of instances that all draw at the one reset of seed k.
 
     commands are control lines in which {stem} stands for the job's own
     output stem; outputs are the file names they write, with {stem} too.
     measure is a module-level function that takes the run folder and the
-    job's output paths and returns its figures.
+    job's output paths and returns its figures. A bank's measure also takes
+    the instance number, and each instance is an outcome of its own, keyed
+    by the job's key, a dot and the instance.
     """
-    key:      str
-    commands: tuple
-    outputs:  tuple
-    measure:  object
-    seed:     int = None
+    key:       str
+    commands:  tuple
+    outputs:   tuple
+    measure:   object
+    seed:      int = None
+    instances: int = 0
+
+    @property
+    def samples(self):
+        return self.instances or 1
+
+    def sample_key(self, instance):
+        return f"{self.key}.{instance}" if self.instances else self.key
 
 
 @dataclass(frozen=True)
 class Batch:
     """Runs that share one circuit, and so one ngspice session."""
-    name:    str
-    circuit: str
-    jobs:    tuple
+    name:      str
+    circuit:   str
+    jobs:      tuple
+    spiceinit: str = SPICEINIT
 
 
 @dataclass
 class Outcome:
-    key:     str
-    figures: dict = field(default_factory=dict)
-    error:   str = ""
+    key:       str
+    figures:   dict = field(default_factory=dict)
+    error:     str = ""
+    seed:      int = None
+    instance:  int = 0
+    instances: int = 0
 
     @property
     def failed(self):
@@ -123,7 +138,7 @@ def reporting(batch, folder):
         index = 0
         while index < len(names) and not done.wait(WATCH):
             while index < len(names) and all(path.is_file() for path in names[index]):
-                _reports.put(batch.jobs[0].key)
+                _reports.put((batch.jobs[0].key, batch.jobs[index].samples))
                 index += 1
 
     watcher = threading.Thread(target=watch, daemon=True)
@@ -135,26 +150,39 @@ def reporting(batch, folder):
         watcher.join()
 
 
+def failed_outcomes(jobs, error):
+    """An outcome of each sample of the jobs, every one failed with error."""
+    return [Outcome(job.sample_key(instance), error=error, seed=job.seed, instance=instance,
+                    instances=job.instances)
+            for job in jobs for instance in range(job.samples)]
+
+
+def measured(job, folder, paths, instance):
+    """Outcome of one sample; a measurement that fails fails this sample alone."""
+    outcome = Outcome(job.sample_key(instance), seed=job.seed, instance=instance, instances=job.instances)
+    try:
+        arguments = (folder, paths, instance) if job.instances else (folder, paths)
+        outcome.figures = dict(job.measure(*arguments))
+    except CutmarginError as error:
+        outcome.error = str(error)
+        return outcome
+    if not outcome.figures:
+        outcome.error = "the measurement gave no figure"
+    return outcome
+
+
 def run_batch(batch, base):
     """One ngspice session over a batch; any fault in the session fails all its jobs."""
     folder = worker_folder(base, batch.name)
     outputs = [name.format(stem=stem(job)) for job in batch.jobs for name in job.outputs]
     try:
-        run_ngspice(session_deck(batch), folder, outputs)
+        run_ngspice(session_deck(batch), folder, outputs, spiceinit=batch.spiceinit)
     except CutmarginError as error:
-        return [Outcome(job.key, error=f"session {batch.name}: {error}") for job in batch.jobs]
+        return failed_outcomes(batch.jobs, f"session {batch.name}: {error}")
     outcomes = []
     for job in batch.jobs:
         paths = [folder / name.format(stem=stem(job)) for name in job.outputs]
-        try:
-            figures = dict(job.measure(folder, paths))
-        except CutmarginError as error:
-            outcomes.append(Outcome(job.key, error=str(error)))
-            continue
-        if not figures:
-            outcomes.append(Outcome(job.key, error="the measurement gave no figure"))
-            continue
-        outcomes.append(Outcome(job.key, figures=figures))
+        outcomes.extend(measured(job, folder, paths, instance) for instance in range(job.samples))
     return outcomes
 
 
@@ -210,15 +238,16 @@ def run(batches, base, executor=None, workers=None, progress=None):
     sessions = []
     for batch in batches:
         for index, chunk in enumerate(split(batch.jobs, workers)):
-            sessions.append(Batch(f"{batch.name}.{index}", batch.circuit, chunk))
-    keys = [job.key for session in sessions for job in session.jobs]
+            sessions.append(Batch(f"{batch.name}.{index}", batch.circuit, chunk, batch.spiceinit))
+    keys = [job.sample_key(instance) for session in sessions for job in session.jobs
+            for instance in range(job.samples)]
     if len(set(keys)) != len(keys):
         raise CutmarginError("two jobs of one run share a key")
     Path(base).mkdir(parents=True, exist_ok=True)
     own = executor is None
     reports = multiprocessing.SimpleQueue() if own and progress else None
     pool = Pool(workers, _report_to, (reports,)) if own else check_client(executor)
-    sizes = {session.jobs[0].key: len(session.jobs) for session in sessions}
+    sizes = {session.jobs[0].key: sum(job.samples for job in session.jobs) for session in sessions}
     counted = dict.fromkeys(sizes, 0)
     results = {}
     try:
@@ -232,16 +261,17 @@ def run(batches, base, executor=None, workers=None, progress=None):
                 finished = [next(iter(pending))]
             # Reports are read before the sessions that ended, which sent theirs first
             while reports is not None and not reports.empty():
-                first = reports.get()
-                if counted[first] < sizes[first]:
-                    counted[first] += 1
-                    progress(1, 0)
+                first, count = reports.get()
+                count = min(count, sizes[first] - counted[first])
+                if count:
+                    counted[first] += count
+                    progress(count, 0)
             for future in finished:
                 session = pending.pop(future)
                 try:
                     found = future.result()
                 except Exception as error:  # a worker that died yields no figure
-                    found = [Outcome(job.key, error=f"session {session.name}: {error}") for job in session.jobs]
+                    found = failed_outcomes(session.jobs, f"session {session.name}: {error}")
                 results[session.jobs[0].key] = found
                 if progress:
                     first = session.jobs[0].key

@@ -28,6 +28,12 @@ set ng_nomodcheck
 set num_threads=1
 """ + "".join(f"option {name}={value}\n" for name, value in ITERATION_LIMITS.items())
 
+# In HSPICE compatibility ngspice solves each point of a DC sweep from a
+# fresh operating point, some 12 iterations a point against 2 when it starts
+# from the point before, so banks sweep without it. The nominal curves of the
+# two agree within 0.2 mV, but the two draw different mismatch for one seed.
+BANK_SPICEINIT = SPICEINIT.replace("set ngbehavior=hsa\n", "")
+
 
 class SimulationError(CutmarginError):
     """An ngspice run that cannot be read as a result."""
@@ -98,7 +104,7 @@ def expose_nodes(text, cell, nodes):
 #  Runs
 # ----------------------------------------------------------------------------
 
-def run_ngspice(deck, folder, outputs, wall_limit=WALL_LIMIT):
+def run_ngspice(deck, folder, outputs, wall_limit=WALL_LIMIT, spiceinit=SPICEINIT):
     """Run one deck in its own folder and return the log text.
 
     Every output is removed first and must exist afterwards, so a sweep that
@@ -106,7 +112,7 @@ def run_ngspice(deck, folder, outputs, wall_limit=WALL_LIMIT):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     deck_path = folder / "deck.spice"
     deck_path.write_text(deck)
     for name in outputs:
