@@ -20,15 +20,28 @@ def figures(key, seed):
     return {name: 300.0 + 7.0 * (sample % 5) + index for index, name in enumerate(FIGURES[key.split("/")[0]])}
 
 
+def numbered(job, instance):
+    """Seed that a sample of a bank would have if each sample had a seed of its own."""
+    return BASE_SEED + (job.seed - BASE_SEED) * job.samples + instance if job.instances else job.seed
+
+
 class Canned:
-    """Answers each session with made-up figures in place of ngspice; the seeds in failing fail."""
+    """Answers each session with made-up figures in place of ngspice; the samples numbered in failing fail."""
 
     def __init__(self, failing=()):
         self.failing = set(failing)
 
     def submit(self, function, session, base):
         future = Future()
-        future.set_result([Outcome(job.key, error=f"sample {job.seed} failed on purpose")
-                           if job.seed in self.failing else Outcome(job.key, figures=figures(job.key, job.seed))
-                           for job in session.jobs])
+        outcomes = []
+        for job in session.jobs:
+            for instance in range(job.samples):
+                number = None if job.seed is None else numbered(job, instance)
+                outcome = Outcome(job.sample_key(instance), seed=job.seed, instance=instance, instances=job.instances)
+                if number in self.failing:
+                    outcome.error = f"sample {number} failed on purpose"
+                else:
+                    outcome.figures = figures(job.key, number)
+                outcomes.append(outcome)
+        future.set_result(outcomes)
         return future

@@ -49,19 +49,28 @@ def test_too_few_or_not_finite_fails(values):
         yield_figures(values, "min", 250.0)
 
 
+SAMPLES = [(1000, 0, 2, 300.5), (1000, 1, 2, None), (1001, 0, 2, 280.25)]
+
+
 def test_sample_file_round_trip(tmp_path):
     path = tmp_path / "samples.csv"
-    write_samples(path, "rsnm.rsnm_mv", [(1000, 300.5), (1001, None), (1002, 280.25)])
-    assert path.read_text().splitlines()[:2] == ["samples,3", "seed,rsnm.rsnm_mv"]
+    write_samples(path, "rsnm.rsnm_mv", SAMPLES)
+    assert path.read_text().splitlines()[:3] == ["samples,3", "seed,instance,instances,rsnm.rsnm_mv",
+                                                 "1000,0,2,300.5"]
     assert read_samples(path, "rsnm.rsnm_mv") == ([300.5, 280.25], 1)
 
 
-HEAD = "samples,2\nseed,rsnm.rsnm_mv\n"
+HEAD = "samples,2\nseed,instance,instances,rsnm.rsnm_mv\n"
 
 
-@pytest.mark.parametrize("text", ["", HEAD, "samples,2\nseed,other\n1000,3\n1001,4\n", HEAD + "1000,abc\n1001,4\n",
-                                  HEAD + "1000,3\n1000,4\n", HEAD + "1000\n1001,4\n", "seed,rsnm.rsnm_mv\n1000,3\n",
-                                  "samples,two\nseed,rsnm.rsnm_mv\n1000,3\n1001,4\n"])
+@pytest.mark.parametrize("text", ["", HEAD, "samples,2\nseed,instance,instances,other\n1000,0,2,3\n1000,1,2,4\n",
+                                  HEAD + "1000,0,2,abc\n1000,1,2,4\n", HEAD + "1000,0,2,3\n1000,0,2,4\n",
+                                  HEAD + "1000,0,2\n1000,1,2,4\n", HEAD + "1000,0,2,3\n1000,2,2,4\n",
+                                  HEAD + "1000,0,2,3\n1000,1,3,4\n", HEAD + "1000,0,0,3\n1001,0,1,4\n",
+                                  HEAD + "1000,-1,2,3\n1000,1,2,4\n",
+                                  "samples,2\nseed,rsnm.rsnm_mv\n1000,3\n1001,4\n",
+                                  "seed,instance,instances,rsnm.rsnm_mv\n1000,0,1,3\n",
+                                  "samples,two\nseed,instance,instances,rsnm.rsnm_mv\n1000,0,2,3\n1000,1,2,4\n"])
 def test_empty_or_garbled_sample_file_fails(tmp_path, text):
     path = tmp_path / "samples.csv"
     path.write_text(text)
@@ -71,12 +80,12 @@ def test_empty_or_garbled_sample_file_fails(tmp_path, text):
 
 def written(tmp_path):
     path = tmp_path / "samples.csv"
-    write_samples(path, "rsnm.rsnm_mv", [(1000, 300.5), (1001, None), (1002, 280.25)])
+    write_samples(path, "rsnm.rsnm_mv", SAMPLES)
     return path, path.read_text()
 
 
 @pytest.mark.parametrize("cut, match", [(-1, "no line end"), (-3, "no line end"), (-6, "no line end"),
-                                        (-12, "2 samples, the file says 3")])
+                                        (-12, "no line end"), (-16, "2 samples, the file says 3")])
 def test_sample_file_cut_inside_or_before_its_last_row_fails(tmp_path, cut, match):
     path, text = written(tmp_path)
     path.write_text(text[:cut])
@@ -86,7 +95,7 @@ def test_sample_file_cut_inside_or_before_its_last_row_fails(tmp_path, cut, matc
 
 def test_sample_file_with_a_row_past_its_count_fails(tmp_path):
     path, text = written(tmp_path)
-    path.write_text(text + "1003,290\n")
+    path.write_text(text + "1001,1,2,290\n")
     with pytest.raises(CutmarginError, match="4 samples, the file says 3"):
         read_samples(path, "rsnm.rsnm_mv")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cutmargin import CutmarginError, processes
 from cutmargin.processes import cores
-from cutmargin.batch import BENCHES, bench_batch, sample_figures, spread
+from cutmargin.batch import BENCHES, bank_seeds, bank_size, bench_batch, sample_figures, spread
 from cutmargin.cell import read_toml
 from cutmargin.bench import DRV_LOWEST
 from cutmargin.measure import MeasureError
@@ -39,7 +39,8 @@ def drv_window(corner, drv):
 def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, executor=None, report=print):
     """Nominal value, mean, sigma, least and greatest of each figure, bench and corner."""
     folder = Path(folder)
-    seeds = [BASE_SEED + k for k in range(samples)]
+    instances = bank_size(samples)
+    seeds = bank_seeds(samples, instances, BASE_SEED)
     start = time.perf_counter()
     nominal = [bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "nominal", None)
                for corner in corners for bench in BENCHES]
@@ -55,8 +56,8 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
                 drv = found[f"drv/{corner.name}/nominal"].figures["drv_mv"] / 1e3
                 window = drv_window(corner, drv)
             batches.append(bench_batch(cell, bench, netlist, corner, folder / corner.name / bench / "samples",
-                                       seeds, window=window))
-    total = sum(len(batch.jobs) for batch in batches)
+                                       seeds, window=window, instances=instances))
+    total = sum(job.samples for batch in batches for job in batch.jobs)
     with Progress(total, f"{cell.name} characterise") as progress:
         sampled = run(batches, folder / "run", executor=executor, workers=workers, progress=progress)
     workers_used = workers or cores()
@@ -80,9 +81,10 @@ def characterise(cell, netlist, corners, folder, samples=SAMPLES, workers=None, 
                 rows.append({"cell": cell.name, "corner": corner.name, "bench": bench, "figure": name,
                              "nominal": base[name], "mean": result.mean, "sigma": result.sigma,
                              "least": result.least, "greatest": result.most, "samples": result.count,
-                             "failed": result.failed, "seeds": f"{seeds[0]}-{seeds[-1]}"})
-    report(f"{cell.name}: {len(corners)} corners, {len(BENCHES)} benches, {samples} samples, "
-           f"{time.perf_counter() - start:.0f} s, {processes} ngspice processes")
+                             "failed": result.failed, "seeds": f"{seeds[0]}-{seeds[-1]}",
+                             "instances": instances})
+    report(f"{cell.name}: {len(corners)} corners, {len(BENCHES)} benches, {samples} samples in banks of "
+           f"{instances} instances, {time.perf_counter() - start:.0f} s, {processes} ngspice processes")
     return rows
 
 

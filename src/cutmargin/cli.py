@@ -162,9 +162,11 @@ def command_confirm(args):
     rows = confirm(cell, cell_path, netlist, sizes, corners, figures, model,
                    Path("build/confirm") / args.cell, args.workers)
     if args.samples:
+        from cutmargin.batch import bank_size
         from cutmargin.confirm import SIGMA_BENCHES, sigma_rows
         from cutmargin.runner import Progress
-        with Progress(args.samples * len(SIGMA_BENCHES), f"{args.cell} mismatch at tt") as progress:
+        with Progress(args.samples * len(SIGMA_BENCHES),
+                      f"{args.cell} mismatch at tt, banks of {bank_size(args.samples)}") as progress:
             rows += sigma_rows(cell, netlist, sizes, model, typical[0], args.samples,
                                Path("build/confirm") / args.cell / "mismatch", workers=args.workers,
                                progress=progress)
@@ -215,7 +217,7 @@ YIELD_FIGURES = {"rsnm.rsnm_mv": ("rsnm", "snm_mv"), "hsnm.hsnm_mv": ("hsnm", "s
 
 
 def command_yield(args):
-    from cutmargin.batch import bench_batch
+    from cutmargin.batch import bank_seeds, bank_size, bench_batch
     from cutmargin.bench import DRV_LOWEST
     from cutmargin.characterise import drv_window, extracted_netlist
     from cutmargin.runner import Progress, run
@@ -234,7 +236,8 @@ def command_yield(args):
     folder = Path("build/yield") / f"{args.row}_{corner.name}"
     check_run([folder], ("ngspice", "signoff"))
     netlist = extracted_netlist(cell)
-    seeds = [args.seed + k for k in range(args.samples)]
+    instances = args.instances or bank_size(args.samples)
+    seeds = bank_seeds(args.samples, instances, args.seed)
     window = None
     if bench == "drv":
         nominal = run([bench_batch(cell, bench, netlist, corner, folder / "nominal", None)], folder / "run",
@@ -244,26 +247,31 @@ def command_yield(args):
             raise CutmarginError(f"the nominal DRV run failed: {outcome.error}")
         drv = outcome.figures["drv_mv"] / 1e3
         window = drv_window(corner, drv)
-    batch = bench_batch(cell, bench, netlist, corner, folder / "samples", seeds, window=window)
-    with Progress(len(batch.jobs), f"{args.row} at {corner.name}") as progress:
+    batch = bench_batch(cell, bench, netlist, corner, folder / "samples", seeds, window=window, instances=instances)
+    print(f"{args.samples} samples in {len(seeds)} banks of {instances} instances")
+    with Progress(args.samples, f"{args.row} at {corner.name}") as progress:
         outcomes = run([batch], folder / "run", workers=args.workers, progress=progress)
-    found = {seed: outcomes[job.key] for seed, job in zip(seeds, batch.jobs)}
-    edges = window_edges([(seed, outcome.error) for seed, outcome in found.items()]) if window else []
+    found = {(outcome.seed, outcome.instance): outcome for outcome in outcomes.values()}
+    edges = window_edges([(name, outcome.error) for name, outcome in found.items()]) if window else []
     if edges:
-        wide = bench_batch(cell, bench, netlist, corner, folder / "wide", edges, window=(corner.vdd, DRV_LOWEST))
-        with Progress(len(wide.jobs), f"{len(edges)} samples over the whole supply range") as progress:
-            again = run([wide], folder / "run_wide", workers=args.workers, progress=progress)
-        found.update({seed: again[job.key] for seed, job in zip(edges, wide.jobs)})
-    for seed, outcome in found.items():
+        again = sorted({seed for seed, _ in edges})
+        wide = bench_batch(cell, bench, netlist, corner, folder / "wide", again, window=(corner.vdd, DRV_LOWEST),
+                           instances=instances)
+        with Progress(len(again) * instances, f"{len(edges)} samples over the whole supply range") as progress:
+            rerun = run([wide], folder / "run_wide", workers=args.workers, progress=progress)
+        rerun = {(outcome.seed, outcome.instance): outcome for outcome in rerun.values()}
+        found.update({name: rerun[name] for name in edges})
+    for (seed, instance), outcome in sorted(found.items()):
         if outcome.failed:
-            print(f"  seed {seed} failed: {outcome.error}")
-    samples = [(seed, None if found[seed].failed else found[seed].figures[figure]) for seed in seeds]
+            print(f"  seed {seed} instance {instance} failed: {outcome.error}")
+    samples = [(seed, instance, instances, None if outcome.failed else outcome.figures[figure])
+               for (seed, instance), outcome in sorted(found.items())]
     table = Path("build/yield") / f"{args.row}_{corner.name}.csv"
     write_samples(table, row["figure"], samples)
-    result = yield_figures([value for _, value in samples if value is not None], bound, row[bound],
-                           failed=sum(value is None for _, value in samples))
+    result = yield_figures([value for *_, value in samples if value is not None], bound, row[bound],
+                           failed=sum(value is None for *_, value in samples))
     print(f"{args.row} at {corner.name}, {row['figure']}, {bound} {row[bound]:g}, "
-          f"seeds {seeds[0]} to {seeds[-1]}, {netlist}")
+          f"seeds {seeds[0]} to {seeds[-1]}, banks of {instances} instances, {netlist}")
     if window:
         print(f"  window    {window[0]:g} V to {window[1]:g} V, {len(edges)} samples run again "
               f"from {corner.vdd:g} V")
@@ -317,7 +325,9 @@ def main(argv=None):
     yielding.add_argument("row", help="row of the specification, such as rsnm_worst")
     yielding.add_argument("--corner", required=True, help="a corner of the specification or of the crossings")
     yielding.add_argument("--samples", type=whole(2), default=1000)
-    yielding.add_argument("--seed", type=int, default=1000, help="seed of the first sample")
+    yielding.add_argument("--seed", type=int, default=1000, help="seed of the first bank")
+    yielding.add_argument("--instances", type=whole(1),
+                          help="cell instances of each bank, by default the most up to 50 that divide the samples")
     yielding.add_argument("--workers", type=whole(1), help="ngspice sessions at once, default the core count")
     yielding.set_defaults(handler=command_yield)
 

@@ -136,11 +136,12 @@ def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=
                progress=None):
     """Each lobe's predicted sigma against the spread of count mismatch samples in ngspice,
     and the predicted mean minus 3 sigma of the smaller lobe against the samples' own."""
-    from cutmargin.batch import bench_batch, sample_figures, spread
+    from cutmargin.batch import bank_seeds, bank_size, bench_batch, sample_figures, spread
     from cutmargin.calibrate import sampling_band
     from cutmargin.runner import BASE_SEED, run
-    seeds = [BASE_SEED + k for k in range(count)]
-    batches = [bench_batch(cell, bench, netlist, corner, Path(folder) / bench, seeds) for bench in SIGMA_BENCHES]
+    seeds = bank_seeds(count, bank_size(count), BASE_SEED)
+    batches = [bench_batch(cell, bench, netlist, corner, Path(folder) / bench, seeds, instances=bank_size(count))
+               for bench in SIGMA_BENCHES]
     outcomes = run(batches, Path(folder) / "run", executor=executor, workers=workers, progress=progress)
     band = sampling_band(count)
     predicted = sigma_predictions(cell, sizes, predictor, corner)

@@ -11,6 +11,8 @@ from scipy.stats import norm
 
 from cutmargin import CutmarginError
 
+SAMPLE_NAMES = ("seed", "instance", "instances")
+
 
 @dataclass(frozen=True)
 class Yield:
@@ -64,25 +66,27 @@ def yield_figures(values, bound, limit, failed=0):
 # ----------------------------------------------------------------------------
 
 def write_samples(path, figure, samples):
-    """A row with the count of samples, then one row a seed: its value, or 'failed' where the run failed."""
+    """A row with the count of samples, then one row a sample: its seed, its instance, the
+    instances of its bank, and its value, or 'failed' where the sample failed."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     scratch = path.with_name(path.name + ".part")
     with scratch.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["samples", len(samples)])
-        writer.writerow(["seed", figure])
-        for seed, value in samples:
-            writer.writerow([seed, "failed" if value is None else f"{value:.6g}"])
+        writer.writerow([*SAMPLE_NAMES, figure])
+        for seed, instance, instances, value in samples:
+            writer.writerow([seed, instance, instances, "failed" if value is None else f"{value:.6g}"])
     scratch.replace(path)
 
 
 def read_samples(path, figure):
-    """Values and the count of failed runs of a sample file.
+    """Values and the count of failed samples of a sample file.
 
     The count in its first row must match its rows, and its last row must
     end in a line end, so that a file cut before its last row or inside its
-    last value fails.
+    last value fails. Each sample is named once, by its seed and its instance
+    in a bank whose size every sample of that seed gives alike.
     """
     path = Path(path)
     if not path.is_file():
@@ -91,25 +95,33 @@ def read_samples(path, figure):
     rows = list(csv.reader(text.splitlines()))
     if not rows or len(rows[0]) != 2 or rows[0][0] != "samples" or not rows[0][1].isdigit():
         raise CutmarginError(f"{path}: the first row is not 'samples,COUNT'")
-    if rows[1:2] != [["seed", figure]]:
-        raise CutmarginError(f"{path}: the header is not 'seed,{figure}'")
+    if rows[1:2] != [[*SAMPLE_NAMES, figure]]:
+        raise CutmarginError(f"{path}: the header is not '{','.join(SAMPLE_NAMES)},{figure}'")
     count = int(rows[0][1])
     if len(rows) - 2 != count:
         raise CutmarginError(f"{path}: {len(rows) - 2} samples, the file says {count}; the file is cut or padded")
     if not text.endswith("\n"):
         raise CutmarginError(f"{path}: the last row has no line end, so the file is cut inside it")
-    values, failed, seeds = [], 0, set()
+    values, failed, named, banks = [], 0, set(), {}
     for number, row in enumerate(rows[2:], start=3):
-        if len(row) != 2 or not row[0].isdigit() or row[0] in seeds:
-            raise CutmarginError(f"{path}:{number}: expected a new seed and a value, got {row}")
-        seeds.add(row[0])
-        if row[1] == "failed":
+        if len(row) != 4 or not all(field.isdigit() for field in row[:3]):
+            raise CutmarginError(f"{path}:{number}: expected a seed, an instance, a bank size and a value, "
+                                 f"got {row}")
+        seed, instance, instances = (int(field) for field in row[:3])
+        if instances < 1 or instance >= instances:
+            raise CutmarginError(f"{path}:{number}: instance {instance} is not one of a bank of {instances}")
+        if banks.setdefault(seed, instances) != instances:
+            raise CutmarginError(f"{path}:{number}: seed {seed} has banks of {banks[seed]} and {instances}")
+        if (seed, instance) in named:
+            raise CutmarginError(f"{path}:{number}: seed {seed}, instance {instance} is given twice")
+        named.add((seed, instance))
+        if row[3] == "failed":
             failed += 1
             continue
         try:
-            values.append(float(row[1]))
+            values.append(float(row[3]))
         except ValueError:
-            raise CutmarginError(f"{path}:{number}: '{row[1]}' is no number") from None
+            raise CutmarginError(f"{path}:{number}: '{row[3]}' is no number") from None
     if not values and not failed:
         raise CutmarginError(f"{path}: no samples")
     return values, failed
@@ -123,10 +135,10 @@ EDGES = ("has no two lobes even at", "both lobes are still open at")
 
 
 def window_edges(samples):
-    """Seeds whose DRV scan ended at an edge of its window, from (seed, error) pairs.
+    """Samples whose DRV scan ended at an edge of its window, from (sample, error) pairs.
 
     Such a sample's DRV lies outside the window rather than its run having
     failed, so it is run again over the whole supply range.
     """
-    return [seed for seed, error in samples
+    return [sample for sample, error in samples
             if error and not error.startswith("session ") and any(edge in error for edge in EDGES)]
