@@ -195,8 +195,9 @@ confirm: build/calib/calibrated.stamp netlist benches
 	$(CUTMARGIN) confirm cm6t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending
 	$(CUTMARGIN) confirm cm10t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending
 
-# Wall times of 200 mismatch samples batched in sessions and run one process
-# a sample, on the same cores; a measurement, never a test.
+# Wall times of 200 mismatch samples of RSNM at sf_hot run one process a
+# sample, batched in sessions and in banks, on the same cores; a measurement,
+# never a test.
 benchmark: install netlist benches
 	$(TOOL) tools/benchmark.py
 
