@@ -29,7 +29,8 @@ tree, and the test named in its row failed on it.
 Rows C1 onward hold the checks that failed when CI ran on a second kind of
 x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
 a first-use trial. Rows R15 to R19 hold the findings of the third design
-round, on sizing under mismatch at the skewed corners.
+round, on sizing under mismatch at the skewed corners. Rows K1 onward hold
+the cases of mismatch runs in banks of many cell instances in one deck.
 
 .. list-table::
    :header-rows: 1
@@ -879,3 +880,50 @@ round, on sizing under mismatch at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - K1
+     - In HSPICE compatibility ngspice solves each point of a DC sweep from
+       a fresh operating point, some 12 Newton iterations a point against
+       2, so a bank of K cells costs K times a session's sweeps and gains
+       only the loads and resets.
+     - medium
+     - Banks run ngspice without HSPICE compatibility. The nominal RSNM of
+       the two modes agrees within 0.01 mV, and one seed draws different
+       mismatch in each, which the sample's bank size records.
+     - test_bank.py, every nominal instance of a bank within 0.2 mV of the
+       single deck. The 1,000-sample runs of RSNM and WTI in banks against
+       sessions, in the report on mismatch runs in banks, section 3.
+   * - K2
+     - A line source shared by the instances of a bank carries the sum of
+       their currents, so an N-curve read from it gives the bank's current,
+       not the cell's.
+     - high
+     - Each instance takes every line through a 0 V source of its own, and
+       each current, vector and output of the control block is rewritten
+       once an instance.
+     - test_bank.py, the rewritten control lines of a forced node and its
+       current. The WTI of the 1,000-sample runs, in the report on mismatch
+       runs in banks, section 3.
+   * - K3
+     - One instance whose sweep gives no figure could fail its whole bank,
+       or drop out of the count.
+     - medium
+     - The runner measures each instance apart, and a failed instance is an
+       outcome of its own, counted in the yield's failed samples. A fault of
+       the session still fails every instance of every bank in it.
+     - test_bank.py, a bank in which the third instance fails.
+   * - K4
+     - A bank of 0 or a negative count, or a bank size that does not divide
+       the samples, leaves an empty run or samples without a name.
+     - medium
+     - Such a bank is refused. K is the largest count up to 50 that divides
+       the samples, so it follows from the count alone.
+     - test_bank.py, bank sizes of 0, -1, -50, a float, a flag and none, the
+       command's --instances 0 and -3, and 1,000 samples in banks of 30.
+   * - K5
+     - The draw of an instance could depend on what its session ran before,
+       or on the worker that ran it.
+     - medium
+     - The bank's seed is set immediately before its one reset, and a
+       sample is named by its seed, its instance and K.
+     - test_bank.py, one bank alone against the same bank after another,
+       and one worker against two.

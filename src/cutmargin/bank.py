@@ -23,7 +23,6 @@ NODESET  = re.compile(r"(?i)\bv\(\s*(\w+)\s*\)")
 class Bank:
     """A deck of count instances, and for each instance the column names it
     writes against those of the single deck."""
-    count:    int
     circuit:  str
     control:  tuple
     columns:  tuple
@@ -214,7 +213,7 @@ def bank(circuit, control, count):
     count = checked_count(count)
     text, sources, elements, nets = bank_circuit(circuit, count)
     lines, columns = bank_control(control, count, Renamer(sources, elements, nets))
-    return Bank(count, text, tuple(lines), tuple(columns))
+    return Bank(text, tuple(lines), tuple(columns))
 
 
 # ----------------------------------------------------------------------------
