@@ -927,3 +927,11 @@ the cases of mismatch runs in banks of many cell instances in one deck.
        sample is named by its seed, its instance and K.
      - test_bank.py, one bank alone against the same bank after another,
        and one worker against two.
+   * - K6
+     - 200 samples of RSNM in banks run 12.6 times faster than one process
+       a sample, not the 20 times asked.
+     - medium
+     - None in this change. Each sample still costs its three sweeps, some
+       0.38 s of one core for the ten devices of cm10t, and a larger bank
+       does not lower that. Only shorter sweeps would.
+     - make benchmark, in the report on mismatch runs in banks, section 5.
