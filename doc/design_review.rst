@@ -32,7 +32,8 @@ a first-use trial. Rows R15 to R19 hold the findings of the third design
 round, on sizing under mismatch at the skewed corners. Rows L1 onward hold
 the cases met while adding the read-current and leakage benches, and rows
 P1 onward the findings of sizing the reference cell cm6t to the targets
-of cm10t.
+of cm10t. Rows K1 onward hold the cases of mismatch runs in banks of many
+cell instances in one deck.
 
 .. list-table::
    :header-rows: 1
@@ -973,3 +974,58 @@ of cm10t.
        The confirm run of cm6t at tt, ss_hot and ff_hot with 40 samples
        agrees on all 18 figures.
      - Section 4.2 of the datasheet and ``make sizes``.
+   * - K1
+     - In HSPICE compatibility ngspice solves each point of a DC sweep from
+       a fresh operating point, some 12 Newton iterations a point against
+       2, so a bank of K cells costs K times a session's sweeps and gains
+       only the loads and resets.
+     - medium
+     - Banks run ngspice without HSPICE compatibility. The nominal RSNM of
+       the two modes agrees within 0.01 mV, and one seed draws different
+       mismatch in each, which the sample's bank size records.
+     - test_bank.py, every nominal instance of a bank within 0.2 mV of the
+       single deck. The 1,000-sample runs of RSNM and WTI in banks against
+       sessions, in the report on mismatch runs in banks, section 3.
+   * - K2
+     - A line source shared by the instances of a bank carries the sum of
+       their currents, so an N-curve read from it gives the bank's current,
+       not the cell's.
+     - high
+     - Each instance takes every line through a 0 V source of its own, and
+       each current, vector and output of the control block is rewritten
+       once an instance.
+     - test_bank.py, the rewritten control lines of a forced node and its
+       current. The WTI of the 1,000-sample runs, in the report on mismatch
+       runs in banks, section 3.
+   * - K3
+     - One instance whose sweep gives no figure could fail its whole bank,
+       or drop out of the count.
+     - medium
+     - The runner measures each instance apart, and a failed instance is an
+       outcome of its own, counted in the yield's failed samples. A fault of
+       the session still fails every instance of every bank in it.
+     - test_bank.py, a bank in which the third instance fails.
+   * - K4
+     - A bank of 0 or a negative count, or a bank size that does not divide
+       the samples, leaves an empty run or samples without a name.
+     - medium
+     - Such a bank is refused. K is the largest count up to 50 that divides
+       the samples, so it follows from the count alone.
+     - test_bank.py, bank sizes of 0, -1, -50, a float, a flag and none, the
+       command's --instances 0 and -3, and 1,000 samples in banks of 30.
+   * - K5
+     - The draw of an instance could depend on what its session ran before,
+       or on the worker that ran it.
+     - medium
+     - The bank's seed is set immediately before its one reset, and a
+       sample is named by its seed, its instance and K.
+     - test_bank.py, one bank alone against the same bank after another,
+       and one worker against two.
+   * - K6
+     - 200 samples of RSNM in banks run 12.6 times faster than one process
+       a sample, not the 20 times asked.
+     - medium
+     - None in this change. Each sample still costs its three sweeps, some
+       0.38 s of one core for the ten devices of cm10t, and a larger bank
+       does not lower that. Only shorter sweeps would.
+     - make benchmark, in the report on mismatch runs in banks, section 5.
