@@ -74,7 +74,7 @@ def test_normal_expectation_of_the_tail():
 def test_summary_of_a_sample_file(tmp_path):
     values = list(np.linspace(300.0, 400.0, 80))
     path = tmp_path / "rsnm_worst_sf_hot.csv"
-    write_samples(path, "rsnm.rsnm_mv", [(1000 + k, value) for k, value in enumerate(values)])
+    write_samples(path, "rsnm.rsnm_mv", [(1000, k, 80, value) for k, value in enumerate(values)])
     lines = yield_summary.summary(path, ROW)
     assert lines[0].startswith("rsnm_worst_sf_hot.csv: 80 samples, mean 350,")
     assert "statistic of 2 blocks of 40" in lines[-1]
@@ -82,14 +82,14 @@ def test_summary_of_a_sample_file(tmp_path):
 
 def test_failed_run_fails_the_summary(tmp_path):
     path = tmp_path / "rsnm_worst_sf_hot.csv"
-    write_samples(path, "rsnm.rsnm_mv", [(1000 + k, None if k == 3 else 300.0 + k) for k in range(40)])
+    write_samples(path, "rsnm.rsnm_mv", [(1000, k, 40, None if k == 3 else 300.0 + k) for k in range(40)])
     with pytest.raises(CutmarginError, match="1 failed runs"):
         yield_summary.summary(path, ROW)
 
 
 def test_garbled_sample_file_fails(tmp_path):
     path = tmp_path / "rsnm_worst_sf_hot.csv"
-    path.write_text("samples,2\nseed,rsnm.rsnm_mv\n1000,300\n1001,three\n")
+    path.write_text("samples,2\nseed,instance,instances,rsnm.rsnm_mv\n1000,0,2,300\n1000,1,2,three\n")
     with pytest.raises(CutmarginError, match="no number"):
         yield_summary.summary(path, ROW)
 

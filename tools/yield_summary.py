@@ -31,7 +31,7 @@ def tail_counts(values, bound):
 
 
 def block_statistics(values, bound, size=BLOCK):
-    """Mean minus 3 sigma (plus for a max row) of each run of size consecutive samples, in seed order."""
+    """Mean minus 3 sigma (plus for a max row) of each run of size consecutive samples, in the order of the file."""
     values = np.asarray(values, dtype=float)
     if values.size < size or size < 2:
         raise CutmarginError(f"{values.size} samples hold no block of {size}")

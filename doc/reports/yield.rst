@@ -15,9 +15,11 @@ The cell and its extraction were those of the tree of commit f3d2b29, and
 the runs were made on 2026-12-25 with ngspice-45. The seeds run from the
 default 1000 upward, one a sample.
 
-The yield command deals the samples of a call into ngspice sessions of one
-thread each, at most 25 samples a session, on as many workers as the cores
-that taskset leaves it. The three calls ran under ``taskset -c 0-3``, so on
+The yield command of that tree dealt the samples of a call into ngspice
+sessions of one thread each, at most 25 samples a session, on as many
+workers as the cores that taskset leaves it. The command now runs its
+samples in banks of many cell instances in one deck, and the report of the
+banked runs compares their RSNM and WTI statistics with these. The three calls ran under ``taskset -c 0-3``, so on
 four workers, while other ngspice jobs ran on the other four cores of the
 machine, with a load average between 10 and 13. Their wall times are those
 of a shared machine, and the core time is the user and system time of the
