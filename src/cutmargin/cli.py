@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import math
 import sys
 import time
 from pathlib import Path
@@ -45,6 +46,16 @@ def whole(least, other=None):
             raise argparse.ArgumentTypeError(f"needs a whole number of {least} or more{also}, not '{text}'")
         return value
     return parse
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"needs a finite number, not '{text}'")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -231,6 +242,16 @@ def command_yield(args):
     bound = "min" if "min" in row else "max"
     corners = load_corners(LIMITS) + load_corners(CROSSINGS)
     corner = select_corners(corners, [args.corner])[0]
+    if args.method != "kit":
+        from cutmargin.highsigma import shifted_yield
+        check_run([Path("build/yield")], ("ngspice", "signoff"))
+        model = predictor(cell, args.calibration, [corner], mismatch=True)
+        sizes = load_sizing(Path("sizing") / "cm10t.toml", cell)
+        limit = row[bound] if args.limit is None else args.limit
+        return shifted_yield(args, cell, args.row, row["figure"], bound, limit, corner, extracted_netlist(cell),
+                             model, sizes)
+    if args.limit is not None:
+        raise CutmarginError("--limit is taken by the methods shift and is only")
     folder = Path("build/yield") / f"{args.row}_{corner.name}"
     check_run([folder], ("ngspice", "signoff"))
     netlist = extracted_netlist(cell)
@@ -319,6 +340,9 @@ def main(argv=None):
     yielding.add_argument("--samples", type=whole(2), default=1000)
     yielding.add_argument("--seed", type=int, default=1000, help="seed of the first sample")
     yielding.add_argument("--workers", type=whole(1), help="ngspice sessions at once, default the core count")
+    yielding.add_argument("--method", choices=("kit", "shift", "is"), default="kit",
+                          help="the kit's mismatch draw, drawn gate shifts, or importance sampling of them")
+    yielding.add_argument("--limit", type=finite, help="limit in place of the row's, for the methods shift and is")
     yielding.set_defaults(handler=command_yield)
 
     add_calibrate_command(sub)
