@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -583,6 +584,59 @@ def test_garbled_yield_report_fails(copy, change, message):
     path.write_text(change(yield_text(copy)))
     with pytest.raises(DatasheetError, match=message):
         generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+
+
+def test_importance_sampling_table_reaches_the_sheet(run, written):
+    text, _ = written
+    section = text.split("7.6 Yield")[1].split("8 Write")[0]
+    table = section.split("Equivalent sigma")[1]
+    assert "   * - rsnm_worst\n     - sf_hot" in table and "   * - wti_worst\n     - sf_cold" in table
+    assert "Importance-sampling runs" in text.split("11 Runs")[1]
+    assert "``make yield-is``" in text.split("11 Runs")[1]
+
+
+def high_sigma_section(copy):
+    text = yield_text(copy)
+    return text[text.index("Importance sampling\n---"):]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("``make yield-is``", "``make yield``"), "no single commit, date and make yield-is"),
+    (lambda text: text.replace("commit ", "commit 1234567 and commit ", 1), "no single commit"),
+    (lambda text: text.replace("     - Equivalent sigma\n", "     - Sigma\n"), "0 importance-sampling tables"),
+    (lambda text: text.replace("   * - wti_worst\n     - sf_cold\n     - at least",
+                               "   * - wti_best\n     - sf_cold\n     - at least"), "not rsnm_worst, wti_worst"),
+    (lambda text: text.replace("\n     - above ", "\n     - over ", 1), "garbled importance-sampling row"),
+    (lambda text: re.sub(r"(\n     - )(\d+\.\d+)( to )(\d+\.\d+)", r"\g<1>\g<4>\g<3>\g<2>", text, count=1),
+     "garbled importance-sampling row"),
+])
+def test_garbled_importance_sampling_section_fails(copy, change, message):
+    path = copy / "doc/reports/yield.rst"
+    section = high_sigma_section(copy)
+    path.write_text(yield_text(copy).replace(section, change(section)))
+    with pytest.raises(DatasheetError, match=message):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+
+
+def test_missing_or_repeated_importance_sampling_section_fails(copy):
+    path = copy / "doc/reports/yield.rst"
+    section = high_sigma_section(copy)
+    path.write_text(yield_text(copy).replace(section, ""))
+    with pytest.raises(DatasheetError, match="no importance-sampling section"):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+    path.write_text(yield_text(copy) + section + section)
+    with pytest.raises(DatasheetError, match="2 importance-sampling sections"):
+        generate(copy, copy / OUTPUT, copy / PLOTS, COMMIT)
+
+
+def test_plain_monte_carlo_part_is_read_without_the_importance_sampling_section(copy):
+    from cutmargin.datasheet.reports import load_yields
+    path = copy / "doc/reports/yield.rst"
+    plain = load_yields(path)
+    section = high_sigma_section(copy)
+    path.write_text(yield_text(copy).replace(section, section.replace("``make yield-is``", "``make yield``")
+                                                             .replace("commit ", "commit 1234567 and commit ")))
+    assert load_yields(path) == plain
 
 
 def test_missing_yield_histogram_fails(copy):

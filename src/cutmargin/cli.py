@@ -243,7 +243,10 @@ def command_yield(args):
     corners = load_corners(LIMITS) + load_corners(CROSSINGS)
     corner = select_corners(corners, [args.corner])[0]
     if args.method != "kit":
-        from cutmargin.highsigma import shifted_yield
+        from cutmargin.highsigma import PARTS, shifted_yield
+        if row["figure"] not in PARTS:
+            raise CutmarginError(f"row {args.row} has figure {row['figure']}, which the method {args.method} "
+                                 f"does not run; it runs {', '.join(PARTS)}")
         check_run([Path("build/yield")], ("ngspice", "signoff"))
         model = predictor(cell, args.calibration, [corner], mismatch=True)
         sizes = load_sizing(Path("sizing") / "cm10t.toml", cell)

@@ -142,9 +142,7 @@ def print_estimate(name, estimate):
 
 def shifted_yield(args, cell, row, figure, bound, limit, corner, netlist, model, sizes):
     """Plain Monte Carlo (method shift) or importance sampling (method is) of drawn gate shifts."""
-    bench, _, names, _ = PARTS[figure] if figure in PARTS else (None, None, None, None)
-    if bench is None:
-        raise CutmarginError(f"row {args.row} has figure {figure}, which the method {args.method} does not run")
+    bench, _, names, _ = PARTS[figure]
     stem = f"{args.row}_{corner.name}_{args.method}" + ("" if args.limit is None else f"_{args.limit:g}")
     folder = Path("build/yield") / stem
     started = time.perf_counter()

@@ -36,19 +36,28 @@ def read_list_table(lines):
     return rows
 
 
-def report_run(path, target):
-    """Text of a committed report, with the one commit, date and make target it names."""
+def read_report(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such file") from None
+
+
+def named_run(path, text, target):
+    """The one commit, date and make target that a report's text names."""
     commit = re.findall(r"\bcommit\s+([0-9a-f]{7,40})\b", text)
     date = re.findall(r"\b(\d{4}-\d{2}-\d{2})\b", text)
-    command = re.findall(rf"``(make {target})``", text)
+    command = re.findall(rf"``(make {re.escape(target)})``", text)
     if len(set(commit)) != 1 or len(set(date)) != 1 or not command:
         raise DatasheetError(f"{path}: the report names no single commit, date and make {target} run")
-    return text, commit[0], date[0], command[0]
+    return commit[0], date[0], command[0]
+
+
+def report_run(path, target):
+    """Text of a committed report, with the one commit, date and make target it names."""
+    text = read_report(path)
+    return (text, *named_run(path, text, target))
 
 
 def load_full_array(path, corners):
@@ -99,7 +108,8 @@ def list_tables(lines):
 
 def load_yields(path):
     path = Path(path)
-    text, commit, date, command = report_run(path, "yield")
+    text, _ = split_yields(path, read_report(path))
+    commit, date, command = named_run(path, text, "yield")
     tables = [table for table in list_tables(text.splitlines()) if table and table[0] == YIELD_HEADER]
     if len(tables) != 1:
         raise DatasheetError(f"{path}: {len(tables)} results tables of {', '.join(YIELD_HEADER)}, expected 1")
@@ -120,3 +130,70 @@ def load_yields(path):
     if len(plots) != len(YIELD_ROWS) or missing:
         raise DatasheetError(f"{path}: {len(plots)} histograms, {len(missing)} of them missing")
     return YieldStudy(commit, date, command, rows, plots)
+
+
+# ----------------------------------------------------------------------------
+#  Importance sampling section of the yield report
+# ----------------------------------------------------------------------------
+
+SECTION = re.compile(r"^\d+ Importance sampling\n-+\n", re.M)
+HIGH_SIGMA_HEADER = ["Row", "Corner", "Limit", "Samples", "Simulations", "Failure probability", "95% interval",
+                     "Equivalent sigma", "Sigma interval"]
+HIGH_SIGMA_ROWS   = ("rsnm_worst", "wti_worst")
+
+
+@dataclass(frozen=True)
+class HighSigma:
+    commit:  str
+    date:    str
+    command: str
+    rows:    dict
+
+
+def split_yields(path, text):
+    """The plain Monte Carlo part of the yield report and its importance-sampling section, or None."""
+    found = list(SECTION.finditer(text))
+    if len(found) > 1:
+        raise DatasheetError(f"{path}: {len(found)} importance-sampling sections, expected 1")
+    if not found:
+        return text, None
+    return text[:found[0].start()], text[found[0].start():]
+
+
+def sigma_cell(text):
+    """An equivalent sigma, or the reach of a search that found no failure point, as (value, above)."""
+    found = re.fullmatch(r"(above )?(\d+(?:\.\d+)?)", text)
+    if not found:
+        raise ValueError(text)
+    return float(found.group(2)), bool(found.group(1))
+
+
+def load_high_sigma(path):
+    path = Path(path)
+    _, section = split_yields(path, read_report(path))
+    if section is None:
+        raise DatasheetError(f"{path}: no importance-sampling section")
+    commit, date, command = named_run(path, section, "yield-is")
+    tables = [table for table in list_tables(section.splitlines()) if table and table[0] == HIGH_SIGMA_HEADER]
+    if len(tables) != 1:
+        raise DatasheetError(f"{path}: {len(tables)} importance-sampling tables of {', '.join(HIGH_SIGMA_HEADER)}, "
+                             "expected 1")
+    rows = {}
+    for cells in tables[0][1:]:
+        if len(cells) != len(HIGH_SIGMA_HEADER) or cells[0] in rows:
+            raise DatasheetError(f"{path}: garbled importance-sampling row {cells}")
+        try:
+            int(cells[3]), int(cells[4])
+            sigma, above = sigma_cell(cells[7])
+            if not above:
+                float(cells[5])
+                low, high = (sigma_cell(value.strip()) for value in cells[8].split(" to "))
+                if low[1] or high[1] or not low[0] <= sigma <= high[0]:
+                    raise ValueError(cells[8])
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled importance-sampling row {cells}") from None
+        rows[cells[0]] = dict(zip(HIGH_SIGMA_HEADER, cells))
+    if sorted(rows) != sorted(HIGH_SIGMA_ROWS):
+        raise DatasheetError(f"{path}: the importance-sampling table holds {', '.join(rows) or 'no row'}, "
+                             f"not {', '.join(HIGH_SIGMA_ROWS)}")
+    return HighSigma(commit, date, command, rows)

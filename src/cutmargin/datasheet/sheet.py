@@ -16,7 +16,8 @@ from cutmargin.datasheet.common import (ARRAYS, CELL, CELLS, CONFIRM, GDS, LEF, 
                                         SIZING, VALUES, VIEWS_COMMAND, WRITE_ROUNDING, YIELD,
                                         DatasheetError, number, with_unit)
 from cutmargin.datasheet.confirm_tables import confirm_commands, load_confirm
-from cutmargin.datasheet.reports import FullArray, YieldStudy, load_full_array, load_yields
+from cutmargin.datasheet.reports import (FullArray, HighSigma, YieldStudy, load_full_array, load_high_sigma,
+                                         load_yields)
 from cutmargin.datasheet.runs import (HalfSelectData, NCurveData, ReadData, Samples, WriteData,
                                       butterfly_curves, drv_data, halfsel_data, ncurve_data, pattern_data,
                                       sample_data, wdelay_data)
@@ -60,6 +61,7 @@ class Sheet:
     runs:       dict
     full:       FullArray
     yields:     YieldStudy
+    high_sigma: HighSigma
     hold:       list
     read:       list
     ncurve:     NCurveData
@@ -194,6 +196,7 @@ def collect(root=Path("."), commit=None):
             raise DatasheetError(f"{REPORT}: no area figure of {name}")
     full = load_full_array(root / PATTERN16, names)
     yields = load_yields(root / YIELD)
+    high_sigma = load_high_sigma(root / YIELD)
     for name in (CELL, *ARRAYS):
         if not (root / GDS / f"{name}.gds").is_file():
             raise DatasheetError(f"{GDS / (name + '.gds')}: no such file; run {VIEWS_COMMAND}")
@@ -215,7 +218,7 @@ def collect(root=Path("."), commit=None):
     sheet = Sheet(
         corners=corners, rows=rows, results=results,
         report=report, pending=pending, cell=cell, sizes=sizes, agreements=agreements, macros=macros,
-        runs={}, full=full, yields=yields, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
+        runs={}, full=full, yields=yields, high_sigma=high_sigma, hold=hold, read=read, ncurve=ncurve_data(root, "tt"),
         drv=(drv_corner, *drv_data(root, drv_corner)), samples=samples,
         write=wdelay_data(root, write_corner, vdd[write_corner]),
         halfsel=halfsel_data(root, list(by_row["halfselect"].corners)),
@@ -249,5 +252,8 @@ def collect(root=Path("."), commit=None):
         "yield": Run("Yield runs", yields.command, yields.commit, yields.date,
                      "the yield table and histograms of section 7.6",
                      "outside CI, recorded in the report Mismatch yield of cm10t"),
+        "yield-is": Run("Importance-sampling runs", high_sigma.command, high_sigma.commit, high_sigma.date,
+                        "the equivalent sigma of section 7.6",
+                        "outside CI, recorded in the report Mismatch yield of cm10t"),
     }
     return sheet

@@ -6,7 +6,7 @@ import textwrap
 
 from cutmargin import stimulus
 from cutmargin.datasheet.common import ARRAYS, CELL, REFERENCE, WRITE_ROUNDING, number, with_unit
-from cutmargin.datasheet.reports import YIELD_ROWS
+from cutmargin.datasheet.reports import HIGH_SIGMA_ROWS, YIELD_ROWS, sigma_cell
 from cutmargin.datasheet.signoff_report import pending_reason
 from cutmargin.measure import SPLIT_LIMIT
 
@@ -291,9 +291,31 @@ def yield_lines(sheet):
                 f"The means of {names} lie less than 6 sigma from their limits.")
         lines += paragraph(said + " The report of the yield runs gives the distance that an array of each "
                                   "size needs.")
+    lines += high_sigma_lines(sheet)
     for name in sheet.yields.plots:
         lines += figure(name, f"Histogram of the yield run {name[len('yield_'):-len('.png')]}, from "
                               f"{study}.", folder="reports")
+    return lines
+
+
+def high_sigma_lines(sheet):
+    study = run_name(sheet, "yield-is")
+    rows = sheet.high_sigma.rows
+    lines = paragraph(f"{study[0].upper() + study[1:]} drew threshold shifts of the extracted cell by importance "
+                      "sampling around the most probable failure point of each lobe or written side, and gives "
+                      "the failure probability of the cell at the worst corner of each row, with its 95% "
+                      "interval and the equivalent sigma, in the next table.")
+    lines += table(["Row", "Corner", "Limit", "Failure probability", "95% interval", "Equivalent sigma",
+                    "Sigma interval", "Simulations"],
+                   [[name, rows[name]["Corner"], rows[name]["Limit"], rows[name]["Failure probability"],
+                     rows[name]["95% interval"], rows[name]["Equivalent sigma"], rows[name]["Sigma interval"],
+                     rows[name]["Simulations"]] for name in HIGH_SIGMA_ROWS], [13, 10, 13, 13, 17, 11, 12, 11])
+    for name in HIGH_SIGMA_ROWS:
+        reach, above = sigma_cell(rows[name]["Equivalent sigma"])
+        if above:
+            lines += paragraph(f"The search found no failure point of {name} within {reach:g} sigma at "
+                               f"{rows[name]['Corner']}, so no failure probability is given. The cell holds that "
+                               f"limit beyond {reach:g} sigma along every direction searched.")
     return lines
 
 
