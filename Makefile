@@ -11,7 +11,7 @@ JOBS      ?= $(shell nproc)
 MAGIC_RC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all install views netlist layout schematics benches pattern16 faults calibrate sizes confirm confirm-full benchmark characterise-all crossings yield signoff characterise datasheet datasheet-check test clean check-env
+.PHONY: all install views netlist layout schematics benches pattern16 faults calibrate sizes confirm confirm-full benchmark characterise-all crossings yield yield-is signoff characterise datasheet datasheet-check test clean check-env
 
 all: signoff
 
@@ -237,6 +237,23 @@ yield: install views
 	$(CUTMARGIN) yield wti_worst --corner sf_cold --samples 1000
 	$(CUTMARGIN) yield drv_ss_hot --corner ss_hot --samples 200
 	$(TOOL) tools/yield_plots.py
+
+# Importance sampling of RSNM and WTI at their worst corners on drawn gate
+# shifts, each checked once against plain Monte Carlo of the same shifts at a
+# limit near its tenth percentile; outside CI, recorded in
+# doc/reports/yield.rst. The search of WTI at its own limit ends without a
+# failure point within its reach, so that last call stops make with its
+# message.
+RSNM_CHECK_MV = 0
+WTI_CHECK_UA  = 0
+
+yield-is: install views
+	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method shift --samples 1000
+	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method is --samples 1000 --limit $(RSNM_CHECK_MV)
+	$(CUTMARGIN) yield wti_worst --corner sf_cold --method shift --samples 1000
+	$(CUTMARGIN) yield wti_worst --corner sf_cold --method is --samples 1000 --limit $(WTI_CHECK_UA)
+	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method is --samples 1500
+	$(CUTMARGIN) yield wti_worst --corner sf_cold --method is --samples 1500
 
 # The write-trip sweep has no row of its own, so signoff run skips it; these
 # runs print its figure and the N-curve's at every corner, after extraction.
