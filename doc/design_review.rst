@@ -29,7 +29,8 @@ tree, and the test named in its row failed on it.
 Rows C1 onward hold the checks that failed when CI ran on a second kind of
 x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
 a first-use trial. Rows R15 to R19 hold the findings of the third design
-round, on sizing under mismatch at the skewed corners.
+round, on sizing under mismatch at the skewed corners. Rows H1 onward hold
+the findings of the importance-sampling yield of RSNM and WTI.
 
 .. list-table::
    :header-rows: 1
@@ -830,8 +831,7 @@ round, on sizing under mismatch at the skewed corners.
      - test_ncurve.py::test_bench_takes_the_weaker_side and
        test_batch.py::test_ncurve_sample_takes_the_weaker_side, each with
        unequal sides in both orders. Importance sampling with one failure
-       point per lobe and side is not built, and cutmargin:study:high_sigma
-       stands in signoff/pending.
+       point per lobe and side is row H1.
    * - R19
      - The new corners, rows and faults add runs to a CI that must end
        within 60 minutes on two cores.
@@ -879,3 +879,36 @@ round, on sizing under mismatch at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - H1
+     - A cell fails through either lobe of RSNM or the write of either
+       side, in mirror regions of about equal probability, so a proposal
+       around one failure point reports half the failure probability.
+     - high
+     - ``cutmargin yield --method is`` finds the failure point of each lobe
+       or written side and draws from a mixture with one component around
+       each point and a tenth of the samples around the nominal cell.
+     - test_importance.py::test_linear_figure_matches_the_closed_form at 4
+       and 6 sigma and test_proposal_around_one_point_reports_half.
+   * - H2
+     - An ngspice session fails as a whole on one sample's fault, so all of
+       its samples would count as failing, each with its weight.
+     - medium
+     - The samples of a failed session run again one a session, and only a
+       sample that fails alone counts as failing. It is never dropped.
+     - test_highsigma.py::test_failed_session_runs_again_one_sample_a_session
+       and test_importance.py::test_failed_simulations_count_as_failures_and_are_never_dropped.
+   * - H3
+     - The extracted netlist numbers its devices and may swap drain and
+       source, so a threshold shift could land on the wrong device.
+     - high
+     - Each extracted device is matched to its named device by type, gate,
+       body and the pair of channel nets, and a map that is not one to one
+       fails.
+     - test_shifts.py::test_map_that_is_not_one_to_one_or_garbled_fails and
+       test_reversed_channel_maps_to_the_same_device.
+   * - H4
+     - At 6 sigma the ratio of the true density to a component's passes the
+       range of a float, so a weight becomes 0 or infinite.
+     - medium
+     - The mixture density is summed in logarithms.
+     - test_importance.py::test_weights_hold_far_past_the_range_of_a_float.

@@ -597,7 +597,7 @@ def test_importance_sampling_table_reaches_the_sheet(run, written):
 
 def high_sigma_section(copy):
     text = yield_text(copy)
-    return text[text.index("Importance sampling\n---"):]
+    return text[text.rindex("\n", 0, text.index("Importance sampling\n---")) + 1:]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -162,6 +162,9 @@ def test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma(tmp_path, monkeypatc
     shifted = ShiftedBench(CELL, "ncurve", netlist, corner, tmp_path / "shifted", models.sigma_vt)
     drawn = shifted(np.random.default_rng(BASE_SEED).standard_normal((SAMPLES, len(CELL.devices))))
     drawn_values = np.array([result["wti_q_ua"] for result in drawn if result is not None])
+    print(f"\nwti_q_ua at tt over {SAMPLES} samples: kit mean {kit_values.mean():.4f} sigma "
+          f"{kit_values.std(ddof=1):.4f}, drawn shifts mean {drawn_values.mean():.4f} sigma "
+          f"{drawn_values.std(ddof=1):.4f}")
     assert kit_values.size == drawn_values.size == SAMPLES
     spread = math.sqrt(kit_values.var(ddof=1) / SAMPLES + drawn_values.var(ddof=1) / SAMPLES)
     assert abs(kit_values.mean() - drawn_values.mean()) <= 2.576 * spread
