@@ -9,7 +9,7 @@ import pytest
 
 from cutmargin import CutmarginError
 from cutmargin.cli import main
-from cutmargin.highsigma import ShiftedBench, bench_parts
+from cutmargin.highsigma import ShiftedBench, bench_parts, plain_check, read_points, write_points
 from cutmargin.runner import Job, Outcome
 from cutmargin.shifts import Device
 from cutmargin.spread import Part as SpreadPart
@@ -120,3 +120,62 @@ def test_each_job_sets_every_shift_before_its_sweeps(tmp_path):
     job = simulate.jobs([point], "call1")[0]
     assert job.commands[:len(NAMES)][1] == "alter v.xcell.vshift_nl dc = 6.000000e-02"
     assert job.commands[len(NAMES):] == simulate.job.commands and job.outputs == simulate.job.outputs
+
+
+# ----------------------------------------------------------------------------
+#  Sample files and the plain Monte Carlo check
+# ----------------------------------------------------------------------------
+
+FIGURES = ("upper_left_mv", "lower_right_mv")
+DEVICES = [Device(name, "nfet_01v8", f"X{index}", 0.42, 0.15) for index, name in enumerate(NAMES)]
+
+
+def points_file(path, values, weights=None):
+    count = len(values)
+    points = np.zeros((count, len(NAMES)))
+    results = [None if value is None else {"upper_left_mv": value[0], "lower_right_mv": value[1]}
+               for value in values]
+    write_points(path, DEVICES, points, np.zeros(count, dtype=int),
+                 np.ones(count) if weights is None else np.asarray(weights), results, FIGURES)
+    return path
+
+
+def test_sample_file_round_trip(tmp_path):
+    path = points_file(tmp_path / "points.csv", [(300.0, 320.0), None, (240.0, 330.0)], [1.0, 0.5, 2.0])
+    weights, results = read_points(path, NAMES, FIGURES)
+    assert list(weights) == [1.0, 0.5, 2.0]
+    assert results == [{"upper_left_mv": 300.0, "lower_right_mv": 320.0}, None,
+                       {"upper_left_mv": 240.0, "lower_right_mv": 330.0}]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("weight", "weights", 1), "the header is not"),
+    (lambda text: text[:-1], "the last row is cut"),
+    (lambda text: text.replace("\n1,", "\n7,", 1), "expected sample 1"),
+    (lambda text: text.replace("300", "3oo", 1), "no number"),
+    (lambda text: text.splitlines()[0] + "\n", "fewer than 2 samples"),
+])
+def test_garbled_sample_file_fails(tmp_path, change, message):
+    path = points_file(tmp_path / "points.csv", [(300.0, 320.0), None, (240.0, 330.0)])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(CutmarginError, match=message):
+        read_points(path, NAMES, FIGURES)
+
+
+def test_missing_sample_file_fails(tmp_path):
+    with pytest.raises(CutmarginError, match="no such file"):
+        read_points(tmp_path / "points.csv", NAMES, FIGURES)
+
+
+def test_weighted_estimate_inside_and_outside_the_plain_interval(tmp_path):
+    plain = points_file(tmp_path / "plain.csv", [(240.0, 300.0)] * 100 + [(300.0, 240.0)] * 100
+                        + [(300.0, 300.0)] * 800)
+    close = points_file(tmp_path / "close.csv", [(240.0, 300.0), (300.0, 240.0), (300.0, 300.0)] * 100,
+                        [0.3, 0.3, 1.0] * 100)
+    rows = plain_check("rsnm.rsnm_mv", "min", 250.0, plain, close, NAMES)
+    assert [row[0] for row in rows] == ["upper_left_mv", "lower_right_mv", "cell"]
+    assert all(inside for *_, inside, _ in rows)
+    far = points_file(tmp_path / "far.csv", [(240.0, 300.0), (300.0, 240.0), (300.0, 300.0)] * 100,
+                      [0.9, 0.3, 1.0] * 100)
+    rows = plain_check("rsnm.rsnm_mv", "min", 250.0, plain, far, NAMES)
+    assert [inside for *_, inside, _ in rows] == [False, True, False]

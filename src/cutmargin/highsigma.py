@@ -116,6 +116,54 @@ def write_points(path, devices, points, components, weights, results, figures):
     scratch.replace(path)
 
 
+def read_points(path, devices, figures):
+    """Weights and results of a sample file, a result None where its simulation failed."""
+    path = Path(path)
+    if not path.is_file():
+        raise CutmarginError(f"{path}: no such file")
+    text = path.read_text()
+    rows = list(csv.reader(text.splitlines()))
+    header = ["sample", "component", "weight", *devices, *figures]
+    if not rows or rows[0] != header:
+        raise CutmarginError(f"{path}: the header is not {','.join(header)}")
+    if not text.endswith("\n") or len(rows) < 3:
+        raise CutmarginError(f"{path}: fewer than 2 samples, or the last row is cut")
+    weights, results = [], []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header) or row[0] != str(number - 2):
+            raise CutmarginError(f"{path}:{number}: expected sample {number - 2} with {len(header)} fields")
+        values = row[-len(figures):]
+        try:
+            weights.append(float(row[2]))
+            results.append(None if values == ["failed"] * len(figures) else
+                           {name: float(value) for name, value in zip(figures, values)})
+        except ValueError:
+            raise CutmarginError(f"{path}:{number}: a weight or figure is no number") from None
+    return np.array(weights), results
+
+
+def plain_check(figure, bound, limit, plain_path, weighted_path, devices):
+    """Plain Monte Carlo at a limit against importance sampling at the same limit, for each part and the cell.
+
+    Each row holds the part, both estimates, whether the weighted one lies
+    inside the plain interval, and whether its own interval is the narrower.
+    """
+    names = PARTS[figure][2]
+    parts = [Part(name, name, bound, float(limit), (1.0,)) for name in names]
+    _, plain = read_points(plain_path, devices, names)
+    weights, weighted = read_points(weighted_path, devices, names)
+    counted = failure_flags(parts, plain)
+    found = failure_flags(parts, weighted)
+    rows = []
+    for name in counted:
+        reference = counted_estimate(counted[name])
+        estimate = weighted_estimate(found[name], weights)
+        inside = reference.lower <= estimate.probability <= reference.upper
+        narrower = estimate.upper - estimate.lower < reference.upper - reference.lower
+        rows.append((name, reference, estimate, inside, narrower))
+    return rows
+
+
 def write_summary(path, summary):
     path = Path(path)
     scratch = path.with_name(path.name + ".part")
