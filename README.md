@@ -64,6 +64,7 @@ The `cutmargin` commands are listed below. Each runs from the project's root, an
 | cutmargin confirm CELL | predictions against the benches in ngspice, with the pending rows checked | make confirm |
 | cutmargin characterise CELL | every bench at every corner with 40 mismatch samples, into build/characterise | make characterise-all |
 | cutmargin yield ROW --corner C | mismatch yield of one specification row at one corner, into build/yield | make yield |
+| cutmargin yield ROW --corner C --method is | failure probability and equivalent sigma of RSNM or WTI by importance sampling of drawn threshold shifts | make yield-is |
 | cutmargin datasheet | doc/datasheet.rst and its plots from the sign-off run and the confirm tables | make datasheet |
 | cutmargin datasheet --check | the datasheet regenerated into build/datasheet and compared with the committed one | make datasheet-check |
 
@@ -121,5 +122,6 @@ The runs below take too long for CI. Each writes a committed report under doc/re
 | make confirm-full | `cutmargin confirm` of both cells at every corner, with 200 mismatch samples at tt | doc/reports/confirm.rst |
 | make crossings | the shortest bench of each block at every corner of signoff/cm10t_crossings.toml | doc/reports/crossings.rst |
 | make yield | 1,000-sample yields of RSNM and WTI and a 200-sample yield of DRV | doc/reports/yield.rst |
+| make yield-is | importance sampling of RSNM and WTI at their worst corners, with its check against plain Monte Carlo | doc/reports/yield.rst, section 5 |
 | make characterise-all | `cutmargin characterise` of both cells | none, the table stays in build/characterise |
 | make benchmark | 200 mismatch samples batched in sessions and run one process a sample | none, the times are printed |
