@@ -173,9 +173,10 @@ def test_weighted_estimate_inside_and_outside_the_plain_interval(tmp_path):
     close = points_file(tmp_path / "close.csv", [(240.0, 300.0), (300.0, 240.0), (300.0, 300.0)] * 100,
                         [0.3, 0.3, 1.0] * 100)
     rows = plain_check("rsnm.rsnm_mv", "min", 250.0, plain, close, NAMES)
-    assert [row[0] for row in rows] == ["upper_left_mv", "lower_right_mv", "cell"]
+    assert [row[0] for row in rows] == ["upper_left_mv", "lower_right_mv", "cell", "sum"]
     assert all(inside for *_, inside, _ in rows)
+    assert rows[3][1].probability == pytest.approx(0.2) and rows[3][2].probability == pytest.approx(0.2)
     far = points_file(tmp_path / "far.csv", [(240.0, 300.0), (300.0, 240.0), (300.0, 300.0)] * 100,
                       [0.9, 0.3, 1.0] * 100)
     rows = plain_check("rsnm.rsnm_mv", "min", 250.0, plain, far, NAMES)
-    assert [inside for *_, inside, _ in rows] == [False, True, False]
+    assert [inside for *_, inside, _ in rows] == [False, True, False, False]

@@ -168,6 +168,16 @@ def test_run_without_a_failing_sample_reports_no_probability():
         weighted_estimate([False] * 4, [1.0] * 4)
 
 
+def test_count_of_failing_parts_gives_the_sum_of_their_probabilities():
+    flags = failure_flags(parts_at(1.0), linear(np.random.default_rng(2).standard_normal((400, DEVICES))))
+    weights = np.ones(400)
+    both = weighted_estimate(flags["up"].astype(int) + flags["down"].astype(int), weights)
+    assert both.probability == pytest.approx(weighted_estimate(flags["up"], weights).probability
+                                             + weighted_estimate(flags["down"], weights).probability)
+    with pytest.raises(CutmarginError, match="true or false, or counts"):
+        weighted_estimate([0.5, 1.0], weights[:2])
+
+
 def test_counted_estimate_has_the_exact_binomial_interval():
     found = counted_estimate([True] * 100 + [False] * 900)
     assert found.probability == 0.1

@@ -158,10 +158,16 @@ def plain_check(figure, bound, limit, plain_path, weighted_path, devices):
     for name in counted:
         reference = counted_estimate(counted[name])
         estimate = weighted_estimate(found[name], weights)
-        inside = reference.lower <= estimate.probability <= reference.upper
-        narrower = estimate.upper - estimate.lower < reference.upper - reference.lower
-        rows.append((name, reference, estimate, inside, narrower))
-    return rows
+        rows.append((name, reference, estimate))
+
+    # The sum of the parts counts a sample once for each part that fails in
+    # it, so plain Monte Carlo gives it the normal interval of that count.
+    plain_sum = sum(counted[name].astype(int) for name in names)
+    reference = weighted_estimate(plain_sum, np.ones(plain_sum.size))
+    rows.append(("sum", reference, weighted_estimate(sum(found[name].astype(int) for name in names), weights)))
+    return [(name, reference, estimate, reference.lower <= estimate.probability <= reference.upper,
+             estimate.upper - estimate.lower < reference.upper - reference.lower)
+            for name, reference, estimate in rows]
 
 
 def write_summary(path, summary):

@@ -324,10 +324,13 @@ def mixture_weights(points, centres, nominal_share=NOMINAL_SHARE):
 def weighted_estimate(failing, weights, confidence=CONFIDENCE):
     """Failure probability of weighted samples and its normal interval.
 
-    A run in which no sample fails ends with an error, never with a
-    probability of zero.
+    failing holds a flag a sample, or the count of parts that fail in it for
+    the sum of the parts' probabilities. A run in which no sample fails ends
+    with an error, never with a probability of zero.
     """
-    failing = np.asarray(failing, dtype=bool)
+    failing = np.asarray(failing)
+    if failing.dtype != bool and not np.issubdtype(failing.dtype, np.integer):
+        raise CutmarginError("failure flags are true or false, or counts of failing parts")
     weights = np.asarray(weights, dtype=float)
     if failing.shape != weights.shape or failing.size < 2:
         raise CutmarginError(f"{failing.size} failure flags for {weights.size} weights, at least 2 of each needed")
@@ -336,11 +339,11 @@ def weighted_estimate(failing, weights, confidence=CONFIDENCE):
     if not failing.any():
         raise CutmarginError(f"no sample of {failing.size} fails, so the run bounds no failure probability; "
                              "the failure points miss the failure region")
-    terms = np.where(failing, weights, 0.0)
+    terms = failing * weights
     probability = float(terms.mean())
     spread = float(norm.isf(0.5 * (1.0 - confidence))) * float(terms.std(ddof=1)) / math.sqrt(terms.size)
     return Estimate(probability, max(0.0, probability - spread), probability + spread,
-                    int(failing.sum()), int(failing.size))
+                    int(np.count_nonzero(failing)), int(failing.size))
 
 
 def counted_estimate(failing, confidence=CONFIDENCE):
