@@ -159,7 +159,7 @@ def test_limit_never_reached_ends_with_a_message():
     def saturates(points):
         return [{"value": NOMINAL + 5.0 * math.tanh(value)} for value in np.atleast_2d(points) @ SENSITIVITY]
     part = Part("low", "value", "min", NOMINAL - 6.0, tuple(SENSITIVITY))
-    with pytest.raises(CutmarginError, match="never reaches its limit of 94 .*no failure probability"):
+    with pytest.raises(CutmarginError, match=r"never reaches its limit of 94 .* rounds and \d+ simulations .*no failure probability"):
         failure_points([part], saturates, DEVICES)
 
 

@@ -225,8 +225,9 @@ def failure_points(parts, simulate, devices, reach=REACH, rounds=SEARCH_ROUNDS, 
     if unreached:
         state = unreached[0]
         raise CutmarginError(f"{state['part'].name} never reaches its limit of {state['part'].limit:g} within "
-                             f"{reach:g} sigma of the nominal cell in {state['rounds']} rounds of the search, "
-                             f"where its least margin is {state['least']:.4g}; no failure probability is reported")
+                             f"{reach:g} sigma of the nominal cell in {state['rounds']} rounds and {search.count} "
+                             f"simulations of the search, where its least margin is {state['least']:.4g}; "
+                             "no failure probability is reported")
     return [FailurePoint(state["part"], state["beta"] * state["direction"], state["angle"], state["rounds"],
                          search.count, state["history"]) for state in states], search.count
 
