@@ -912,3 +912,17 @@ the findings of the importance-sampling yield of RSNM and WTI.
      - medium
      - The mixture density is summed in logarithms.
      - test_importance.py::test_weights_hold_far_past_the_range_of_a_float.
+   * - H5
+     - At sf_cold the WTI of either side flattens at about 5.26 uA toward
+       12 sigma, so no failure point exists at 5 uA within the search, and
+       a mixture placed short of the failure region would report a failure
+       probability of zero.
+     - medium
+     - A part that reaches no limit within 12 sigma after six rounds ends
+       the run with a message naming its least margin and its count of
+       simulations, and no probability. A run with no failing sample ends
+       the same way. The datasheet gives WTI as above 12 sigma.
+     - test_importance.py::test_limit_never_reached_ends_with_a_message and
+       test_run_without_a_failing_sample_reports_no_probability, and the WTI
+       call of ``make yield-is`` in the report Mismatch yield of cm10t,
+       section 5.5.

@@ -607,8 +607,8 @@ def high_sigma_section(copy):
     (lambda text: text.replace("   * - wti_worst\n     - sf_cold\n     - at least",
                                "   * - wti_best\n     - sf_cold\n     - at least"), "not rsnm_worst, wti_worst"),
     (lambda text: text.replace("\n     - above ", "\n     - over ", 1), "garbled importance-sampling row"),
-    (lambda text: re.sub(r"(\n     - )(\d+\.\d+)( to )(\d+\.\d+)", r"\g<1>\g<4>\g<3>\g<2>", text, count=1),
-     "garbled importance-sampling row"),
+    (lambda text: re.sub(r"(\n     - \d+\.\d\d\n     - )(\d+\.\d\d) to (\d+\.\d\d)\n", r"\g<1>\g<3> to \g<2>\n",
+                         text, count=1), "garbled importance-sampling row"),
 ])
 def test_garbled_importance_sampling_section_fails(copy, change, message):
     path = copy / "doc/reports/yield.rst"

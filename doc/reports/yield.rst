@@ -351,3 +351,408 @@ line marks the limit. Failed runs have no value and are not drawn.
 .. figure:: yield_drv_ss_hot_ss_hot.png
 
    DRV of 200 mismatch samples at ss_hot against the 700 mV limit.
+
+5 Importance sampling
+---------------------
+
+5.1 Method
+~~~~~~~~~~
+
+``cutmargin yield ROW --corner CORNER --method is`` estimates the failure
+probability of a row at one corner by importance sampling of the device
+thresholds. The tool rewrites the extracted cm10t so that the gate of each
+device sits behind a voltage source whose value is the subcircuit parameter
+dvt_NAME, 0 by default, and runs the bench on the nominal models of the
+corner, so that the drawn shifts are the only mismatch. A positive shift
+raises the threshold magnitude of an NMOS and of a PMOS alike, the source
+lowering the gate of an NMOS and raising the gate of a PMOS. The extracted
+netlist numbers its devices and may swap drain and source, so each device
+is matched to its named device by type, gate, body and the pair of channel
+nets, and a map that is not one to one fails. Each sample sets the ten
+sources by alter before its sweeps, so a session needs no reset between
+samples. ``--method shift`` draws the same shifts by plain Monte Carlo.
+
+The shift of each device is drawn in units of the calibrated sigma(Vt) of
+its size, listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Device
+     - Type
+     - W/L
+     - sigma(Vt)
+   * - PL, PR
+     - pfet_01v8
+     - 0.42/0.15 um
+     - 24.81 mV
+   * - NL, NR
+     - nfet_01v8
+     - 0.60/0.15 um
+     - 37.12 mV
+   * - AL, AR
+     - nfet_01v8
+     - 0.42/0.40 um
+     - 19.12 mV
+   * - WOL, WIL, WOR, WIR
+     - nfet_01v8
+     - 0.42/0.15 um
+     - 58.95 mV
+
+A row fails where either of its two parts reaches the limit. The parts of
+rsnm_worst are the two lobes of the read butterfly, upper_left_mv and
+lower_right_mv, and those of wti_worst are the two written sides,
+wti_q_ua and wti_qb_ua. The search for the most probable failure point of
+each part starts along the part's sensitivity vector from the sizer, at the
+linear estimate of its distance. Each round finds where the simulated part
+reaches its limit along the current direction, and then the gradient there
+by forward differences of 0.5 sigma. The point is taken once the gradient
+lies within 0.05 rad of the direction. A direction along which no point
+within 12 sigma reaches the limit is turned by a Hasofer-Lind step from its
+point of least margin. A part that still reaches no limit after six rounds
+ends the run with a message, and no probability is reported. A shift of 12
+sigma moves the threshold of a minimum write device by 707 mV, and the
+search goes no further.
+
+The samples are drawn from a mixture of unit normals, one around the
+failure point of each part with 45% of the samples and one around the
+nominal cell with 10%, and each sample is weighted by the ratio of the true
+density to the mixture's. A simulation that fails counts as a failing
+sample of every part. The failure probability is the mean of the weights of
+the failing samples, its 95% interval is the normal interval of that mean,
+and the equivalent sigma is the normal distance with that one-sided tail.
+The interval of plain Monte Carlo is the exact binomial one.
+
+5.2 Runs
+~~~~~~~~
+
+``make yield-is`` runs the calls of this section in the order of its
+Makefile, with the check limits of section 5.3 set there. The calls ran on
+2026-12-25 with ngspice-45 on the extracted cm10t at the sizes under
+mismatch, in the order listed in the next table with their wall times from
+GNU time. Each is listed with the tree it ran on. The yield code of those
+trees differs only in where a row without parts is refused, in the check
+of section 5.3 and in the count of simulations named by a search that
+reaches no limit, so every call gives the same figures on the tree of
+commit 19fb6a6. The machine has 8 cores and ran other ngspice jobs
+throughout, with a load average between 7 and 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 9 9 9 10 9 10
+
+   * - Call
+     - Tree
+     - Limit
+     - Samples
+     - Simulations
+     - Wall time
+     - Outcome
+   * - ``yield wti_worst --corner sf_cold --method shift --samples 1000 --workers 2``
+     - 6f117c1
+     - 5 uA
+     - 1000
+     - 1000
+     - 1412.5 s
+     - ran
+   * - ``yield rsnm_worst --corner sf_hot --method is --samples 1500 --workers 4``
+     - 5cdff12
+     - 250 mV
+     - 1500
+     - 1531
+     - 1140.6 s
+     - ran
+   * - ``yield rsnm_worst --corner sf_hot --method shift --samples 1000 --workers 4``
+     - e670edb
+     - 250 mV
+     - 1000
+     - 1000
+     - 982.4 s
+     - ran
+   * - ``yield wti_worst --corner sf_cold --method is --samples 1000 --limit 18.5 --workers 2``
+     - 3d0704a
+     - 18.5 uA
+     - 1000
+     - 1061
+     - 1641.5 s
+     - ran
+   * - ``yield rsnm_worst --corner sf_hot --method is --samples 800 --limit 355 --workers 4``
+     - d7ffc6e
+     - 355 mV
+     - 800
+     - 831
+     - 426.4 s
+     - ran
+   * - ``yield wti_worst --corner sf_cold --method is --samples 1500 --workers 4``
+     - 19fb6a6
+     - 5 uA
+     - 0
+     - 179
+     - 120.5 s
+     - no failure point within 12 sigma
+
+Every call used the default seed of 1000. The WTI call at 5 uA ran once
+before on tree d7ffc6e with two workers, took 353.6 s and ended with the
+same search and message, which did not yet name its count of simulations.
+Three probes ran while the search was built, 4 and 20 samples of RSNM and
+10 of WTI, and their files were replaced by the calls above.
+
+5.3 Check against plain Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each importance-sampling estimate was checked once against plain Monte
+Carlo of the same drawn shifts at a looser limit, the tenth percentile of
+the figure in the plain run rounded toward more failures, 355 mV for RSNM
+and 18.5 uA for WTI. There plain Monte Carlo sees 140 and 130 failing
+samples of 1000. ``python3 tools/yield_check.py ROW CORNER LIMIT`` reads the
+two sample files and gives the estimates of each part, of the cell, which
+fails where either part does, and of the sum of the parts, as listed in the
+next table. The plain interval is the exact binomial one, or for the sum,
+which counts a sample once for each failing part, the normal interval of
+that count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 16 10 18 10 18
+
+   * - Row
+     - Limit
+     - Estimate of
+     - Plain
+     - Plain interval
+     - Weighted
+     - Weighted interval
+   * - rsnm_worst
+     - 355 mV
+     - upper_left_mv
+     - 0.0780
+     - 0.0621 to 0.0964
+     - 0.0737
+     - 0.0627 to 0.0847
+   * - rsnm_worst
+     - 355 mV
+     - lower_right_mv
+     - 0.0620
+     - 0.0479 to 0.0788
+     - 0.0709
+     - 0.0601 to 0.0817
+   * - rsnm_worst
+     - 355 mV
+     - cell
+     - 0.1400
+     - 0.1191 to 0.1631
+     - 0.1446
+     - 0.1309 to 0.1583
+   * - rsnm_worst
+     - 355 mV
+     - sum of parts
+     - 0.1400
+     - 0.1185 to 0.1615
+     - 0.1446
+     - 0.1309 to 0.1583
+   * - wti_worst
+     - 18.5 uA
+     - wti_q_ua
+     - 0.0710
+     - 0.0559 to 0.0887
+     - 0.0656
+     - 0.0569 to 0.0742
+   * - wti_worst
+     - 18.5 uA
+     - wti_qb_ua
+     - 0.0630
+     - 0.0487 to 0.0799
+     - 0.0639
+     - 0.0554 to 0.0725
+   * - wti_worst
+     - 18.5 uA
+     - cell
+     - 0.1300
+     - 0.1098 to 0.1524
+     - 0.1267
+     - 0.1159 to 0.1375
+   * - wti_worst
+     - 18.5 uA
+     - sum of parts
+     - 0.1340
+     - 0.1122 to 0.1558
+     - 0.1295
+     - 0.1186 to 0.1405
+
+Every weighted estimate lies inside the plain interval, and every weighted
+interval is the narrower, with 800 weighted samples for RSNM and 1000 for
+WTI.
+
+5.4 Closed-form check
+~~~~~~~~~~~~~~~~~~~~~
+
+The test test_importance.py::test_linear_figure_matches_the_closed_form
+runs the same search and mixture on a figure linear in ten normal draws and
+its mirror image, with a limit at 4 and at 6 sigma, so that each part fails
+with the normal tail at that distance and the cell with twice that. Each
+run draws 2000 samples from seed 7 after a search of 31 evaluations. The
+estimates are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 16 16 28 18
+
+   * - Distance
+     - Estimate of
+     - Exact
+     - Weighted
+     - Weighted interval
+     - Equivalent sigma
+   * - 4 sigma
+     - one part
+     - 3.167e-5
+     - 3.349e-5
+     - 2.878e-5 to 3.820e-5
+     - 3.987
+   * - 4 sigma
+     - mirror part
+     - 3.167e-5
+     - 3.499e-5
+     - 3.003e-5 to 3.995e-5
+     - 3.976
+   * - 4 sigma
+     - cell
+     - 6.334e-5
+     - 6.848e-5
+     - 6.198e-5 to 7.498e-5
+     - 3.814, exact 3.833
+   * - 6 sigma
+     - one part
+     - 9.866e-10
+     - 1.030e-9
+     - 8.544e-10 to 1.206e-9
+     - 5.993
+   * - 6 sigma
+     - mirror part
+     - 9.866e-10
+     - 1.113e-9
+     - 9.252e-10 to 1.300e-9
+     - 5.980
+   * - 6 sigma
+     - cell
+     - 1.973e-9
+     - 2.143e-9
+     - 1.895e-9 to 2.392e-9
+     - 5.873, exact 5.886
+
+Each exact value lies inside its interval. The test
+test_proposal_around_one_point_reports_half draws the 6 sigma case around
+the failure point of one part alone. Its estimate of the cell is about
+half the exact value, and its interval stays under the exact value, as the
+mirror region is then never sampled.
+
+5.5 Results
+~~~~~~~~~~~
+
+The failure probability of the cell at the worst corner of each row is
+listed in the next table. The sample count is that of the weighted draw
+and the simulations include those of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 14 8 10 12 20 10 14
+
+   * - Row
+     - Corner
+     - Limit
+     - Samples
+     - Simulations
+     - Failure probability
+     - 95% interval
+     - Equivalent sigma
+     - Sigma interval
+   * - rsnm_worst
+     - sf_hot
+     - at least 250 mV
+     - 1500
+     - 1531
+     - 1.70e-8
+     - 1.46e-8 to 1.94e-8
+     - 5.52
+     - 5.50 to 5.55
+   * - wti_worst
+     - sf_cold
+     - at least 5 uA
+     - 0
+     - 179
+     - none
+     - none
+     - above 12
+     - none
+
+RSNM at sf_hot holds its limit at 5.52 sigma, above the 3.34 sigma that a
+16x16 array needs and the 5.20 sigma that a 1-Mbit memory needs for 90% of
+arrays to hold no failing cell. About 1.8% of 1-Mbit memories would hold a
+cell that fails RSNM there. Each lobe fails with 8.6e-9 and 8.4e-9, whose
+sum is the cell's figure, as the two regions do not overlap. A normal tail
+fitted to the 1000 plain samples, with a mean of 373.10 mV and a sigma of
+16.78 mV, puts the limit 7.34 sigma from the mean. That estimate is 1.8
+sigma too optimistic, because the smaller of two lobes has a long tail on
+its failing side.
+
+The search for WTI at 5 uA found no failure point within 12 sigma at
+sf_cold. Along the direction of least margin the WTI of either side
+flattens at about 5.26 uA, 0.26 uA above the limit, at 12 sigma. In six
+rounds the search turned its direction by 0.22 to 0.28 rad each time
+without reaching the limit. No
+failure probability is reported, and the cell holds that limit beyond 12
+sigma along every direction searched. The 1000 plain samples, with a mean
+of 19.993 uA and a sigma of 1.278 uA, put the limit 11.73 sigma from the
+mean.
+
+The failure point of each part at the row's limit is listed in the next
+table as each device's threshold shift in mV, a positive shift raising the
+threshold magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 8 8 8 8 8 8 8 8 8
+
+   * - Part
+     - Distance
+     - PL
+     - NL
+     - PR
+     - NR
+     - AL
+     - AR
+     - WOL
+     - WIL
+     - WOR
+     - WIR
+   * - upper_left_mv
+     - 5.644
+     - 21.8
+     - -189.2
+     - -1.6
+     - 73.6
+     - -20.7
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - lower_right_mv
+     - 5.644
+     - -1.6
+     - 73.6
+     - 21.8
+     - -189.2
+     - 0.0
+     - -20.7
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+
+The upper-left lobe, the cell reading with Q low, fails mostly through a
+stronger NL and a weaker NR, with a weaker PL and a stronger AL, and the
+lower-right lobe through the mirror image. The write devices take no part,
+as the write port is off during a read. The search took one round for each
+lobe, with the gradient 0.042 rad off its direction.
