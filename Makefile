@@ -239,19 +239,20 @@ yield: install views
 	$(TOOL) tools/yield_plots.py
 
 # Importance sampling of RSNM and WTI at their worst corners on drawn gate
-# shifts, each checked once against plain Monte Carlo of the same shifts at a
-# limit near its tenth percentile; outside CI, recorded in
-# doc/reports/yield.rst. The search of WTI at its own limit ends without a
-# failure point within its reach, so that last call stops make with its
-# message.
-RSNM_CHECK_MV = 0
-WTI_CHECK_UA  = 0
+# shifts, each checked once against plain Monte Carlo of the same shifts at
+# a limit near its tenth percentile; outside CI, recorded in
+# doc/reports/yield.rst. The search of WTI at its own limit finds no failure
+# point within its reach, so that last call stops make with its message.
+RSNM_CHECK_MV = 355
+WTI_CHECK_UA  = 18.5
 
 yield-is: install views
 	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method shift --samples 1000
-	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method is --samples 1000 --limit $(RSNM_CHECK_MV)
+	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method is --samples 800 --limit $(RSNM_CHECK_MV)
+	$(TOOL) tools/yield_check.py rsnm_worst sf_hot $(RSNM_CHECK_MV)
 	$(CUTMARGIN) yield wti_worst --corner sf_cold --method shift --samples 1000
 	$(CUTMARGIN) yield wti_worst --corner sf_cold --method is --samples 1000 --limit $(WTI_CHECK_UA)
+	$(TOOL) tools/yield_check.py wti_worst sf_cold $(WTI_CHECK_UA)
 	$(CUTMARGIN) yield rsnm_worst --corner sf_hot --method is --samples 1500
 	$(CUTMARGIN) yield wti_worst --corner sf_cold --method is --samples 1500
 
