@@ -223,3 +223,17 @@ def test_garbled_weights_fail(failing, weights):
 def test_garbled_draw_fails(count, share):
     with pytest.raises(CutmarginError):
         mixture_draw(np.zeros((2, DEVICES)), count, np.random.default_rng(1), share)
+
+
+@pytest.mark.parametrize("betas, margins, crossing", [
+    ([1.0, 2.0, 3.0], [2.0, 1.0, -1.0], 2.5),
+    ([3.0, 1.0, 2.0], [-1.0, 2.0, 1.0], 2.5),
+    ([1.0, 2.0, 3.0, 4.0], [1.0, -1.0, 1.0, -1.0], 1.5),
+    ([1.0, 2.0], [1.0, None], 1.5),
+    ([1.0, 2.0], [1.0, 0.5], None),
+    ([1.0, 2.0], [-1.0, -0.5], None),
+])
+def test_crossing_is_the_first_from_the_nominal_cell_in_either_order(betas, margins, crossing):
+    from cutmargin.importance import limit_crossing
+    found = limit_crossing(betas, margins)
+    assert found == (None if crossing is None else pytest.approx(crossing))

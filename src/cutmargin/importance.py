@@ -131,17 +131,18 @@ def margin_of(part, figures):
 
 
 def limit_crossing(betas, margins):
-    """Distance along a line where the margin reaches zero, from the
-    nearest passing and failing points; None without both."""
-    passing = [(beta, margin) for beta, margin in zip(betas, margins) if margin is not None and margin >= 0.0]
-    failing = [(beta, margin) for beta, margin in zip(betas, margins) if margin is None or margin < 0.0]
-    if not passing or not failing:
+    """Distance along a line where the margin first reaches zero, between
+    the nearest failing point and the passing point below it; None without
+    such a pair."""
+    failing = sorted((beta, margin) for beta, margin in zip(betas, margins) if margin is None or margin < 0.0)
+    if not failing:
+        return None
+    outer = failing[0]
+    passing = [(beta, margin) for beta, margin in zip(betas, margins)
+               if margin is not None and margin >= 0.0 and beta < outer[0]]
+    if not passing:
         return None
     inner = max(passing)
-    outer = min((beta, margin) for beta, margin in failing if beta > inner[0]) if any(
-        beta > inner[0] for beta, _ in failing) else None
-    if outer is None:
-        return None
     if outer[1] is None:
         return 0.5 * (inner[0] + outer[0])
     return inner[0] + (outer[0] - inner[0]) * inner[1] / (inner[1] - outer[1])
