@@ -926,3 +926,14 @@ the findings of the importance-sampling yield of RSNM and WTI.
        test_run_without_a_failing_sample_reports_no_probability, and the WTI
        call of ``make yield-is`` in the report Mismatch yield of cm10t,
        section 5.5.
+   * - H6
+     - A gate source shifts only the threshold, while the kit's mismatch
+       draw also varies the oxide thickness, so the drawn shifts could
+       spread a figure otherwise than the kit does.
+     - medium
+     - The shifts are drawn at the calibrated sigma(Vt) of each size, which
+       the calibration fits to the kit's own draw, and the spread of a
+       figure is compared with the kit's on 200 samples of each.
+     - test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma,
+       which passed with the figures of the report Mismatch yield of cm10t,
+       section 5.6.

@@ -756,3 +756,30 @@ stronger NL and a weaker NR, with a weaker PL and a stronger AL, and the
 lower-right lobe through the mirror image. The write devices take no part,
 as the write port is off during a read. The search took one round for each
 lobe, with the gradient 0.042 rad off its direction.
+
+5.6 Drawn shifts against the kit's draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma
+runs the ncurve bench of the extracted cell at tt for 200 samples of the
+kit's own mismatch draw, seeds 1000 to 1199, and for 200 samples of drawn
+gate shifts on the nominal models, seed 1000. It holds the WTI of the Q
+side of the two draws to the 99% sampling bands of their counts. It passed
+in 445.7 s on two cores, with the figures listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Figure
+     - Kit's draw
+     - Drawn shifts
+     - Band
+   * - mean of wti_q_ua
+     - 34.801 uA
+     - 34.571 uA
+     - difference within 0.555 uA, found 0.229 uA
+   * - sigma of wti_q_ua
+     - 2.226 uA
+     - 2.079 uA
+     - ratio within 0.832 to 1.201, found 0.934
