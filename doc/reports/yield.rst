@@ -418,10 +418,12 @@ search goes no further.
 The samples are drawn from a mixture of unit normals, one around the
 failure point of each part with 45% of the samples and one around the
 nominal cell with 10%, and each sample is weighted by the ratio of the true
-density to the mixture's. A simulation that fails counts as a failing
-sample of every part. The failure probability is the mean of the weights of
-the failing samples, its 95% interval is the normal interval of that mean,
-and the equivalent sigma is the normal distance with that one-sided tail.
+density to the mixture's. A session of samples that fails as a whole runs
+its samples again one a session, and a simulation that still fails counts
+as a failing sample of every part. The failure probability is the sum of
+the weights of the failing samples over the sample count, its 95% interval
+is the normal interval of that mean, and the equivalent sigma is the normal
+distance with that one-sided tail.
 The interval of plain Monte Carlo is the exact binomial one.
 
 5.2 Runs
