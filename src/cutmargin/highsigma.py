@@ -197,28 +197,32 @@ def print_estimate(name, estimate):
 def shifted_yield(args, cell, row, figure, bound, limit, corner, netlist, model, sizes):
     """Plain Monte Carlo (method shift) or importance sampling (method is) of drawn gate shifts."""
     bench, _, names, _ = PARTS[figure]
-    stem = f"{args.row}_{corner.name}_{args.method}" + ("" if args.limit is None else f"_{args.limit:g}")
+    stem = f"{row}_{corner.name}_{args.method}" + ("" if args.limit is None else f"_{args.limit:g}")
     folder = Path("build/yield") / stem
+    samples_path = Path("build/yield") / f"{stem}.csv"
     started = time.perf_counter()
     simulate = ShiftedBench(cell, bench, netlist, corner, folder, model.sigma_vt, workers=args.workers)
     devices = simulate.devices
     parts = bench_parts(figure, model, sizes, corner, devices, bound, limit)
     rng = np.random.default_rng(args.seed)
-    summary = {"row": args.row, "corner": corner.name, "figure": figure, "bound": bound, "limit": limit,
+    summary = {"row": row, "corner": corner.name, "figure": figure, "bound": bound, "limit": limit,
                "method": args.method, "seed": args.seed, "samples": args.samples, "netlist": str(netlist),
                "sigma_vt_mv": {device.name: 1e3 * float(sigma) for device, sigma in zip(devices, simulate.sigmas)}}
-    print(f"{args.row} at {corner.name}, {figure}, {bound} {limit:g}, method {args.method}, seed {args.seed}, "
+    print(f"{row} at {corner.name}, {figure}, {bound} {limit:g}, method {args.method}, seed {args.seed}, "
           f"{netlist} with gate shifts on the nominal models")
 
     if args.method == "shift":
         points = rng.standard_normal((args.samples, len(devices)))
         components = np.zeros(args.samples, dtype=int)
         weights = np.ones(args.samples)
-        results = simulate(points, f"{args.row} at {corner.name}, plain")
+        results = simulate(points, f"{row} at {corner.name}, plain")
+        write_points(samples_path, devices, points, components, weights, results, names)
         flags = failure_flags(parts, results)
         estimates = {name: counted_estimate(flag) for name, flag in flags.items()}
         values = np.array([min(result[name] for name in names) if result else np.nan for result in results])
         ran = values[np.isfinite(values)]
+        if ran.size < 2:
+            raise CutmarginError(f"{ran.size} of {args.samples} samples ran, so the figure has no percentiles")
         summary["percentiles"] = {str(level): float(np.percentile(ran, level)) for level in (1, 5, 10, 50)}
         summary["mean"], summary["sigma"] = float(ran.mean()), float(ran.std(ddof=1))
     else:
@@ -239,14 +243,13 @@ def shifted_yield(args, cell, row, figure, bound, limit, corner, netlist, model,
                   + ", ".join(f"{device.name} {value:+.2f}" for device, value in zip(devices, point.point)))
         points, components, weights = mixture_draw([point.point for point in found], args.samples, rng)
         sampled = time.perf_counter()
-        results = simulate(points, f"{args.row} at {corner.name}, weighted")
+        results = simulate(points, f"{row} at {corner.name}, weighted")
         summary["sample_seconds"] = time.perf_counter() - sampled
+        write_points(samples_path, devices, points, components, weights, results, names)
         flags = failure_flags(parts, results)
         estimates = {name: weighted_estimate(flag, weights) for name, flag in flags.items()}
         summary["weight_sum"] = float(weights.sum())
 
-    samples_path = Path("build/yield") / f"{stem}.csv"
-    write_points(samples_path, devices, points, components, weights, results, names)
     summary["estimates"] = {name: estimate_record(estimate) for name, estimate in estimates.items()}
     summary["sum_of_parts"] = sum(estimates[part.name].probability for part in parts)
     summary["simulations"] = simulate.simulations
