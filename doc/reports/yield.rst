@@ -418,7 +418,9 @@ search goes no further.
 The samples are drawn from a mixture of unit normals, one around the
 failure point of each part with 45% of the samples and one around the
 nominal cell with 10%, and each sample is weighted by the ratio of the true
-density to the mixture's. A session of samples that fails as a whole runs
+density to the mixture's. The mixture follows Kanj, Joshi and Nassif,
+Mixture Importance Sampling and Its Application to the Analysis of SRAM
+Designs in the Presence of Rare Failure Events. A session of samples that fails as a whole runs
 its samples again one a session, and a simulation that still fails counts
 as a failing sample of every part. The failure probability is the sum of
 the weights of the failing samples over the sample count, its 95% interval
@@ -701,12 +703,11 @@ its failing side.
 The search for WTI at 5 uA found no failure point within 12 sigma at
 sf_cold. Along the direction of least margin the WTI of either side
 flattens at about 5.26 uA, 0.26 uA above the limit, at 12 sigma. In six
-rounds the search turned its direction by 0.22 to 0.28 rad each time
-without reaching the limit. No
-failure probability is reported, and the cell holds that limit beyond 12
-sigma along every direction searched. The 1000 plain samples, with a mean
-of 19.993 uA and a sigma of 1.278 uA, put the limit 11.73 sigma from the
-mean.
+rounds the search turned its direction by 0.21 to 0.28 rad each time
+without reaching the limit. No failure probability is reported, and the
+cell holds that limit beyond 12 sigma along every direction searched. The
+1000 plain samples, with a mean of 19.993 uA and a sigma of 1.278 uA, put
+the limit 11.73 sigma from the mean.
 
 The failure point of each part at the row's limit is listed in the next
 table as each device's threshold shift in mV, a positive shift raising the
