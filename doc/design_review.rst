@@ -33,7 +33,8 @@ round, on sizing under mismatch at the skewed corners. Rows L1 onward hold
 the cases met while adding the read-current and leakage benches, and rows
 P1 onward the findings of sizing the reference cell cm6t to the targets
 of cm10t. Rows K1 onward hold the cases of mismatch runs in banks of many
-cell instances in one deck.
+cell instances in one deck, and rows H1 onward the findings of the
+importance-sampling yield of RSNM and WTI.
 
 .. list-table::
    :header-rows: 1
@@ -834,8 +835,7 @@ cell instances in one deck.
      - test_ncurve.py::test_bench_takes_the_weaker_side and
        test_batch.py::test_ncurve_sample_takes_the_weaker_side, each with
        unequal sides in both orders. Importance sampling with one failure
-       point per lobe and side is not built, and cutmargin:study:high_sigma
-       stands in signoff/pending.
+       point per lobe and side is row H1.
    * - R19
      - The new corners, rows and faults add runs to a CI that must end
        within 60 minutes on two cores.
@@ -1029,3 +1029,61 @@ cell instances in one deck.
        0.38 s of one core for the ten devices of cm10t, and a larger bank
        does not lower that. Only shorter sweeps would.
      - make benchmark, in the report on mismatch runs in banks, section 5.
+   * - H1
+     - A cell fails through either lobe of RSNM or the write of either
+       side, in mirror regions of about equal probability, so a proposal
+       around one failure point reports half the failure probability.
+     - high
+     - ``cutmargin yield --method is`` finds the failure point of each lobe
+       or written side and draws from a mixture with one component around
+       each point and a tenth of the samples around the nominal cell.
+     - test_importance.py::test_linear_figure_matches_the_closed_form at 4
+       and 6 sigma and test_proposal_around_one_point_reports_half.
+   * - H2
+     - An ngspice session fails as a whole on one sample's fault, so all of
+       its samples would count as failing, each with its weight.
+     - medium
+     - The samples of a failed session run again one a session, and only a
+       sample that fails alone counts as failing. It is never dropped.
+     - test_highsigma.py::test_failed_session_runs_again_one_sample_a_session
+       and test_importance.py::test_failed_simulations_count_as_failures_and_are_never_dropped.
+   * - H3
+     - The extracted netlist numbers its devices and may swap drain and
+       source, so a threshold shift could land on the wrong device.
+     - high
+     - Each extracted device is matched to its named device by type, gate,
+       body and the pair of channel nets, and a map that is not one to one
+       fails.
+     - test_shifts.py::test_map_that_is_not_one_to_one_or_garbled_fails and
+       test_reversed_channel_maps_to_the_same_device.
+   * - H4
+     - At 6 sigma the ratio of the true density to a component's passes the
+       range of a float, so a weight becomes 0 or infinite.
+     - medium
+     - The mixture density is summed in logarithms.
+     - test_importance.py::test_weights_hold_far_past_the_range_of_a_float.
+   * - H5
+     - At sf_cold the WTI of either side flattens at about 5.26 uA toward
+       12 sigma, so no failure point exists at 5 uA within the search, and
+       a mixture placed short of the failure region would report a failure
+       probability of zero.
+     - medium
+     - A part that reaches no limit within 12 sigma after six rounds ends
+       the run with a message naming its least margin and its count of
+       simulations, and no probability. A run with no failing sample ends
+       the same way. The datasheet gives WTI as above 12 sigma.
+     - test_importance.py::test_limit_never_reached_ends_with_a_message and
+       test_run_without_a_failing_sample_reports_no_probability, and the WTI
+       call of ``make yield-is`` in the report Mismatch yield of cm10t,
+       section 5.5.
+   * - H6
+     - A gate source shifts only the threshold, while the kit's mismatch
+       draw also varies the oxide thickness, so the drawn shifts could
+       spread a figure otherwise than the kit does.
+     - medium
+     - The shifts are drawn at the calibrated sigma(Vt) of each size, which
+       the calibration fits to the kit's own draw, and the spread of a
+       figure is compared with the kit's on 200 samples of each.
+     - test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma,
+       which passed with the figures of the report Mismatch yield of cm10t,
+       section 5.6.
