@@ -347,10 +347,10 @@ line marks the limit. Failed runs have no value and are not drawn.
 
    DRV of 200 mismatch samples at ss_hot against the 700 mV limit.
 
-5 Importance sampling
+6 Importance sampling
 ---------------------
 
-5.1 Method
+6.1 Method
 ~~~~~~~~~~
 
 ``cutmargin yield ROW --corner CORNER --method is`` estimates the failure
@@ -423,16 +423,16 @@ is the normal interval of that mean, and the equivalent sigma is the normal
 distance with that one-sided tail.
 The interval of plain Monte Carlo is the exact binomial one.
 
-5.2 Runs
+6.2 Runs
 ~~~~~~~~
 
 ``make yield-is`` runs the calls of this section in the order of its
-Makefile, with the check limits of section 5.3 set there. The calls ran on
+Makefile, with the check limits of section 6.3 set there. The calls ran on
 2026-12-25 with ngspice-45 on the extracted cm10t at the sizes under
 mismatch, in the order listed in the next table with their wall times from
 GNU time. Each is listed with the tree it ran on. The yield code of those
 trees differs only in where a row without parts is refused, in the check
-of section 5.3 and in the count of simulations named by a search that
+of section 6.3 and in the count of simulations named by a search that
 reaches no limit, so every call gives the same figures on the tree of
 commit 19fb6a6. The machine has 8 cores and ran other ngspice jobs
 throughout, with a load average between 7 and 13.
@@ -497,7 +497,7 @@ same search and message, which did not yet name its count of simulations.
 Three probes ran while the search was built, 4 and 20 samples of RSNM and
 10 of WTI, and their files were replaced by the calls above.
 
-5.3 Check against plain Monte Carlo
+6.3 Check against plain Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each importance-sampling estimate was checked once against plain Monte
@@ -583,7 +583,7 @@ Every weighted estimate lies inside the plain interval, and every weighted
 interval is the narrower, with 800 weighted samples for RSNM and 1000 for
 WTI.
 
-5.4 Closed-form check
+6.4 Closed-form check
 ~~~~~~~~~~~~~~~~~~~~~
 
 The test test_importance.py::test_linear_figure_matches_the_closed_form
@@ -646,7 +646,7 @@ the failure point of one part alone. Its estimate of the cell is about
 half the exact value, and its interval stays under the exact value, as the
 mirror region is then never sampled.
 
-5.5 Results
+6.5 Results
 ~~~~~~~~~~~
 
 The failure probability of the cell at the worst corner of each row is
@@ -755,7 +755,7 @@ lower-right lobe through the mirror image. The write devices take no part,
 as the write port is off during a read. The search took one round for each
 lobe, with the gradient 0.042 rad off its direction.
 
-5.6 Drawn shifts against the kit's draw
+6.6 Drawn shifts against the kit's draw
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The test test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma
