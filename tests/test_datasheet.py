@@ -689,8 +689,8 @@ def test_importance_sampling_table_reaches_the_sheet(run, written):
     section = text.split("7.6 Yield")[1].split("8 Write")[0]
     table = section.split("Equivalent sigma")[1]
     assert "   * - rsnm_worst\n     - sf_hot" in table and "   * - wti_worst\n     - sf_cold" in table
-    assert "Importance-sampling runs" in text.split("11 Runs")[1]
-    assert "``make yield-is``" in text.split("11 Runs")[1]
+    assert "Importance-sampling runs" in text.split("12 Runs")[1]
+    assert "``make yield-is``" in text.split("12 Runs")[1]
 
 
 def high_sigma_section(copy):
