@@ -142,40 +142,46 @@ def command_predict(args):
 
 
 def command_confirm(args):
-    from cutmargin.confirm import BENCHES, check_pending, confirm, pending_rows, write_table
+    from cutmargin.confirm import (BENCHES, check_pending, confirm, mismatch_jobs, mismatch_plan, mismatch_rows,
+                                   pending_rows, write_table)
     cell_path = Path("cells") / f"{args.cell}.toml"
     cell = load_cell(cell_path)
     sizes = load_sizing(Path("sizing") / f"{args.cell}.toml", cell)
     netlist = Path("build/netlist") / f"{args.cell}.spice"
     if not netlist.is_file():
         raise CutmarginError(f"{netlist}: no such netlist; run make netlist")
-    corners = load_corners(LIMITS)
-    if args.corners:
-        corners = select_corners(corners, args.corners.split(","))
+    every = load_corners(LIMITS)
+    corners = select_corners(every, args.corners.split(",")) if args.corners else every
     figures = args.figures.split(",")
     unknown = [figure for figure in figures if figure not in BENCHES]
     if unknown:
         raise CutmarginError(f"no bench gives {unknown[0]}; known are {', '.join(BENCHES)}")
-    typical = select_corners(load_corners(LIMITS), ["tt"])
-    model = predictor(cell, args.calibration, corners + typical, mismatch=args.samples > 0)
+    plan = []
+    if args.samples:
+        plan = mismatch_plan(load_spec(Path("specs") / f"{args.cell}.toml", cell, every), every)
+    needed = list(dict.fromkeys(corners + [corner for corner, _ in plan]))
+    model = predictor(cell, args.calibration, needed, mismatch=bool(plan))
     check_run([Path("build/confirm") / args.cell])
     rows = confirm(cell, cell_path, netlist, sizes, corners, figures, model,
                    Path("build/confirm") / args.cell, args.workers)
-    if args.samples:
-        from cutmargin.confirm import SIGMA_BENCHES, sigma_rows
+    if plan:
         from cutmargin.runner import Progress
-        with Progress(args.samples * len(SIGMA_BENCHES), f"{args.cell} mismatch at tt") as progress:
-            rows += sigma_rows(cell, netlist, sizes, model, typical[0], args.samples,
-                               Path("build/confirm") / args.cell / "mismatch", workers=args.workers,
-                               progress=progress)
+        with Progress(mismatch_jobs(plan, args.samples), f"{args.cell} mismatch") as progress:
+            rows += mismatch_rows(cell, netlist, sizes, model, plan, args.samples,
+                                  Path("build/confirm") / args.cell / "mismatch", workers=args.workers,
+                                  progress=progress)
     table = Path("build/confirm") / f"{args.cell}.csv"
     write_table(table, rows)
-    print(f"{'corner':<8} {'figure':<28} {'predicted':>10} {'simulated':>10} {'error':>8}")
+    print(f"{'corner':<8} {'figure':<16} {'predicted':>10} {'simulated':>10} {'error':>8}  {'band':<19}")
     for row in rows:
-        mark = "" if row.agrees else "  miss"
-        print(f"{row.corner:<8} {row.figure:<28} {row.predicted:10.2f} {row.simulated:10.2f} "
-              f"{100 * row.error:+7.1f}%{mark}")
+        band = f"{row.band[0]:8.2f} to {row.band[1]:<8.2f}" if row.band else "20%"
+        mark = "" if row.agrees else ("  failed" if row.failed else "  miss")
+        print(f"{row.corner:<8} {row.figure:<16} {row.predicted:10.2f} {row.simulated:10.2f} "
+              f"{100 * row.error:+7.1f}%  {band:<19}{mark}")
     print(f"written to {table}")
+    failed = [row for row in rows if row.failed]
+    if failed:
+        raise CutmarginError(f"{len(failed)} rows failed, the first {failed[0].key}: {failed[0].failed}")
     if args.pending:
         problems = check_pending(rows, pending_rows(args.pending))
         if problems:
@@ -292,9 +298,10 @@ def main(argv=None):
     confirming = sub.add_parser("confirm", help="predicted margins against ngspice on the schematic")
     confirming.add_argument("cell")
     confirming.add_argument("--corners", default="",
-                            help="corners to run, every corner of the specification by default")
+                            help="corners of the nominal figures, every corner of the specification by default")
     confirming.add_argument("--samples", type=whole(2, 0), default=200,
-                            help="mismatch samples of the sigma comparison at tt, 0 for none")
+                            help="mismatch samples of each figure under mismatch at tt and at the corners of "
+                                 "its target in specs/CELL.toml, 0 for none")
     confirming.add_argument("--figures", default="hsnm_mv,rsnm_mv,drv_mv,wti_ua")
     confirming.add_argument("--pending", help="check the misses against this pending list")
     confirming.add_argument("--workers", type=whole(1), help="benches run at once, default the core count")

@@ -10,13 +10,17 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+from scipy.stats import norm
 
 from cutmargin import CutmarginError, processes
 from cutmargin.processes import cores
 from cutmargin.kit import model_library
+from cutmargin.sizer import MISMATCH_FIGURES
 from cutmargin.spice import WALL_LIMIT
+from cutmargin.spread import SIGMA_COUNT, sigma_band
 
 AGREEMENT  = 0.20
 ROW_PREFIX = "cutmargin:agreement:"
@@ -46,6 +50,7 @@ class Row:
     predicted: float
     simulated: float
     band:      tuple = None
+    failed:    str = ""
 
     @property
     def error(self):
@@ -56,12 +61,12 @@ class Row:
 
     @property
     def agrees(self):
-        """Within 20%, or for a sample sigma within the sampling band of its count."""
+        """Within 20%, or for a figure of mismatch samples a simulated value within its band."""
+        if self.failed or not (math.isfinite(self.predicted) and math.isfinite(self.simulated)):
+            return False
         if self.band is None:
             return abs(self.error) <= AGREEMENT + 1e-12
-        if not self.predicted > 0.0:
-            return False
-        return self.band[0] <= self.simulated / self.predicted <= self.band[1]
+        return self.band[0] <= self.simulated <= self.band[1]
 
     @property
     def key(self):
@@ -129,51 +134,110 @@ def confirm(cell, cell_path, netlist, sizes, corners, figures, predictor, folder
 #  Mismatch spread
 # ----------------------------------------------------------------------------
 
-SIGMA_BENCHES = {"hsnm": "hold", "rsnm": "read"}
+TYPICAL      = "tt"
+SAMPLE_LEVEL = 0.99
+ROW_KINDS    = ("shift", "sigma", "mc")
+
+# figure under mismatch: bench, figure of each sample, stem of its rows
+MISMATCH_BENCHES = {"hsnm_mc_mv": ("hsnm",   "snm_mv", "hsnm_mv"),
+                    "rsnm_mc_mv": ("rsnm",   "snm_mv", "rsnm_mv"),
+                    "wti_mc_ua":  ("ncurve", "wti_ua", "wti_ua")}
+
+# row figure: figure under mismatch, kind of row
+MISMATCH_ROWS = {f"{kind}_{stem}": (figure, kind)
+                 for figure, (_, _, stem) in MISMATCH_BENCHES.items() for kind in ROW_KINDS}
 
 
-def sigma_rows(cell, netlist, sizes, predictor, corner, count, folder, executor=None, workers=None,
-               progress=None):
-    """Each lobe's predicted sigma against the spread of count mismatch samples in ngspice,
-    and the predicted mean minus 3 sigma of the smaller lobe against the samples' own."""
-    from cutmargin.batch import bench_batch, sample_figures, spread
-    from cutmargin.calibrate import sampling_band
-    from cutmargin.runner import BASE_SEED, run
+def shift_band(predicted, sigma, count, level=SAMPLE_LEVEL):
+    """A simulated mean shift agrees within the 99% sampling half-width of a count-sample mean of the
+    predicted sigma, plus 20% of the predicted shift, either side of the predicted shift."""
+    width = norm.ppf(0.5 + 0.5 * level) * sigma / math.sqrt(count) + AGREEMENT * abs(predicted)
+    return predicted - width, predicted + width
+
+
+def mismatch_row(cell_name, corner_name, name, spread, count, simulated, failed=""):
+    """Predicted shift, sigma or mean minus 3 sigma of a figure under mismatch against ngspice's."""
+    figure, kind = MISMATCH_ROWS[name]
+    scale = MISMATCH_FIGURES[figure][1]
+    sigma = scale * spread.sigma
+    if kind == "shift":
+        predicted = scale * spread.shift
+        band = shift_band(predicted, sigma, count)
+    elif kind == "sigma":
+        predicted = sigma
+        low, high = sigma_band(count, spread.kurtosis)
+        band = (low * sigma, high * sigma)
+    else:
+        predicted = scale * (spread.mean - SIGMA_COUNT * spread.sigma)
+        band = None
+    return Row(cell_name, corner_name, name, predicted, simulated, band, failed)
+
+
+def mismatch_plan(targets, corners):
+    """Corner and figure of each mismatch run: every figure at tt, and each at the corners of its target."""
+    wanted = {(TYPICAL, figure) for figure in MISMATCH_BENCHES}
+    wanted |= {(corner.name, target.figure) for target in targets if target.figure in MISMATCH_BENCHES
+               for corner in target.corners}
+    if TYPICAL not in [corner.name for corner in corners]:
+        raise CutmarginError(f"the corners hold no {TYPICAL}, where every figure under mismatch is run")
+    return [(corner, figure) for corner in corners for figure in MISMATCH_BENCHES if (corner.name, figure) in wanted]
+
+
+def mismatch_batches(cell, netlist, plan, count, folder):
+    """A nominal run and count samples of each bench and corner of the plan."""
+    from cutmargin.batch import bench_batch
+    from cutmargin.runner import BASE_SEED
     seeds = [BASE_SEED + k for k in range(count)]
-    batches = [bench_batch(cell, bench, netlist, corner, Path(folder) / bench, seeds) for bench in SIGMA_BENCHES]
-    outcomes = run(batches, Path(folder) / "run", executor=executor, workers=workers, progress=progress)
-    band = sampling_band(count)
-    predicted = sigma_predictions(cell, sizes, predictor, corner)
+    batches = []
+    for corner, bench in dict.fromkeys((corner, MISMATCH_BENCHES[figure][0]) for corner, figure in plan):
+        place = Path(folder) / corner.name / bench
+        nominal = bench_batch(cell, bench, netlist, corner, place / "nominal", None)
+        batches.append(replace(nominal, name=f"{nominal.name}.nominal"))
+        batches.append(bench_batch(cell, bench, netlist, corner, place / "samples", seeds))
+    return batches
+
+
+def mismatch_rows(cell, netlist, sizes, predictor, plan, count, folder, executor=None, workers=None,
+                  progress=None):
+    """Shift, sigma and mean minus 3 sigma of each figure and corner of the plan against count samples.
+
+    The simulated shift is the samples' mean less the nominal run of the
+    same bench at that corner. A failed sample or nominal run fails every
+    row of its figure and corner, and a sample that ran without the figure
+    stops the command.
+    """
+    from cutmargin.batch import sample_figures, spread
+    from cutmargin.runner import run
+    outcomes = run(mismatch_batches(cell, netlist, plan, count, folder), Path(folder) / "run",
+                   executor=executor, workers=workers, progress=progress)
     rows = []
-    for bench in SIGMA_BENCHES:
-        values, failed = sample_figures(outcomes, f"{bench}/")
-        if failed:
-            raise CutmarginError(f"{len(failed)} of {count} {bench} samples at {corner.name} failed: {failed[0].error}")
-        lobes = {name: spread(values.get(name, [])) for name in ("upper_left_mv", "lower_right_mv", "snm_mv")}
-        if any(lobe.count != count for lobe in lobes.values()):
-            raise CutmarginError(f"{count} {bench} samples at {corner.name} were run, but not every one gave "
-                                 "both lobes and the margin")
-        for lobe in ("upper_left_mv", "lower_right_mv"):
-            figure = f"sigma_{bench}_{lobe}"
-            rows.append(Row(cell.name, corner.name, figure, predicted[figure], lobes[lobe].sigma, band))
-        rows.append(Row(cell.name, corner.name, f"mc_{bench}_mv", predicted[f"mc_{bench}_mv"],
-                        lobes["snm_mv"].mean - 3.0 * lobes["snm_mv"].sigma))
+    for corner, figure in plan:
+        bench, name, stem = MISMATCH_BENCHES[figure]
+        predicted = predictor.spread(figure, sizes, corner)
+        nominal = outcomes[f"{bench}/{corner.name}/nominal"]
+        values, failed = sample_figures(outcomes, f"{bench}/{corner.name}/sample")
+        failure = ""
+        if nominal.failed:
+            failure = f"the nominal run failed: {nominal.error}"
+        elif failed:
+            failure = f"{len(failed)} of {count} samples failed: {failed[0].error}"
+        simulated = dict.fromkeys(ROW_KINDS, math.nan)
+        if not failure:
+            found = values.get(name, [])
+            if name not in nominal.figures or len(found) != count:
+                lost = "" if name in nominal.figures else ", and not in its nominal run"
+                raise CutmarginError(f"{bench} at {corner.name} gave {name} in {len(found)} of {count} samples{lost}")
+            samples = spread(found)
+            simulated = {"shift": samples.mean - nominal.figures[name], "sigma": samples.sigma,
+                         "mc":    samples.mean - SIGMA_COUNT * samples.sigma}
+        rows += [mismatch_row(cell.name, corner.name, f"{kind}_{stem}", predicted, count, simulated[kind], failure)
+                 for kind in ROW_KINDS]
     return rows
 
 
-def sigma_predictions(cell, sizes, predictor, corner):
-    """Predicted sigma of each lobe, and mean minus 3 sigma of the smaller lobe, of each bench in mV."""
-    from cutmargin import equations
-    circuit = predictor.circuit(sizes, corner)
-    sigmas = {name: predictor.sigma_vt(device["type"], *sizes[name]) for name, device in cell.devices.items()}
-    predicted = {}
-    for bench, mode in SIGMA_BENCHES.items():
-        mean = equations.snm(circuit, mode, corner.vdd)
-        upper, lower = equations.sigma_snm(circuit, mode, corner.vdd, sigmas)
-        predicted[f"sigma_{bench}_upper_left_mv"] = 1e3 * upper
-        predicted[f"sigma_{bench}_lower_right_mv"] = 1e3 * lower
-        predicted[f"mc_{bench}_mv"] = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
-    return predicted
+def mismatch_jobs(plan, count):
+    """Runs of a plan, for a progress bar."""
+    return (count + 1) * len({(corner.name, MISMATCH_BENCHES[figure][0]) for corner, figure in plan})
 
 
 def write_table(path, rows):
@@ -227,12 +291,15 @@ def check_pending(rows, pending):
     pending holds (key, reason) pairs. Every miss needs its own row, which
     gives the error it was listed at; a row naming a figure, cell and corner
     of the run needs a miss of that size and sign, within ROW_DRIFT percentage
-    points; and no wider row may cover an item of the run.
+    points; no wider row may cover an item of the run; and a failed row is a
+    problem whatever the list holds.
     """
     problems = []
     run = {row.key: row for row in rows}
     rows_here = {key: reason for key, reason in pending if key.startswith(ROW_PREFIX)}
     for key, reason in rows_here.items():
+        if key in run and run[key].failed:
+            continue
         if key in run:
             error = 100 * run[key].error
             listed = listed_error(reason)
@@ -246,6 +313,8 @@ def check_pending(rows, pending):
         elif any(ch in key for ch in "*?[") and any(fnmatch.fnmatchcase(item, key) for item in run):
             problems.append(f"{key} covers figures of this run: narrow it to FIGURE/CELL/CORNER")
     for key, row in run.items():
-        if not row.agrees and key not in rows_here:
+        if row.failed:
+            problems.append(f"{key} failed, so no pending row can stand for it: {row.failed}")
+        elif not row.agrees and key not in rows_here:
             problems.append(f"{key} misses by {100 * row.error:+.1f}% and has no pending row")
     return problems

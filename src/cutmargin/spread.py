@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import norm
+from scipy.stats import chi2, norm
 
 from cutmargin import CutmarginError
 
@@ -14,6 +14,7 @@ QUADRATURE_POINTS = 96
 SAMPLE_COUNT      = 40
 SIGMA_COUNT       = 3.0
 LOWER_LEVEL       = 0.01
+BAND_LEVEL        = 0.99
 
 
 @dataclass(frozen=True)
@@ -124,6 +125,25 @@ def minimum_spread(first, second, count=SAMPLE_COUNT, sigmas=SIGMA_COUNT, level=
     quantile = statistic_quantile(mean, sigma, skew, kurtosis, count, sigmas, level)
     return Spread(mean=mean, sigma=sigma, skew=skew, kurtosis=kurtosis, quantile=quantile,
                   nominal=min(first.nominal, second.nominal), parts=(first, second))
+
+
+def sigma_band(count, kurtosis, level=BAND_LEVEL):
+    """Band of the ratio of a sample sigma to the true sigma of a figure of the given kurtosis.
+
+    The sample variance is taken as a scaled chi-square whose degrees of
+    freedom match its variance for that kurtosis, count - 1 for a normal
+    figure, so a figure with heavier tails gets a wider band.
+    """
+    if count < 2:
+        raise CutmarginError(f"a sample sigma needs 2 samples or more, not {count}")
+    if not 0.0 < level < 1.0:
+        raise CutmarginError(f"the band level must lie between 0 and 1, not {level}")
+    spread = kurtosis / count - (count - 3) / (count * (count - 1))
+    if not (math.isfinite(kurtosis) and spread > 0.0):
+        raise CutmarginError(f"a kurtosis of {kurtosis} gives no spread of the sample variance over {count} samples")
+    freedom = 2.0 / spread
+    tail = 0.5 * (1.0 - level)
+    return math.sqrt(chi2.ppf(tail, freedom) / freedom), math.sqrt(chi2.ppf(1.0 - tail, freedom) / freedom)
 
 
 def sample_statistic(values, sigmas=SIGMA_COUNT):

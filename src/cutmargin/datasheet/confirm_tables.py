@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cutmargin.confirm import BENCHES as CONFIRM_FIGURES, SIGMA_BENCHES
+from cutmargin.confirm import BENCHES as CONFIRM_FIGURES, MISMATCH_ROWS, TYPICAL
 from cutmargin.datasheet.common import CELL, REFERENCE, DatasheetError
 
 
@@ -19,13 +19,6 @@ class Agreement:
     simulated: float
     error:     float
     agrees:    bool
-
-
-def sigma_figures():
-    names = []
-    for bench in SIGMA_BENCHES:
-        names += [f"sigma_{bench}_upper_left_mv", f"sigma_{bench}_lower_right_mv", f"mc_{bench}_mv"]
-    return names
 
 
 def load_confirm(path, cell, corners):
@@ -53,7 +46,7 @@ def load_confirm(path, cell, corners):
         raise DatasheetError(f"{path}: a figure appears twice at one corner")
     nominal = sorted({row.corner for row in rows if row.figure in CONFIRM_FIGURES}, key=corners.index)
     wanted = {(corner, figure) for corner in nominal for figure in CONFIRM_FIGURES}
-    wanted |= {("tt", figure) for figure in sigma_figures()}
+    wanted |= {(TYPICAL, figure) for figure in MISMATCH_ROWS}
     missing = sorted(wanted - found)
     if missing:
         raise DatasheetError(f"{path}: no {missing[0][1]} at {missing[0][0]}; the table is not that of "

@@ -171,9 +171,11 @@ def agreement_lines(sheet):
     lines = title("5 Predicted against simulated", "-")
     lines += paragraph(
         "The sizer's predictions are compared below with ngspice on the schematic netlist of each cell, "
-        "from the confirm runs of section 11. A nominal figure agrees when the prediction lies within 20% "
-        "of ngspice, and a sample sigma when it lies within the sampling band of the sample count. A miss "
-        "stands in the pending list.")
+        "from the confirm runs of section 11. A nominal figure, and the mean minus 3 sigma of mismatch "
+        "samples, agrees when the prediction lies within 20% of ngspice. A sample sigma agrees when it lies "
+        "within the 99% sampling band of the sample count for the predicted shape, and a mean shift from the "
+        "nominal figure when it lies within the 99% sampling width of the mean plus 20% of the predicted "
+        "shift. A miss stands in the pending list.")
     for index, cell in enumerate((CELL, REFERENCE), start=1):
         lines += title(f"5.{index} {cell}", "~")
         lines += paragraph(f"The next table holds the confirm table of {cell}, from "
