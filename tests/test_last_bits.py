@@ -9,11 +9,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from cutmargin.calibrate import MISMATCH_FILE, sampling_band
+from cutmargin.calibrate import MISMATCH_FILE
 from cutmargin.cell import load_cell, load_sizing
 from cutmargin.cli import predictor
 from cutmargin.compare import datasheet_figures, differences, sizing_figures
-from cutmargin.confirm import BENCHES, Row, sigma_predictions, write_table
+from cutmargin.confirm import BENCHES, MISMATCH_ROWS, Row, mismatch_row, write_table
 from cutmargin.datasheet.confirm_tables import load_confirm
 from cutmargin.datasheet.sheet import Run
 from cutmargin.datasheet.text import agreement_lines
@@ -123,7 +123,6 @@ def confirm_text(folder, scratch):
         cell = load_cell(ROOT / "cells" / f"{cell_name}.toml")
         sizes = load_sizing(ROOT / "sizing" / f"{cell_name}.toml", cell)
         model = predictor(cell, folder)
-        sigma = {}
         rows = []
         for entry in load_confirm(CONFIRM / f"confirm_{cell_name}.csv", cell_name, list(named)):
             corner = named[entry.corner]
@@ -131,11 +130,8 @@ def confirm_text(folder, scratch):
                 rows.append(Row(cell_name, corner.name, entry.figure, model.value(entry.figure, sizes, corner),
                                 entry.simulated))
                 continue
-            if corner.name not in sigma:
-                sigma[corner.name] = sigma_predictions(cell, sizes, model, corner)
-            band = sampling_band(SAMPLES) if entry.figure.startswith("sigma_") else None
-            rows.append(Row(cell_name, corner.name, entry.figure, sigma[corner.name][entry.figure],
-                            entry.simulated, band))
+            spread = model.spread(MISMATCH_ROWS[entry.figure][0], sizes, corner)
+            rows.append(mismatch_row(cell_name, corner.name, entry.figure, spread, SAMPLES, entry.simulated))
         table = scratch / f"{cell_name}.csv"
         write_table(table, rows)
         agreements[cell_name] = load_confirm(table, cell_name, list(named))
