@@ -110,16 +110,17 @@ def test_read_margin_below_hold_margin():
 #  Mismatch
 # ----------------------------------------------------------------------------
 
-def test_combine_root_sum_of_squares():
+def test_part_sigma_is_the_root_sum_of_squares():
+    from cutmargin.spread import Part
     # dSNM/dVt of -0.5 and 0.3 with sigma(Vt) of 20 and 40 mV
-    assert equations.combine([-0.5 * 0.02, 0.3 * 0.04]) == pytest.approx(0.015620, abs=1e-6)
+    assert Part(0.0, (-0.5 * 0.02, 0.3 * 0.04)).sigma == pytest.approx(0.015620, abs=1e-6)
 
 
 def test_sigma_of_a_lone_device():
     circuit = cm10t()
     base = equations.snm(circuit, "hold", VDD)
     shifted = equations.snm(circuit.shifted("NR", 0.01), "hold", VDD)
-    upper, lower = equations.sigma_snm(circuit, "hold", VDD, {"NR": 0.01})
+    upper, lower = (part.sigma for part in equations.lobe_parts(circuit, "hold", VDD, {"NR": 0.01}))
     step = abs(shifted.lower_right - base.lower_right) + abs(shifted.upper_left - base.upper_left)
     assert 0.0 < max(upper, lower) < 2.0 * step
 
@@ -233,7 +234,7 @@ def test_sigma_agrees_with_monte_carlo_of_the_model(mode):
     from cutmargin.calibrate import sampling_band
     circuit = cm10t()
     sigmas = {name: SIGMA_VT[device.kind] for name, device in circuit.devices.items()}
-    predicted = equations.sigma_snm(circuit, mode, VDD, sigmas)
+    predicted = [part.sigma for part in equations.lobe_parts(circuit, mode, VDD, sigmas)]
     spread = monte_carlo(circuit, mode).std(axis=0, ddof=1)
     low, high = sampling_band(DRAWS)
     for lobe in (0, 1):
@@ -260,8 +261,8 @@ def test_mismatch_statistic_is_least_lobe_less_three_sigma(side):
                           lambda device, w, l: SIGMA_VT[device])
     corner = Corner("tt", "tt", VDD, 27.0)
     mean = equations.snm(circuit, "hold", VDD)
-    upper, lower = equations.sigma_snm(circuit, "hold", VDD,
-                                       {name: SIGMA_VT[d.kind] for name, d in circuit.devices.items()})
+    upper, lower = (part.sigma for part in equations.lobe_parts(
+        circuit, "hold", VDD, {name: SIGMA_VT[d.kind] for name, d in circuit.devices.items()}))
     lower_lobe = 1e3 * min(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
     other = 1e3 * max(mean.upper_left - 3.0 * upper, mean.lower_right - 3.0 * lower)
     assert abs(mean.upper_left - mean.lower_right) > 0.05

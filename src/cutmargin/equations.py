@@ -2,7 +2,6 @@
 #  equations.py   cell margins predicted from the device model
 # ============================================================================
 
-import math
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -221,24 +220,6 @@ def snm(circuit, mode, vdd):
     return butterfly((q, qb), (qb_in, q_out))
 
 
-def sigma_snm(circuit, mode, vdd, sigmas):
-    """Sigma of each lobe from the threshold sensitivities of every device.
-
-    sigmas maps a device name to its sigma(Vt) in V. Each lobe is smooth in
-    the thresholds, while their minimum is not, so the sensitivities are
-    taken lobe by lobe and the larger sigma is returned with the lobes.
-    """
-    terms = [[], []]
-    for name, sigma in sigmas.items():
-        high = snm(circuit.shifted(name, sigma), mode, vdd)
-        low = snm(circuit.shifted(name, -sigma), mode, vdd)
-        if high.closed or low.closed:
-            raise ModelLimit(f"a lobe closes with {name} shifted by {1e3 * sigma:.1f} mV")
-        terms[0].append((high.upper_left - low.upper_left) / 2.0)
-        terms[1].append((high.lower_right - low.lower_right) / 2.0)
-    return combine(terms[0]), combine(terms[1])
-
-
 def lobe_parts(circuit, mode, vdd, sigmas):
     """Each butterfly lobe as a part: nominal value and deviation per device at one sigma.
 
@@ -269,11 +250,6 @@ def write_parts(circuit, vdd, sigmas):
         for side in range(2):
             deviations[side].append((high[side] - low[side]) / 2.0)
     return tuple(Part(value, tuple(part)) for value, part in zip(nominal, deviations))
-
-
-def combine(deviations):
-    """Root sum of squares of independent one-sigma deviations."""
-    return math.sqrt(sum(value * value for value in deviations))
 
 
 # ----------------------------------------------------------------------------
