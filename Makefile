@@ -189,8 +189,9 @@ sizes: build/calib/calibrated.stamp
 	$(CUTMARGIN) compare sizing/cm10t.toml build/sizing/cm10t.toml
 	$(TOOL) tools/fault_patches.py check build/calib
 
-# CI runs the short form: three corners, and the sigma comparison on 40
-# samples in the sampling band of that count.
+# CI runs the short form: the nominal figures at three corners, and the
+# figures under mismatch on 40 samples at tt and at the corners of each
+# target in specs/CELL.toml, each in the band of that count.
 confirm: build/calib/calibrated.stamp netlist benches
 	$(CUTMARGIN) confirm cm6t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending
 	$(CUTMARGIN) confirm cm10t --corners tt,ss_hot,ff_hot --samples 40 --pending signoff/pending

@@ -118,7 +118,7 @@ The runs below take too long for CI. Each writes a committed report under doc/re
 | target | run | report |
 |---|---|---|
 | make pattern16 | the pattern bench on the extracted cm10t_array16 at every corner | doc/reports/pattern16.rst |
-| make confirm-full | `cutmargin confirm` of both cells at every corner, with 200 mismatch samples at tt | doc/reports/confirm.rst |
+| make confirm-full | `cutmargin confirm` of both cells at every corner, with 200 mismatch samples at tt and at the corners of each mismatch target | doc/reports/confirm.rst |
 | make crossings | the shortest bench of each block at every corner of signoff/cm10t_crossings.toml | doc/reports/crossings.rst |
 | make yield | 1,000-sample yields of RSNM and WTI and a 200-sample yield of DRV | doc/reports/yield.rst |
 | make characterise-all | `cutmargin characterise` of both cells | none, the table stays in build/characterise |
