@@ -399,12 +399,38 @@ def test_failed_row_fails_the_pending_check_with_or_without_its_row():
 #  Pending rows of figures under mismatch
 # ----------------------------------------------------------------------------
 
-def test_sigma_miss_listed_with_its_error_passes():
+def test_sigma_miss_listed_with_its_error_over_its_count_passes():
     miss = sigma_row(12.0)
     assert not miss.agrees and miss.key == "cutmargin:agreement:sigma_rsnm_mv/cm10t/sf_hot"
-    assert check_pending([miss], [(miss.key, "predicted 16.00 mV against 12.00 mV (+33.3%)")]) == []
+    assert check_pending([miss], [(miss.key, "predicted 16.00 mV against 12.00 mV (+33.3%) over 200 samples")]) == []
     problems = check_pending([miss], [])
-    assert len(problems) == 1 and "misses by +33.3% and has no pending row" in problems[0]
+    assert len(problems) == 1 and "misses by +33.3% over 200 samples and has no pending row" in problems[0]
+
+
+def test_sample_row_listed_without_its_count_fails():
+    problems = check_pending([sigma_row(12.0)], [(sigma_row(12.0).key, "(+33.3%)")])
+    assert len(problems) == 1 and "gives no error it was listed at, as (+25.0%) over 200 samples" in problems[0]
+
+
+@pytest.mark.parametrize("reason", ["(+45.0%) over 40 samples, (+33.3%) over 200 samples",
+                                    "(+33.3%) over 200 samples, (+45.0%) over 40 samples"])
+@pytest.mark.parametrize("count, simulated", [(200, 12.0), (40, 16.0 / 1.45)])
+def test_sample_row_listed_at_both_counts_holds_each(reason, count, simulated):
+    miss = sigma_row(simulated, count=count)
+    assert not miss.agrees
+    assert check_pending([miss], [(miss.key, reason)]) == []
+
+
+def test_sample_row_listed_at_another_count_needs_agreement_at_this_one():
+    reason = "(+35.0%) over 40 samples"
+    assert check_pending([sigma_row(15.0)], [(sigma_row(15.0).key, reason)]) == []
+    problems = check_pending([sigma_row(12.0)], [(sigma_row(12.0).key, reason)])
+    assert len(problems) == 1 and "gives no error over 200 samples" in problems[0]
+
+
+def test_sample_row_listed_at_its_count_but_agreeing_fails():
+    problems = check_pending([sigma_row(15.0)], [(sigma_row(15.0).key, "(+6.7%) over 200 samples")])
+    assert len(problems) == 1 and "remove the row or its error over 200 samples" in problems[0]
 
 
 def test_shift_row_pending_but_agreeing_fails():

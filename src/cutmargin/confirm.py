@@ -26,6 +26,7 @@ AGREEMENT  = 0.20
 ROW_PREFIX = "cutmargin:agreement:"
 ROW_DRIFT  = 1.0
 LISTED     = re.compile(r"\(([-+]\d+(?:\.\d+)?)%\)")
+OVER       = re.compile(r"\(([-+]\d+(?:\.\d+)?)%\) over (\d+) samples")
 
 # figure: bench arguments after the cell description, each testbench of the cell
 BENCHES = {
@@ -51,6 +52,7 @@ class Row:
     simulated: float
     band:      tuple = None
     failed:    str = ""
+    samples:   int = 0
 
     @property
     def error(self):
@@ -170,7 +172,7 @@ def mismatch_row(cell_name, corner_name, name, spread, count, simulated, failed=
     else:
         predicted = scale * (spread.mean - SIGMA_COUNT * spread.sigma)
         band = None
-    return Row(cell_name, corner_name, name, predicted, simulated, band, failed)
+    return Row(cell_name, corner_name, name, predicted, simulated, band, failed, count)
 
 
 def mismatch_plan(targets, corners):
@@ -279,10 +281,18 @@ def pending_keys(path):
     return [key for key, _ in pending_rows(path)]
 
 
-def listed_error(reason):
-    """The error in percent that a row was listed at, as '(+25.0%)' in its reason, or None."""
-    found = LISTED.findall(reason)
-    return float(found[0]) if len(found) == 1 else None
+def listed_error(reason, samples=0):
+    """The error in percent that a row was listed at, as '(+25.0%)' in its reason, or None.
+
+    A row of mismatch samples lists the error of each sample count that it
+    misses at, as '(+25.0%) over 200 samples', because the short and the full
+    confirm draw different counts and so give different errors.
+    """
+    if samples:
+        found = [float(error) for error, count in OVER.findall(reason) if int(count) == samples]
+    else:
+        found = [float(error) for error in LISTED.findall(reason)]
+    return found[0] if len(found) == 1 else None
 
 
 def check_pending(rows, pending):
@@ -292,7 +302,8 @@ def check_pending(rows, pending):
     gives the error it was listed at; a row naming a figure, cell and corner
     of the run needs a miss of that size and sign, within ROW_DRIFT percentage
     points; no wider row may cover an item of the run; and a failed row is a
-    problem whatever the list holds.
+    problem whatever the list holds. A row of mismatch samples that lists
+    errors of other sample counts only needs the figure to agree at this one.
     """
     problems = []
     run = {row.key: row for row in rows}
@@ -301,20 +312,29 @@ def check_pending(rows, pending):
         if key in run and run[key].failed:
             continue
         if key in run:
-            error = 100 * run[key].error
-            listed = listed_error(reason)
-            if run[key].agrees:
-                problems.append(f"{key} is pending, but the prediction agrees ({error:+.1f}%): remove the row")
+            row = run[key]
+            error = 100 * row.error
+            listed = listed_error(reason, row.samples)
+            over = f" over {row.samples} samples" if row.samples else ""
+            elsewhere = row.samples and listed is None and OVER.search(reason)
+            if elsewhere and not row.agrees:
+                problems.append(f"{key} misses by {error:+.1f}%{over}, and its row gives no error{over}")
+            elif elsewhere:
+                continue
+            elif row.agrees:
+                problems.append(f"{key} is pending, but the prediction agrees ({error:+.1f}%{over}): "
+                                f"remove the row{' or its error' + over if row.samples else ''}")
             elif listed is None:
-                problems.append(f"{key} gives no error it was listed at, as (+25.0%) in its reason")
+                problems.append(f"{key} gives no error it was listed at, as (+25.0%){over} in its reason")
             elif not math.isfinite(error) or abs(error - listed) > ROW_DRIFT or error * listed <= 0.0:
-                problems.append(f"{key} was listed at {listed:+.1f}% and now misses by {error:+.1f}%: "
+                problems.append(f"{key} was listed at {listed:+.1f}%{over} and now misses by {error:+.1f}%: "
                                 "update the row")
         elif any(ch in key for ch in "*?[") and any(fnmatch.fnmatchcase(item, key) for item in run):
             problems.append(f"{key} covers figures of this run: narrow it to FIGURE/CELL/CORNER")
     for key, row in run.items():
+        over = f" over {row.samples} samples" if row.samples else ""
         if row.failed:
             problems.append(f"{key} failed, so no pending row can stand for it: {row.failed}")
         elif not row.agrees and key not in rows_here:
-            problems.append(f"{key} misses by {100 * row.error:+.1f}% and has no pending row")
+            problems.append(f"{key} misses by {100 * row.error:+.1f}%{over} and has no pending row")
     return problems
