@@ -790,9 +790,13 @@ round, on sizing under mismatch at the skewed corners.
        320.2 mV, and signoff's 40 samples after extraction give 320.7 mV.
      - test_spread.py::test_two_equal_independent_lobes_follow_the_closed_form,
        test_mirror_lobes_give_the_folded_normal and
-       test_moments_agree_with_a_fixed_seed_draw. The confirmation of the
-       mean shift and sigma on 200 samples at sf_hot and sf_cold is not
-       built, and cutmargin:agreement:* stands in signoff/pending.
+       test_moments_agree_with_a_fixed_seed_draw. ``make confirm-full``
+       compares the predicted mean shift from nominal, the sigma and the
+       mean minus 3 sigma of RSNM at tt and sf_hot, of WTI at tt and
+       sf_cold and of HSNM at tt with 200 mismatch samples of the rsnm,
+       ncurve and hsnm testbenches, and ``make confirm`` compares the same
+       rows on 40 samples in CI (report Full confirm of cm6t and cm10t,
+       section 3).
    * - R16
      - An area-minimising sizer lands rsnm_mc on its limit, where the
        40-sample statistic alone decides the verdict. That statistic spreads
