@@ -29,7 +29,9 @@ tree, and the test named in its row failed on it.
 Rows C1 onward hold the checks that failed when CI ran on a second kind of
 x86 machine. Rows I1 onward hold the interrupted commands and bad inputs of
 a first-use trial. Rows R15 to R19 hold the findings of the third design
-round, on sizing under mismatch at the skewed corners.
+round, on sizing under mismatch at the skewed corners. Rows T1 onward hold
+the findings of the confirmation of the mismatch predictions at the skewed
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -883,3 +885,59 @@ round, on sizing under mismatch at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - T1
+     - The sigma of WTI under mismatch at tt is predicted at 1.48 uA for
+       both cells, and 200 samples give 1.84 uA for cm10t and 2.14 uA for
+       cm6t. Each written side spreads by 2.14 to 2.65 uA in ngspice against
+       1.80 uA predicted, while the sigmas of RSNM and HSNM agree. At
+       sf_cold, the corner of the wti_mc row, the sigma agrees at 1.49
+       against 1.34 uA.
+     - medium
+     - None yet, as the cause is not found. The calibration fits a
+       threshold spread alone to each device, and a current such as WTI
+       also follows any current-factor mismatch of the kit, which the
+       sizer does not model. The sizer's wti_mc of cm10t keeps 15.0 uA at
+       sf_cold against a goal of 6 uA, so the design does not rest on the
+       shortfall.
+     - The rows cutmargin:agreement:sigma_wti_ua/cm6t/tt and
+       cutmargin:agreement:sigma_wti_ua/cm10t/tt of signoff/pending, held
+       by ``make confirm`` and ``make confirm-full`` (report Full confirm
+       of cm6t and cm10t, section 3).
+   * - T2
+     - DRV at fs_cold is predicted at 250 mV for cm6t and 190 mV for
+       cm10t, against 180 and 150 mV in ngspice, which misses the 20%
+       agreement by +38.9% and +26.7%. The confirmation at tt and the
+       extreme corners did not run fs_cold, and the pending rows of the
+       skewed corners covered it.
+     - low
+     - None. The prediction lies above ngspice, on the safe side of a
+       maximum, and the DRV row is held at ss_hot, where the prediction
+       agrees. The fit is checked at VGS = VDS = 0.3 V, above these DRVs.
+     - The rows cutmargin:agreement:drv_mv/cm6t/fs_cold and
+       cutmargin:agreement:drv_mv/cm10t/fs_cold of signoff/pending, held by
+       ``make confirm-full``.
+   * - T3
+     - The short and the full confirm give each figure under mismatch the
+       same key, but an error over 40 samples differs from the error over
+       200, so a pending row that lists one error fails the other run. The
+       sigma of WTI of cm6t at tt misses by -39.7% over 40 samples and by
+       -31.0% over 200.
+     - medium
+     - A row of mismatch samples lists its error over each sample count at
+       which it misses, as (-31.0%) over 200 samples. A row that lists
+       other counts only needs the figure to agree at the run's count.
+     - test_confirm.py::test_sample_row_listed_at_both_counts_holds_each,
+       test_sample_row_listed_at_another_count_needs_agreement_at_this_one
+       and test_sample_row_listed_without_its_count_fails.
+   * - T4
+     - A failed mismatch sample ended the confirm before its table was
+       written, so one failure lost every row of a run of several hundred
+       samples.
+     - low
+     - The rows of that figure and corner are written as failed, with no
+       simulated value, the table is written whole, and the command then
+       ends with an error naming the first failed row. A failed row is a
+       problem of the pending check whatever the list holds.
+     - test_confirm.py::test_failed_run_fails_its_rows, with the first,
+       the last, two samples or the nominal run failing, and
+       test_failed_row_fails_the_pending_check_with_or_without_its_row.
