@@ -20,7 +20,7 @@ from cutmargin.processes import cores
 from cutmargin.kit import model_library
 from cutmargin.sizer import MISMATCH_FIGURES
 from cutmargin.spice import WALL_LIMIT
-from cutmargin.spread import SIGMA_COUNT, sigma_band
+from cutmargin.spread import BAND_LEVEL, SIGMA_COUNT, sigma_band
 
 AGREEMENT  = 0.20
 ROW_PREFIX = "cutmargin:agreement:"
@@ -136,9 +136,8 @@ def confirm(cell, cell_path, netlist, sizes, corners, figures, predictor, folder
 #  Mismatch spread
 # ----------------------------------------------------------------------------
 
-TYPICAL      = "tt"
-SAMPLE_LEVEL = 0.99
-ROW_KINDS    = ("shift", "sigma", "mc")
+TYPICAL   = "tt"
+ROW_KINDS = ("shift", "sigma", "mc")
 
 # figure under mismatch: bench, figure of each sample, stem of its rows
 MISMATCH_BENCHES = {"hsnm_mc_mv": ("hsnm",   "snm_mv", "hsnm_mv"),
@@ -150,7 +149,7 @@ MISMATCH_ROWS = {f"{kind}_{stem}": (figure, kind)
                  for figure, (_, _, stem) in MISMATCH_BENCHES.items() for kind in ROW_KINDS}
 
 
-def shift_band(predicted, sigma, count, level=SAMPLE_LEVEL):
+def shift_band(predicted, sigma, count, level=BAND_LEVEL):
     """A simulated mean shift agrees within the 99% sampling half-width of a count-sample mean of the
     predicted sigma, plus 20% of the predicted shift, either side of the predicted shift."""
     width = norm.ppf(0.5 + 0.5 * level) * sigma / math.sqrt(count) + AGREEMENT * abs(predicted)
