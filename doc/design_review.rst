@@ -889,7 +889,7 @@ corners.
      - The sigma of WTI under mismatch at tt is predicted at 1.48 uA for
        both cells, and 200 samples give 1.84 uA for cm10t and 2.14 uA for
        cm6t. Each written side spreads by 2.14 to 2.65 uA in ngspice against
-       1.80 uA predicted, while the sigmas of RSNM and HSNM agree. At
+       1.79 to 1.80 uA predicted, while the sigmas of RSNM and HSNM agree. At
        sf_cold, the corner of the wti_mc row, the sigma agrees at 1.49
        against 1.34 uA.
      - medium

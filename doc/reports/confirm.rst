@@ -98,7 +98,7 @@ half-width of a 200-sample mean of the predicted sigma, plus 20% of the
 predicted shift. The sigma row holds the sample sigma against the predicted
 sigma. It agrees within the 99% band of a 200-sample sigma for the predicted
 kurtosis of the minimum, which is 0.857 to 1.146 of the prediction for RSNM
-at tt and 0.872 to 1.130 for a normal figure. The mc row holds the mean
+of cm10t at tt and 0.872 to 1.130 for a normal figure. The mc row holds the mean
 minus 3 sigma, which agrees within 20%. The predictions come from the sizer's
 spread model, each lobe or written side a normal part and the two combined
 as the minimum of two correlated normal figures. The next table gives every
@@ -290,7 +290,7 @@ cells, and the shift of WTI agrees as well. The sigma of WTI at tt is the
 only miss under mismatch. It is predicted at 1.48 uA for both cells, against
 1.84 uA for cm10t and 2.14 uA for cm6t in ngspice. At tt the written sides
 of cm10t spread by 2.14 and 2.38 uA in ngspice and those of cm6t by 2.37
-and 2.65 uA, where the prediction for each side is 1.80 uA, so the
+and 2.65 uA, where the prediction for each side is 1.80 and 1.79 uA, so the
 shortfall lies in the spread of each side and not in the combination of the
 two. At sf_cold, the corner of the WTI target of cm10t, the sides spread by
 1.76 and 1.91 uA against 1.62 uA predicted, and the sigma of the weaker side
@@ -303,7 +303,10 @@ Every miss stands in signoff/pending under its own key, which replaces the
 earlier rows of the skewed corners that covered every figure at sf and fs.
 The rows are listed in the next table. A row of mismatch samples gives its
 error over each sample count at which it misses, since ``make confirm``
-draws 40 samples and ``make confirm-full`` draws 200.
+draws 40 samples and ``make confirm-full`` draws 200. Over the 40 samples of
+``make confirm`` the sigma of WTI at tt is 2.45 uA for cm6t, which misses,
+and 1.70 uA for cm10t, which lies in the wider band of that count, so only
+the row of cm6t lists an error over 40 samples.
 
 .. list-table::
    :header-rows: 1
