@@ -10,17 +10,19 @@ Full confirm of cm6t and cm10t
 
 The sizer's predictions of both cells were compared with ngspice on their
 schematic netlists at every corner of the specification, outside CI, with
-the two commands of ``make confirm-full``, ``cutmargin confirm cm6t
---samples 200 --pending signoff/pending`` and the same for cm10t. They were
-run one after the other rather than through make, so that the cm10t run
-went ahead after the pending check of cm6t failed on the rows not yet
-narrowed. The runs were made on the tree of commit d57a664 on 2026-12-25,
-with two workers each, pinned to two cores. The calibration was the one of
-the last-bits test case, written by ``make calibrate`` on the tree of commit
+``make confirm-full``, which runs ``cutmargin confirm cm6t --samples 200
+--pending signoff/pending`` and the same for cm10t. The tables of this
+report come from the two commands of the target, run one after the other on
+the tree of commit d57a664 on 2026-12-25, before the pending rows were
+narrowed, with two workers each, pinned to two cores. ``make confirm-full``
+was then run whole on the tree of commit b173507 with the narrowed pending
+rows. It gave the same two tables to the last digit and passed its pending
+check in 1316.0 s of wall time. The calibration was the one of the
+last-bits test case, written by ``make calibrate`` on the tree of commit
 ec34750 at the four calibrated lengths, and its predictions equal those
 recorded in sizing/cm10t.toml.
 
-The times of the runs are given in the next table. The CPU time is that of
+The times of the first runs are given in the next table. The CPU time is that of
 the tool and of every process it started, ngspice among them.
 
 .. list-table::
