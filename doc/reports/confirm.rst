@@ -301,9 +301,9 @@ agrees at 1.49 against 1.34 uA, near the top of its band.
 4 Pending rows
 --------------
 
-Every miss stands in signoff/pending under its own key, which replaces the
-earlier rows of the skewed corners that covered every figure at sf and fs.
-The rows are listed in the next table. A row of mismatch samples gives its
+Every miss stands in signoff/pending under its own key. These rows replace
+the earlier rows of the skewed corners, which covered every figure at sf and
+fs, and are listed in the next table. A row of mismatch samples gives its
 error over each sample count at which it misses, since ``make confirm``
 draws 40 samples and ``make confirm-full`` draws 200. Over the 40 samples of
 ``make confirm`` the sigma of WTI at tt is 2.45 uA for cm6t, which misses,
