@@ -34,7 +34,8 @@ the cases met while adding the read-current and leakage benches, and rows
 P1 onward the findings of sizing the reference cell cm6t to the targets
 of cm10t. Rows K1 onward hold the cases of mismatch runs in banks of many
 cell instances in one deck, and rows H1 onward the findings of the
-importance-sampling yield of RSNM and WTI.
+importance-sampling yield of RSNM and WTI. Rows T1 onward hold the findings
+of the confirmation of the mismatch predictions at the skewed corners.
 
 .. list-table::
    :header-rows: 1
@@ -795,9 +796,13 @@ importance-sampling yield of RSNM and WTI.
        320.2 mV, and signoff's 40 samples after extraction give 320.7 mV.
      - test_spread.py::test_two_equal_independent_lobes_follow_the_closed_form,
        test_mirror_lobes_give_the_folded_normal and
-       test_moments_agree_with_a_fixed_seed_draw. The confirmation of the
-       mean shift and sigma on 200 samples at sf_hot and sf_cold is not
-       built, and cutmargin:agreement:* stands in signoff/pending.
+       test_moments_agree_with_a_fixed_seed_draw. ``make confirm-full``
+       compares the predicted mean shift from nominal, the sigma and the
+       mean minus 3 sigma of RSNM at tt and sf_hot, of WTI at tt and
+       sf_cold and of HSNM at tt with 200 mismatch samples of the rsnm,
+       ncurve and hsnm testbenches, and ``make confirm`` compares the same
+       rows on 40 samples in CI (report Full confirm of cm6t and cm10t,
+       section 3).
    * - R16
      - An area-minimising sizer lands rsnm_mc on its limit, where the
        40-sample statistic alone decides the verdict. That statistic spreads
@@ -1087,3 +1092,59 @@ importance-sampling yield of RSNM and WTI.
      - test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma,
        which passed with the figures of the report Mismatch yield of cm10t,
        section 5.6.
+   * - T1
+     - The sigma of WTI under mismatch at tt is predicted at 1.48 uA for
+       both cells, and 200 samples give 1.84 uA for cm10t and 2.14 uA for
+       cm6t. Each written side spreads by 2.14 to 2.65 uA in ngspice against
+       1.79 to 1.80 uA predicted, while the sigmas of RSNM and HSNM agree. At
+       sf_cold, the corner of the wti_mc row, the sigma agrees at 1.49
+       against 1.34 uA.
+     - medium
+     - None yet, as the cause is not found. The calibration fits a
+       threshold spread alone to each device, and a current such as WTI
+       also follows any current-factor mismatch of the kit, which the
+       sizer does not model. The sizer's wti_mc of cm10t keeps 15.0 uA at
+       sf_cold against a goal of 6 uA, so the design does not rest on the
+       shortfall.
+     - The rows cutmargin:agreement:sigma_wti_ua/cm6t/tt and
+       cutmargin:agreement:sigma_wti_ua/cm10t/tt of signoff/pending, held
+       by ``make confirm`` and ``make confirm-full`` (report Full confirm
+       of cm6t and cm10t, section 3).
+   * - T2
+     - DRV at fs_cold is predicted at 250 mV for cm6t and 190 mV for
+       cm10t, against 180 and 150 mV in ngspice, which misses the 20%
+       agreement by +38.9% and +26.7%. The confirmation at tt and the
+       extreme corners did not run fs_cold, and the pending rows of the
+       skewed corners covered it.
+     - low
+     - None. The prediction lies above ngspice, on the safe side of a
+       maximum, and the DRV row is held at ss_hot, where the prediction
+       agrees. The fit is checked at VGS = VDS = 0.3 V, above these DRVs.
+     - The rows cutmargin:agreement:drv_mv/cm6t/fs_cold and
+       cutmargin:agreement:drv_mv/cm10t/fs_cold of signoff/pending, held by
+       ``make confirm-full``.
+   * - T3
+     - The short and the full confirm give each figure under mismatch the
+       same key, but an error over 40 samples differs from the error over
+       200, so a pending row that lists one error fails the other run. The
+       sigma of WTI of cm6t at tt misses by -39.7% over 40 samples and by
+       -31.0% over 200.
+     - medium
+     - A row of mismatch samples lists its error over each sample count at
+       which it misses, as (-31.0%) over 200 samples. A row that lists
+       other counts only needs the figure to agree at the run's count.
+     - test_confirm.py::test_sample_row_listed_at_both_counts_holds_each,
+       test_sample_row_listed_at_another_count_needs_agreement_at_this_one
+       and test_sample_row_listed_without_its_count_fails.
+   * - T4
+     - A failed mismatch sample ended the confirm before its table was
+       written, so one failure lost every row of a run of several hundred
+       samples.
+     - low
+     - The rows of that figure and corner are written as failed, with no
+       simulated value, the table is written whole, and the command then
+       ends with an error naming the first failed row. A failed row is a
+       problem of the pending check whatever the list holds.
+     - test_confirm.py::test_failed_run_fails_its_rows, with the first,
+       the last, two samples or the nominal run failing, and
+       test_failed_row_fails_the_pending_check_with_or_without_its_row.
