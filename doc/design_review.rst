@@ -1030,9 +1030,12 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - 200 samples of RSNM in banks run 12.6 times faster than one process
        a sample, not the 20 times asked.
      - medium
-     - None in this change. Each sample still costs its three sweeps, some
-       0.38 s of one core for the ten devices of cm10t, and a larger bank
-       does not lower that. Only shorter sweeps would.
+     - None. Each sample still costs its three sweeps, some 0.37 s of one
+       core for the ten devices of cm10t, against 5.00 s for one process of
+       one sample, which caps the ratio near 13.5. Three attempts, the bank
+       size, ngspice without HSPICE compatibility and the KLU solver, left
+       it at 12.30 on a quiet machine. Only shorter sweeps would reach 20,
+       and the benches keep theirs.
      - make benchmark, in the report on mismatch runs in banks, section 5.
    * - H1
      - A cell fails through either lobe of RSNM or the write of either
