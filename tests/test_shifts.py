@@ -10,7 +10,7 @@ import pytest
 from scipy.stats import f as fisher
 
 from cutmargin import CutmarginError
-from cutmargin.batch import bench_batch
+from cutmargin.batch import bank_seeds, bank_size, bench_batch, sample_figures
 from cutmargin.cell import load_cell
 from cutmargin.highsigma import ShiftedBench
 from cutmargin.kit import load_corners, select_corners
@@ -154,11 +154,12 @@ def test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma(tmp_path, monkeypatc
     """WTI of the Q side at tt over 200 samples of each draw, within the 99% bands of the two counts."""
     monkeypatch.chdir(ROOT)
     netlist, corner, models = built()
-    seeds = [BASE_SEED + index for index in range(SAMPLES)]
-    kit = bench_batch(CELL, "ncurve", netlist, corner, tmp_path / "kit", seeds)
-    outcomes = run([kit], tmp_path / "run")
-    kit_values = np.array([outcomes[job.key].figures["wti_q_ua"] for job in kit.jobs
-                           if not outcomes[job.key].failed])
+    instances = bank_size(SAMPLES)
+    kit = bench_batch(CELL, "ncurve", netlist, corner, tmp_path / "kit", bank_seeds(SAMPLES, instances),
+                      instances=instances)
+    values, failed = sample_figures(run([kit], tmp_path / "run"), "ncurve/")
+    assert not failed
+    kit_values = np.array(values["wti_q_ua"])
     shifted = ShiftedBench(CELL, "ncurve", netlist, corner, tmp_path / "shifted", models.sigma_vt)
     drawn = shifted(np.random.default_rng(BASE_SEED).standard_normal((SAMPLES, len(CELL.devices))))
     drawn_values = np.array([result["wti_q_ua"] for result in drawn if result is not None])
