@@ -46,8 +46,10 @@ to 1e-15 S.
 2 Runs
 ------
 
-Every run was made on the tree of commit c02348b on 2026-12-25, each pinned
-to one core. The runs and what each gives are listed in the next table.
+Every run but that of cm6t was made on the tree of commit c02348b on
+2026-12-25, each pinned to one core. The run of cm6t was made on the same
+day on the tree of 36f71d2, whose cm6t is sized to the targets of cm10t, on
+six cores. The runs and what each gives are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +184,10 @@ outer write device WOR into the stacked node SQB.
 ------
 
 The figures of cm6t on its schematic netlist, at the sizes of
-sizing/cm6t.toml (NL and NR 0.42/0.15 um, AL and AR 0.42/0.33 um), are
-listed in the next table. They are the nominal runs of the characterise
-command, beside its spread over 40 mismatch samples.
+sizing/cm6t.toml (NL and NR 0.60/0.15 um, AL and AR 0.42/0.40 um, PL and PR
+0.42/0.15 um), are listed in the next table. They are the nominal runs of
+the characterise command, beside its spread over 40 mismatch samples in one
+bank of 40 instances at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -198,88 +201,88 @@ command, beside its spread over 40 mismatch samples.
      - BL leakage (pA)
      - BLB leakage (pA)
    * - tt
-     - 87.079
-     - 3.145
-     - 14.584
-     - 16.473
-     - 0.216
+     - 86.718
+     - 2.215
+     - 14.658
+     - 17.257
+     - 0.168
      - 0.012
    * - tt_cold
-     - 102.225
-     - 3.656
+     - 104.022
+     - 2.630
      - 1.203
-     - 1.208
-     - 0.013
+     - 1.210
+     - 0.012
      - 0.012
    * - tt_hot
-     - 72.074
-     - 2.558
-     - 2806.547
-     - 2929.285
-     - 26.084
+     - 69.728
+     - 1.754
+     - 2818.635
+     - 3029.248
+     - 20.110
      - 0.012
    * - ss_cold
-     - 83.985
-     - 3.301
+     - 87.477
+     - 2.306
      - 2.330
-     - 2.330
+     - 2.331
      - 0.012
      - 0.012
    * - ss_hot
-     - 57.761
-     - 2.228
-     - 472.930
-     - 503.250
-     - 13.491
+     - 57.425
+     - 1.495
+     - 483.063
+     - 533.297
+     - 11.832
      - 0.012
    * - ff_cold
-     - 121.581
-     - 4.018
+     - 122.362
+     - 2.958
      - 1.315
-     - 1.472
-     - 0.014
+     - 1.522
+     - 0.013
      - 0.012
    * - ff_hot
-     - 87.164
-     - 2.901
-     - 13519.715
-     - 13925.557
-     - 54.040
+     - 83.437
+     - 2.021
+     - 13532.978
+     - 14269.498
+     - 36.797
      - 0.012
    * - sf_cold
-     - 115.833
-     - 3.661
-     - 1.189
-     - 1.210
-     - 0.019
+     - 115.314
+     - 2.701
+     - 1.190
+     - 1.192
+     - 0.016
      - 0.012
    * - sf_hot
-     - 81.706
-     - 2.624
-     - 307.649
-     - 463.497
-     - 97.285
+     - 77.333
+     - 1.826
+     - 327.089
+     - 360.028
+     - 66.784
      - 0.012
    * - fs_cold
-     - 88.827
-     - 3.685
+     - 93.007
+     - 2.551
      - 3.856
-     - 4.324
+     - 4.511
      - 0.012
      - 0.012
    * - fs_hot
-     - 62.787
-     - 2.502
-     - 20032.933
-     - 20479.004
-     - 6.930
+     - 62.426
+     - 1.678
+     - 20036.250
+     - 21060.610
+     - 6.013
      - 0.012
 
-cm6t reads within 6% of the current of cm10t at every corner, its shorter
-access device offsetting its narrower pull-down. Its supply leakage lies
-within 13% of that of cm10t, since the same pull-up sets most of it, and
-furthest below it at sf_hot, where the wider off pull-down NL of cm10t adds
-most. Its BLB leakage stays at 0.012 pA at every corner, since BLB meets
+cm6t now has the sizes of the six devices that it shares with cm10t, and
+its read current equals that of the extracted cm10t within 0.02% at every
+corner. Its supply leakage lies between 6.6% below that of cm10t, at
+sf_hot, and 2.4% above it, at sf_cold, since the same pull-up PR sets most
+of it. Its BLB leakage stays at 0.012 pA at every corner, since BLB meets
 only the access device AR, whose drain and source both sit at VDD.
 
 5 Hand checks
