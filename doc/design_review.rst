@@ -1096,19 +1096,19 @@ of the confirmation of the mismatch predictions at the skewed corners.
        which passed with the figures of the report Mismatch yield of cm10t,
        section 5.6.
    * - T1
-     - The sigma of WTI under mismatch at tt is predicted at 1.48 uA for
-       both cells, and 200 samples give 1.84 uA for cm10t and 2.14 uA for
-       cm6t. Each written side spreads by 2.14 to 2.65 uA in ngspice against
-       1.79 to 1.80 uA predicted, while the sigmas of RSNM and HSNM agree. At
-       sf_cold, the corner of the wti_mc row, the sigma agrees at 1.49
-       against 1.34 uA.
+     - The sigma of WTI under mismatch at tt is predicted at 1.28 uA for
+       cm6t and 1.48 uA for cm10t, and 200 samples in ngspice give 1.58 and
+       1.78 uA, errors of -18.7% and -16.6% that lie outside the 99% band
+       of the sigma. The sigma of RSNM agrees at tt and sf_hot. At sf_cold,
+       the other corner of the wti_mc row, the sigma of WTI agrees at 1.28
+       against 1.20 uA for cm6t and 1.44 against 1.34 uA for cm10t.
      - medium
      - None yet, as the cause is not found. The calibration fits a
        threshold spread alone to each device, and a current such as WTI
        also follows any current-factor mismatch of the kit, which the
-       sizer does not model. The sizer's wti_mc of cm10t keeps 15.0 uA at
-       sf_cold against a goal of 6 uA, so the design does not rest on the
-       shortfall.
+       sizer does not model. The sizer's wti_mc of both cells keeps
+       15.0 uA at sf_cold against a goal of 6 uA, so the design does not
+       rest on the shortfall.
      - The rows cutmargin:agreement:sigma_wti_ua/cm6t/tt and
        cutmargin:agreement:sigma_wti_ua/cm10t/tt of signoff/pending, held
        by ``make confirm`` and ``make confirm-full`` (report Full confirm
@@ -1130,11 +1130,12 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - The short and the full confirm give each figure under mismatch the
        same key, but an error over 40 samples differs from the error over
        200, so a pending row that lists one error fails the other run. The
-       sigma of WTI of cm6t at tt misses by -39.7% over 40 samples and by
-       -31.0% over 200.
+       sigma of WTI of cm10t at tt misses by -16.6% over 200 samples, while
+       its error of -20.2% over 40 samples lies inside the wider band of
+       that count.
      - medium
      - A row of mismatch samples lists its error over each sample count at
-       which it misses, as (-31.0%) over 200 samples. A row that lists
+       which it misses, as (-16.6%) over 200 samples. A row that lists
        other counts only needs the figure to agree at the run's count.
      - test_confirm.py::test_sample_row_listed_at_both_counts_holds_each,
        test_sample_row_listed_at_another_count_needs_agreement_at_this_one
