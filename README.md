@@ -124,7 +124,7 @@ The runs below take too long for CI. Each writes a committed report under doc/re
 | make confirm-full | `cutmargin confirm` of both cells at every corner, with 200 mismatch samples at tt and at the corners of each mismatch target | doc/reports/confirm.rst |
 | make crossings | the shortest bench of each block at every corner of signoff/cm10t_crossings.toml | doc/reports/crossings.rst |
 | make yield | 1,000-sample yields of RSNM and WTI and a 200-sample yield of DRV | doc/reports/yield.rst |
-| make yield-is | importance sampling of RSNM and WTI at their worst corners, with its check against plain Monte Carlo | doc/reports/yield.rst, section 5 |
+| make yield-is | importance sampling of RSNM and WTI at their worst corners, with its check against plain Monte Carlo | doc/reports/yield.rst, section 6 |
 | make characterise-all | `cutmargin characterise` of both cells | none, the table stays in build/characterise |
 | none | the read current and leakage of both cells, their hand checks by `python3 tools/hand_checks.py`, and the read current of the previous sizes | doc/reports/read_leak.rst |
 | make benchmark | 200 mismatch samples of RSNM at sf_hot run one process a sample, batched in sessions and in banks | doc/reports/banks.rst |
