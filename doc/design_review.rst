@@ -68,9 +68,8 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - The calibrated model is EKV-style, fitted from 0 V.
      - test_calibrate.py holds every size of both types within 5% at
        VGS = VDS = VDD and 20% at 0.3 V, at tt, ss_hot and ff_cold. The
-       DRV comparison of ``cutmargin confirm`` agrees within 20% at ss_hot
-       and ff_hot and misses at tt, where its rows stand in
-       signoff/pending.
+       DRV comparison of ``cutmargin confirm`` agrees within 20% at every
+       corner but fs_cold, where its rows stand in signoff/pending.
    * - R3
      - The bare Pelgrom coefficient understates the NMOS sigma(Vt) by 2.6
        to 4.1 times, because the kit scales it by a geometry factor.
@@ -976,8 +975,9 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - No change to the targets, which are the specification's. With the
        write-trip goals raised to 30 uA in scratch specs, cm6t still meets
        every target, at 2.51 against 3.57 um2 of the sizer's area estimate.
-       The confirm run of cm6t at tt, ss_hot and ff_hot with 40 samples
-       agrees on all 18 figures.
+       The short confirm of cm6t at tt, ss_hot and ff_hot with 40 samples
+       agrees on every figure, and the full confirm misses on the figures
+       of rows T5 and T6.
      - Section 4.2 of the datasheet and ``make sizes``.
    * - K1
      - In HSPICE compatibility ngspice solves each point of a DC sweep from
@@ -1152,3 +1152,21 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - test_confirm.py::test_failed_run_fails_its_rows, with the first,
        the last, two samples or the nominal run failing, and
        test_failed_row_fails_the_pending_check_with_or_without_its_row.
+   * - T5
+     - The nominal WTI of cm6t at ff_cold is predicted at 29.79 uA against
+       38.36 uA in ngspice, 22.3% low.
+     - low
+     - None. The prediction errs on the safe side, the worst WTI of cm6t
+       lies at sf_cold, where it agrees, and the row stands in
+       signoff/pending with its figure.
+     - make confirm-full, in the report of the full confirm.
+   * - T6
+     - The sigma of HSNM of cm6t at tt over 200 samples is predicted at
+       18.07 mV against 15.10 mV in ngspice, 19.7% high and outside the
+       band of 15.69 to 20.50 mV, while cm10t, with the same core, gives
+       15.99 mV within it.
+     - low
+     - None. The prediction errs on the safe side, the row stands in
+       signoff/pending with its figure, and the 40-sample short form
+       agrees.
+     - make confirm-full, in the report of the full confirm.

@@ -760,10 +760,11 @@ lobe, with the gradient 0.042 rad off its direction.
 
 The test test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma
 runs the ncurve bench of the extracted cell at tt for 200 samples of the
-kit's own mismatch draw, seeds 1000 to 1199, and for 200 samples of drawn
-gate shifts on the nominal models, seed 1000. It holds the WTI of the Q
-side of the two draws to the 99% sampling bands of their counts. It passed
-in 445.7 s on two cores, with the figures listed in the next table.
+kit's own mismatch draw, in four banks of 50 instances with seeds 1000 to
+1003, and for 200 samples of drawn gate shifts on the nominal models, seed
+1000. It holds the WTI of the Q side of the two draws to the 99% sampling
+bands of their counts. It passed in 144.2 s on two cores, on the tree that
+runs the kit's draw in banks, with the figures listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -774,10 +775,10 @@ in 445.7 s on two cores, with the figures listed in the next table.
      - Drawn shifts
      - Band
    * - mean of wti_q_ua
-     - 34.801 uA
+     - 34.627 uA
      - 34.571 uA
-     - difference within 0.555 uA, found 0.229 uA
+     - difference within 0.577 uA, found 0.056 uA
    * - sigma of wti_q_ua
-     - 2.226 uA
+     - 2.393 uA
      - 2.079 uA
-     - ratio within 0.832 to 1.201, found 0.934
+     - ratio within 0.832 to 1.201, found 0.869
