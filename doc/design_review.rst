@@ -1083,7 +1083,7 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - test_importance.py::test_limit_never_reached_ends_with_a_message and
        test_run_without_a_failing_sample_reports_no_probability, and the WTI
        call of ``make yield-is`` in the report Mismatch yield of cm10t,
-       section 5.5.
+       section 6.5.
    * - H6
      - A gate source shifts only the threshold, while the kit's mismatch
        draw also varies the oxide thickness, so the drawn shifts could
@@ -1094,7 +1094,7 @@ of the confirmation of the mismatch predictions at the skewed corners.
        figure is compared with the kit's on 200 samples of each.
      - test_shifts.py::test_drawn_shifts_match_the_kits_draw_in_mean_and_sigma,
        which passed with the figures of the report Mismatch yield of cm10t,
-       section 5.6.
+       section 6.6.
    * - T1
      - The sigma of WTI under mismatch at tt is predicted at 1.28 uA for
        cm6t and 1.48 uA for cm10t, and 200 samples in ngspice give 1.58 and
