@@ -411,13 +411,14 @@ of the confirmation of the mismatch predictions at the skewed corners.
        there by 5 mV. sf_hot is no corner of the specification, and its
        RSNM row is a nominal figure, so the sign-off passes.
      - high
-     - Still open. The sizer holds only the hold margin to a mismatch
-       target, so its cell ratio is set for the nominal read margin. The
-       mend is a read-margin mismatch target in specs/cm10t.toml, which
-       widens the pull-downs, with the sign-off and every study run again
-       at the new sizes.
-     - The RSNM study of the report Mismatch yield of cm10t, ``make
-       yield``.
+     - specs/cm10t.toml holds a read-margin target under mismatch at tt
+       and sf_hot, and the sizer widened the pull-downs to 0.60/0.15 and
+       lengthened the read access to 0.42/0.40 (rows R15 to R19). The
+       study run again at these sizes gives no sample of 1,000 under
+       250 mV, with a mean of 373.42 mV and a sigma of 16.77 mV, and
+       importance sampling puts the limit at 5.52 sigma.
+     - The RSNM study and the importance-sampling section of the report
+       Mismatch yield of cm10t, ``make yield`` and ``make yield-is``.
    * - B12
      - The 200-sample DRV yield at ss_hot failed on every sample. The
        runner dealt the samples into one session a worker, 100 each on two
