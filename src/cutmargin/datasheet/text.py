@@ -231,6 +231,10 @@ def decoupling_text(sheet):
         said.append(f"The decoupling of {CELL} changes no predicted worst value at these targets.")
     said.append(f"It costs {len(ten.sizes) - len(six.sizes)} devices more, and {ten.area:.2f} against "
                 f"{six.area:.2f} um2 of the sizer's area estimate.")
+    said.append(f"No target holds a half-selected cell. The cross-point write port of {CELL} opens only the "
+                "cell whose row and column are both selected, and the halfselect row of section 4 finds no "
+                f"disturbed cell. {REFERENCE} opens every cell of its word line on a write, and each "
+                "half-selected cell then bears the stress of a read, which its read margin covers.")
     return " ".join(said)
 
 
@@ -423,7 +427,7 @@ def high_sigma_lines(sheet):
     study = run_name(sheet, "yield-is")
     rows = sheet.high_sigma.rows
     lines = paragraph(f"{study[0].upper() + study[1:]} drew threshold shifts of the extracted cell by importance "
-                      "sampling around the most probable failure point of each lobe or written side, and gives "
+                      "sampling around the most probable failure point of each lobe or written side, and give "
                       "the failure probability of the cell at the worst corner of each row, with its 95% "
                       "interval and the equivalent sigma, in the next table.")
     lines += table(["Row", "Corner", "Limit", "Failure probability", "95% interval", "Equivalent sigma",
