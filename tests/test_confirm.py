@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from canned import Canned, figures
+from canned import Canned, figures, numbered
 from cutmargin import CutmarginError
 from cutmargin.calibrate import sampling_band
 from cutmargin.cell import load_cell, load_sizing
@@ -338,14 +338,16 @@ class Lobes(Canned):
         future = Future()
         outcomes = []
         for job in session.jobs:
-            sample = 0 if job.seed is None else job.seed - BASE_SEED
-            lobes = (300.0 + 3.0 * sample, 340.0 - 5.0 * sample)
-            if sample % 2:
-                lobes = lobes[::-1]
-            found = figures(job.key, job.seed)
-            if job.key.startswith("hsnm/"):
-                found = {"upper_left_mv": lobes[0], "lower_right_mv": lobes[1], "snm_mv": min(lobes)}
-            outcomes.append(Outcome(job.key, figures=found))
+            for instance in range(job.samples):
+                sample = 0 if job.seed is None else numbered(job, instance) - BASE_SEED
+                lobes = (300.0 + 3.0 * sample, 340.0 - 5.0 * sample)
+                if sample % 2:
+                    lobes = lobes[::-1]
+                found = figures(job.key, None if job.seed is None else numbered(job, instance))
+                if job.key.startswith("hsnm/"):
+                    found = {"upper_left_mv": lobes[0], "lower_right_mv": lobes[1], "snm_mv": min(lobes)}
+                outcomes.append(Outcome(job.sample_key(instance), figures=found, seed=job.seed, instance=instance,
+                                        instances=job.instances))
         future.set_result(outcomes)
         return future
 

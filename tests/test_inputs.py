@@ -253,6 +253,7 @@ def test_confirm_without_calibration_fails_before_any_run(project, capsys):
 
 
 def test_confirm_sigma_rows_need_the_mismatch_table(project, capsys):
+    calibration(project / "build" / "calib", corners=("tt", "sf_hot", "sf_cold"))
     assert main(["--calibration", "build/calib", "confirm", "cm6t", "--corners", "tt", "--samples", "4"]) == 1
     assert "mismatch.json: no mismatch table; run make calibrate first" in one_line(capsys)
     assert not (project / "build" / "confirm").exists()
