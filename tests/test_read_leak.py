@@ -190,7 +190,7 @@ def needs_kit():
 
 def test_hand_checks_at_tt(tmp_path):
     needs_kit()
-    found, _, _ = hand_checks.checks("cm10t", tmp_path)
+    found, _, _ = hand_checks.checks("cm10t", tmp_path, ROOT / "tests" / "cases" / "calibration")
     rows = {figure: (bench, hand) for figure, bench, hand in found}
     bench, hand = rows["iread_ua"]
     assert abs(hand - bench) <= READ_LIMIT * bench

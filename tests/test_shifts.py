@@ -136,7 +136,7 @@ def built():
     from cutmargin.cli import Models
     assert (ROOT / "build" / "benches" / "cm10t_ncurve.spice").is_file(), "run make views"
     corners = load_corners(ROOT / "signoff" / "cm10t.limits.toml")
-    return extracted_netlist(CELL), select_corners(corners, ["tt"])[0], Models(ROOT / "build" / "calib")
+    return extracted_netlist(CELL), select_corners(corners, ["tt"])[0], Models(ROOT / "tests" / "cases" / "calibration")
 
 
 def test_zero_shift_leaves_the_figure_unchanged(tmp_path, monkeypatch):

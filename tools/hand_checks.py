@@ -173,7 +173,7 @@ def bench_point(cell, netlist, bench, folder, vdd=VDD):
     return measure(folder / f"{bench}.txt", read_sides(cell), cell.supply, vdd)
 
 
-def checks(cell_name="cm10t", folder=None):
+def checks(cell_name="cm10t", folder=None, calibration=ROOT / "build" / "calib"):
     """Bench figures at tt beside their hand checks, as (figure, bench, hand) rows in the bench's unit."""
     cell = load_cell(ROOT / "cells" / f"{cell_name}.toml")
     sizes = load_sizing(ROOT / "sizing" / f"{cell_name}.toml", cell)
@@ -181,7 +181,7 @@ def checks(cell_name="cm10t", folder=None):
     folder = Path(folder or tempfile.mkdtemp(prefix="hand_checks_"))
     read = bench_point(cell, netlist, "iread", folder / "iread")
     leak = bench_point(cell, netlist, "leak", folder / "leak")
-    model, _ = model_read_current(cell, sizes, ROOT / "build" / "calib" / "tt.json")
+    model, _ = model_read_current(cell, sizes, Path(calibration) / "tt.json")
     single, stacked, devices = off_currents(cell, sizes, folder / "single")
     rows = [("iread_ua", read["iread_ua"], 1e6 * model), ("leak_pa", leak["leak_pa"], 1e12 * single["supply"])]
     rows += [(f"leak_{line.lower()}_pa", leak[f"leak_{line.lower()}_pa"], 1e12 * single[line])
