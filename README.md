@@ -11,21 +11,21 @@ A fresh machine needs two commands, run from the project's root.
 
 `make` first makes a virtual environment in .venv and installs the `cutmargin` package into it as an editable install, so that the environment's `cutmargin` always runs this clone's source. The environment takes the Python packages that the interpreter already has and fetches the rest (numpy, scipy, matplotlib, rich, tomli-w, pytest and dask) from the Python package registry, so the first `make` needs access to that registry. Run `. .venv/bin/activate` to put the environment first on PATH before typing `cutmargin` by hand. A `cutmargin` started in the project's root stops with a one-line error when it is any other copy, such as an older one installed for the whole machine.
 
-`make` then builds every netlist, layout and LEF from source and runs `signoff run signoff/cm10t.toml` on every core that it may use. CI runs the same build and sign-off among its other stages, and the time of `make` on a fresh clone is about that of the signoff stage plus the views, which the tests stage builds first. The next table gives the time of each stage of .ci/run on a fresh clone of commit e2e453e with an empty HOME, run on 2026-12-25 once pinned to two cores with `taskset -c 0,1` and once on all eight cores of the machine, with nothing else running.
+`make` then builds every netlist, layout and LEF from source and runs `signoff run signoff/cm10t.toml` on every core that it may use. CI runs the same build and sign-off among its other stages, and the time of `make` on a fresh clone is about that of the signoff stage plus the views, which the tests stage builds first. The next table gives the time of each stage of .ci/run on a fresh clone of commit ffafaba with an empty HOME, run on 2026-12-25 pinned to two cores of the machine with `taskset -c 0,1`. The other six cores ran one short yield run of 100 samples during its tests stage and were otherwise idle.
 
-| Stage | 2 cores (s) | 8 cores (s) |
-|---|---:|---:|
-| install | 6 | 11 |
-| tools | 0 | 0 |
-| tests | 723 | 821 |
-| build | 1 | 0 |
-| calibrate | 701 | 172 |
-| sizes | 89 | 114 |
-| signoff | 693 | 270 |
-| characterise | 65 | 17 |
-| confirm | 152 | 60 |
-| datasheet | 5 | 3 |
-| whole run | 2435 | 1468 |
+| Stage | 2 cores (s) |
+|---|---:|
+| install | 7 |
+| tools | 0 |
+| tests | 773 |
+| build | 0 |
+| calibrate | 801 |
+| sizes | 104 |
+| signoff | 657 |
+| characterise | 68 |
+| confirm | 156 |
+| datasheet | 3 |
+| whole run | 2569 |
 
 `taskset -c 0,1 make` keeps make and everything it starts on cores 0 and 1. signoff then takes its core count from nproc, which counts only those cores, and each `cutmargin` command starts one worker for each of those cores unless its --workers option sets another count.
 
