@@ -845,14 +845,15 @@ of the confirmation of the mismatch predictions at the skewed corners.
      - The new corners, rows and faults add runs to a CI that must end
        within 60 minutes on two cores.
      - high
-     - Every CI stage is timed pinned to two cores and on all cores, and
-       the times stand in the README. No check was dropped. Pinned to two
-       cores .ci/run took 2435 s, of which tests 723 s, calibrate 701 s and
-       signoff 693 s, and on all eight cores 1468 s. The calibrate stage
-       grew with the two added lengths. On two workers its corner fits took
-       645 s against 176 s with two lengths, and its mismatch draws 54 s
-       against 15 s.
-     - The two CI runs of commit e2e453e named in the README, section 1.
+     - Every CI stage is timed pinned to two cores, and the times stand in
+       the README. No check was dropped. Pinned to two cores .ci/run took
+       2435 s on e2e453e, of which tests 723 s, calibrate 701 s and signoff
+       693 s. With the read-current and leakage benches, the mismatch
+       confirm at the skewed corners, banks and importance sampling it took
+       2569 s on ffafaba, of which tests 773 s, calibrate 801 s and signoff
+       657 s. The banks keep the added confirm corners at 156 s.
+     - The two-core CI run of commit ffafaba named in the README, section
+       1.
    * - C1
      - On a second kind of x86 machine, ``make sizes`` fails because the
        sizer's cm6t file gives a predicted RSNM of 309.1 mV against the
