@@ -3,19 +3,24 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from cutmargin import CutmarginError
-from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, WIDTHS, Curve,
-                                 add_calibrate_command, calibrate_corners,
+from cutmargin import calibrate
+from cutmargin.calibrate import (CHECK_LOW, FITTED, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISMATCH_COUNT, START, WIDTHS,
+                                 Curve, add_calibrate_command, best_fit, calibrate_corner, calibrate_corners,
                                  calibrate_mismatch, check_echoes, check_temperatures, corner_deck,
                                  draws_by_size, fitted_a_vt, junction_conductance, load_mismatch,
                                  read_curve, read_show, reusable_corner, run_mismatch, run_session,
@@ -23,8 +28,8 @@ from cutmargin.calibrate import (CHECK_LOW, HIGH_LIMIT, LENGTHS, LOW_LIMIT, MISM
 from cutmargin.kit import (DEVICES, corner_files, load_corners, mismatch_coefficient, model_library,
                            select_corners)
 from cutmargin.measure import read_columns
-from cutmargin.model import load_corner
-from cutmargin.spice import run_ngspice
+from cutmargin.model import Params, drain_current, load_corner
+from cutmargin.spice import read_template, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -350,6 +355,144 @@ def test_reuse_only_when_newer_than_inputs(fitted):
     stamp = (out / "tt.json").stat().st_mtime
     os.utime(limits, (stamp + 10.0, stamp + 10.0))
     assert reusable_corner(out / "tt.json", corner, inputs) is None
+
+
+# ----------------------------------------------------------------------------
+#  Knee grid of the fit
+# ----------------------------------------------------------------------------
+
+def two_valleys(deeper):
+    """Residual with valleys of the knee at -1.0 and -0.5, the one at deeper the lower."""
+    fixed = np.array([getattr(START, name) for name in FITTED])
+    knee = FITTED.index("knee")
+
+    def residual(values):
+        level = values[knee]
+        return np.concatenate([[(level + 1.0) * (level + 0.5), 0.3 * (level - deeper)],
+                               np.delete(values - fixed, knee)])
+
+    return residual
+
+
+@pytest.mark.parametrize("deeper", [-1.0, -0.5])
+@pytest.mark.parametrize("knees", [(-1.15, -0.95, -0.55, -0.35), (-0.35, -0.55, -0.95, -1.15)])
+def test_fit_keeps_the_deeper_valley(deeper, knees):
+    solution = best_fit(two_valleys(deeper), knees)
+    assert solution.success
+    assert solution.x[FITTED.index("knee")] == pytest.approx(deeper, abs=1e-6)
+
+
+def replies(monkeypatch, *outcomes):
+    """Stand-in fits that reply in turn, and the starts they were given."""
+    starts = []
+    results = iter([SimpleNamespace(success=success, cost=cost, message=f"reply {index}",
+                                    x=np.zeros(len(FITTED) - 1))
+                    for index, (success, cost) in enumerate(outcomes)])
+
+    def fit(residual, start, **options):
+        starts.append(np.array(start))
+        return next(results, SimpleNamespace(success=True, cost=0.0, message="freed", x=np.zeros(len(FITTED))))
+
+    monkeypatch.setattr(calibrate, "least_squares", fit)
+    return starts
+
+
+@pytest.mark.parametrize("outcomes, kept", [(((True, 2.0), (True, 1.0)), -0.35),
+                                            (((True, 1.0), (True, 2.0)), -0.95),
+                                            (((False, 0.5), (True, 2.0)), -0.35),
+                                            (((True, 2.0), (False, 0.5)), -0.95),
+                                            (((True, 1.0 + 5e-10), (True, 1.0)), -0.95),
+                                            (((True, 1.0 + 2e-9), (True, 1.0)), -0.35),
+                                            (((True, 1.0), (True, 1.0 + 2e-9)), -0.95)])
+def test_fit_frees_the_least_cost_knee(monkeypatch, outcomes, kept):
+    starts = replies(monkeypatch, *outcomes)
+    assert best_fit(lambda values: values, (-0.95, -0.35)).message == "freed"
+    assert len(starts) == 3 and starts[2][FITTED.index("knee")] == kept
+
+
+def test_fit_without_a_converged_knee_gives_the_first_failure(monkeypatch):
+    starts = replies(monkeypatch, (False, 1.0), (False, 0.5))
+    solution = best_fit(lambda values: values, (-0.95, -0.35))
+    assert not solution.success and solution.message == "reply 0" and len(starts) == 2
+
+
+# ----------------------------------------------------------------------------
+#  Fit under other BLAS kernels
+# ----------------------------------------------------------------------------
+
+# OpenBLAS kernels the fit runs under, each with the CPU flag it needs. The
+# size has two minima, with the steepening at its upper bound and at zero,
+# and a single fit from steep = 0 reaches the second under Sandybridge only.
+KERNELS        = {"Prescott": "sse3", "Nehalem": "sse4_2", "Sandybridge": "avx", "Haswell": "avx2"}
+HOST_SIZE      = ("nfet_01v8", 0.42, 0.25)
+HOST_CORNER    = "ff_hot"
+HOST_TOLERANCE = 1e-6
+
+FIT_UNDER_KERNEL = """
+import json, sys
+from pathlib import Path
+from cutmargin.calibrate import fit_size, read_curve, sweep_plan
+from cutmargin.kit import load_corners
+folder, limits, device, w, l, name = sys.argv[1:]
+corner = next(corner for corner in load_corners(limits) if corner.name == name)
+sweeps = sweep_plan(corner.vdd, (float(w),), (float(l),))
+curves = [read_curve(Path(folder) / f"{sweep.name}.txt", sweep, corner.vdd) for sweep in sweeps]
+result = fit_size(curves, device, float(w), float(l), corner)
+print(json.dumps(vars(result.fit.params)))
+"""
+
+
+def host_flags():
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("flags"):
+            return set(line.partition(":")[2].split())
+    raise AssertionError("/proc/cpuinfo has no flags line")
+
+
+@pytest.fixture(scope="module")
+def one_size(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("one_size")
+    device, w, l = HOST_SIZE
+    calibrate_corner(CORNERS[HOST_CORNER], read_template(SWEEP_DECK), model_library(), folder, (w,), (l,))
+    return folder
+
+
+def fit_under(folder, kernel):
+    device, w, l = HOST_SIZE
+    environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_CORETYPE"}
+    if kernel:
+        environment["OPENBLAS_CORETYPE"] = kernel
+    done = subprocess.run([sys.executable, "-c", FIT_UNDER_KERNEL, str(folder), str(LIMITS), device, str(w), str(l),
+                           HOST_CORNER], capture_output=True, text=True, env=environment, timeout=600, check=False)
+    assert done.returncode == 0, f"the fit under {kernel or 'the host kernel'} failed: {done.stderr[-2000:]}"
+    return json.loads(done.stdout)
+
+
+def test_fit_same_under_each_kernel(one_size):
+    flags = host_flags()
+    kernels = [None] + [kernel for kernel, flag in KERNELS.items() if flag in flags]
+    assert len(kernels) >= 3, f"the host runs only {len(kernels) - 1} of the kernels {', '.join(KERNELS)}"
+    device, w, l = HOST_SIZE
+    corner = CORNERS[HOST_CORNER]
+    vgs, vds = np.meshgrid(np.linspace(0.0, corner.vdd, 19), np.linspace(0.05, corner.vdd, 7))
+    currents = {}
+    for kernel in kernels:
+        params = Params(**fit_under(one_size, kernel))
+        currents[kernel or "host"] = drain_current(params, w, l, vgs, vds, corner.temp)
+    reference = currents.pop("host")
+    for kernel, current in currents.items():
+        worst = float(np.max(np.abs(current / reference - 1.0)))
+        assert worst <= HOST_TOLERANCE, f"the fit under {kernel} is {worst:.2e} off the host kernel's"
+
+
+def test_fit_that_never_converges_fails(one_size, monkeypatch):
+    replies(monkeypatch, *[(False, 1.0)] * len(calibrate.KNEE_GRID))
+    corner = CORNERS[HOST_CORNER]
+    device, w, l = HOST_SIZE
+    curves = [read_curve(one_size / f"{sweep.name}.txt", sweep, corner.vdd)
+              for sweep in sweep_plan(corner.vdd, (w,), (l,))]
+    with pytest.raises(CutmarginError, match="did not converge"):
+        calibrate.fit_size(curves, device, w, l, corner)
 
 
 # ----------------------------------------------------------------------------

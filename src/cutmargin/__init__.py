@@ -2,7 +2,13 @@
 #  __init__.py   cutmargin package
 # ============================================================================
 
+import os
 import signal
+
+# One BLAS thread a process, set before numpy loads. The fits are small, and
+# the pools already give every core a worker, whose BLAS threads would
+# otherwise contend for the same cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 __version__ = "0.1.0"
 

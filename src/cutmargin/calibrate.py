@@ -7,7 +7,7 @@ import json
 import math
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -58,12 +58,24 @@ CURRENTS        = {"nfet_01v8": "i(vd)", "pfet_01v8": "i(vip)"}
 BODY_CURRENTS   = {"nfet_01v8": "i(vb)", "pfet_01v8": "i(vibp)"}
 
 # Starting values and bounds of the fit. The junction conductance comes from
-# its own sweep, so it is no fitted parameter.
+# its own sweep, so it is no fitted parameter. The knee stays 0.3 V under
+# threshold, since a knee in moderate inversion lets the fit trade the
+# strong-inversion parameters for a lower cost in weak inversion.
 FITTED = tuple(name for name in PARAMETERS if name != "junction")
 START  = Params(vt0=0.5,  n=1.3, kp=2e-4, theta=0.5,  eta=0.05, lam=0.1, bulk=1.0, gamma=0.5, steep=0.0, knee=-0.3)
 LOWER  = Params(vt0=-0.5, n=1.0, kp=1e-7, theta=0.0,  eta=-0.2, lam=0.0, bulk=0.2, gamma=0.0, steep=0.0, knee=-1.2)
-UPPER  = Params(vt0=1.5,  n=4.0, kp=1e-2, theta=20.0, eta=0.5,  lam=3.0, bulk=1.5, gamma=2.0, steep=2.0, knee=-0.1)
+UPPER  = Params(vt0=1.5,  n=4.0, kp=1e-2, theta=20.0, eta=0.5,  lam=3.0, bulk=1.5, gamma=2.0, steep=2.0, knee=-0.3)
 SCALE  = Params(vt0=0.1,  n=0.1, kp=1e-4, theta=0.1,  eta=0.01, lam=0.1, bulk=0.1, gamma=0.1, steep=0.1, knee=0.1)
+
+# The knee is held at each value below while the rest is fitted, and the
+# fit of least cost is then freed. A free knee loses its gradient wherever
+# steep reaches 0, and the fit may then stop in one of several minima,
+# chosen by the rounding of the host's BLAS. Costs within COST_TIE count as
+# equal, so that the first such knee is kept on every host.
+KNEE_GRID     = (-1.15, -0.95, -0.75, -0.55, -0.35)
+KNEE_STEEP    = 0.1
+COST_TIE      = 1e-9
+FIT_TOLERANCE = 1e-15
 
 
 class FitMissError(CutmarginError):
@@ -324,6 +336,31 @@ def check_currents(curves, device, w, l, vdd):
     return values
 
 
+def best_fit(residual, knees=KNEE_GRID, tolerance=FIT_TOLERANCE):
+    """Fit with the knee held at each of knees, then freed from the least cost.
+
+    A failed fit at every knee is returned as it is, so the caller reports it.
+    """
+    lower, upper, scale = (np.array([getattr(bound, name) for name in FITTED]) for bound in (LOWER, UPPER, SCALE))
+    knee = FITTED.index("knee")
+    free = np.array([index for index in range(len(FITTED)) if index != knee])
+    options = {"ftol": tolerance, "xtol": tolerance, "gtol": tolerance}
+    held = []
+    for value in knees:
+        start = np.array([getattr(replace(START, steep=KNEE_STEEP, knee=value), name) for name in FITTED])
+        solution = least_squares(lambda values, value=value: residual(np.insert(values, knee, value)),
+                                 start[free], bounds=(lower[free], upper[free]), x_scale=scale[free], **options)
+        held.append((value, solution))
+    converged = [(value, solution) for value, solution in held if solution.success]
+    if not converged:
+        return held[0][1]
+    least = min(solution.cost for _, solution in converged)
+    value, solution = next((value, solution) for value, solution in converged
+                           if solution.cost <= least * (1.0 + COST_TIE))
+    return least_squares(residual, np.insert(solution.x, knee, value), bounds=(lower, upper), x_scale=scale,
+                         **options)
+
+
 def fit_size(curves, device, w, l, corner):
     """Model parameters of one size on the log of the current.
 
@@ -358,8 +395,7 @@ def fit_size(curves, device, w, l, corner):
         model = terminal_current(params_of(values), w, l, vgs, vds, vsb, corner.temp)
         return weight * (np.log(np.maximum(model, 1e-30)) - measured)
 
-    vector = [[getattr(bound, name) for name in FITTED] for bound in (START, LOWER, UPPER, SCALE)]
-    solution = least_squares(residual, vector[0], bounds=(vector[1], vector[2]), x_scale=vector[3])
+    solution = best_fit(residual)
     if not solution.success:
         raise CutmarginError(f"{device} {w}/{l} at {corner.name}: the fit did not converge ({solution.message})")
     params = params_of(solution.x)
