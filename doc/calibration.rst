@@ -168,8 +168,21 @@ logarithm of the current, so each decade of weak inversion counts as much
 as strong inversion. The two check points of the tied sweep carry a weight
 of 60. The fit must hold the current within 5% at VGS = VDS = VDD and
 within 20% at VGS = VDS = 0.3 V. A miss is written to the corner file and
-then fails the command. A corner takes about 10 s of one core, and the seven
-corners of the limits file take about 50 s on two workers.
+then fails the command.
+
+The fit has several minima wherever the steepening reaches 0, since the
+knee then has no gradient, and a fit from one start stops in a minimum that
+the rounding of the host's BLAS kernel chooses. The knee is therefore held
+at -1.15, -0.95, -0.75, -0.55 and -0.35 V in turn while the other
+parameters are fitted from steep = 0.1, and the fit of least cost is then
+freed. Costs within a relative 1e-9 count as equal, and the first such knee
+is kept. Every fit runs to a tolerance of 1e-15. The knee lies between
+-1.2 and -0.3 V. With a knee in moderate inversion the fit can trade the
+strong-inversion parameters for a lower cost in weak inversion, and at
+ff_cold nfet_01v8 0.42/0.15 then misses the cell bias of the pull-down at
+the write-trip current by -33%. Each process uses one OpenBLAS thread.
+``cutmargin calibrate`` on the tree of commit c51badf fitted the eleven
+corners in 90 s on eight workers.
 
 2.5 Sizes between the grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -889,6 +889,48 @@ of the confirmation of the mismatch predictions at the skewed corners.
        two digits off, a simulated figure one digit off and a changed verdict
        failing. test_last_bits.py renders section 5 from the calibration
        moved one unit in the last place, up and down.
+   * - C3
+     - On further x86 machines, ``make datasheet-check`` fails on the
+       predicted RSNM of both cells at ff_hot, 426.27 mV against the
+       committed 426.29 mV. The fit of a size started at steep = 0, where
+       the knee has no gradient, and the host's BLAS kernel chose which of
+       several minima it stopped in. On one machine the host's kernel gave
+       426.26 mV, Haswell's 426.29, Sandybridge's 426.39 and Zen's with
+       numpy's AVX-512 paths off 426.27, and the predictions of these four
+       set-ups differed by up to 0.45% over the eleven corners. The
+       tolerance of one unit of the last digit of C1 and C2 covers rounding,
+       not another minimum.
+     - high
+     - The knee is held at five values from -1.15 to -0.35 V while the rest
+       is fitted, and the fit of least cost is then freed, to a tolerance of
+       1e-15. The knee is bounded at -0.3 V, since with the bound at -0.1 V
+       nfet_01v8 0.42/0.15 at ff_cold reached a lower cost at a knee of
+       -0.14 V and missed a cell bias by -33.0%. With this fit, the four
+       set-ups reach the same minimum at every size and corner, and their
+       predictions of both cells at all corners agree within 1.6e-6. The
+       sizing files are unchanged. At ff_cold the predicted RSNM of both
+       cells moves from 396.80 to 399.85 mV and the WTI of cm6t from 29.79
+       to 30.03 uA (row T5).
+     - test_calibrate.py::test_fit_same_under_each_kernel, which fits
+       nfet_01v8 0.42/0.25 at ff_hot under the host's kernel and those of
+       Prescott, Nehalem, Sandybridge and Haswell that the host's flags
+       allow, and failed with the fit from steep = 0 at a current 2.0% off
+       under Sandybridge. test_fit_at_cell_biases, which failed at ff_cold
+       with the knee bounded at -0.1 V. test_fit_keeps_the_deeper_valley
+       and test_fit_frees_the_least_cost_knee, with unequal costs in both
+       orders, a failed fit of lower cost and costs just inside and just
+       outside the tie.
+   * - C4
+     - Each worker of the calibration pool ran OpenBLAS with a thread for
+       every core, so the fits of eight workers contended for the cores.
+       With the test suite running beside them, the fits of
+       ff_hot on the tree of commit c51badf took 67 s of processor time
+       with eight threads and 26 s with one.
+     - low
+     - The package sets one OpenBLAS thread a process before numpy loads,
+       unless the environment sets another count. ``cutmargin calibrate``
+       on the tree of commit c51badf took 90 s on eight workers.
+     - No test. The calibrate stage of ``.ci/run`` prints its time.
    * - L1
      - With ngspice's default GMIN of 1e-12 S across every junction, each
        diffusion that VDD reverse-biases adds 1.8 pA, which raises the
@@ -1155,8 +1197,8 @@ of the confirmation of the mismatch predictions at the skewed corners.
        the last, two samples or the nominal run failing, and
        test_failed_row_fails_the_pending_check_with_or_without_its_row.
    * - T5
-     - The nominal WTI of cm6t at ff_cold is predicted at 29.79 uA against
-       38.36 uA in ngspice, 22.3% low.
+     - The nominal WTI of cm6t at ff_cold is predicted at 30.03 uA against
+       38.36 uA in ngspice, 21.7% low.
      - low
      - None. The prediction errs on the safe side, the worst WTI of cm6t
        lies at sf_cold, where it agrees, and the row stands in

@@ -12,9 +12,9 @@ The sizer's predictions of both cells were compared with ngspice on their
 schematic netlists at every corner of the specification, outside CI, with
 ``make confirm-full``, which runs ``cutmargin confirm cm6t --samples 200
 --pending signoff/pending`` and the same for cm10t. The tables of this
-report come from one run of the whole target on the tree of commit 36f71d2
-on 2026-12-25, pinned to all eight cores of the machine with nothing else
-running. It passed its pending check in 197.1 s of wall time. No wall or
+report come from one run of the whole target on the tree of commit c51badf
+on 2026-12-26, on all eight cores of the machine with nothing else
+running. It passed its pending check in 290.2 s of wall time. No wall or
 CPU time was taken for each cell on its own.
 
 The reference cell cm6t is sized to the targets of cm10t and takes the
@@ -48,8 +48,8 @@ nominal figure agrees when the prediction lies within 20% of ngspice.
      - -1.9% at sf_cold
      - -1.9% at sf_cold
    * - rsnm_mv
-     - -10.6% at ff_cold
-     - -10.6% at ff_cold
+     - -9.9% at ff_cold
+     - -9.9% at ff_cold
      - -2.3% at sf_cold
      - -2.3% at sf_cold
    * - drv_mv
@@ -58,10 +58,10 @@ nominal figure agrees when the prediction lies within 20% of ngspice.
      - +38.9% at fs_cold
      - +26.7% at fs_cold
    * - wti_ua
-     - -22.3% at ff_cold
-     - -18.1% at ff_cold
-     - -6.4% at fs_cold
-     - -5.7% at fs_cold
+     - -21.7% at ff_cold
+     - -17.5% at ff_cold
+     - -5.9% at fs_cold
+     - -5.5% at fs_cold
 
 The predicted HSNM and RSNM of the two cells are equal at every corner,
 since cm6t takes the sizes of the six devices it shares with cm10t.
@@ -70,12 +70,12 @@ DRV at fs_cold misses for both cells. The predictions are 250 mV for cm6t
 and 190 mV for cm10t, against 180 mV and 150 mV in ngspice, so the model
 places the retention limit above the simulated one at that corner.
 
-WTI at ff_cold misses for cm6t. The prediction is 29.79 uA against
+WTI at ff_cold misses for cm6t. The prediction is 30.03 uA against
 38.36 uA in ngspice, below the simulated current and so on the safe side
-of a minimum. The same figure of cm10t agrees at 31.64 against 38.63 uA.
+of a minimum. The same figure of cm10t agrees at 31.89 against 38.63 uA.
 The WTI errors of both cells are largest at ff_cold and tt_cold, where the
 prediction lies below ngspice. The worst predicted WTI of both cells lies
-at sf_cold, where the prediction agrees within 2.0% for cm6t and 1.1% for
+at sf_cold, where the prediction agrees within 2.0% for cm6t and 1.2% for
 cm10t. Every other nominal figure agrees at every corner.
 
 3 Figures under mismatch
@@ -373,7 +373,7 @@ are held by ``make confirm-full`` alone.
    * - cutmargin:agreement:drv_mv/cm10t/fs_cold
      - +26.7%
    * - cutmargin:agreement:wti_ua/cm6t/ff_cold
-     - -22.3%
+     - -21.7%
    * - cutmargin:agreement:sigma_hsnm_mv/cm6t/tt
      - +19.7% over 200 samples
    * - cutmargin:agreement:sigma_wti_ua/cm6t/tt
