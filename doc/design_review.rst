@@ -894,21 +894,23 @@ of the confirmation of the mismatch predictions at the skewed corners.
        predicted RSNM of both cells at ff_hot, 426.27 mV against the
        committed 426.29 mV. The fit of a size started at steep = 0, where
        the knee has no gradient, and the host's BLAS kernel chose which of
-       several minima it stopped in. On one machine the host's kernel gave
-       426.26 mV, Haswell's 426.29, Sandybridge's 426.39 and Zen's with
-       numpy's AVX-512 paths off 426.27, and the predictions of these four
-       set-ups differed by up to 0.45% over the eleven corners. The
-       tolerance of one unit of the last digit of C1 and C2 covers rounding,
-       not another minimum.
+       several minima it stopped in. Refitted from the sweeps of
+       ``make calibrate`` at commit 1a1bc6e on one machine, the host's
+       kernel gave 426.26 mV, Haswell's 426.29, Sandybridge's 426.39 and
+       Zen's with numpy's AVX-512 paths off 426.27, and the predictions of
+       these four set-ups differed by up to 0.45% over the eleven corners.
+       The tolerance of one unit of the last digit of C1 and C2 covers
+       rounding, not another minimum.
      - high
      - The knee is held at five values from -1.15 to -0.35 V while the rest
        is fitted, and the fit of least cost is then freed, to a tolerance of
        1e-15. The knee is bounded at -0.3 V, since with the bound at -0.1 V
        nfet_01v8 0.42/0.15 at ff_cold reached a lower cost at a knee of
-       -0.14 V and missed a cell bias by -33.0%. With this fit, the four
-       set-ups reach the same minimum at every size and corner, and their
-       predictions of both cells at all corners agree within 1.6e-6. The
-       sizing files are unchanged. At ff_cold the predicted RSNM of both
+       -0.14 V and missed a cell bias by -33.0%. Refitted from the same
+       sweeps on the tree of commit c51badf, the four set-ups reach the same
+       minimum at every size and corner, and their predictions of both
+       cells at all corners agree within 1.6e-6. The sizing files are
+       unchanged. At ff_cold the predicted RSNM of both
        cells moves from 396.80 to 399.85 mV and the WTI of cm6t from 29.79
        to 30.03 uA (row T5).
      - test_calibrate.py::test_fit_same_under_each_kernel, which fits
@@ -919,7 +921,8 @@ of the confirmation of the mismatch predictions at the skewed corners.
        with the knee bounded at -0.1 V. test_fit_keeps_the_deeper_valley
        and test_fit_frees_the_least_cost_knee, with unequal costs in both
        orders, a failed fit of lower cost and costs just inside and just
-       outside the tie.
+       outside the tie. test_fit_that_never_converges_fails, with every
+       held fit or the freed fit failing.
    * - C4
      - Each worker of the calibration pool ran OpenBLAS with a thread for
        every core, so the fits of eight workers contended for the cores.

@@ -410,6 +410,12 @@ def test_fit_frees_the_least_cost_knee(monkeypatch, outcomes, kept):
     assert len(starts) == 3 and starts[2][FITTED.index("knee")] == kept
 
 
+def test_freed_fit_that_fails_is_returned(monkeypatch):
+    starts = replies(monkeypatch, (True, 1.0), (True, 2.0), (False, 0.5))
+    solution = best_fit(lambda values: values, (-0.95, -0.35))
+    assert not solution.success and solution.message == "reply 2" and len(starts) == 3
+
+
 def test_fit_without_a_converged_knee_gives_the_first_failure(monkeypatch):
     starts = replies(monkeypatch, (False, 1.0), (False, 0.5))
     solution = best_fit(lambda values: values, (-0.95, -0.35))
@@ -485,8 +491,11 @@ def test_fit_same_under_each_kernel(one_size):
         assert worst <= HOST_TOLERANCE, f"the fit under {kernel} is {worst:.2e} off the host kernel's"
 
 
-def test_fit_that_never_converges_fails(one_size, monkeypatch):
-    replies(monkeypatch, *[(False, 1.0)] * len(calibrate.KNEE_GRID))
+@pytest.mark.parametrize("freed", [False, True])
+def test_fit_that_never_converges_fails(one_size, monkeypatch, freed):
+    held = [(True, 1.0)] * len(calibrate.KNEE_GRID) + [(False, 1.0)] if freed else \
+        [(False, 1.0)] * len(calibrate.KNEE_GRID)
+    replies(monkeypatch, *held)
     corner = CORNERS[HOST_CORNER]
     device, w, l = HOST_SIZE
     curves = [read_curve(one_size / f"{sweep.name}.txt", sweep, corner.vdd)
